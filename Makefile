@@ -1,0 +1,47 @@
+# wade-gate build
+
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIG = signoff/wg.toml
+CELLS = wg_rxinv_1
+
+.PHONY: all layout views extract test test-sim signoff check tools clean
+
+all: layout extract
+
+# environment
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+tools:
+	@for tool in magic netgen ngspice klayout $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+
+# drawn views
+layout: $(PYTHON)
+	$(PYTHON) -m wadegate.build --out build $(CELLS)
+
+views: layout
+	cp build/lef/*.lef lef/
+
+extract: layout tools
+	$(SIGNOFF) extract $(CONFIG)
+
+# tests
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q -m "not sim" tests
+
+test-sim: extract
+	$(PYTHON) -m pytest -q -m sim tests
+
+# sign-off
+signoff: extract
+	$(SIGNOFF) run $(CONFIG)
+
+check: test test-sim signoff
+
+clean:
+	rm -rf build

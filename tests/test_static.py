@@ -1,0 +1,247 @@
+"""Static current bench tests"""
+
+import pytest
+
+from wadegate.benches import BenchError, Corner, instance, main, subckt_ports
+from wadegate.benches.cells import Cell, UnknownCell, combinational, lookup
+from wadegate.benches.static import (Case, cases, deck, figures, measure,
+                                     supply_currents, waveforms, worst)
+
+INVERTER = lookup("wg_rxinv_1")
+
+# A two-input receiver, described here only to exercise the per-input figure
+NOR = Cell(name="wg_testnor2", receivers=("A", "B"), outputs=("Y",),
+           logic=combinational(lambda v: {"Y": int(not (v["A"] or v["B"]))}))
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt wg_rxinv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    return Corner(name="tt_025C_1v80", vdd=1.8, vddl=1.2, temp=25, header=header,
+                  netlist=netlist, run_dir=tmp_path / "run")
+
+
+# cases
+
+def test_inverter_has_one_case_per_level():
+    found = cases(INVERTER)
+    assert [(case.at_level, case.level) for case in found] == [(("A",), 1.0), (("A",), 0.95)]
+
+
+def test_nor_has_every_receiver_subset():
+    found = cases(NOR)
+    assert len(found) == 6
+    assert {case.at_level for case in found} == {("A", "B"), ("A",), ("B",)}
+
+
+def test_held_levels(corner):
+    low = Case(history=0, inputs=(), at_level=("A",), level=0.95)
+    assert waveforms(INVERTER, low, corner) == {"A": [(0.0, pytest.approx(1.14))]}
+    one = Case(history=0, inputs=(), at_level=("B",), level=1.0)
+    traces = waveforms(NOR, one, corner)
+    assert traces["A"] == [(0.0, 0.0)] and traces["B"] == [(0.0, 1.2)]
+
+
+def test_deck_gives_each_case_its_own_supply(corner):
+    text, want = deck(INVERTER, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                      cases(INVERTER), corner)
+    print(text)
+    assert "xdut0 a0 0 0 vpwr0 vpwr0 y0 wg_rxinv_1" in text
+    assert "xdut1 a1 0 0 vpwr1 vpwr1 y1 wg_rxinv_1" in text
+    assert "vh1 vpwr1 0 1.8" in text
+    assert want == ["early0", "late0", "early1", "late1"]
+
+
+# ports
+
+def test_ports_in_netlist_order_with_continuation():
+    text = "* x\n.SUBCKT wg_rxinv_1 A VGND\n+ VNB VPB VPWR Y\nX0 Y A VGND VNB n\n.ends\n"
+    assert subckt_ports(text, "wg_rxinv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(BenchError, match="no .subckt wg_rxinv_1"):
+        subckt_ports(".subckt wg_other A Y\n.ends\n", "wg_rxinv_1")
+
+
+def test_port_without_a_net_fails():
+    with pytest.raises(BenchError, match="no net for port"):
+        instance("dut", INVERTER, ["A", "VGND", "Y", "EXTRA"],
+                 {"A": "a", "VGND": "0", "Y": "y"})
+
+
+# currents
+
+def test_currents_change_sign_and_must_settle():
+    figures_printed = {"early0": -9.6e-12, "late0": -9.6e-12,
+                       "early1": -53.4e-12, "late1": -53.39e-12}
+    assert supply_currents(figures_printed, 2) == [9.6e-12, 53.39e-12]
+
+
+def test_unsettled_current_fails():
+    with pytest.raises(BenchError, match="case 0 has not settled"):
+        supply_currents({"early0": -1.0e-12, "late0": -1.2e-12}, 1)
+
+
+def test_missing_current_fails():
+    with pytest.raises(BenchError, match="no late1"):
+        supply_currents({"early0": -1e-12, "late0": -1e-12, "early1": -1e-12}, 2)
+
+
+# worst state and per-input figure
+
+def held_case(at_level, level=1.0, history=0):
+    return Case(history=history, inputs=(), at_level=at_level, level=level)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])
+def test_worst_state_in_either_order(first, second):
+    results = [(held_case(("A",), history=0), first), (held_case(("A",), history=1), second)]
+    value, case = worst(INVERTER, results, 1.0, per_input=False)
+    assert value == 0.5e-9
+    assert case.history == (0 if first > second else 1)
+
+
+def test_worst_ignores_the_other_level():
+    results = [(held_case(("A",), 1.0), 0.2e-9), (held_case(("A",), 0.95), 0.9e-9)]
+    assert worst(INVERTER, results, 1.0, per_input=False)[0] == 0.2e-9
+    assert worst(INVERTER, results, 0.95, per_input=False)[0] == 0.9e-9
+
+
+def test_per_input_division():
+    results = [(held_case(("A", "B")), 1.0e-9), (held_case(("A",)), 0.8e-9),
+               (held_case(("B",)), 0.3e-9)]
+    assert worst(NOR, results, 1.0, per_input=False)[0] == 1.0e-9
+    value, case = worst(NOR, results, 1.0, per_input=True)
+    assert value == 0.8e-9 and case.at_level == ("A",)
+    results[1] = (held_case(("A",)), 0.4e-9)
+    value, case = worst(NOR, results, 1.0, per_input=True)
+    assert value == 0.5e-9 and case.at_level == ("A", "B")
+
+
+def test_figures_in_nanoamperes():
+    results = [(held_case(("A",), 1.0), 9.6e-12), (held_case(("A",), 0.95), 53.4e-12)]
+    values = figures(INVERTER, results)
+    assert values == {"idd_na": pytest.approx(0.0096), "idd_low_na": pytest.approx(0.0534),
+                      "idd_per_input_na": pytest.approx(0.0096),
+                      "idd_per_input_low_na": pytest.approx(0.0534)}
+
+
+def test_no_case_at_a_level_fails():
+    with pytest.raises(BenchError, match="no case at 0.95 VDDL"):
+        worst(INVERTER, [(held_case(("A",), 1.0), 1e-12)], 0.95, per_input=False)
+
+
+# bench around a fake ngspice
+
+def test_measure_with_a_fake_simulator(corner):
+    def runner(text, run_dir, want, name):
+        return {"early0": -9.6e-12, "late0": -9.6e-12,
+                "early1": -53.4e-12, "late1": -53.4e-12}
+
+    values = measure(INVERTER, corner, runner=runner)
+    assert values["idd_na"] == pytest.approx(0.0096)
+    assert values["idd_low_na"] == pytest.approx(0.0534)
+
+
+def set_environment(monkeypatch, tmp_path, output):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    fake = binary / "ngspice"
+    fake.write_text("#!/bin/sh\ncat \"$FAKE_NGSPICE_OUTPUT\"\n")
+    fake.chmod(0o755)
+    printed = tmp_path / "printed.txt"
+    printed.write_text(output)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt wg_rxinv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setenv("PATH", f"{binary}:/usr/bin:/bin")
+    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(printed))
+    for key, value in {"CORNER": "tt_025C_1v80", "VDD": "1.8", "VDDL": "1.2",
+                       "TEMP": "25", "HEADER": str(header), "NETLIST": str(netlist),
+                       "DIR": str(tmp_path / "run")}.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("", "figure 'early0' was not printed"),
+    ("early0 = -1e-12\nlate0 = failed\n", "not a number"),
+    ("early0 = -1e-12\nlate0 = -1e-12\nearly1 = -1e-12\n", "'late1' was not printed"),
+    ("Error: no such vector vh0#branch\n", "no such vector"),
+])
+def test_bad_ngspice_output_fails_the_bench(monkeypatch, tmp_path, capsys, output, message):
+    set_environment(monkeypatch, tmp_path, output)
+    status = main("static", measure, ["wg_rxinv_1"])
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert status == 1
+    assert message in captured.err
+    assert "idd_na" not in captured.out
+
+
+def test_missing_environment_fails(monkeypatch, tmp_path, capsys):
+    set_environment(monkeypatch, tmp_path, "")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert main("static", measure, ["wg_rxinv_1"]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_unknown_cell_fails(monkeypatch, tmp_path, capsys):
+    set_environment(monkeypatch, tmp_path, "")
+    assert main("static", measure, ["wg_nosuch_1"]) == 2
+    assert "no bench description for cell 'wg_nosuch_1'" in capsys.readouterr().err
+    with pytest.raises(UnknownCell, match="known cells: wg_rxinv_1"):
+        lookup("wg_nosuch_1")
+
+
+# a latch, to exercise state histories
+
+def latch(vector, state):
+    if vector["GATE"]:
+        state = vector["D"]
+    return {"Q": state}, state
+
+
+LATCH = Cell(name="wg_testlatch", receivers=("D",), inputs=("GATE",), outputs=("Q",),
+             logic=latch,
+             sequences=(({"D": 1, "GATE": 1}, {"D": 0, "GATE": 0}),),
+             histories=(({"D": 0, "GATE": 1},),
+                        ({"D": 0, "GATE": 0}, {"D": 1, "GATE": 1}, {"D": 1, "GATE": 0})))
+
+
+def test_latch_cases_cover_histories_and_gate_states():
+    found = cases(LATCH)
+    assert len(found) == 8
+    assert {(case.history, case.inputs) for case in found} == {
+        (history, (("GATE", gate),)) for history in (0, 1) for gate in (0, 1)}
+
+
+def picoseconds(trace):
+    return [(round(time * 1e12), round(value, 6)) for time, value in trace]
+
+
+def test_histories_end_together_before_the_hold(corner):
+    held = Case(history=0, inputs=(("GATE", 0),), at_level=("D",), level=0.95)
+    traces = waveforms(LATCH, held, corner)
+    print(traces)
+    assert picoseconds(traces["GATE"]) == [(0, 1.8), (30000, 1.8), (30100, 0.0)]
+    assert picoseconds(traces["D"]) == [(0, 0.0), (30000, 0.0), (30100, 1.14)]
+    stored = Case(history=1, inputs=(("GATE", 0),), at_level=("D",), level=1.0)
+    traces = waveforms(LATCH, stored, corner)
+    assert picoseconds(traces["D"]) == [(0, 0.0), (10000, 0.0), (10100, 1.2)]
+    assert picoseconds(traces["GATE"])[-2:] == [(20000, 1.8), (20100, 0.0)]
+
+
+def test_cell_description_is_checked():
+    with pytest.raises(ValueError, match="listed twice"):
+        Cell(name="wg_bad", receivers=("A",), outputs=("A",), logic=latch)
+    with pytest.raises(ValueError, match="does not drive exactly"):
+        Cell(name="wg_bad", receivers=("D",), inputs=("GATE",), outputs=("Q",), logic=latch,
+             sequences=(({"D": 1},),), histories=(({"D": 1, "GATE": 1},),))
+    with pytest.raises(ValueError, match="both sequences and histories"):
+        Cell(name="wg_bad", receivers=("D",), inputs=("GATE",), outputs=("Q",), logic=latch,
+             sequences=(({"D": 1, "GATE": 1},),))

@@ -1,0 +1,1 @@
+"""wade-gate cell library"""

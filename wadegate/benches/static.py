@@ -1,0 +1,169 @@
+"""Static VDDH current bench"""
+
+from __future__ import annotations
+
+import sys
+import time
+from dataclasses import dataclass
+from typing import Sequence
+
+from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance,
+                              main, progress, pwl, subckt_ports)
+from wadegate.benches.cells import Cell
+from wadegate.characterise.ngspice import run_deck
+
+# Receiver level as a fraction of VDDL, with the figure it feeds
+LEVELS = {"": 1.0, "_low": 0.95}
+
+STEP = 10e-9
+EDGE = 100e-12
+
+# A node that only leakage holds, say 1 fF against 1 pA with 40 mV per e-fold
+# of subthreshold current, settles with a time constant near 40 us. A 1 ms hold
+# is 25 of them, which leaves its capacitive current ten decades below 1 pA. The
+# bench still compares the last two 100 us windows and stops if they differ by
+# more than 0.1 pA.
+HOLD = 1e-3
+WINDOW = 100e-6
+SETTLED = 0.1e-12
+MAX_STEP = 1e-6
+
+
+@dataclass(frozen=True)
+class Case:
+    history: int
+    inputs: tuple[tuple[str, int], ...]
+    at_level: tuple[str, ...]
+    level: float
+
+    def describe(self) -> str:
+        held = ", ".join(self.at_level)
+        others = ", ".join(f"{name} {bit}" for name, bit in self.inputs)
+        text = f"{held} at {self.level:.2f} VDDL"
+        if others:
+            text += f", {others}"
+        return text + f", history {self.history}"
+
+
+def cases(cell: Cell) -> list[Case]:
+    return [Case(history, tuple(inputs.items()), subset, level)
+            for level in LEVELS.values()
+            for history in range(len(cell.state_histories()))
+            for inputs in cell.input_states()
+            for subset in cell.receiver_subsets()]
+
+
+def hold_start(cell: Cell) -> float:
+    return STEP * max(len(history) for history in cell.state_histories())
+
+
+def waveforms(cell: Cell, case: Case, corner: Corner) -> dict[str, list[tuple[float, float]]]:
+    """Input waveforms: the state history, then the held vector."""
+    history = list(cell.state_histories()[case.history])
+    steps = round(hold_start(cell) / STEP)
+    if history:
+        history = [history[0]] * (steps - len(history)) + history
+
+    swing = {name: corner.vddl for name in cell.receivers}
+    swing.update({name: corner.vdd for name in cell.inputs})
+    held = {name: case.level * corner.vddl if name in case.at_level else 0.0
+            for name in cell.receivers}
+    held.update({name: bit * corner.vdd for name, bit in case.inputs})
+
+    levels = [{name: vector[name] * swing[name] for name in swing} for vector in history]
+    levels.append(held)
+    points: dict[str, list[tuple[float, float]]] = {}
+    for name in cell.all_inputs:
+        trace = [(0.0, levels[0][name])]
+        for index in range(1, len(levels)):
+            if levels[index][name] != levels[index - 1][name]:
+                start = index * STEP
+                trace += [(start, levels[index - 1][name]),
+                          (start + EDGE, levels[index][name])]
+        points[name] = trace
+    return points
+
+
+def deck(cell: Cell, ports: Sequence[str], all_cases: Sequence[Case],
+         corner: Corner) -> tuple[str, list[str]]:
+    stop = hold_start(cell) + HOLD
+    lines = deck_head(f"static VDDH current of {cell.name} at {corner.name}", corner)
+    want = []
+    for index, case in enumerate(all_cases):
+        lines.append(f"* case {index}: {case.describe()}")
+        lines.append(f"vh{index} vpwr{index} 0 {corner.vdd:.6g}")
+        nets = {port: (f"vpwr{index}" if net == "supply" else net)
+                for port, net in SUPPLY_PORTS.items()}
+        for name, trace in waveforms(cell, case, corner).items():
+            lines.append(f"v{name.lower()}{index} {name.lower()}{index} 0 {pwl(trace)}")
+            nets[name] = f"{name.lower()}{index}"
+        nets.update({name: f"{name.lower()}{index}" for name in cell.outputs})
+        lines.append(instance(f"dut{index}", cell, ports, nets))
+        for window, end in (("early", stop - WINDOW), ("late", stop)):
+            lines.append(f".meas tran {window}{index} avg i(vh{index}) "
+                         f"from={end - WINDOW:.9g} to={end:.9g}")
+            want.append(f"{window}{index}")
+    lines += [f".tran {MAX_STEP:.6g} {stop:.9g}", ".end", ""]
+    return "\n".join(lines), want
+
+
+def supply_currents(figures: dict[str, float], count: int) -> list[float]:
+    """Current into each cell's VDDH pin, in amperes, once settled."""
+    currents = []
+    for index in range(count):
+        try:
+            early, late = -figures[f"early{index}"], -figures[f"late{index}"]
+        except KeyError as missing:
+            raise BenchError(f"ngspice printed no {missing.args[0]}") from None
+        if abs(late - early) > SETTLED:
+            raise BenchError(f"case {index} has not settled: {early:.4g} A then "
+                             f"{late:.4g} A over the last two windows")
+        currents.append(late)
+    return currents
+
+
+def worst(cell: Cell, results: Sequence[tuple[Case, float]], level: float,
+          per_input: bool) -> tuple[float, Case]:
+    """The greatest current (per receiver input at the level, if asked) of a level."""
+    found: tuple[float, Case] | None = None
+    for case, current in results:
+        if case.level != level:
+            continue
+        if not per_input and len(case.at_level) != len(cell.receivers):
+            continue
+        value = current / len(case.at_level) if per_input else current
+        if found is None or value > found[0]:
+            found = (value, case)
+    if found is None:
+        raise BenchError(f"{cell.name}: no case at {level:.2f} VDDL")
+    return found
+
+
+def figures(cell: Cell, results: Sequence[tuple[Case, float]]) -> dict[str, float]:
+    values = {}
+    for suffix, level in LEVELS.items():
+        for kind, per_input in (("idd", False), ("idd_per_input", True)):
+            current, case = worst(cell, results, level, per_input)
+            progress(f"{kind}{suffix}: {current * 1e9:.5g} nA with {case.describe()}")
+            values[f"{kind}{suffix}_na"] = current * 1e9
+    return {name: values[name] for name in
+            ("idd_na", "idd_low_na", "idd_per_input_na", "idd_per_input_low_na")}
+
+
+def measure(cell: Cell, corner: Corner, runner=run_deck) -> dict[str, float]:
+    ports = subckt_ports(corner.netlist.read_text(), cell.name)
+    all_cases = cases(cell)
+    text, want = deck(cell, ports, all_cases, corner)
+    progress(f"static {cell.name} at {corner.name}: {len(all_cases)} cases in one run")
+    started = time.monotonic()
+    figures_printed = runner(text, corner.run_dir, want, name="static")
+    progress(f"ngspice took {time.monotonic() - started:.1f} s")
+    currents = supply_currents(figures_printed, len(all_cases))
+    results = list(zip(all_cases, currents))
+    for case, current in results:
+        progress(f"{case.describe()}: {current * 1e9:.5g} nA")
+    return figures(cell, results)
+
+
+if __name__ == "__main__":
+    sys.exit(main("static", measure))

@@ -1,0 +1,1 @@
+"""Characterisation: ngspice decks, the worker pool, Liberty and Verilog writers"""

@@ -1,0 +1,59 @@
+"""Row templates"""
+
+from .geometry import Cell, Rect
+from .tech import RULES, SITES
+
+# single-height row, in nm
+ROW = {
+    "met1_vgnd": (-240, 240),
+    "met1_vpwr": (2480, 2960),
+    "li1_vgnd": (-85, 85),
+    "li1_vpwr": (2635, 2805),
+    "nwell": (1305, 2910),
+    "psdm": (1355, 2910),
+    "nsdm": (-190, 1015),
+    "hvtp": (1250, 2720),
+    "areaid_sc": (0, 2720),
+}
+NWELL_OVERHANG = 190
+RAIL_MCON_X0 = 145
+NPC_BAND = (975, 1345)
+
+
+def rail_mcons(cell, width, y_center):
+    size = RULES["mcon_size"]
+    pitch = SITES["unithd"][0]
+    for x in range(RAIL_MCON_X0, width - size + 1, pitch):
+        cell.rect("mcon", x, y_center - size // 2, x + size, y_center + size // 2)
+
+
+def single_height(name, sites):
+    """A single-height cell on unithd with rails, wells, implants and supply ports."""
+    site_width, height = SITES["unithd"]
+    width = sites * site_width
+    cell = Cell(name, width, height, "unithd")
+
+    # rails
+    vgnd = cell.rect("met1", 0, ROW["met1_vgnd"][0], width, ROW["met1_vgnd"][1])
+    vpwr = cell.rect("met1", 0, ROW["met1_vpwr"][0], width, ROW["met1_vpwr"][1])
+    cell.rect("li1", 0, ROW["li1_vgnd"][0], width, ROW["li1_vgnd"][1])
+    cell.rect("li1", 0, ROW["li1_vpwr"][0], width, ROW["li1_vpwr"][1])
+    rail_mcons(cell, width, 0)
+    rail_mcons(cell, width, height)
+
+    # wells and implants
+    nwell = cell.rect("nwell", -NWELL_OVERHANG, ROW["nwell"][0], width + NWELL_OVERHANG, ROW["nwell"][1])
+    for layer in ("psdm", "nsdm", "hvtp", "areaid_sc"):
+        cell.rect(layer, 0, ROW[layer][0], width, ROW[layer][1])
+
+    # supply ports
+    cell.port("VGND", "inout", [vgnd], use="ground", abutment=True)
+    cell.port("VPWR", "inout", [vpwr], use="power", abutment=True)
+    cell.port("VPB", "inout", [nwell], use="power")
+    cell.port("VNB", "inout", [Rect("pwell", RAIL_MCON_X0, -85, RAIL_MCON_X0 + 170, 85)], use="ground")
+    return cell
+
+
+def npc_band(cell):
+    """Nitride opening across the cell for poly contacts in the middle band."""
+    cell.rect("npc", 0, NPC_BAND[0], cell.width, NPC_BAND[1])

@@ -1,0 +1,48 @@
+# wade-gate
+
+wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each cell's first stage is a receiver that takes an input from a block on a lower supply, VDDL = VDDH - 0.6 V, through a long-channel pfet_01v8_hvt pull-up. A 1.8 V block can therefore drive a 1.2 V block's gates, latches and clock gates without a level shifter in front of them.
+
+## Cells
+
+| cell | function | receiver inputs | outputs | size (um) | status |
+|---|---|---|---|---|---|
+| wg_rxinv_1 | Y = !A | A | Y | 1.84 x 2.72 | drawn, extracted, specification rows at both corners |
+
+The other cells of the plan (NOR, NAND, latches and clock gates) are listed in `signoff/pending` until they are drawn.
+
+## Setting up
+
+You need a machine with the sky130A kit under `$PDK_ROOT`, and with `magic`, `netgen`, `ngspice`, `klayout` and `signoff` on the PATH. `signoff` is the project's sign-off command and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+Build the library (a Python environment in `.venv`, the layouts in `build/gds`, `build/mag` and `build/lef`, and the extracted netlists in `build/extracted`):
+
+    make
+
+Run the tests and the whole sign-off:
+
+    make check
+
+## Make targets
+
+| target | does |
+|---|---|
+| `layout` | draws every cell into `build/gds`, `build/mag` and `build/lef` |
+| `views` | copies the built LEF into `lef/`, which you commit |
+| `extract` | `signoff extract signoff/wg.toml`, writing `build/extracted` |
+| `test` | unit tests, without simulation |
+| `test-sim` | the cross-checks that simulate the extracted netlists |
+| `signoff` | `signoff run signoff/wg.toml` |
+| `check` | `test`, `test-sim` and `signoff` |
+
+## Layout
+
+| path | contents |
+|---|---|
+| `wadegate/` | geometry core, row template, writers and cell generators |
+| `wadegate/benches/` | the specification benches that signoff runs |
+| `wadegate/characterise/` | the ngspice runner and the device-bin sweep |
+| `cells/FAMILY/` | hand-written netlists and Verilog models |
+| `lef/` | committed LEF, compared with the rebuilt one on every sign-off run |
+| `signoff/` | `wg.toml`, the locked `wg.limits.toml` and `pending` |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | user guide, device-bin table, review table and run times |
