@@ -1,7 +1,4 @@
-"""Tests of the device-bin bench: bounds, recommendation, decks and the fallback.
-
-No model is loaded: the sweep test runs tests/cases/fake_ngspice.py as ngspice.
-"""
+"""Device-bin sweep tests"""
 
 import stat
 import sys
@@ -10,8 +7,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
 
 from wadegate.characterise import devbin  # noqa: E402
 from wadegate.characterise.devbin import (  # noqa: E402

@@ -1,4 +1,4 @@
-"""Tests of the ngspice runner: parsing, error reporting, binary and PDK look-up."""
+"""ngspice runner tests"""
 
 import shutil
 import stat
@@ -8,8 +8,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
 
 from wadegate.characterise.ngspice import (  # noqa: E402
     SPICEINIT, FigureError, NgspiceNotFound, NgspiceRunError, PdkError,

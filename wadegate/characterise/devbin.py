@@ -1,20 +1,4 @@
-"""Device-bin bench: sweep candidate receiver devices and write doc/device_bins.rst.
-
-Run it from the repository root::
-
-    python -m wadegate.characterise.devbin [--jobs N] [--out doc/device_bins.rst]
-
-Each corner is one ngspice process that loads the kit's combined models once
-and solves every device instance (each with its own sources) in a single
-``.op``. If that deck fails, the corner's devices are run one by one so the
-good points still get figures; a device that makes ngspice fail is recorded
-as ``model error: <first error line>``. Corners run in a small worker pool,
-each in ``build/devbin/<corner>/``.
-
-Exit status: 0 when the doc is written, even if some points are model errors;
-1 when anything else went wrong (ngspice or the models missing, a figure the
-deck should have printed is absent).
-"""
+"""Receiver device-bin sweep"""
 
 from __future__ import annotations
 

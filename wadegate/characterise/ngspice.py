@@ -1,27 +1,4 @@
-"""Run one ngspice deck in batch mode and read back the figures it prints.
-
-A deck reports its results as lines ``name = number``, from ``.meas``,
-``print`` or ``echo``. :func:`run_deck` runs the deck with ``ngspice -b`` in
-its own run folder and returns those figures as a dict keyed by lower-case
-name. Anything that makes the figures untrustworthy raises an error that
-names the deck and the first offending line:
-
-* :class:`NgspiceNotFound` -- the ngspice binary is not on PATH;
-* :class:`NgspiceRunError` -- ngspice exited non-zero, or printed an error,
-  fatal or model complaint (``Error``, ``fatal``, ``could not find a valid
-  modelname``, ``... is negative``), or ran past the output guard;
-* :class:`FigureError` -- a requested figure is missing (``kind ==
-  "missing"``) or its value is not a number (``kind == "value"``, e.g.
-  ``failed`` or ``nan``).
-
-There are no wall-clock time-outs. The guard is a count: a run that prints
-more than ``max_output_lines`` lines is stopped and reported. Non-convergence
-is ended by ngspice's own iteration counts (itl1, itl2, itl4), which a deck
-may set with ``.options``.
-
-:func:`model_lib_line` gives the ``.lib`` line of the kit's combined models
-for one process section, with the kit found through ``$PDK_ROOT``.
-"""
+"""ngspice batch runner"""
 
 from __future__ import annotations
 
