@@ -16,12 +16,12 @@ This table follows every finding of the review of the architecture plan (codes R
      - Characterisation of 9 cells at 2 corners with 5 by 5 tables and bisected setup and hold counted at 50 to 100 minutes on 2 cores against a 12-minute share.
      - blocker
      - 3 by 3 constraint tables, a seeded secant search, one ngspice process per cell and corner, a 10 ps step cap, and a 20-minute share.
-     - Open for the characteriser, which is not written yet (``wg:liberty`` and ``wg:arcs`` in ``signoff/pending``). The layout, extraction and whole sign-off run of wg_rxinv_1 are timed on 8 and on 2 cores in the run-time report (doc/run_times.rst).
+     - Open for the characteriser, which is not written yet (``wg:liberty`` and ``wg:arcs`` in ``signoff/pending``). The layout, extraction and whole sign-off run of wg_rxinv_1 are timed on 8 and on 2 cores in the page Run times. The first latch is timed again before more cells are added.
    * - R2
      - A step-down VDDLLIMIT search takes about 50 runs at tt and 36 at ss for each cell.
      - serious
      - Bisection on the 10 mV grid between 0.30 V and the stated VDDL, then one run 10 mV below the result.
-     - The ``limit_rxinv_1`` bench and its unit tests in ``tests/test_vddl_limit.py`` (a limit at each end of the range, a non-monotonic case, a failed simulation, the run count).
+     - The ``limit_rxinv_1`` bench (8 runs a corner) and its unit tests of the search (a limit at each end of the range, a non-monotonic case, a failed or garbled simulation, the run count), and its comparison with a DC transfer sweep of the extracted netlist.
    * - R3
      - A 5 by 5 delay grid interpolates 9.2% off at a receiver's bend.
      - serious
@@ -36,7 +36,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - The static bound held only at exactly VDDH - 0.6 V.
      - serious
      - Both static figures, at VDDL and at 0.95 VDDL, are specification rows, and the pull-up is sized from the device-bin table.
-     - The four static rows of wg_rxinv_1 in ``signoff run``, the device-bin table (doc/device_bins.rst) and the fault ``pullup_pfet_01v8``, which must fail the tt row.
+     - The four static rows of wg_rxinv_1 in ``signoff run``, the comparison of the static figures with a DC operating point of the extracted netlist, the page Receiver device bins and the fault ``pullup_pfet_01v8``, which fails the tt row at 0.95 VDDL (``rxinv_1_static_low_tt``). With the 0.75 um channel a pfet_01v8 pull-up draws about 0.52 nA at tt with its gate at VDDL, inside the 1 nA bound, and 1.48 nA at 0.95 VDDL, which the row catches.
    * - R6
      - Subtracting the load's CV\ :sup:`2` on falling arcs makes rise-plus-fall energy negative.
      - minor

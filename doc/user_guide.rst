@@ -1,0 +1,61 @@
+wade-gate user guide
+====================
+
+wade-gate cells sit in sky130_fd_sc_hd rows and take inputs from a block on a lower supply. The first stage of every cell is a receiver whose pull-up is a long-channel pfet_01v8_hvt. When the input sits at VDDL = VDDH - 0.6 V, that pull-up sees only 0.6 V of gate drive and passes a few tens of picoamperes, so the VDDL block can drive the cell directly and you need no level shifter in front of it.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - receiver inputs
+     - size (um)
+     - datasheet
+   * - wg_rxinv_1
+     - Y = !A
+     - A
+     - 1.84 x 2.72
+     - cells/rxinv
+
+The NOR, NAND, latch and clock-gate cells of the plan are not drawn yet. ``signoff/pending`` lists each of them.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDDH (V)
+     - VDDL (V)
+     - temperature (C)
+   * - tt_025C_1v80
+     - tt
+     - 1.80
+     - 1.20
+     - 25
+   * - ss_100C_1v60
+     - ss
+     - 1.60
+     - 1.00
+     - 100
+
+A receiver input must swing from 0 V to VDDL. Every other pin swings from 0 V to VDDH. The static current of a cell is held to 1 nA per receiver input at tt and 10 nA at ss, with the input at VDDL and also at 0.95 VDDL, so that a normal supply tolerance on VDDL does not break the bound.
+
+Placing the cells
+-----------------
+
+Each single-height cell is a whole number of unithd sites, with the kit's rail, well and implant edges, so it abuts kit cells on either side and in flipped rows. A cell holds no taps. Place it between the kit's tap cells as you would a kit cell, which also ties VPB to VPWR and VNB to VGND. Signal pins are li1 shapes that cover the hd li1 track grid.
+
+Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell.
+
+Building and signing off
+------------------------
+
+``make`` draws every cell into ``build/gds``, ``build/mag`` and ``build/lef`` and extracts it with ``signoff extract``. ``make check`` runs the unit tests, the simulation cross-checks and the whole sign-off run. Only a run that ends in ``SIGNOFF PASS`` is signed off. While cells of the plan are still missing, the run ends in ``SIGNOFF OPEN``, which means that every failing item is on the pending list.
+
+If you change a cell's devices, sweep the new width and length in the device-bin table first (``python -m wadegate.characterise.devbin``), because some pfet_01v8_hvt bins stop ngspice or give wrong figures at ss.
