@@ -4,13 +4,16 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG = signoff/wg.toml
 CELLS = wg_rxinv_1
+VENV = .venv/installed
 
-.PHONY: all layout views extract test test-sim signoff check tools clean
+.PHONY: all venv layout views extract test test-sim signoff check tools clean
 
 all: layout extract
 
 # environment
-$(PYTHON): requirements.txt
+venv: $(VENV)
+
+$(VENV): requirements.txt
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
@@ -21,7 +24,7 @@ tools:
 	done
 
 # drawn views
-layout: $(PYTHON)
+layout: $(VENV)
 	$(PYTHON) -m wadegate.build --out build $(CELLS)
 
 views: layout
@@ -31,7 +34,7 @@ extract: layout tools
 	$(SIGNOFF) extract $(CONFIG)
 
 # tests
-test: $(PYTHON)
+test: $(VENV)
 	$(PYTHON) -m pytest -q -m "not sim" tests
 
 test-sim: extract

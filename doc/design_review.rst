@@ -48,12 +48,12 @@ This table follows every finding of the review of the architecture plan (codes R
      - The half-energy stretch applies to data and enable transitions, and a clock gate's closed-gate energy per clock is held to the kit's dlclkp.
      - Open for the study (``study:energy``).
    * - C1
-     - A NOR with A at VDDL and B at 0 draws current through one partly-on pull-up while the row holds both inputs at VDDL.
+     - A NOR with A at VDDL and B at 0 draws current through one partly-on pull-up while the row holds both inputs at VDDL. The case holds. A NOR with two series pull-ups sized as wg_rxinv_1's draws 0.0066 nA per input at tt with both inputs at VDDL, and 0.025 nA with one input at VDDL and the other at 0, nearly four times as much per input (commit 839ac35, ``pytest -s tests/test_review_cases.py``). At that size both figures are far inside the 1 nA bound.
      - serious
      - The static bench also applies every set of receiver inputs at VDDL with the rest at 0, and prints the worst current per input at VDDL.
-     - The static bench prints ``idd_per_input_na`` and ``idd_per_input_low_na`` for every cell. Open for wg_rxnor2_1, which is not drawn yet (``library:case:nor_partial_static``).
+     - The static bench prints ``idd_per_input_na`` and ``idd_per_input_low_na`` for every cell, and ``tests/test_review_cases.py`` keeps the NOR case. wg_rxnor2_1 is not drawn yet, and its pending row carries the rule that its rows must hold on that figure.
    * - C2
-     - Three-point setup and hold tables interpolate across the receiver's bend.
+     - Three-point setup and hold tables interpolate across the receiver's bend. The bend is there. At tt with 2.3 fF on Y, wg_rxinv_1's rise delay is 352.8 ps with a 200 ps input ramp, where a straight line between the 10 ps and 500 ps ramps gives 361.4 ps, and its fall delay is 105.2 ps against 101.2 ps (commit 839ac35, ``pytest -s tests/test_review_cases.py``). A setup or hold table built on three slews would carry such an error with one sign or the other.
      - serious
      - Setup, hold and clock-gating tables of receiver pins get the seven data slews of the delay tables, with a direct simulation between grid slews.
-     - Open for the characteriser (``library:case:constraint_slews``).
+     - Open for the characteriser, which is not written yet. The rule is in the reason of the ``wg:arcs`` row of ``signoff/pending``, and ``tests/test_review_cases.py`` keeps the ramp sweep.
