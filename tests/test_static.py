@@ -147,34 +147,14 @@ def test_measure_with_a_fake_simulator(corner):
     assert values["idd_low_na"] == pytest.approx(0.0534)
 
 
-def set_environment(monkeypatch, tmp_path, output):
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    fake = binary / "ngspice"
-    fake.write_text("#!/bin/sh\ncat \"$FAKE_NGSPICE_OUTPUT\"\n")
-    fake.chmod(0o755)
-    printed = tmp_path / "printed.txt"
-    printed.write_text(output)
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt wg_rxinv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    monkeypatch.setenv("PATH", f"{binary}:/usr/bin:/bin")
-    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(printed))
-    for key, value in {"CORNER": "tt_025C_1v80", "VDD": "1.8", "VDDL": "1.2",
-                       "TEMP": "25", "HEADER": str(header), "NETLIST": str(netlist),
-                       "DIR": str(tmp_path / "run")}.items():
-        monkeypatch.setenv(f"SIGNOFF_{key}", value)
-
-
 @pytest.mark.parametrize("output, message", [
     ("", "figure 'early0' was not printed"),
     ("early0 = -1e-12\nlate0 = failed\n", "not a number"),
     ("early0 = -1e-12\nlate0 = -1e-12\nearly1 = -1e-12\n", "'late1' was not printed"),
     ("Error: no such vector vh0#branch\n", "no such vector"),
 ])
-def test_bad_ngspice_output_fails_the_bench(monkeypatch, tmp_path, capsys, output, message):
-    set_environment(monkeypatch, tmp_path, output)
+def test_bad_ngspice_output_fails_the_bench(capsys, output, message, fake_signoff):
+    fake_signoff(output)
     status = main("static", measure, ["wg_rxinv_1"])
     captured = capsys.readouterr()
     print(captured.err)
@@ -183,15 +163,15 @@ def test_bad_ngspice_output_fails_the_bench(monkeypatch, tmp_path, capsys, outpu
     assert "idd_na" not in captured.out
 
 
-def test_missing_environment_fails(monkeypatch, tmp_path, capsys):
-    set_environment(monkeypatch, tmp_path, "")
+def test_missing_environment_fails(monkeypatch, capsys, fake_signoff):
+    fake_signoff("")
     monkeypatch.delenv("SIGNOFF_HEADER")
     assert main("static", measure, ["wg_rxinv_1"]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
 
 
-def test_unknown_cell_fails(monkeypatch, tmp_path, capsys):
-    set_environment(monkeypatch, tmp_path, "")
+def test_unknown_cell_fails(capsys, fake_signoff):
+    fake_signoff("")
     assert main("static", measure, ["wg_nosuch_1"]) == 2
     assert "no bench description for cell 'wg_nosuch_1'" in capsys.readouterr().err
     with pytest.raises(UnknownCell, match="known cells: wg_rxinv_1"):

@@ -198,33 +198,13 @@ def test_measure_fails_at_the_stated_vddl(corner):
         measure(INVERTER, corner, runner=inverter_runner(1300))
 
 
-def set_environment(monkeypatch, tmp_path, output):
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    fake = binary / "ngspice"
-    fake.write_text("#!/bin/sh\ncat \"$FAKE_NGSPICE_OUTPUT\"\n")
-    fake.chmod(0o755)
-    printed = tmp_path / "printed.txt"
-    printed.write_text(output)
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt wg_rxinv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    monkeypatch.setenv("PATH", f"{binary}:/usr/bin:/bin")
-    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(printed))
-    for key, value in {"CORNER": "tt_025C_1v80", "VDD": "1.8", "VDDL": "1.2",
-                       "TEMP": "25", "HEADER": str(header), "NETLIST": str(netlist),
-                       "DIR": str(tmp_path / "run")}.items():
-        monkeypatch.setenv(f"SIGNOFF_{key}", value)
-
-
 @pytest.mark.parametrize("output, message", [
     ("", "figure 'y_end0' was not printed"),
     ("y_end0 = failed\n", "not a number"),
     ("Error: unknown subckt: xdut a 0 0 vpwr vpwr y wg_rxinv_1\n", "unknown subckt"),
 ])
-def test_bad_ngspice_output_fails_the_bench(monkeypatch, tmp_path, capsys, output, message):
-    set_environment(monkeypatch, tmp_path, output)
+def test_bad_ngspice_output_fails_the_bench(capsys, output, message, fake_signoff):
+    fake_signoff(output)
     status = main("vddl_limit", measure, ["wg_rxinv_1"])
     captured = capsys.readouterr()
     print(captured.err)
@@ -233,8 +213,8 @@ def test_bad_ngspice_output_fails_the_bench(monkeypatch, tmp_path, capsys, outpu
     assert "vddl_limit_v" not in captured.out
 
 
-def test_unknown_cell_fails(monkeypatch, tmp_path, capsys):
-    set_environment(monkeypatch, tmp_path, "")
+def test_unknown_cell_fails(capsys, fake_signoff):
+    fake_signoff("")
     status = main("vddl_limit", measure, ["wg_nosuch_1"])
     error = capsys.readouterr().err
     assert status == 2

@@ -1,12 +1,11 @@
 """GDS writer"""
 
-import contextlib
 import datetime
-import os
 
 import gdstk
 
 from .geometry import Polygon, Rect
+from .output import write_atomically
 from .tech import LABEL_LAYERS, LAYERS, PIN_LAYERS, on_track, um
 
 # text layer of the kit's cell-name comment
@@ -57,15 +56,7 @@ def gds_cell(cell):
 
 
 def write(cell, path):
-    """Write one cell to a GDS file, through a temporary name."""
+    """Write one cell to a GDS file."""
     library = gdstk.Library("wadegate", unit=1e-6, precision=1e-9)
     library.add(gds_cell(cell))
-    temporary = f"{path}.part"
-    try:
-        library.write_gds(temporary, timestamp=FIXED_TIME)
-        os.replace(temporary, path)
-    except BaseException:
-        # a failed write must not leave a partial view behind
-        with contextlib.suppress(FileNotFoundError):
-            os.remove(temporary)
-        raise
+    write_atomically(path, lambda temporary: library.write_gds(temporary, timestamp=FIXED_TIME))

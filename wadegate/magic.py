@@ -1,11 +1,9 @@
 """Magic .mag writer"""
 
-import contextlib
-import os
-
 import numpy as np
 
 from .geometry import Polygon
+from .output import write_text
 from .tech import GRID
 
 # Magic counts in half-lambda steps of 5 nm with 'magscale 1 2'
@@ -151,14 +149,4 @@ def mag_text(cell):
 
 
 def write(cell, path):
-    text = mag_text(cell)
-    temporary = f"{path}.part"
-    try:
-        with open(temporary, "w") as handle:
-            handle.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        # a failed write must not leave a partial view behind
-        with contextlib.suppress(FileNotFoundError):
-            os.remove(temporary)
-        raise
+    write_text(path, mag_text(cell))

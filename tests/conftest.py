@@ -1,0 +1,31 @@
+"""Shared test fixtures"""
+
+import pytest
+
+
+@pytest.fixture
+def fake_signoff(monkeypatch, tmp_path):
+    """Set the SIGNOFF_* variables of one tt run and put a fake ngspice on PATH.
+
+    The returned function takes the text that the fake ngspice prints.
+    """
+    def set_output(output):
+        binary = tmp_path / "bin"
+        binary.mkdir(exist_ok=True)
+        fake = binary / "ngspice"
+        fake.write_text("#!/bin/sh\ncat \"$FAKE_NGSPICE_OUTPUT\"\n")
+        fake.chmod(0o755)
+        printed = tmp_path / "printed.txt"
+        printed.write_text(output)
+        header = tmp_path / "header.spice"
+        header.write_text(".temp 25\n")
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(".subckt wg_rxinv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+        monkeypatch.setenv("PATH", f"{binary}:/usr/bin:/bin")
+        monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(printed))
+        for key, value in {"CORNER": "tt_025C_1v80", "VDD": "1.8", "VDDL": "1.2",
+                           "TEMP": "25", "HEADER": str(header), "NETLIST": str(netlist),
+                           "DIR": str(tmp_path / "run")}.items():
+            monkeypatch.setenv(f"SIGNOFF_{key}", value)
+
+    return set_output
