@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from wadegate.characterise import devbin
 from wadegate.characterise.ngspice import model_lib_line, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +21,9 @@ VDD, VDDL = 1.8, 1.2
 RELATIVE = 0.05
 FLOOR_NA = 1e-3
 LIMIT_MV = 20
+
+# the cell's drain junctions and wiring come on top of the bare device
+DEVICE_RELATIVE = 0.2
 
 
 def agrees(bench, reference, relative=RELATIVE, floor=FLOOR_NA):
@@ -138,3 +142,16 @@ def test_vddl_limit_against_transfer_curve(header, reference, tmp_path):
     assert abs(limit_mv - curve_mv) <= LIMIT_MV
     assert bench["works_below"] == 0
     assert bench["margin_v"] == pytest.approx((round(VDDL * 1000) - limit_mv) / 1000)
+
+
+@pytest.mark.sim
+def test_device_bin_leakage_against_the_cell(reference, tmp_path):
+    """The bare pull-up of the sweep against the extracted cell, which adds its junctions."""
+    pullup = devbin.Device("pullup", devbin.HVT, 0.42, 0.75)
+    tt = next(corner for corner in devbin.CORNERS if corner.section == "tt")
+    point = devbin.run_corner(tt, [pullup], tmp_path).points[pullup.key]
+    assert point.error is None, point.error
+    for figure, cell in (("lk", reference["idd_op"]), ("lk95", reference["idd_low_op"])):
+        print(f"{figure}: sweep {point.figures[figure] * 1e9:.5g} nA, cell {cell * 1e9:.5g} nA")
+        assert agrees(point.figures[figure], cell, relative=DEVICE_RELATIVE, floor=0)
+    assert point.figures["lk95"] > 2 * point.figures["lk"]
