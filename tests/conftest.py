@@ -1,5 +1,8 @@
 """Shared test fixtures"""
 
+import sys
+from pathlib import Path
+
 import pytest
 
 
@@ -29,3 +32,15 @@ def fake_signoff(monkeypatch, tmp_path):
             monkeypatch.setenv(f"SIGNOFF_{key}", value)
 
     return set_output
+
+
+@pytest.fixture
+def stand_in_ngspice(tmp_path):
+    """A folder holding tests/cases/fake_ngspice.py as an ngspice executable."""
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    executable = folder / "ngspice"
+    source = (Path(__file__).parent / "cases" / "fake_ngspice.py").read_text()
+    executable.write_text(f"#!{sys.executable}\n{source}")
+    executable.chmod(0o755)
+    return folder

@@ -1,7 +1,5 @@
 """Device-bin sweep tests"""
 
-import stat
-import sys
 from pathlib import Path
 
 import pytest
@@ -237,13 +235,8 @@ def test_deck_biases_and_stack_wiring():
 # ------------------------------------------------------------ the sweep, with a fake ngspice
 
 @pytest.fixture
-def fake_env(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    exe = bin_dir / "ngspice"
-    src = (ROOT / "tests" / "cases" / "fake_ngspice.py").read_text()
-    exe.write_text(f"#!{sys.executable}\n{src}")
-    exe.chmod(exe.stat().st_mode | stat.S_IXUSR)
+def fake_env(tmp_path, monkeypatch, stand_in_ngspice):
+    bin_dir = stand_in_ngspice
     lib = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     lib.parent.mkdir(parents=True)
     lib.write_text("* fake\n")

@@ -1,8 +1,6 @@
 """ngspice runner tests"""
 
 import shutil
-import stat
-import sys
 from pathlib import Path
 
 import pytest
@@ -92,18 +90,8 @@ def test_missing_binary_names_ngspice(tmp_path, monkeypatch):
         run_deck("* r\nR1 a 0 1\n.end\n", tmp_path, ["x"])
 
 
-def _fake_ngspice(tmp_path):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    exe = bin_dir / "ngspice"
-    src = (ROOT / "tests" / "cases" / "fake_ngspice.py").read_text()
-    exe.write_text(f"#!{sys.executable}\n{src}")
-    exe.chmod(exe.stat().st_mode | stat.S_IXUSR)
-    return bin_dir
-
-
-def test_count_guard_stops_a_flood(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(_fake_ngspice(tmp_path)))
+def test_count_guard_stops_a_flood(tmp_path, monkeypatch, stand_in_ngspice):
+    monkeypatch.setenv("PATH", str(stand_in_ngspice))
     monkeypatch.setenv("FAKE_FLOOD", "5000")
     with pytest.raises(NgspiceRunError, match="count guard"):
         run_deck("* x\n.end\n", tmp_path / "run", [], name="flood", max_output_lines=100)
