@@ -103,7 +103,7 @@ def polygon_cell():
 
 
 def test_inverter_mag_matches_gds(tmp_path):
-    cell = rxinv.build()
+    cell = rxinv.cells()["wg_rxinv_1"]
     reference_gds, areas = compare(cell, cell, tmp_path)
     for name, polygons in layer_polygons(reference_gds).items():
         assert polygons, f"no {name} in the GDS view, the comparison would be empty"
@@ -111,7 +111,7 @@ def test_inverter_mag_matches_gds(tmp_path):
 
 
 def test_moved_li1_shape_shows_on_li1(tmp_path):
-    cell = rxinv.build()
+    cell = rxinv.cells()["wg_rxinv_1"]
     moved = shifted_pin(cell, "A", SHIFT)
     assert moved.port_named("A").shapes[0].x0 == cell.port_named("A").shapes[0].x0 + SHIFT
 
@@ -142,7 +142,7 @@ def test_missing_mag_fails_clearly(tmp_path):
 
 
 def test_garbled_mag_fails_clearly(tmp_path):
-    gds.write(rxinv.build(), tmp_path / "reference.gds")
+    gds.write(rxinv.cells()["wg_rxinv_1"], tmp_path / "reference.gds")
     (tmp_path / "wg_rxinv_1.mag").write_text("magic\ntech sky130A\nrect 0 0 oops\n")
     with pytest.raises(pytest.fail.Exception, match="no drawn geometry"):
         xor_areas(tmp_path / "reference.gds", run_magic("wg_rxinv_1", tmp_path))

@@ -59,9 +59,16 @@ def off_grid(cell):
     return [shape for shape, value in values if value % GRID]
 
 
-@pytest.fixture(scope="module")
-def inverter():
-    return rxinv.build()
+# the library's inverter and a two-finger variant of the generator
+VARIANTS = {
+    "wg_rxinv_1": rxinv.SIZES["wg_rxinv_1"],
+    "wg_rxinv_twofinger": rxinv.Sizes(nmos_width=0.65, nmos_fingers=2, pmos_width=0.64, pmos_length=1.0),
+}
+
+
+@pytest.fixture(scope="module", params=sorted(VARIANTS))
+def inverter(request):
+    return rxinv.build(request.param, VARIANTS[request.param])
 
 
 # row table

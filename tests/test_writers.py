@@ -54,7 +54,7 @@ def polygon_cell():
 
 @pytest.fixture(scope="module")
 def inverter():
-    return rxinv.build()
+    return rxinv.cells()["wg_rxinv_1"]
 
 
 @pytest.fixture(scope="module")
@@ -121,7 +121,7 @@ def test_gds_polygon_reads_back(tmp_path):
 def test_gds_rewrite_is_byte_identical(inverter, tmp_path):
     first, second = tmp_path / "first.gds", tmp_path / "second.gds"
     gds.write(inverter, first)
-    gds.write(rxinv.build(), second)
+    gds.write(rxinv.cells()["wg_rxinv_1"], second)
     assert first.read_bytes() == second.read_bytes()
 
 

@@ -16,14 +16,16 @@ LI_VGND_TOP = 85
 LI_VPWR_BOTTOM = 2635
 PDIFF_LOWEST = 1485
 
+# a via on the track must land mostly on the output strip
+TRACK_INSET = 40
+
 
 @dataclass(frozen=True)
 class Sizes:
-    nmos_width: float = 0.65
-    nmos_fingers: int = 1
-    pmos_width: float = 0.64
-    pmos_length: float = 1.0
-    pmos_stack: int = 1
+    nmos_width: float
+    nmos_fingers: int
+    pmos_width: float
+    pmos_length: float
 
 
 def track_x_near(x, lowest, highest):
@@ -36,7 +38,19 @@ def track_x_near(x, lowest, highest):
     return None
 
 
-def build(name="wg_rxinv_1", sizes=Sizes()):
+def output_shift(name, output_x, slack):
+    """Shift nearest the centre that puts a track under the output column."""
+    half = RULES["li_width"] // 2 - TRACK_INSET
+    centre = slack // 2 // 5 * 5
+    for shift in sorted(range(0, slack + 1, 5), key=lambda value: abs(value - centre)):
+        low, high = output_x + shift - half, output_x + shift + half
+        track = TRACK_X0 + -(-(low - TRACK_X0) // TRACK_PITCH_X) * TRACK_PITCH_X
+        if track <= high:
+            return shift
+    raise ValueError(f"{name}: no placement puts the output on a track")
+
+
+def build(name, sizes):
     """Draw the receiver inverter."""
     gate = RULES["poly_width"]
     reach = RULES["licon_gate_space"] + RULES["licon_size"] // 2
@@ -52,15 +66,10 @@ def build(name="wg_rxinv_1", sizes=Sizes()):
         raise ValueError(f"{name}: {sizes.nmos_fingers} nmos fingers are not drawn")
 
     # pull-up columns from the left edge
-    pmos_span = sizes.pmos_stack * pmos_length + (sizes.pmos_stack - 1) * RULES["poly_space"]
     vpwr_x = EDGE_MARGIN + column_to_edge
     pgate_left = vpwr_x + reach
-    output_x = pgate_left + pmos_span + reach
-    pgates = []
-    left = pgate_left
-    for _ in range(sizes.pmos_stack):
-        pgates.append((left, left + pmos_length))
-        left += pmos_length + RULES["poly_space"]
+    output_x = pgate_left + pmos_length + reach
+    pgates = [(pgate_left, pgate_left + pmos_length)]
 
     # pull-down columns, right-aligned under the pull-up
     pitch = 2 * reach + gate
@@ -76,7 +85,7 @@ def build(name="wg_rxinv_1", sizes=Sizes()):
     right = max(output_x, max(vgnd_xs)) + column_to_edge + EDGE_MARGIN
     sites = -(-right // TRACK_PITCH_X)
     cell = single_height(name, sites)
-    shift = ((cell.width - right) // 2) // 5 * 5
+    shift = output_shift(name, output_x, cell.width - right)
 
     def at(x):
         return x + shift
@@ -102,7 +111,7 @@ def build(name="wg_rxinv_1", sizes=Sizes()):
     half = RULES["li_width"] // 2
     highest = at(drain_x) - half - RULES["li_space"] - contact_half
     lowest = LI_EDGE + contact_half
-    input_x = track_x_near(at(pgate_left + pmos_span // 2), lowest, highest)
+    input_x = track_x_near(at(pgate_left + pmos_length // 2), lowest, highest)
     if input_x is None:
         raise ValueError(f"{name}: no track for the input contact")
     _, pad, landing = devices.gate_poly_contact(cell, input_x, POLYCONT_Y)
@@ -130,8 +139,6 @@ def build(name="wg_rxinv_1", sizes=Sizes()):
         output = [cell.rect("li1", at(output_x) - half, bottom, at(output_x) + half, top)]
     else:
         jog = (landing.y1 + RULES["li_space"], landing.y1 + RULES["li_space"] + RULES["li_width"])
-        if jog[1] + RULES["li_space"] > top_cuts[0].y0 - end and pdiff[0] < jog[1]:
-            raise ValueError(f"{name}: no room for the output jog")
         output = [
             cell.rect("li1", at(drain_x) - half, bottom, at(drain_x) + half, jog[1]),
             cell.rect("li1", at(drain_x) - half, jog[0], at(output_x) + half, jog[1]),
@@ -139,10 +146,9 @@ def build(name="wg_rxinv_1", sizes=Sizes()):
         ]
 
     # antenna areas for the LEF, in um2
-    gate_area = sum(x1 - x0 for x0, x1 in pgates) * pmos_width + len(ngates) * gate * nmos_width
-    drain_area = (reach + column_to_edge) * (pmos_width + nmos_width * (1 if sizes.nmos_fingers == 1 else 0))
-    if sizes.nmos_fingers == 2:
-        drain_area += 2 * reach * nmos_width
+    gate_area = pmos_length * pmos_width + len(ngates) * gate * nmos_width
+    nmos_drain = reach + column_to_edge if sizes.nmos_fingers == 1 else 2 * reach
+    drain_area = (reach + column_to_edge) * pmos_width + nmos_drain * nmos_width
     cell.antenna = {"A": {"gate": gate_area / 1e6}, "Y": {"diff": drain_area / 1e6}}
 
     # ports
