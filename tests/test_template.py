@@ -59,10 +59,10 @@ def off_grid(cell):
     return [shape for shape, value in values if value % GRID]
 
 
-# the library's inverter and a two-finger variant of the generator
+# the library's inverter and the generator at the plan's first pull-up size
 VARIANTS = {
     "wg_rxinv_1": rxinv.SIZES["wg_rxinv_1"],
-    "wg_rxinv_twofinger": rxinv.Sizes(nmos_width=0.65, nmos_fingers=2, pmos_width=0.64, pmos_length=1.0),
+    "wg_rxinv_long": rxinv.Sizes(nmos_width=0.65, pmos_width=0.64, pmos_length=1.0),
 }
 
 
