@@ -4,11 +4,12 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG = signoff/wg.toml
 CELLS = wg_rxinv_1
+JOBS ?= 2
 VENV = .venv/installed
 
-.PHONY: all venv layout views extract test test-sim signoff check tools clean
+.PHONY: all venv layout views extract lib test test-sim signoff check tools clean
 
-all: layout extract
+all: layout extract lib
 
 # environment
 venv: $(VENV)
@@ -27,11 +28,16 @@ tools:
 layout: $(VENV)
 	$(PYTHON) -m wadegate.build --out build $(CELLS)
 
-views: layout
+views: layout lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 
 extract: layout tools
 	$(SIGNOFF) extract $(CONFIG)
+
+# timing and power views
+lib: extract
+	$(PYTHON) -m wadegate.characterise --jobs $(JOBS) $(CELLS)
 
 # tests
 test: $(VENV)
@@ -41,7 +47,7 @@ test-sim: extract
 	$(PYTHON) -m pytest -q -m sim tests
 
 # sign-off
-signoff: extract
+signoff: extract lib
 	$(SIGNOFF) run $(CONFIG)
 
 check: test test-sim signoff

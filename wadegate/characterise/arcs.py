@@ -1,0 +1,282 @@
+"""Timing, power and leakage decks of one cell at one corner"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+from wadegate.benches import SUPPLY_PORTS, instance, subckt_ports
+from wadegate.characterise.cells import Arc, LibertyCell, Quiet, SLEWS
+from wadegate.characterise.corners import Corner
+from wadegate.characterise.ngspice import run_deck
+
+START = 0.1e-9
+STEP_CAP = 10e-12
+SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
+
+# The weakest pull-up (two 0.42/0.75 hvt devices in series at ss) needs
+# about 0.6 ns per fF to settle, so the run after the ramp is twice that.
+TAIL_BASE = 1.5e-9
+TAIL_PER_FARAD = 1.2e-9 / 1e-15
+SETTLED = 0.01  # output within 1% of VDDH of its rail at the end
+
+# leakage runs need ngspice's junction gmin out of the way
+LEAKAGE_OPTIONS = "option gmin=1e-15 abstol=1e-15"
+
+MIDDLE = 3
+
+
+class CharacteriseError(RuntimeError):
+    """A cell cannot be characterised, or a run gave an untrustworthy figure."""
+
+
+@dataclass
+class ArcTables:
+    arc: Arc
+    delay: dict = field(default_factory=dict)       # output edge -> slews x loads, ns
+    transition: dict = field(default_factory=dict)  # output edge -> slews x loads, ns
+    energy: dict = field(default_factory=dict)      # output edge -> slews x loads, pJ
+
+
+@dataclass
+class Results:
+    cell: LibertyCell
+    corner: Corner
+    arcs: list
+    quiet: dict          # (pin, input edge) -> energy per slew, pJ, worst side state
+    capacitance: dict    # (pin, input edge) -> pF
+    leakage: list        # (vector, nW)
+
+    @property
+    def cell_leakage(self) -> float:
+        return float(np.mean([value for _, value in self.leakage]))
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient: an input edge at one slew into one load."""
+
+    label: str
+    pin: str
+    rises: bool
+    side: tuple
+    slew: float       # ns
+    load: float       # pF on the observed output
+    output: str | None
+    output_rises: bool | None
+
+    @property
+    def ramp(self) -> float:
+        return self.slew * 1e-9 / SLEW_SPAN
+
+    @property
+    def stop(self) -> float:
+        return START + self.ramp + TAIL_BASE + TAIL_PER_FARAD * self.load * 1e-12
+
+    @property
+    def end(self) -> float:
+        """Last time that every measure can reach."""
+        return self.stop - 1e-12
+
+    @property
+    def middle(self) -> float:
+        return START + self.ramp / 2
+
+
+def runs_of(cell: LibertyCell) -> tuple[list[Run], list[Run]]:
+    """Transients for every arc edge and grid point, and for every quiet edge."""
+    timed = []
+    for number, arc in enumerate(cell.arcs()):
+        for rises in (True, False):
+            for i, slew in enumerate(SLEWS):
+                for j, load in enumerate(cell.loads):
+                    timed.append(Run(f"a{number}{'r' if rises else 'f'}_{i}_{j}", arc.pin, rises,
+                                     arc.side, slew, load, arc.output, arc.output_edge(rises) == "rise"))
+    quiet = []
+    for number, edge in enumerate(cell.quiet_edges()):
+        for rises in (True, False):
+            for i, slew in enumerate(SLEWS):
+                quiet.append(Run(f"q{number}{'r' if rises else 'f'}_{i}", edge.pin, rises,
+                                 edge.side, slew, cell.loads[MIDDLE], None, None))
+    return timed, quiet
+
+
+def source_name(pin: str) -> str:
+    return f"v{pin.lower()}"
+
+
+def pulse(low: float, high: float, rises: bool, ramp: float) -> str:
+    first, second = (low, high) if rises else (high, low)
+    return (f"[ {first:.6g} {second:.6g} {START:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]")
+
+
+def measures(run: Run, cell: LibertyCell, corner: Corner) -> tuple[list[str], list[str]]:
+    vdd = corner.vdd
+    swing = cell.swing(run.pin, vdd, corner.vddl)
+    node = run.pin.lower()
+    edge = "rise" if run.rises else "fall"
+    lines, names = [], []
+
+    def meas(name: str, text: str) -> None:
+        lines.append(f"meas tran {name}_{run.label} {text}")
+        names.append(f"{name}_{run.label}")
+
+    if run.output is not None:
+        out = run.output.lower()
+        out_edge = "rise" if run.output_rises else "fall"
+        low, high = (0.2, 0.8) if run.output_rises else (0.8, 0.2)
+        meas("d", f"trig v({node}) val={swing / 2:.6g} {edge}=1 targ v({out}) val={vdd / 2:.6g} {out_edge}=1")
+        meas("t", f"trig v({out}) val={low * vdd:.6g} {out_edge}=1 targ v({out}) val={high * vdd:.6g} {out_edge}=1")
+        meas("e", f"find v({out}) at={run.end:.6g}")
+    meas("q", f"integ i(vh) from=0 to={run.end:.6g}")
+    meas("qi", f"integ i({source_name(run.pin)}) from=0 to={run.end:.6g}")
+    return lines, names
+
+
+def deck(cell: LibertyCell, corner: Corner, header: str, netlist: str,
+         ports: list[str]) -> tuple[str, list[str], list[Run], list[Run], list[dict]]:
+    timed, quiet = runs_of(cell)
+    vectors = cell.vectors()
+    lines = [f"* characterisation of {cell.name} at {corner.name}", header.rstrip(),
+             f".include {netlist}", f"vh vpwr 0 {corner.vdd:.6g}"]
+    nets = {port: ("vpwr" if net == "supply" else net) for port, net in SUPPLY_PORTS.items()}
+    for pin in cell.cell.all_inputs:
+        lines.append(f"{source_name(pin)} {pin.lower()} 0 pulse(0 0 {START:.6g} 1n 1n 1 2)")
+        nets[pin] = pin.lower()
+    for output in cell.cell.outputs:
+        lines.append(f"c{output.lower()} {output.lower()} 0 {cell.loads[MIDDLE]:.6g}p")
+        nets[output] = output.lower()
+    lines.append(instance("dut", cell.cell, ports, nets))
+
+    # transients
+    want = []
+    lines += [".control", "set num_threads=1"]
+    for run in timed + quiet:
+        for pin in cell.cell.all_inputs:
+            swing = cell.swing(pin, corner.vdd, corner.vddl)
+            if pin == run.pin:
+                shape = pulse(0.0, swing, run.rises, run.ramp)
+            else:
+                level = dict(run.side)[pin] * swing
+                shape = pulse(level, level, True, 1e-9)
+            lines.append(f"alter @{source_name(pin)}[pulse] = {shape}")
+        for output in cell.cell.outputs:
+            load = run.load if output == run.output else cell.loads[MIDDLE]
+            lines.append(f"alter c{output.lower()} {load * 1e-12:.6g}")
+        lines.append(f"tran {STEP_CAP:.6g} {run.stop:.6g} 0 {STEP_CAP:.6g}")
+        text, names = measures(run, cell, corner)
+        lines += text
+        want += names
+        lines.append("destroy all")
+
+    # leakage, one operating point per input vector
+    lines.append(LEAKAGE_OPTIONS)
+    for number, vector in enumerate(vectors):
+        for pin, bit in vector.items():
+            level = bit * cell.swing(pin, corner.vdd, corner.vddl)
+            lines.append(f"alter @{source_name(pin)}[pulse] = {pulse(level, level, True, 1e-9)}")
+        lines += ["op", "let leakage = -i(vh)", f"echo \"leak_{number} = $&leakage\""]
+        want.append(f"leak_{number}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), want, timed, quiet, vectors
+
+
+def figure(name: str, printed: dict, run: Run) -> float:
+    try:
+        return printed[f"{name}_{run.label}".lower()]
+    except KeyError:
+        raise CharacteriseError(f"ngspice printed no {name}_{run.label}") from None
+
+
+def energy(run: Run, printed: dict, corner: Corner, leakage: Callable[[dict], float]) -> float:
+    """VDDH energy of one edge less leakage, and less C VDDH^2 on a rising output, in pJ.
+
+    The leakage currents come from the operating points of the start and end
+    vectors, because a capacitor current read at the last time point of a
+    transient is noise of several microamperes.
+    """
+    charge = -figure("q", printed, run)
+    side = dict(run.side)
+    before = leakage({**side, run.pin: 0 if run.rises else 1})
+    after = leakage({**side, run.pin: 1 if run.rises else 0})
+    leaked = before * run.middle + after * (run.end - run.middle)
+    value = (charge - leaked) * corner.vdd
+    if run.output_rises:
+        value -= run.load * 1e-12 * corner.vdd ** 2
+    return value * 1e12
+
+
+def check_settled(run: Run, printed: dict, corner: Corner) -> None:
+    final = figure("e", printed, run)
+    rail = corner.vdd if run.output_rises else 0.0
+    if abs(final - rail) > SETTLED * corner.vdd:
+        raise CharacteriseError(f"run {run.label} ({run.pin} {'rise' if run.rises else 'fall'}, "
+                                f"slew {run.slew} ns, load {run.load} pF): {run.output} is at "
+                                f"{final:.3f} V after {run.stop * 1e9:.2f} ns, not settled")
+
+
+def collect(cell: LibertyCell, corner: Corner, printed: dict, timed: list[Run],
+            quiet: list[Run], vectors: list[dict]) -> Results:
+    currents = []
+    for number, vector in enumerate(vectors):
+        try:
+            currents.append((vector, printed[f"leak_{number}"]))
+        except KeyError:
+            raise CharacteriseError(f"ngspice printed no leak_{number}") from None
+
+    def leakage_current(vector: dict) -> float:
+        for known, current in currents:
+            if known == vector:
+                return current
+        raise CharacteriseError(f"{cell.name}: no leakage run for {vector}")
+
+    shape = (len(SLEWS), len(cell.loads))
+    arcs = []
+    for number, arc in enumerate(cell.arcs()):
+        tables = ArcTables(arc)
+        for rises in (True, False):
+            edge = arc.output_edge(rises)
+            delay, transition, energies = (np.zeros(shape) for _ in range(3))
+            for run in timed:
+                if not run.label.startswith(f"a{number}{'r' if rises else 'f'}_"):
+                    continue
+                i, j = (int(part) for part in run.label.split("_")[1:])
+                check_settled(run, printed, corner)
+                delay[i, j] = figure("d", printed, run) * 1e9
+                transition[i, j] = figure("t", printed, run) * 1e9
+                energies[i, j] = energy(run, printed, corner, leakage_current)
+            tables.delay[edge], tables.transition[edge], tables.energy[edge] = delay, transition, energies
+        arcs.append(tables)
+
+    # input capacitance from the charge of a middle-slew edge into a middle load
+    capacitance: dict = {}
+    for run in timed:
+        if run.label.endswith(f"_{MIDDLE}_{MIDDLE}"):
+            swing = cell.swing(run.pin, corner.vdd, corner.vddl)
+            value = abs(figure("qi", printed, run)) / swing * 1e12
+            key = (run.pin, "rise" if run.rises else "fall")
+            capacitance[key] = max(capacitance.get(key, 0.0), value)
+
+    quiet_energy: dict = {}
+    for run in quiet:
+        key = (run.pin, "rise" if run.rises else "fall")
+        i = int(run.label.split("_")[1])
+        values = quiet_energy.setdefault(key, np.full(len(SLEWS), -np.inf))
+        values[i] = max(values[i], energy(run, printed, corner, leakage_current))
+
+    leakage = [(vector, current * corner.vdd * 1e9) for vector, current in currents]
+    return Results(cell, corner, arcs, quiet_energy, capacitance, leakage)
+
+
+def characterise(cell: LibertyCell, corner: Corner, header: str, netlist, run_dir,
+                 runner: Callable = run_deck) -> Results:
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise CharacteriseError(f"{cell.name}: netlist {netlist} is missing; run `make extract` first")
+    ports = subckt_ports(netlist.read_text(), cell.name)
+    deck_text, want, timed, quiet, vectors = deck(cell, corner, header, str(netlist), ports)
+    printed = runner(deck_text, run_dir, want, name=f"{cell.name}")
+    return collect(cell, corner, printed, timed, quiet, vectors)

@@ -1,0 +1,101 @@
+"""Cells as the characteriser sees them"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from itertools import product
+
+from wadegate.benches.cells import Cell, lookup
+
+# Liberty functions, checked against the bench logic by the tests
+FUNCTIONS = {
+    "wg_rxinv_1": {"Y": "(!A)"},
+    "wg_rxnor2_1": {"Y": "(!A&!B)"},
+}
+
+# kit grid of input slews (ns), 20% to 80%
+SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+
+# output loads (pF), 0.5 fF to the cell's max_capacitance in equal ratios
+LOADS_1 = tuple(round(0.0005 * 40 ** (index / 6), 7) for index in range(7))
+
+MAX_CAPACITANCE = {"wg_rxinv_1": LOADS_1[-1], "wg_rxnor2_1": LOADS_1[-1]}
+
+
+class NotCharacterised(LookupError):
+    """The characteriser has no description of the cell."""
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    side: tuple[tuple[str, int], ...]
+    negative: bool
+
+    def output_edge(self, input_rises: bool) -> str:
+        return "rise" if input_rises != self.negative else "fall"
+
+
+@dataclass(frozen=True)
+class Quiet:
+    """An input edge that leaves every output where it was."""
+
+    pin: str
+    side: tuple[tuple[str, int], ...]
+
+
+@dataclass(frozen=True)
+class LibertyCell:
+    cell: Cell
+    functions: dict
+    loads: tuple[float, ...]
+
+    @property
+    def name(self) -> str:
+        return self.cell.name
+
+    def swing(self, pin: str, vdd: float, vddl: float) -> float:
+        return vddl if pin in self.cell.receivers else vdd
+
+    def vectors(self) -> list[dict[str, int]]:
+        names = self.cell.all_inputs
+        return [dict(zip(names, bits)) for bits in product((0, 1), repeat=len(names))]
+
+    def outputs_of(self, vector: dict[str, int]) -> dict[str, int]:
+        outputs, _ = self.cell.logic(vector, None)
+        return outputs
+
+    def arcs(self) -> list[Arc]:
+        """Every input edge that switches an output, one arc per side state."""
+        found = []
+        for pin in self.cell.all_inputs:
+            others = [name for name in self.cell.all_inputs if name != pin]
+            for bits in product((0, 1), repeat=len(others)):
+                side = tuple(zip(others, bits))
+                low = self.outputs_of({**dict(side), pin: 0})
+                high = self.outputs_of({**dict(side), pin: 1})
+                for output in self.cell.outputs:
+                    if low[output] != high[output]:
+                        found.append(Arc(pin, output, side, negative=high[output] < low[output]))
+        return found
+
+    def quiet_edges(self) -> list[Quiet]:
+        found = []
+        for pin in self.cell.all_inputs:
+            others = [name for name in self.cell.all_inputs if name != pin]
+            for bits in product((0, 1), repeat=len(others)):
+                side = tuple(zip(others, bits))
+                if self.outputs_of({**dict(side), pin: 0}) == self.outputs_of({**dict(side), pin: 1}):
+                    found.append(Quiet(pin, side))
+        return found
+
+
+def describe(name: str) -> LibertyCell:
+    if name not in FUNCTIONS:
+        raise NotCharacterised(f"the characteriser has no description of cell {name!r}; "
+                               f"known cells: {', '.join(sorted(FUNCTIONS))}")
+    cell = lookup(name)
+    if cell.sequential:
+        raise NotCharacterised(f"{name} is sequential, which the characteriser does not handle yet")
+    return LibertyCell(cell, FUNCTIONS[name], LOADS_1)

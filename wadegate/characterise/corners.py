@@ -1,0 +1,92 @@
+"""Characterisation corners and model headers"""
+
+from __future__ import annotations
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .ngspice import COMBINED_LIB, PdkError
+
+LIMITS = Path("signoff/wg.limits.toml")
+
+
+class CornerError(ValueError):
+    """The corner table cannot be read."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vddl: float
+    temp: float
+
+
+def read_corners(path: Path = LIMITS) -> list[Corner]:
+    """The corners of the locked limits file, in its order."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CornerError(f"corner file {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(name=entry["name"], process=entry["process"],
+                                  vdd=float(entry["vdd"]), vddl=float(entry["params"]["vddl"]),
+                                  temp=float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from None
+    if not corners:
+        raise CornerError(f"{path} names no [[corner]]")
+    return corners
+
+
+def corner_named(name: str, path: Path = LIMITS) -> Corner:
+    for corner in read_corners(path):
+        if corner.name == name:
+            return corner
+    raise CornerError(f"no corner {name!r} in {path}")
+
+
+def model_includes(process: str, pdk_root: str | None = None) -> list[str]:
+    """The .lib section of the kit's combined models as absolute .include lines.
+
+    ngspice reads the same files about twenty times faster through plain
+    includes than through .lib, and signoff's own header does the same.
+    """
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise PdkError("PDK_ROOT is not set; point it at the folder that holds sky130A/")
+    library = Path(root) / COMBINED_LIB
+    if not library.is_file():
+        raise PdkError(f"model library {library} not found (PDK_ROOT={root})")
+    if not re.fullmatch(r"[a-z]{2}", process):
+        raise PdkError(f"bad model section {process!r}")
+
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+            continue
+        if inside and words[:1] == [".endl"]:
+            return lines
+        if inside and words[:1] == [".include"]:
+            lines.append(f".include {library.parent / words[1]}")
+        elif inside and words[:1] == [".param"]:
+            lines.append(line.strip())
+    raise PdkError(f"{library} has no complete .lib {process} section")
+
+
+def header(corner: Corner, pdk_root: str | None = None) -> str:
+    lines = [f"* {corner.name}", *model_includes(corner.process, pdk_root),
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+             f".param vddl={corner.vddl:g}"]
+    return "\n".join(lines) + "\n"
