@@ -1,0 +1,328 @@
+"""Characteriser unit tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wadegate.benches.cells import lookup
+from wadegate.characterise import arcs, cells, corners, liberty
+from wadegate.characterise.arcs import ArcTables, CharacteriseError, Results, Run
+from wadegate.characterise.cells import Arc, LibertyCell
+from wadegate.characterise.ngspice import PdkError
+
+ROOT = Path(__file__).resolve().parents[1]
+TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
+SS = corners.Corner("ss_100C_1v60", "ss", 1.6, 1.0, 100.0)
+
+
+def liberty_eval(function, vector):
+    """Evaluate a Liberty function of &, | and ! in Python."""
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(eval(text, {}, dict(vector)))
+
+
+# corners
+
+def test_corners_come_from_the_locked_limits():
+    found = corners.read_corners(ROOT / "signoff" / "wg.limits.toml")
+    print([corner.name for corner in found])
+    assert found == [TT, SS]
+
+
+def test_missing_corner_file_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="missing"):
+        corners.read_corners(tmp_path / "none.toml")
+
+
+def test_garbled_corner_file_fails(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("[[corner]\nname = ")
+    with pytest.raises(corners.CornerError, match="bad.toml"):
+        corners.read_corners(path)
+
+
+def test_corner_without_vddl_fails(tmp_path):
+    path = tmp_path / "novddl.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    with pytest.raises(corners.CornerError, match="params"):
+        corners.read_corners(path)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(corners.CornerError, match="ff_n40C_1v95"):
+        corners.corner_named("ff_n40C_1v95", ROOT / "signoff" / "wg.limits.toml")
+
+
+def fake_kit(tmp_path, body):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(body)
+    return str(tmp_path)
+
+
+def test_model_section_becomes_absolute_includes(tmp_path):
+    root = fake_kit(tmp_path, ".lib ss\n.param corner_factor=1\n.include corners/ss.spice\n.endl ss\n"
+                              ".lib tt\n.include corners/tt.spice\n.endl tt\n")
+    lines = corners.model_includes("tt", root)
+    assert lines == [f".include {tmp_path}/sky130A/libs.tech/combined/corners/tt.spice"]
+    assert corners.model_includes("ss", root)[0] == ".param corner_factor=1"
+
+
+def test_model_section_without_end_fails(tmp_path):
+    root = fake_kit(tmp_path, ".lib tt\n.include corners/tt.spice\n")
+    with pytest.raises(PdkError, match="no complete .lib tt"):
+        corners.model_includes("tt", root)
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(PdkError, match="not found"):
+        corners.model_includes("tt", str(tmp_path))
+
+
+def test_header_sets_temperature_and_levels(tmp_path):
+    root = fake_kit(tmp_path, ".lib ss\n.include a.spice\n.endl ss\n")
+    text = corners.header(SS, root)
+    assert ".temp 100" in text and ".param vdd=1.6" in text and ".param vddl=1" in text
+
+
+# cells and arcs
+
+@pytest.mark.parametrize("name", sorted(cells.FUNCTIONS))
+def test_function_matches_the_bench_logic(name):
+    described = cells.describe(name)
+    for vector in described.vectors():
+        for output, function in described.functions.items():
+            assert liberty_eval(function, vector) == described.outputs_of(vector)[output], vector
+
+
+def test_inverter_has_one_negative_arc_and_no_quiet_edge():
+    described = cells.describe("wg_rxinv_1")
+    assert described.arcs() == [Arc("A", "Y", (), negative=True)]
+    assert described.quiet_edges() == []
+
+
+def test_nor_arcs_need_the_other_input_low():
+    described = cells.describe("wg_rxnor2_1")
+    assert described.arcs() == [Arc("A", "Y", (("B", 0),), True), Arc("B", "Y", (("A", 0),), True)]
+    assert [(edge.pin, edge.side) for edge in described.quiet_edges()] == [("A", (("B", 1),)),
+                                                                          ("B", (("A", 1),))]
+
+
+def test_receiver_swing():
+    described = cells.describe("wg_rxinv_1")
+    assert described.swing("A", 1.8, 1.2) == 1.2
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(cells.NotCharacterised, match="nokit_inv_1"):
+        cells.describe("nokit_inv_1")
+
+
+def test_loads_rise_in_equal_ratios_to_the_maximum():
+    ratios = np.diff(np.log(cells.LOADS_1))
+    assert cells.LOADS_1[0] == 0.0005 and cells.LOADS_1[-1] == 0.02
+    assert np.allclose(ratios, ratios[0], rtol=1e-3)
+
+
+# runs and deck
+
+def test_ramp_spans_the_slew_over_sixty_percent():
+    run = Run("x", "A", True, (), 0.6, 0.001, "Y", False)
+    assert run.ramp == pytest.approx(1e-9)
+
+
+def test_run_stops_later_for_a_larger_load():
+    light = Run("x", "A", True, (), 0.01, 0.0005, "Y", False)
+    heavy = Run("x", "A", True, (), 0.01, 0.02, "Y", False)
+    assert heavy.stop - light.stop == pytest.approx(arcs.TAIL_PER_FARAD * 0.0195e-12)
+
+
+def test_deck_caps_the_step_and_measures_each_point():
+    described = cells.describe("wg_rxinv_1")
+    text, want, timed, quiet, vectors = arcs.deck(described, TT, "* header", "/x/cell.spice",
+                                                  ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    assert len(timed) == 2 * 49 and not quiet and len(vectors) == 2
+    assert all(line.split()[1] == "1e-11" and line.split()[4] == "1e-11"
+               for line in text.splitlines() if line.startswith("tran "))
+    assert "meas tran d_a0r_3_4 trig v(a) val=0.6 rise=1 targ v(y) val=0.9 fall=1" in text
+    assert "meas tran t_a0f_0_0 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1" in text
+    assert len(want) == 2 * 49 * 5 + 2
+
+
+def printed_for(run, charge, extra=None):
+    figures = {f"q_{run.label}": -charge, "leak_0": 0.0, "leak_1": 0.0}
+    figures.update(extra or {})
+    return figures
+
+
+def no_leakage(vector):
+    return 0.0
+
+
+def test_energy_of_a_rising_output_drops_the_load():
+    """Hand figure: the supply gives C V plus 1 fC, so 1 fC times VDDH is left."""
+    run = Run("a0f_0_0", "A", False, (), 0.01, 0.01, "Y", True)
+    charge = 10e-15 * 1.8 + 1e-15
+    value = arcs.energy(run, printed_for(run, charge), TT, no_leakage)
+    assert value == pytest.approx(1.8e-3, rel=1e-6)
+
+
+def test_energy_of_a_falling_output_keeps_everything():
+    run = Run("a0r_0_0", "A", True, (), 0.01, 0.01, "Y", False)
+    value = arcs.energy(run, printed_for(run, 1e-15), TT, no_leakage)
+    assert value == pytest.approx(1.8e-3, rel=1e-6)
+
+
+def test_energy_drops_leakage_of_each_state():
+    run = Run("a0r_0_0", "A", True, (), 0.6, 0.0005, "Y", False)
+    currents = {0: 1e-9, 1: 3e-9}
+
+    def leakage(vector):
+        return currents[vector["A"]]
+
+    expected = (1e-15 - 1e-9 * run.middle - 3e-9 * (run.end - run.middle)) * 1.8e12
+    assert arcs.energy(run, printed_for(run, 1e-15), TT, leakage) == pytest.approx(expected)
+
+
+def test_missing_measurement_fails():
+    run = Run("a0r_0_0", "A", True, (), 0.01, 0.01, "Y", False)
+    with pytest.raises(CharacteriseError, match="q_a0r_0_0"):
+        arcs.energy(run, {}, TT, no_leakage)
+
+
+def test_unsettled_output_fails():
+    run = Run("a0f_6_6", "A", False, (), 1.5, 0.02, "Y", True)
+    with pytest.raises(CharacteriseError, match="not settled"):
+        arcs.check_settled(run, {"e_a0f_6_6": 1.7}, TT)
+    arcs.check_settled(run, {"e_a0f_6_6": 1.79}, TT)
+
+
+def fake_runner(drop=None):
+    """Answer every wanted figure with plausible values, less one if asked."""
+    def run(text, run_dir, want, name):
+        figures = {}
+        for label in want:
+            kind = label.split("_")[0]
+            value = {"d": 1e-10, "t": 2e-10, "q": -1e-15, "qi": -4e-15, "leak": 1e-11}.get(kind)
+            if kind == "e":
+                value = 1.8 if label.startswith("e_a0f") else 0.0
+            figures[label.lower()] = value
+        if drop:
+            figures.pop(drop)
+        return figures
+    return run
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "wg_rxinv_1.spice"
+    path.write_text(".subckt wg_rxinv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    return path
+
+
+def test_characterise_with_a_fake_simulator(netlist, tmp_path):
+    described = cells.describe("wg_rxinv_1")
+    results = arcs.characterise(described, TT, "* header", netlist, tmp_path / "run", fake_runner())
+    tables = results.arcs[0]
+    assert tables.delay["rise"].shape == (7, 7)
+    assert np.all(tables.delay["fall"] == pytest.approx(0.1))
+    assert results.capacitance[("A", "rise")] == pytest.approx(4e-15 / 1.2 * 1e12)
+    assert [value for _, value in results.leakage] == pytest.approx([1e-11 * 1.8e9] * 2)
+
+
+@pytest.mark.parametrize("dropped", ["d_a0r_2_5", "leak_1", "e_a0f_0_0"])
+def test_characterise_fails_on_a_missing_figure(netlist, tmp_path, dropped):
+    described = cells.describe("wg_rxinv_1")
+    with pytest.raises(CharacteriseError, match=dropped):
+        arcs.characterise(described, TT, "* header", netlist, tmp_path / "run", fake_runner(dropped))
+
+
+def test_characterise_fails_on_a_missing_netlist(tmp_path):
+    described = cells.describe("wg_rxinv_1")
+    with pytest.raises(CharacteriseError, match="missing"):
+        arcs.characterise(described, TT, "* header", tmp_path / "none.spice", tmp_path, fake_runner())
+
+
+def test_garbled_ngspice_output_fails(netlist, tmp_path, stand_in_ngspice, monkeypatch):
+    monkeypatch.setenv("PATH", f"{stand_in_ngspice}:/usr/bin:/bin")
+    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(ROOT / "tests" / "cases" / "ngspice" / "value_garbled.txt"))
+    described = cells.describe("wg_rxinv_1")
+    with pytest.raises(Exception) as error:
+        arcs.characterise(described, TT, "* header", netlist, tmp_path / "run")
+    print(error.value)
+    assert "not" in str(error.value)
+
+
+# worst picks
+
+def two_side_states(first, second):
+    """Two arcs of one pin whose delays are `first` and `second` everywhere."""
+    tables = []
+    for side, value in (((("B", 0),), first), ((("B", 1),), second)):
+        arc = ArcTables(Arc("A", "Y", side, True))
+        for edge in ("rise", "fall"):
+            arc.delay[edge] = np.full((7, 7), value)
+            arc.transition[edge] = np.full((7, 7), value * 2)
+            arc.energy[edge] = np.full((7, 7), value * 3)
+        tables.append(arc)
+    described = LibertyCell(lookup("wg_rxinv_1"), {"Y": "(!A)"}, cells.LOADS_1)
+    return Results(described, TT, tables, {}, {}, [])
+
+
+@pytest.mark.parametrize("first,second", [(0.2, 0.3), (0.3, 0.2)])
+def test_slowest_side_state_wins_in_either_order(first, second):
+    merged = liberty.worst_per_pin(two_side_states(first, second), "Y")
+    assert len(merged) == 1
+    assert np.all(merged[0].delay["rise"] == 0.3)
+    assert np.all(merged[0].transition["rise"] == pytest.approx(0.6))
+
+
+def test_merging_leaves_the_results_alone():
+    results = two_side_states(0.2, 0.3)
+    liberty.worst_per_pin(results, "Y")
+    assert np.all(results.arcs[0].delay["rise"] == 0.2)
+
+
+def test_non_unate_arcs_are_refused():
+    results = two_side_states(0.2, 0.3)
+    results.arcs[1].arc = Arc("A", "Y", (("B", 1),), False)
+    with pytest.raises(ValueError, match="not unate"):
+        liberty.worst_per_pin(results, "Y")
+
+
+# Liberty text
+
+def small_results(corner=TT):
+    described = cells.describe("wg_rxinv_1")
+    tables = ArcTables(Arc("A", "Y", (), True))
+    for edge in ("rise", "fall"):
+        tables.delay[edge] = np.arange(49.0).reshape(7, 7) / 100
+        tables.transition[edge] = np.ones((7, 7))
+        tables.energy[edge] = np.ones((7, 7)) * 0.001
+    return Results(described, corner, [tables], {}, {("A", "rise"): 0.0036, ("A", "fall"): 0.0035},
+                   [({"A": 0}, 0.2), ({"A": 1}, 45.0)])
+
+
+def test_liberty_names_its_generator_and_corner():
+    text = liberty.library_text(TT, [small_results()], {"wg_rxinv_1": 5.0048})
+    first = text.splitlines()[0]
+    assert "wadegate.characterise" in first
+    assert 'library ("wg__tt_025C_1v80")' in text
+    assert 'voltage_map ("VDDL", 1.2000000000);' in text
+    assert "cell_leakage_power : 22.6000000000;" in text
+    assert 'when : "!A";' in text and 'input_signal_level : "VDDL";' in text
+    assert text.count("{") == text.count("}")
+
+
+def test_liberty_refuses_a_cell_of_another_corner():
+    with pytest.raises(ValueError, match="ss_100C_1v60"):
+        liberty.library_text(TT, [small_results(SS)], {"wg_rxinv_1": 5.0048})
+
+
+def test_liberty_tables_keep_slew_rows():
+    text = liberty.library_text(TT, [small_results()], {"wg_rxinv_1": 5.0048})
+    start = text.index('cell_rise ("wg_delay")')
+    opening = text.index("values(", start)
+    values = text[opening:text.index(");", opening)]
+    assert values.splitlines()[1].strip().startswith('"0.0700000000, 0.0800000000')
