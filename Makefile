@@ -7,9 +7,9 @@ CELLS = wg_rxinv_1
 JOBS ?= 2
 VENV = .venv/installed
 
-.PHONY: all venv layout views extract lib test test-sim signoff check tools clean
+.PHONY: all venv layout views extract lib verilog test test-sim signoff check tools clean
 
-all: layout extract lib
+all: layout extract lib verilog
 
 # environment
 venv: $(VENV)
@@ -28,9 +28,10 @@ tools:
 layout: $(VENV)
 	$(PYTHON) -m wadegate.build --out build $(CELLS)
 
-views: layout lib
+views: layout lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 extract: layout tools
 	$(SIGNOFF) extract $(CONFIG)
@@ -38,6 +39,9 @@ extract: layout tools
 # timing and power views
 lib: extract
 	$(PYTHON) -m wadegate.characterise --jobs $(JOBS) $(CELLS)
+
+verilog: lib
+	$(PYTHON) -m wadegate.characterise.verilog build/lib/wg__tt_025C_1v80.lib build/verilog $(CELLS)
 
 # tests
 test: $(VENV)
@@ -47,7 +51,7 @@ test-sim: extract
 	$(PYTHON) -m pytest -q -m sim tests
 
 # sign-off
-signoff: extract lib
+signoff: extract lib verilog
 	$(SIGNOFF) run $(CONFIG)
 
 check: test test-sim signoff

@@ -1,5 +1,7 @@
 """Static current bench tests"""
 
+from dataclasses import replace
+
 import pytest
 
 from wadegate.benches import BenchError, Corner, instance, main, subckt_ports
@@ -8,6 +10,7 @@ from wadegate.benches.static import (Case, cases, deck, figures, measure,
                                      supply_currents, waveforms, worst)
 
 INVERTER = lookup("wg_rxinv_1")
+RXNOR = lookup("wg_rxnor2_1")
 
 # A two-input receiver, described here only to exercise the per-input figure
 NOR = Cell(name="wg_testnor2", receivers=("A", "B"), outputs=("Y",),
@@ -35,6 +38,19 @@ def test_nor_has_every_receiver_subset():
     found = cases(NOR)
     assert len(found) == 6
     assert {case.at_level for case in found} == {("A", "B"), ("A",), ("B",)}
+
+
+def test_rxnor2_cases_hold_every_receiver_set_at_both_levels(corner):
+    found = cases(RXNOR)
+    print([case.describe() for case in found])
+    assert sorted((case.at_level, case.level) for case in found) == sorted(
+        (subset, level) for subset in (("A", "B"), ("A",), ("B",)) for level in (1.0, 0.95))
+    assert all(case.inputs == () and case.history == 0 for case in found)
+    for case in found:
+        traces = waveforms(RXNOR, case, corner)
+        for name in ("A", "B"):
+            level = case.level * corner.vddl if name in case.at_level else 0.0
+            assert traces[name] == [(0.0, pytest.approx(level))]
 
 
 def test_held_levels(corner):
@@ -214,6 +230,40 @@ def test_histories_end_together_before_the_hold(corner):
     traces = waveforms(LATCH, stored, corner)
     assert picoseconds(traces["D"]) == [(0, 0.0), (10000, 0.0), (10100, 1.2)]
     assert picoseconds(traces["GATE"])[-2:] == [(20000, 1.8), (20100, 0.0)]
+
+
+# worst state as printed
+
+def test_description_names_the_other_inputs():
+    case = Case(history=1, inputs=(("GATE", 0),), at_level=("D",), level=0.95)
+    assert case.describe() == "D at 0.95 VDDL, GATE 0, history 1"
+
+
+def test_description_without_other_inputs():
+    case = Case(history=0, inputs=(), at_level=("A", "B"), level=1.0)
+    assert case.describe() == "A, B at 1.00 VDDL, history 0"
+
+
+@pytest.mark.parametrize("worst_index, text", [
+    (1, "D at 1.00 VDDL, GATE 1, history 0"),
+    (2, "D at 1.00 VDDL, GATE 0, history 1"),
+])
+def test_worst_case_line_names_its_state(corner, capsys, worst_index, text):
+    netlist = corner.run_dir.parent / "latch.spice"
+    netlist.write_text(".subckt wg_testlatch D GATE Q VGND VNB VPB VPWR\n.ends\n")
+    currents = [0.2e-9] * len(cases(LATCH))
+    currents[worst_index] = 0.5e-9
+    currents[3 - worst_index] = 0.3e-9
+
+    def runner(text, run_dir, want, name):
+        return {f"{window}{index}": -current for index, current in enumerate(currents)
+                for window in ("early", "late")}
+
+    measure(LATCH, replace(corner, netlist=netlist), runner=runner)
+    lines = capsys.readouterr().err.splitlines()
+    print("\n".join(lines))
+    assert f"idd: 0.5 nA with {text}" in lines
+    assert f"idd_per_input: 0.5 nA with {text}" in lines
 
 
 def test_cell_description_is_checked():

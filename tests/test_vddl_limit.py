@@ -1,16 +1,24 @@
 """VDDLLIMIT bench tests"""
 
+import os
 import re
+from pathlib import Path
 
 import pytest
 
 from wadegate.benches import BenchError, Corner, main
 from wadegate.benches.cells import lookup
-from wadegate.benches.vddl_limit import (FailsAtStated, find_limit, judge, measure,
+from wadegate.benches.vddl_limit import (LOAD, FailsAtStated, find_limit, judge, measure,
                                          within_rail)
+from wadegate.characterise import liberty_read
 from wadegate.characterise.ngspice import FigureError, NgspiceRunError, parse_output
 
 INVERTER = lookup("wg_rxinv_1")
+RXNOR = lookup("wg_rxnor2_1")
+
+KIT_LIBERTY = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                   "sky130_fd_sc_hd__tt_025C_1v80.lib")
+LOAD_RELATIVE = 0.05
 
 
 def threshold(limit_mv):
@@ -229,6 +237,19 @@ def test_inverter_sees_every_vector_after_a_transition():
     assert INVERTER.expected(sequence) == [{"Y": 1}, {"Y": 0}, {"Y": 1}, {"Y": 0}]
 
 
+def test_rxnor2_sees_every_vector_after_a_transition():
+    sequence = RXNOR.drive_sequence()
+    expected = RXNOR.expected(sequence)
+    print("sequence", sequence)
+    print("expected", expected)
+    truth = {(0, 0): 1, (1, 0): 0, (0, 1): 0, (1, 1): 0}
+    reached = {(sequence[step]["A"], sequence[step]["B"]) for step in range(1, len(sequence))
+               if sequence[step] != sequence[step - 1]}
+    assert reached == set(truth)
+    assert all(set(vector) == {"A", "B"} for vector in sequence)
+    assert expected == [{"Y": truth[(vector["A"], vector["B"])]} for vector in sequence]
+
+
 def test_unknown_state_is_not_judged():
     def latch(vector, state):
         if vector["GATE"]:
@@ -243,3 +264,36 @@ def test_unknown_state_is_not_judged():
     expected = cell.expected(cell.drive_sequence())
     assert expected == [{"Q": None}, {"Q": 1}, {"Q": 1}]
     assert judge({("Q", 0): 0.9, ("Q", 1): 1.7, ("Q", 2): 1.7}, expected, 1.8) == []
+
+
+# output load against the kit's inv_1 input
+
+def kit_inverter_input(path):
+    return liberty_read.pin_capacitance(liberty_read.read(path), "sky130_fd_sc_hd__inv_1", "A")
+
+
+def matches_load(load, reference):
+    return abs(load - reference) <= LOAD_RELATIVE * reference
+
+
+def test_load_is_one_kit_inverter_input():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set; point it at the folder that holds sky130A/")
+    path = Path(root) / KIT_LIBERTY
+    reference = kit_inverter_input(path)
+    print(f"LOAD {LOAD * 1e15:.4g} fF against inv_1 pin A {reference * 1e15:.4g} fF in {path}")
+    assert reference == pytest.approx(2.302e-15)
+    assert matches_load(LOAD, reference)
+
+
+@pytest.mark.parametrize("load, good", [
+    (1.049, True), (1.051, False), (0.951, True), (0.949, False), (2.0, False), (0.5, False),
+])
+def test_load_tolerance(load, good):
+    assert matches_load(load * 2.302e-15, 2.302e-15) is good
+
+
+def test_missing_kit_liberty_fails(tmp_path):
+    with pytest.raises(liberty_read.LibertyError, match="not found"):
+        kit_inverter_input(tmp_path / KIT_LIBERTY)

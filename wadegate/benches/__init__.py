@@ -11,8 +11,9 @@ from typing import Callable, Mapping, Sequence
 from wadegate.benches.cells import Cell, UnknownCell, lookup
 from wadegate.characterise.ngspice import NgspiceError
 
-# ngspice's default gmin of 1 pS across the junctions added 1.8 pA to the 9.6 pA
-# of wg_rxinv_1 at tt, so the benches lower it, and abstol with it.
+# ngspice's default gmin of 1 pS across the junctions adds 1.8 pA to the 25.4 pA
+# that wg_rxinv_1 draws at tt (static bench on the extracted netlist, default gmin
+# against 1e-15), so the benches lower it, and abstol with it.
 OPTIONS = ".options gmin=1e-15 abstol=1e-15"
 
 # VPB on VPWR and VNB on VGND, as the row's taps tie them

@@ -109,6 +109,8 @@ class Cell:
 CELLS = {cell.name: cell for cell in (
     Cell(name="wg_rxinv_1", receivers=("A",), outputs=("Y",),
          logic=combinational(lambda vector: {"Y": 1 - vector["A"]})),
+    Cell(name="wg_rxnor2_1", receivers=("A", "B"), outputs=("Y",),
+         logic=combinational(lambda vector: {"Y": 1 - (vector["A"] | vector["B"])})),
 )}
 
 
