@@ -51,7 +51,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - A NOR with A at VDDL and B at 0 draws current through one partly-on pull-up while the row holds both inputs at VDDL. The case holds. A NOR with two series pull-ups sized as wg_rxinv_1's draws 0.0066 nA per input at tt with both inputs at VDDL, and 0.025 nA with one input at VDDL and the other at 0, nearly four times as much per input (commit 839ac35, ``pytest -s tests/test_review_cases.py``). At that size both figures are far inside the 1 nA bound.
      - serious
      - The static bench also applies every set of receiver inputs at VDDL with the rest at 0, and prints the worst current per input at VDDL.
-     - The static bench prints ``idd_per_input_na`` and ``idd_per_input_low_na`` for every cell, and ``tests/test_review_cases.py`` keeps the NOR case. wg_rxnor2_1 is not drawn yet, and its pending row carries the rule that its rows must hold on that figure.
+     - The static bench prints ``idd_per_input_na`` and ``idd_per_input_low_na`` for every cell, and ``tests/test_review_cases.py`` keeps the NOR case. wg_rxnor2_1 is drawn but has no static bench yet, and its pending row carries the rule that its rows must hold on that figure.
    * - C2
      - Three-point setup and hold tables interpolate across the receiver's bend. The bend is there. At tt with 2.3 fF on Y, wg_rxinv_1's rise delay is 352.8 ps with a 200 ps input ramp, where a straight line between the 10 ps and 500 ps ramps gives 361.4 ps, and its fall delay is 105.2 ps against 101.2 ps (commit 839ac35, ``pytest -s tests/test_review_cases.py``). A setup or hold table built on three slews would carry such an error with one sign or the other.
      - serious

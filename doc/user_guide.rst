@@ -19,8 +19,15 @@ Cells
      - A
      - 1.84 x 2.72
      - cells/rxinv
+   * - wg_rxnor2_1
+     - Y = !(A | B)
+     - A, B
+     - 2.76 x 2.72
+     - not written yet
 
-The NOR, NAND, latch and clock-gate cells of the plan are not drawn yet. ``signoff/pending`` lists each of them.
+In wg_rxnor2_1 the pull-up is two pfet_01v8_hvt in series, each of the size of wg_rxinv_1's, with A's device on the VPWR side. With A at VDDL and B at 0, A's device alone holds the static current, so each device is sized to meet the bound on its own.
+
+The NAND, latch and clock-gate cells of the plan are not drawn yet. ``signoff/pending`` lists each of them.
 
 Operating conditions
 --------------------

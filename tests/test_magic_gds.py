@@ -10,7 +10,7 @@ import gdstk
 import pytest
 
 from wadegate import gds, magic
-from wadegate.cells import rxinv
+from wadegate.cells import rxinv, rxnor2
 from wadegate.geometry import Polygon, Rect
 from wadegate.template import single_height
 
@@ -22,9 +22,11 @@ COMPARED = {
     "mcon": (67, 44),
     "met1": (68, 20),
     "nwell": (64, 20),
+    "areaid_sc": (81, 4),
 }
 RC_FILE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 SHIFT = 50
+LIBRARY = {"wg_rxinv_1": rxinv, "wg_rxnor2_1": rxnor2}
 
 
 def run_magic(cell_name, folder):
@@ -102,8 +104,9 @@ def polygon_cell():
     return cell
 
 
-def test_inverter_mag_matches_gds(tmp_path):
-    cell = rxinv.cells()["wg_rxinv_1"]
+@pytest.mark.parametrize("name", sorted(LIBRARY))
+def test_cell_mag_matches_gds(tmp_path, name):
+    cell = LIBRARY[name].cells()[name]
     reference_gds, areas = compare(cell, cell, tmp_path)
     for name, polygons in layer_polygons(reference_gds).items():
         assert polygons, f"no {name} in the GDS view, the comparison would be empty"
@@ -125,7 +128,10 @@ def test_moved_li1_shape_shows_on_li1(tmp_path):
 def test_polygon_cell_mag_matches_gds(tmp_path):
     cell = polygon_cell()
     _, areas = compare(cell, cell, tmp_path)
-    assert areas == {name: 0 for name in COMPARED}
+
+    # Skip 81/4 here, because Magic derives it from transistors and this cell has none.
+    assert {name: area for name, area in areas.items() if name != "areaid_sc"} == {
+        name: 0 for name in COMPARED if name != "areaid_sc"}
 
 
 # failures that must not pass silently

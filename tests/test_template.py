@@ -1,11 +1,15 @@
-"""Row template and receiver inverter layout tests"""
+"""Row template and receiver layout tests"""
+
+from pathlib import Path
 
 import pytest
 
-from wadegate.cells import rxinv
+from wadegate.cells import rxinv, rxnor2
+from wadegate.devices import Sizes
 from wadegate.geometry import Cell, Rect
+from wadegate.magic import Grid
 from wadegate.tech import GRID, LAYERS, SITES, TRACK_PITCH_X, TRACK_PITCH_Y, TRACK_X0, TRACK_Y0, nm
-from wadegate.template import single_height
+from wadegate.template import EDGE_MARGIN, single_height
 
 # single-height row: layer, GDS layer, y from, y to (um)
 ROW_TABLE = [
@@ -21,6 +25,13 @@ ROW_TABLE = [
 ]
 NWELL_OVERHANG = 0.19
 LI1_EDGE_CLEARANCE = 85
+NETLISTS = Path(__file__).resolve().parent.parent / "cells"
+LIBRARY = {"wg_rxinv_1": rxinv, "wg_rxnor2_1": rxnor2}
+SIGNAL_PINS = {rxinv: ["A", "Y"], rxnor2: ["A", "B", "Y"]}
+
+# pull-up lengths of the device-bin table and between them, at the narrowest width and two wider ones
+SWEEP_LENGTHS = (0.35, 0.4, 0.45, 0.5, 0.55, 0.75, 1.0)
+SWEEP_WIDTHS = (0.42, 0.64, 1.0)
 
 
 def expected_boxes(width):
@@ -51,6 +62,27 @@ def edge_crowders(cell):
             and (shape.box[0] < LI1_EDGE_CLEARANCE or shape.box[2] > cell.width - LI1_EDGE_CLEARANCE)]
 
 
+def untracked_pins(cell):
+    """Signal pins that are not li1 or cover no hd li1 track point."""
+    untracked = []
+    for port in cell.ports:
+        if port.use != "signal":
+            continue
+        points = [point for shape in port.shapes for point in track_points(shape)]
+        if not points or any(shape.layer != "li1" for shape in port.shapes):
+            untracked.append(port.name)
+    return untracked
+
+
+def missing_row_shapes(cell):
+    """Template layers whose row shapes the cell lost."""
+    missing = []
+    for layer, boxes in expected_boxes(cell.width).items():
+        if not set(boxes) <= {shape.box for shape in cell.layer_shapes(layer)}:
+            missing.append(layer)
+    return missing
+
+
 def off_grid(cell):
     shapes = list(cell.shapes) + [shape for port in cell.ports for shape in port.shapes]
     values = [(shape, value) for shape in shapes for value in shape.box]
@@ -59,19 +91,97 @@ def off_grid(cell):
     return [shape for shape, value in values if value % GRID]
 
 
-# the library's inverter and the generator at the plan's first pull-up size
+
+def geometry_faults(cell):
+    """Every geometry check of a receiver cell at once."""
+    faults = []
+    if cell.width <= 0 or cell.width % SITES["unithd"][0] or (cell.height, cell.site) != (2720, "unithd"):
+        faults.append(f"{cell.width} x {cell.height} on {cell.site} is not whole unithd sites")
+    faults += [f"pin {name} covers no track point" for name in untracked_pins(cell)]
+    faults += [f"off grid: {shape}" for shape in off_grid(cell)]
+    faults += [f"li1 near a side edge: {shape.box}" for shape in edge_crowders(cell)]
+    faults += [f"template {layer} lost" for layer in missing_row_shapes(cell)]
+    if cell.layer_shapes("tap"):
+        faults.append("holds a tap")
+    return faults
+
+
+def gate_regions(mask):
+    """Connected regions of a gate mask, each as a list of (row, column) cells."""
+    seen = set()
+    regions = []
+    for start in zip(*mask.nonzero()):
+        if start in seen:
+            continue
+        seen.add(start)
+        region, queue = [], [start]
+        while queue:
+            row, col = queue.pop()
+            region.append((row, col))
+            for near in ((row - 1, col), (row + 1, col), (row, col - 1), (row, col + 1)):
+                inside = 0 <= near[0] < mask.shape[0] and 0 <= near[1] < mask.shape[1]
+                if inside and mask[near] and near not in seen:
+                    seen.add(near)
+                    queue.append(near)
+        regions.append(region)
+    return regions
+
+
+def drawn_devices(cell):
+    """(model, w, l) in um of every gate, from diffusion under poly and the implants over it."""
+    grid = Grid(cell.shapes)
+    mask = {layer: grid.mask(cell.layer_shapes(layer)) for layer in ("diff", "poly", "psdm", "hvtp")}
+    devices = []
+    for region in gate_regions(mask["diff"] & mask["poly"]):
+        rows, cols = [row for row, _ in region], [col for _, col in region]
+        assert len(region) == (max(rows) - min(rows) + 1) * (max(cols) - min(cols) + 1), "gate is not a rectangle"
+        x0, x1 = grid.xs[min(cols)], grid.xs[max(cols) + 1]
+        y0, y1 = grid.ys[min(rows)], grid.ys[max(rows) + 1]
+        if not mask["psdm"][region[0]]:
+            model = "sky130_fd_pr__nfet_01v8"
+        elif mask["hvtp"][region[0]]:
+            model = "sky130_fd_pr__pfet_01v8_hvt"
+        else:
+            model = "sky130_fd_pr__pfet_01v8"
+
+        # every gate runs vertically, so the channel length lies along x
+        devices.append((model, round(float(y1 - y0)) / 1000, round(float(x1 - x0)) / 1000))
+    return sorted(devices)
+
+
+def netlist_devices(path):
+    """(model, w, l) in um of every transistor of a hand netlist."""
+    devices = []
+    for line in path.read_text().splitlines():
+        if line[:1] in ("X", "x"):
+            fields = line.split()
+            values = dict(field.lower().split("=") for field in fields if "=" in field)
+            model = [field for field in fields if "=" not in field][-1]
+            devices.append((model, float(values["w"]), float(values["l"])))
+    return sorted(devices)
+
+
+# the library's cells, the plan's first pull-up size, and the sweep
 VARIANTS = {
-    "wg_rxinv_1": rxinv.SIZES["wg_rxinv_1"],
-    "wg_rxinv_long": rxinv.Sizes(nmos_width=0.65, pmos_width=0.64, pmos_length=1.0),
+    "wg_rxinv_1": (rxinv, rxinv.SIZES["wg_rxinv_1"]),
+    "wg_rxinv_long": (rxinv, Sizes(nmos_width=0.65, pmos_width=0.64, pmos_length=1.0)),
+    "wg_rxnor2_1": (rxnor2, rxnor2.SIZES["wg_rxnor2_1"]),
 }
+for family, stem in ((rxinv, "wg_rxinv"), (rxnor2, "wg_rxnor2")):
+    for width in SWEEP_WIDTHS:
+        for length in SWEEP_LENGTHS:
+            sizes = Sizes(nmos_width=0.65, pmos_width=width, pmos_length=length)
+            VARIANTS[f"{stem}_w{width}_l{length}"] = (family, sizes)
 
 
 @pytest.fixture(scope="module", params=sorted(VARIANTS))
-def inverter(request):
-    return rxinv.build(request.param, VARIANTS[request.param])
+def receiver(request):
+    family, sizes = VARIANTS[request.param]
+    return family.build(request.param, sizes)
 
 
 # row table
+
 
 def test_table_layers_match_the_layer_map():
     for layer, gds, _, _ in ROW_TABLE:
@@ -110,38 +220,85 @@ def test_single_height_rail_contacts_stay_inside():
         assert shape.box[1:4:2] in ((-85, 85), (2635, 2805))
 
 
-# receiver inverter
+# receiver cells
 
-def test_inverter_width_is_whole_sites(inverter):
-    assert inverter.width > 0 and inverter.width % SITES["unithd"][0] == 0
-    assert (inverter.height, inverter.site) == (2720, "unithd")
+def test_receiver_width_is_whole_sites(receiver):
+    assert receiver.width > 0 and receiver.width % SITES["unithd"][0] == 0
+    assert (receiver.height, receiver.site) == (2720, "unithd")
 
 
-def test_inverter_signal_pins_cover_a_track(inverter):
-    signals = [port for port in inverter.ports if port.use == "signal"]
-    assert sorted(port.name for port in signals) == ["A", "Y"]
+def test_receiver_signal_pins_cover_a_track(receiver):
+    family, _ = VARIANTS[receiver.name]
+    signals = [port for port in receiver.ports if port.use == "signal"]
+    assert sorted(port.name for port in signals) == SIGNAL_PINS[family]
     for port in signals:
-        for shape in port.shapes:
-            assert shape.layer == "li1", port.name
         points = [point for shape in port.shapes for point in track_points(shape)]
         print(f"{port.name}: {len(points)} track points, first {points[:1]}")
-        assert points, f"pin {port.name} covers no hd li1 track point"
+    assert untracked_pins(receiver) == []
 
 
-def test_inverter_is_on_grid(inverter):
-    assert off_grid(inverter) == []
+def test_receiver_is_on_grid(receiver):
+    assert off_grid(receiver) == []
 
 
-def test_inverter_li1_clears_side_edges(inverter):
-    assert edge_crowders(inverter) == []
-    assert len(inverter.layer_shapes("li1")) > len(rail_boxes(inverter))
+def test_receiver_li1_clears_side_edges(receiver):
+    assert edge_crowders(receiver) == []
+    assert len(receiver.layer_shapes("li1")) > len(rail_boxes(receiver))
 
 
-def test_inverter_keeps_template_row(inverter):
-    for layer, boxes in expected_boxes(inverter.width).items():
-        drawn = {shape.box for shape in inverter.layer_shapes(layer)}
-        assert set(boxes) <= drawn, layer
-    assert inverter.layer_shapes("tap") == []
+def test_receiver_keeps_template_row(receiver):
+    assert missing_row_shapes(receiver) == []
+    assert receiver.layer_shapes("tap") == []
+
+
+@pytest.mark.parametrize("family", [rxinv, rxnor2], ids=["rxinv", "rxnor2"])
+@pytest.mark.parametrize("width", [0.42, 1.0])
+def test_every_pullup_length_draws(family, width):
+    lengths = range(350, 1001, 5)
+    for length in lengths:
+        sizes = Sizes(nmos_width=0.65, pmos_width=width, pmos_length=length / 1000)
+        cell = family.build(f"wg_sweep_l{length}", sizes)
+        assert geometry_faults(cell) == [], f"W {width} um, L {length / 1000} um"
+    print(f"{family.__name__} W {width} um: {len(lengths)} lengths from 0.35 to 1.0 um drawn and checked")
+
+
+def test_nor_is_as_narrow_as_its_pullup_allows():
+    cell = rxnor2.cells()["wg_rxnor2_1"]
+    pullup = max(cell.layer_shapes("diff"), key=lambda shape: shape.y0)
+    print(f"wg_rxnor2_1: {cell.width / 1000} um wide, pull-up diffusion {pullup.width / 1000} um")
+    assert pullup.width + 2 * EDGE_MARGIN > cell.width - SITES["unithd"][0]
+
+
+# hand netlists against the drawn devices
+
+@pytest.mark.parametrize("name", sorted(LIBRARY))
+def test_drawn_devices_match_hand_netlist(name):
+    family = LIBRARY[name]
+    drawn = drawn_devices(family.cells()[name])
+    folder = family.__name__.rsplit(".", 1)[1]
+    wanted = netlist_devices(NETLISTS / folder / f"{name}.spice")
+    for device in drawn:
+        print(f"{name}: drawn {device}")
+    assert wanted and drawn == wanted
+
+
+def test_device_check_sees_plain_pullup():
+    cell = rxinv.cells()["wg_rxinv_1"]
+    cell.shapes = [shape for shape in cell.shapes if shape.layer != "hvtp"]
+    assert drawn_devices(cell) == [("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+                                   ("sky130_fd_pr__pfet_01v8", 0.42, 0.75)]
+
+
+def test_every_check_fails_a_bad_cell():
+    cell = rxinv.cells()["wg_rxinv_1"]
+    cell.width += 5
+    cell.ports = [port for port in cell.ports if port.name != "A"]
+    cell.port("A", "input", [Rect("li1", 1800, 1075, 1840, 1245)])
+    faults = geometry_faults(cell)
+    assert any("whole unithd sites" in fault for fault in faults)
+    assert any("pin A" in fault for fault in faults)
+    assert any("li1 near a side edge" in fault for fault in faults)
+    assert any("template" in fault for fault in faults)
 
 
 # the checks above catch a case just past each limit

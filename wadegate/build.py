@@ -5,9 +5,9 @@ import os
 import sys
 
 from . import gds, lef, magic
-from .cells import rxinv
+from .cells import rxinv, rxnor2
 
-FAMILIES = (rxinv,)
+FAMILIES = (rxinv, rxnor2)
 
 
 def all_cells():

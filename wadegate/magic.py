@@ -11,7 +11,7 @@ MAG_UNIT = GRID
 DRAWN = ("nwell", "diff", "poly", "licon1", "li1", "mcon", "met1", "psdm", "nsdm", "hvtp")
 
 # type order on each plane; contacts come last so that nothing paints over them
-TYPE_ORDER = ("nwell", "ndiff", "pdiff", "nmos", "pmos", "pmoshvt", "poly",
+TYPE_ORDER = ("nwell", "ndiff", "pdiff", "scnmos", "scpmos", "scpmoshvt", "poly",
               "locali", "metal1", "ndiffc", "pdiffc", "polycont", "viali")
 
 
@@ -95,9 +95,12 @@ def magic_types(cell):
         "ndiffc": licon & diff & ~p_type,
         "pdiffc": licon & diff & p_type,
         "polycont": licon & poly & ~diff,
-        "nmos": gate & ~p_type,
-        "pmos": gate & p_type & ~layer["hvtp"],
-        "pmoshvt": gate & p_type & layer["hvtp"],
+
+        # Write the standard-cell device types, as the kit's .mag files do, because Magic
+        # derives areaid.standardc (81/4) from them and none from nmos or pmoshvt.
+        "scnmos": gate & ~p_type,
+        "scpmos": gate & p_type & ~layer["hvtp"],
+        "scpmoshvt": gate & p_type & layer["hvtp"],
         "ndiff": diff & ~poly & ~licon & ~p_type,
         "pdiff": diff & ~poly & ~licon & p_type,
         "poly": poly & ~diff & ~licon,

@@ -1,7 +1,7 @@
 """Row templates"""
 
 from .geometry import Cell, Rect
-from .tech import RULES, SITES
+from .tech import GRID, RULES, SITES
 
 # single-height row, in nm
 ROW = {
@@ -18,6 +18,15 @@ ROW = {
 NWELL_OVERHANG = 190
 RAIL_MCON_X0 = 145
 NPC_BAND = (975, 1345)
+
+# device bands of a single-height row, in nm
+NDIFF = (235, 885)
+PDIFF_TOP = 2485
+PDIFF_LOWEST = 1485
+POLY_BAR = (1025, 1295)
+POLYCONT_Y = 1160
+EDGE_MARGIN = 135
+LI_EDGE = 85
 
 
 def rail_mcons(cell, width, y_center):
@@ -57,3 +66,9 @@ def single_height(name, sites):
 def npc_band(cell):
     """Nitride opening across the cell for poly contacts in the middle band."""
     cell.rect("npc", 0, NPC_BAND[0], cell.width, NPC_BAND[1])
+
+
+def shifts(slack):
+    """Every shift from 0 to slack on the grid, nearest the centre first."""
+    centre = slack // 2 // GRID * GRID
+    return sorted(range(0, slack + 1, GRID), key=lambda value: abs(value - centre))

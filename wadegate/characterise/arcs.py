@@ -17,9 +17,10 @@ START = 0.1e-9
 STEP_CAP = 10e-12
 SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
 
-# The weakest pull-up (two 0.42/0.75 hvt devices in series at ss) needs
-# about 0.6 ns per fF to settle, so the run after the ramp is twice that.
-TAIL_BASE = 1.5e-9
+# wg_rxnor2_1's two series pull-ups at ss take about 0.9 ns to reach half
+# swing with no load and 6 ns with 20 fF, so each run goes on for 5 ns plus
+# 1.2 ns per fF after the ramp, and must end settled.
+TAIL_BASE = 5e-9
 TAIL_PER_FARAD = 1.2e-9 / 1e-15
 SETTLED = 0.01  # output within 1% of VDDH of its rail at the end
 

@@ -7,8 +7,9 @@ wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each c
 | cell | function | receiver inputs | outputs | size (um) | status |
 |---|---|---|---|---|---|
 | wg_rxinv_1 | Y = !A | A | Y | 1.84 x 2.72 | drawn, extracted, specification rows at both corners |
+| wg_rxnor2_1 | Y = !(A \| B) | A, B | Y | 2.76 x 2.72 | drawn and extracted, no benches yet |
 
-The other cells of the plan (NOR, NAND, latches and clock gates) are listed in `signoff/pending` until they are drawn.
+The other cells of the plan (NAND, latches and clock gates) are listed in `signoff/pending` until they are drawn.
 
 ## Setting up
 
