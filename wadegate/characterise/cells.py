@@ -16,10 +16,8 @@ FUNCTIONS = {
 # kit grid of input slews (ns), 20% to 80%
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 
-# output loads (pF), 0.5 fF to the cell's max_capacitance in equal ratios
+# output loads (pF) of the single-drive receivers, 0.5 fF to 20 fF in equal ratios
 LOADS_1 = tuple(round(0.0005 * 40 ** (index / 6), 7) for index in range(7))
-
-MAX_CAPACITANCE = {"wg_rxinv_1": LOADS_1[-1], "wg_rxnor2_1": LOADS_1[-1]}
 
 
 class NotCharacterised(LookupError):

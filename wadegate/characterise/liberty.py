@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from typing import Sequence
 
+import numpy as np
+
 from wadegate.characterise.arcs import ArcTables, Results
 from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.corners import Corner
@@ -26,6 +28,26 @@ def number(value: float) -> str:
 
 def index(values: Sequence[float]) -> str:
     return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def max_capacitance(tables: Sequence[ArcTables], loads: Sequence[float],
+                    limit: float = MAX_TRANSITION) -> float:
+    """The load at which the slowest output transition, over every input slew, reaches the limit.
+
+    The kit sizes its load index so that the last column ends near 1.5 ns. The
+    receivers' pull-ups reach that well inside the index, so the limit is
+    read off the tables instead, by straight-line interpolation in the load.
+    """
+    worst = np.max([table.transition[edge].max(axis=0) for table in tables
+                    for edge in ("rise", "fall")], axis=0)
+    if worst[0] > limit:
+        raise ValueError(f"the output transition is {worst[0]:.3f} ns at the lightest load, "
+                         f"over the {limit} ns limit")
+    for index in range(1, len(loads)):
+        if worst[index] > limit:
+            share = (limit - worst[index - 1]) / (worst[index] - worst[index - 1])
+            return loads[index - 1] + share * (loads[index] - loads[index - 1])
+    return loads[-1]
 
 
 def when(vector: dict) -> str:
@@ -176,11 +198,13 @@ def cell(out: Writer, results: Results, area: float) -> None:
         out.open(f'pin ("{output}")')
         out.attribute("direction", "output")
         out.attribute("function", f'"{described.functions[output]}"')
-        out.attribute("max_capacitance", described.loads[-1])
+        merged = worst_per_pin(results, output)
+        out.attribute("max_capacitance", max_capacitance(merged, described.loads))
+        out.attribute("max_transition", MAX_TRANSITION)
         out.attribute("power_down_function", '"(!VPWR + VGND)"')
         out.attribute("related_ground_pin", '"VGND"')
         out.attribute("related_power_pin", '"VPWR"')
-        for tables in worst_per_pin(results, output):
+        for tables in merged:
             out.open("internal_power ()")
             out.attribute("related_pin", f'"{tables.arc.pin}"')
             for edge in ("rise", "fall"):
