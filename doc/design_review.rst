@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows every finding of the review of the architecture plan (codes R1 to R7) and every case of the second review of the plan (codes C1 and C2), with the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
+This table follows every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2) and every finding of the review of the first cell (codes F1 to F5), with the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - Characterisation of 9 cells at 2 corners with 5 by 5 tables and bisected setup and hold counted at 50 to 100 minutes on 2 cores against a 12-minute share.
      - blocker
      - 3 by 3 constraint tables, a seeded secant search, one ngspice process per cell and corner, a 10 ps step cap, and a 20-minute share.
-     - Open for the characteriser, which is not written yet (``wg:liberty`` and ``wg:arcs`` in ``signoff/pending``). The layout, extraction and whole sign-off run of wg_rxinv_1 are timed on 8 and on 2 cores in the page Run times. The first latch is timed again before more cells are added.
+     - The characteriser (``python -m wadegate.characterise``, ``make lib``) runs one ngspice process for each cell and corner, with two workers by default, and caps the step at 10 ps, which ``tests/test_characterise_sim.py`` holds to within 1% of a 1 ps run at one grid point of each edge. On two cores ``make lib`` took 23.9 s for wg_rxinv_1 and wg_rxnor2_1 at both corners (commit 925b6c8, page Run times), which projects to about 12 minutes for the nine cells. Constraint tables and the seeded secant search come with the first latch, which is timed again then (``library:cell:wg_dlrx2_1``).
    * - R2
      - A step-down VDDLLIMIT search takes about 50 runs at tt and 36 at ss for each cell.
      - serious
@@ -26,12 +26,12 @@ This table follows every finding of the review of the architecture plan (codes R
      - A 5 by 5 delay grid interpolates 9.2% off at a receiver's bend.
      - serious
      - 7 by 7 delay and slew tables.
-     - Open for the characteriser (``wg:arcs``).
+     - Every delay and slew table in ``lib/`` is 7 by 7. signoff's arcs check passes for both cells at both corners, at a grid point and at the sharpest bends (58 of 58 items, sign-off run of commit b5abf4e). ``tests/test_characterise_sim.py`` simulates wg_rxinv_1 at tt, at a 1 ps step, at every slew midpoint of the light-load midpoint, which takes in both sides of the sharpest bend of the rise delay, and the interpolated table holds each to 5% or 2 ps. The worst was the rise delay at 1.075 ns, 528.6 ps against 544.6 ps simulated (2.9%).
    * - R4
      - The block flow buffers every VDDL port and may swap cells.
      - serious
      - ``DONT_BUFFER_PORTS = 1``, ``set_dont_touch``, a footprint per cell and an own check of the VDDL nets.
-     - Open for the routed block (``block:latch_array`` and ``library:fault:vddl_port_buffer``).
+     - Each cell's Liberty carries a cell_footprint of its own name, so no repair step can swap it for another. The rest is open for the routed block (``block:latch_array`` and ``library:fault:vddl_port_buffer``).
    * - R5
      - The static bound held only at exactly VDDH - 0.6 V.
      - serious
@@ -41,7 +41,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - Subtracting the load's CV\ :sup:`2` on falling arcs makes rise-plus-fall energy negative.
      - minor
      - Subtract C VDDH\ :sup:`2` only on arcs whose output rises.
-     - Open for the characteriser (``wg:arcs``).
+     - The characteriser subtracts C VDDH\ :sup:`2` only where the output rises. ``tests/test_characterise.py`` holds the energy of one edge to a hand figure (1 fC beyond the load's charge gives 1.8 fJ on a rising output and 1 fC gives 1.8 fJ on a falling one). ``tests/test_characterise_sim.py`` checks at tt that 19.5 fF more load moves wg_rxinv_1's rise and fall energy by less than a tenth of its C V\ :sup:`2` (63.2 fJ). They moved by 0.45 fJ and 0.66 fJ. signoff's arcs check compares each cell's rise plus fall energy with its own simulation and passes.
    * - R7
      - Half the shifter-path energy is out of reach for a closed clock gate.
      - minor
@@ -51,9 +51,47 @@ This table follows every finding of the review of the architecture plan (codes R
      - A NOR with A at VDDL and B at 0 draws current through one partly-on pull-up while the row holds both inputs at VDDL. The case holds. A NOR with two series pull-ups sized as wg_rxinv_1's draws 0.0066 nA per input at tt with both inputs at VDDL, and 0.025 nA with one input at VDDL and the other at 0, nearly four times as much per input (commit 839ac35, ``pytest -s tests/test_review_cases.py``). At that size both figures are far inside the 1 nA bound.
      - serious
      - The static bench also applies every set of receiver inputs at VDDL with the rest at 0, and prints the worst current per input at VDDL.
-     - The static bench prints ``idd_per_input_na`` and ``idd_per_input_low_na`` for every cell, and ``tests/test_review_cases.py`` keeps the NOR case. wg_rxnor2_1 is drawn but has no static bench yet, and its pending row carries the rule that its rows must hold on that figure.
+     - The rows ``rxnor2_1_static_part_*`` pass at both corners. Per input, wg_rxnor2_1 draws 0.025 nA at tt and 0.433 nA at ss with one input at VDDL, and 0.116 nA and 1.104 nA at 0.95 VDDL, nearly four times what it draws per input with both inputs held (sign-off run of commit b5abf4e). ``tests/test_review_cases.py`` keeps the case.
    * - C2
      - Three-point setup and hold tables interpolate across the receiver's bend. The bend is there. At tt with 2.3 fF on Y, wg_rxinv_1's rise delay is 352.8 ps with a 200 ps input ramp, where a straight line between the 10 ps and 500 ps ramps gives 361.4 ps, and its fall delay is 105.2 ps against 101.2 ps (commit 839ac35, ``pytest -s tests/test_review_cases.py``). A setup or hold table built on three slews would carry such an error with one sign or the other.
      - serious
      - Setup, hold and clock-gating tables of receiver pins get the seven data slews of the delay tables, with a direct simulation between grid slews.
-     - Open for the characteriser, which is not written yet. The rule is in the reason of the ``wg:arcs`` row of ``signoff/pending``, and ``tests/test_review_cases.py`` keeps the ramp sweep.
+     - Open for the first latch. The rule is in the reason of the ``library:cell:wg_dlrx2_1`` row of ``signoff/pending``, and ``tests/test_review_cases.py`` keeps the ramp sweep.
+
+Review of the first cell
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - code
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The .mag view used the device types nmos and pmoshvt, from which Magic writes no areaid.standardc (81/4).
+     - minor
+     - The writer uses the kit's standard-cell types scnmos, scpmos and scpmoshvt.
+     - ``tests/test_magic_gds.py`` compares 81/4 between the GDS that Magic writes from the .mag and the gdstk GDS, for both cells. With the old types it fails with 5.0048 um\ :sup:`2` of areaid.standardc missing on wg_rxinv_1.
+   * - F2
+     - The comment on the benches' gmin gave 9.6 pA for wg_rxinv_1 at tt, where the cell draws about 25 pA.
+     - minor
+     - The comment gives the figures of a run of the static bench on the extracted netlist at tt. The default gmin adds 1.8 pA to 25.4 pA.
+     - The comment itself, with the numbers of that run. No test reads it.
+   * - F3
+     - The VDDLLIMIT bench's 2.3 fF load could be doubled with no test failing.
+     - minor
+     - The load is held to the kit's inv_1 input capacitance.
+     - ``tests/test_vddl_limit.py`` reads 2.302 fF from the kit's tt Liberty and holds the load within 5% of it. The doubled load fails it.
+   * - F4
+     - ``Case.describe()``, which names the worst state in the static bench's output, could return None or drop the other inputs with no test failing.
+     - minor
+     - Tests of its exact text.
+     - ``tests/test_static.py`` checks the text for a case with a full-swing input and one without, and the worst-case lines that the bench prints. Each mutant fails them.
+   * - F5
+     - The rxinv generator refused every pull-up length from 0.35 to 0.55 um, inside the range of the device-bin table.
+     - serious
+     - The input contact takes the position nearest the gate whose li1 landing still covers a track when no track fits under the gate.
+     - ``tests/test_template.py`` draws both receiver families at every length from 0.35 to 1.0 um in 5 nm steps and at seven lengths with the full geometry checks. The old rule fails the sweep. A one-off DRC run of 128 generated variants between kit tap cells, with a script that is not in the repository, found no error in KLayout or Magic. signoff's DRC judges the two cells of the library.

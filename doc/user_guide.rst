@@ -23,7 +23,7 @@ Cells
      - Y = !(A | B)
      - A, B
      - 2.76 x 2.72
-     - not written yet
+     - cells/rxnor2
 
 In wg_rxnor2_1 the pull-up is two pfet_01v8_hvt in series, each of the size of wg_rxinv_1's, with A's device on the VPWR side. With A at VDDL and B at 0, A's device alone holds the static current, so each device is sized to meet the bound on its own.
 
@@ -60,9 +60,18 @@ Each single-height cell is a whole number of unithd sites, with the kit's rail, 
 
 Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell.
 
+Timing views
+------------
+
+The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` carry the kit's corner names, so you pair each with the kit's file of the same name in a block flow. Their units and thresholds are the kit's. A delay runs from 50% of the input's own swing to 50% of VDDH, so a receiver's delay starts at VDDL/2, and transitions run from 20% to 80%. Each receiver pin carries ``input_signal_level : "VDDL"`` and ``input_voltage : "wg_receiver"``, and the library gives VDDL in a ``voltage_map``. Delay and transition tables have 7 input slews by 7 loads. Energy tables leave out C VDDH\ :sup:`2` of the load, which VDDH supplies on each rising output, and nothing on a falling one. Each cell has its own ``cell_footprint``, so a flow never swaps one for a kit cell of the same function.
+
+The receivers' long pull-ups make the rising output slow. Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner, which is 15.0 fF for wg_rxinv_1 and 6.0 fF for wg_rxnor2_1 at tt. Let a receiver drive one or two nearby gates.
+
+The Verilog models in ``verilog/`` are written from the tt Liberty. Each has the cell's function and a specify block whose delays are the middle entries of its tables (``iverilog -gspecify`` takes them).
+
 Building and signing off
 ------------------------
 
-``make`` draws every cell into ``build/gds``, ``build/mag`` and ``build/lef`` and extracts it with ``signoff extract``. ``make check`` runs the unit tests, the simulation cross-checks and the whole sign-off run. Only a run that ends in ``SIGNOFF PASS`` is signed off. While cells of the plan are still missing, the run ends in ``SIGNOFF OPEN``, which means that every failing item is on the pending list.
+``make`` draws every cell into ``build/gds``, ``build/mag`` and ``build/lef``, extracts it with ``signoff extract``, characterises the extracted netlists into ``build/lib`` and writes the Verilog models into ``build/verilog``. ``make views`` copies the LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, which you commit, because the sign-off run compares them with the rebuilt ones. ``make check`` runs the unit tests, the simulation cross-checks and the whole sign-off run. Only a run that ends in ``SIGNOFF PASS`` is signed off. While cells of the plan are still missing, the run ends in ``SIGNOFF OPEN``, which means that every failing item is on the pending list.
 
 If you change a cell's devices, sweep the new width and length in the device-bin table first (``python -m wadegate.characterise.devbin``), because some pfet_01v8_hvt bins stop ngspice or give wrong figures at ss.

@@ -6,8 +6,8 @@ wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each c
 
 | cell | function | receiver inputs | outputs | size (um) | status |
 |---|---|---|---|---|---|
-| wg_rxinv_1 | Y = !A | A | Y | 1.84 x 2.72 | drawn, extracted, specification rows at both corners |
-| wg_rxnor2_1 | Y = !(A \| B) | A, B | Y | 2.76 x 2.72 | drawn and extracted, no benches yet |
+| wg_rxinv_1 | Y = !A | A | Y | 1.84 x 2.72 | drawn, extracted, characterised, specification rows at both corners |
+| wg_rxnor2_1 | Y = !(A \| B) | A, B | Y | 2.76 x 2.72 | drawn, extracted, characterised, specification rows at both corners |
 
 The other cells of the plan (NAND, latches and clock gates) are listed in `signoff/pending` until they are drawn.
 
@@ -15,7 +15,7 @@ The other cells of the plan (NAND, latches and clock gates) are listed in `signo
 
 You need a machine with the sky130A kit under `$PDK_ROOT`, and with `magic`, `netgen`, `ngspice`, `klayout` and `signoff` on the PATH. `signoff` is the project's sign-off command and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Build the library (a Python environment in `.venv`, the layouts in `build/gds`, `build/mag` and `build/lef`, and the extracted netlists in `build/extracted`):
+Build the library (a Python environment in `.venv`, the layouts in `build/gds`, `build/mag` and `build/lef`, the extracted netlists in `build/extracted`, the Liberty files in `build/lib` and the Verilog models in `build/verilog`):
 
     make
 
@@ -28,8 +28,10 @@ Run the tests and the whole sign-off:
 | target | does |
 |---|---|
 | `layout` | draws every cell into `build/gds`, `build/mag` and `build/lef` |
-| `views` | copies the built LEF into `lef/`, which you commit |
+| `views` | copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which you commit |
 | `extract` | `signoff extract signoff/wg.toml`, writing `build/extracted` |
+| `lib` | characterises the extracted netlists at both corners into `build/lib` (`JOBS=N` sets the ngspice workers, 2 by default) |
+| `verilog` | writes `build/verilog` from the tt Liberty |
 | `test` | unit tests, without simulation |
 | `test-sim` | the cross-checks that simulate the extracted netlists |
 | `signoff` | `signoff run signoff/wg.toml` |
