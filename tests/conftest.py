@@ -1,5 +1,6 @@
 """Shared test fixtures"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -44,3 +45,16 @@ def stand_in_ngspice(tmp_path):
     executable.write_text(f"#!{sys.executable}\n{source}")
     executable.chmod(0o755)
     return folder
+
+
+@pytest.fixture(scope="session")
+def kit_liberty():
+    """The kit's tt Liberty file under PDK_ROOT, read in place."""
+    relative = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail(f"PDK_ROOT is not set, so the kit Liberty {relative} cannot be found")
+    path = Path(root) / relative
+    if not path.is_file():
+        pytest.fail(f"kit Liberty file missing: {path}")
+    return path

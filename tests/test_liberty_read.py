@@ -1,6 +1,5 @@
 """Liberty reader tests"""
 
-import os
 import time
 from pathlib import Path
 
@@ -10,17 +9,7 @@ from wadegate.characterise import liberty_read
 from wadegate.characterise.liberty_read import LibertyError
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
-KIT_LIBERTY = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
-
-def kit_liberty():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail(f"PDK_ROOT is not set, so the kit Liberty {KIT_LIBERTY} cannot be found")
-    path = Path(root) / KIT_LIBERTY
-    if not path.is_file():
-        pytest.fail(f"kit Liberty file missing: {path}")
-    return path
 
 
 def read_error(name):
@@ -199,8 +188,8 @@ def test_missing_file(tmp_path):
 # kit Liberty
 
 @pytest.mark.sim
-def test_reads_kit_liberty():
-    path = kit_liberty()
+def test_reads_kit_liberty(kit_liberty):
+    path = kit_liberty
     print(f"reading {path}")
     start = time.perf_counter()
     library = liberty_read.read(path)

@@ -1,8 +1,6 @@
 """VDDLLIMIT bench tests"""
 
-import os
 import re
-from pathlib import Path
 
 import pytest
 
@@ -16,8 +14,6 @@ from wadegate.characterise.ngspice import FigureError, NgspiceRunError, parse_ou
 INVERTER = lookup("wg_rxinv_1")
 RXNOR = lookup("wg_rxnor2_1")
 
-KIT_LIBERTY = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
-                   "sky130_fd_sc_hd__tt_025C_1v80.lib")
 LOAD_RELATIVE = 0.05
 
 
@@ -276,13 +272,9 @@ def matches_load(load, reference):
     return abs(load - reference) <= LOAD_RELATIVE * reference
 
 
-def test_load_is_one_kit_inverter_input():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set; point it at the folder that holds sky130A/")
-    path = Path(root) / KIT_LIBERTY
-    reference = kit_inverter_input(path)
-    print(f"LOAD {LOAD * 1e15:.4g} fF against inv_1 pin A {reference * 1e15:.4g} fF in {path}")
+def test_load_is_one_kit_inverter_input(kit_liberty):
+    reference = kit_inverter_input(kit_liberty)
+    print(f"LOAD {LOAD * 1e15:.4g} fF against inv_1 pin A {reference * 1e15:.4g} fF in {kit_liberty}")
     assert reference == pytest.approx(2.302e-15)
     assert matches_load(LOAD, reference)
 
@@ -296,4 +288,4 @@ def test_load_tolerance(load, good):
 
 def test_missing_kit_liberty_fails(tmp_path):
     with pytest.raises(liberty_read.LibertyError, match="not found"):
-        kit_inverter_input(tmp_path / KIT_LIBERTY)
+        kit_inverter_input(tmp_path / "sky130_fd_sc_hd__tt_025C_1v80.lib")

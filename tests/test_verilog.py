@@ -1,7 +1,6 @@
 """Verilog model writer tests"""
 
 import itertools
-import os
 import re
 import shutil
 import subprocess
@@ -17,7 +16,6 @@ from wadegate.characterise.verilog import FunctionError, ModelError
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "tests" / "cases" / "liberty"
 GOLDEN = ROOT / "tests" / "cases" / "verilog"
-KIT_LIBERTY = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 PATH_LINE = re.compile(r"^ +\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);$", re.MULTILINE)
 ASSIGN_LINE = re.compile(r"^ +assign (\w+) = (.+);$", re.MULTILINE)
@@ -35,15 +33,6 @@ OPERATORS = {
     "X8": lambda A, B, C, D: A ^ B ^ C ^ D,
 }
 
-
-def kit_liberty():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail(f"PDK_ROOT is not set, so the kit Liberty {KIT_LIBERTY} cannot be found")
-    path = Path(root) / KIT_LIBERTY
-    if not path.is_file():
-        pytest.fail(f"kit Liberty file missing: {path}")
-    return path
 
 
 def write_one(liberty, cell, out_dir):
@@ -390,9 +379,9 @@ def test_icarus_applies_specify_delays(tmp_path):
 # kit cells
 
 @pytest.fixture(scope="module")
-def kit_models(tmp_path_factory):
+def kit_models(tmp_path_factory, kit_liberty):
     out_dir = tmp_path_factory.mktemp("kit")
-    path = kit_liberty()
+    path = kit_liberty
     print(f"writing kit models from {path}")
     cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_1"]
     return {path.stem: path.read_text() for path in verilog.write_models(path, out_dir, cells)}

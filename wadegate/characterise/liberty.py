@@ -127,18 +127,14 @@ def header(out: Writer, corner: Corner, loads: Sequence[float]) -> None:
     out.close()
 
     # table templates
-    out.open('lu_table_template ("wg_delay")')
-    out.attribute("variable_1", "input_net_transition")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.line(f"index_1({index(SLEWS)});")
-    out.line(f"index_2({index(loads)});")
-    out.close()
-    out.open('power_lut_template ("wg_power")')
-    out.attribute("variable_1", "input_transition_time")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.line(f"index_1({index(SLEWS)});")
-    out.line(f"index_2({index(loads)});")
-    out.close()
+    for kind, name, first in (("lu_table_template", "wg_delay", "input_net_transition"),
+                              ("power_lut_template", "wg_power", "input_transition_time")):
+        out.open(f'{kind} ("{name}")')
+        out.attribute("variable_1", first)
+        out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f"index_1({index(SLEWS)});")
+        out.line(f"index_2({index(loads)});")
+        out.close()
     out.open('power_lut_template ("wg_input_power")')
     out.attribute("variable_1", "input_transition_time")
     out.line(f"index_1({index(SLEWS)});")
