@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wadegate.benches.cells import lookup
+from wadegate.benches.cells import Cell, combinational, lookup
 from wadegate.characterise import arcs, cells, corners, liberty
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, Results, Run
 from wadegate.characterise.cells import Arc, LibertyCell
@@ -372,3 +372,48 @@ def test_max_capacitance_is_the_last_load_when_never_reached():
 def test_max_capacitance_refuses_a_cell_too_slow_at_the_lightest_load():
     with pytest.raises(ValueError, match="lightest load"):
         liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, limit=0.4)
+
+
+# worst side state of capacitance and quiet energy
+
+def three_input_cell(logic):
+    bench = Cell("wg_test_three", receivers=("A", "B", "C"), outputs=("Y",), logic=combinational(logic))
+    return LibertyCell(bench, {"Y": "(!A&!B&!C)"}, cells.LOADS_1)
+
+
+def side_runner(cell, values):
+    """Fake settled figures, each run's charges taken from `values` by its label's prefix."""
+    timed, _ = arcs.runs_of(cell)
+    finals = {f"e_{run.label}": 1.8 if run.output_rises else 0.0 for run in timed}
+
+    def run(text, run_dir, want, name):
+        figures = {}
+        for label in want:
+            kind, _, rest = label.partition("_")
+            default = {"d": 1e-10, "t": 2e-10, "leak": 0.0, "e": finals.get(label)}.get(kind, -1e-15)
+            figures[label.lower()] = values.get((kind, rest.split("_")[0]), default)
+        return figures
+    return run
+
+
+@pytest.mark.parametrize("first,second", [(-4e-15, -6e-15), (-6e-15, -4e-15)])
+def test_capacitance_takes_the_larger_side_state_in_either_order(first, second, tmp_path):
+    xor = three_input_cell(lambda v: {"Y": v["A"] ^ v["B"] ^ v["C"]})
+    assert [arc.pin for arc in xor.arcs()][:4] == ["A"] * 4
+    netlist = tmp_path / "wg_test_three.spice"
+    netlist.write_text(".subckt wg_test_three A B C VGND VNB VPB VPWR Y\n.ends\n")
+    values = {("qi", "a0r"): first, ("qi", "a1r"): second}
+    results = arcs.characterise(xor, TT, "* header", netlist, tmp_path / "run", side_runner(xor, values))
+    assert results.capacitance[("A", "rise")] == pytest.approx(6e-15 / 1.2 * 1e12)
+
+
+@pytest.mark.parametrize("first,second", [(-2e-15, -3e-15), (-3e-15, -2e-15)])
+def test_quiet_energy_takes_the_larger_side_state_in_either_order(first, second, tmp_path):
+    nor = three_input_cell(lambda v: {"Y": 1 - (v["A"] | v["B"] | v["C"])})
+    pins = [(edge.pin, dict(edge.side)) for edge in nor.quiet_edges()]
+    assert pins[:3] == [("A", {"B": 0, "C": 1}), ("A", {"B": 1, "C": 0}), ("A", {"B": 1, "C": 1})]
+    netlist = tmp_path / "wg_test_three.spice"
+    netlist.write_text(".subckt wg_test_three A B C VGND VNB VPB VPWR Y\n.ends\n")
+    values = {("q", "q0r"): first, ("q", "q1r"): second, ("q", "q2r"): -1e-15}
+    results = arcs.characterise(nor, TT, "* header", netlist, tmp_path / "run", side_runner(nor, values))
+    assert results.quiet[("A", "rise")] == pytest.approx(np.full(7, 3e-15 * 1.8e12))
