@@ -43,10 +43,10 @@ def max_capacitance(tables: Sequence[ArcTables], loads: Sequence[float],
     if worst[0] > limit:
         raise ValueError(f"the output transition is {worst[0]:.3f} ns at the lightest load, "
                          f"over the {limit} ns limit")
-    for index in range(1, len(loads)):
-        if worst[index] > limit:
-            share = (limit - worst[index - 1]) / (worst[index] - worst[index - 1])
-            return loads[index - 1] + share * (loads[index] - loads[index - 1])
+    for column in range(1, len(loads)):
+        if worst[column] > limit:
+            share = (limit - worst[column - 1]) / (worst[column] - worst[column - 1])
+            return loads[column - 1] + share * (loads[column] - loads[column - 1])
     return loads[-1]
 
 
