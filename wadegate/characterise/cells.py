@@ -64,29 +64,22 @@ class LibertyCell:
         outputs, _ = self.cell.logic(vector, None)
         return outputs
 
+    def edges(self):
+        """Every input with every state of the others, and the outputs at its two levels."""
+        for pin in self.cell.all_inputs:
+            others = [name for name in self.cell.all_inputs if name != pin]
+            for bits in product((0, 1), repeat=len(others)):
+                side = tuple(zip(others, bits))
+                yield pin, side, self.outputs_of({**dict(side), pin: 0}), self.outputs_of({**dict(side), pin: 1})
+
     def arcs(self) -> list[Arc]:
         """Every input edge that switches an output, one arc per side state."""
-        found = []
-        for pin in self.cell.all_inputs:
-            others = [name for name in self.cell.all_inputs if name != pin]
-            for bits in product((0, 1), repeat=len(others)):
-                side = tuple(zip(others, bits))
-                low = self.outputs_of({**dict(side), pin: 0})
-                high = self.outputs_of({**dict(side), pin: 1})
-                for output in self.cell.outputs:
-                    if low[output] != high[output]:
-                        found.append(Arc(pin, output, side, negative=high[output] < low[output]))
-        return found
+        return [Arc(pin, output, side, negative=high[output] < low[output])
+                for pin, side, low, high in self.edges()
+                for output in self.cell.outputs if low[output] != high[output]]
 
     def quiet_edges(self) -> list[Quiet]:
-        found = []
-        for pin in self.cell.all_inputs:
-            others = [name for name in self.cell.all_inputs if name != pin]
-            for bits in product((0, 1), repeat=len(others)):
-                side = tuple(zip(others, bits))
-                if self.outputs_of({**dict(side), pin: 0}) == self.outputs_of({**dict(side), pin: 1}):
-                    found.append(Quiet(pin, side))
-        return found
+        return [Quiet(pin, side) for pin, side, low, high in self.edges() if low == high]
 
 
 def describe(name: str) -> LibertyCell:
