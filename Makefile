@@ -6,10 +6,13 @@ CONFIG = signoff/wg.toml
 CELLS = wg_rxinv_1 wg_rxnor2_1
 JOBS ?= 2
 VENV = .venv/installed
+BLOCK = build/block
+BLOCK_RESULTS = $(BLOCK)/flow/results/sky130hd/wg_latch_array/base
+KIT_LIB = $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv layout views extract lib verilog test test-sim signoff check tools clean
+.PHONY: all venv layout views extract lib verilog block route vddl-nets test test-sim signoff check tools flow-tools clean
 
-all: layout extract lib verilog
+all: layout extract lib verilog block
 
 # environment
 venv: $(VENV)
@@ -43,6 +46,34 @@ lib: extract
 verilog: lib
 	$(PYTHON) -m wadegate.characterise.verilog build/lib/wg__tt_025C_1v80.lib build/verilog $(CELLS)
 
+# routed block
+block: layout lib
+	$(MAKE) route
+
+# The flow alone, on the views already built. Its results are copied out only
+# when every stage has passed.
+route: flow-tools
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WG_HOME=$(CURDIR) WG_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/$(BLOCK)/flow \
+	  NUM_CORES=$(JOBS) >$(BLOCK)/flow.log 2>&1 \
+	  || { tail -n 30 $(BLOCK)/flow.log; echo "block: the flow failed, see $(BLOCK)/flow.log" >&2; exit 1; }
+	for view in odb gds v; do \
+	  cp $(BLOCK_RESULTS)/6_final.$$view $(BLOCK)/6_final.$$view.part && \
+	  mv $(BLOCK)/6_final.$$view.part $(BLOCK)/6_final.$$view || exit 1; \
+	done
+
+flow-tools:
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "missing flow: FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
+	@for tool in openroad yosys klayout; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+
+vddl-nets: $(VENV)
+	$(PYTHON) -m wadegate.block.vddl_nets --odb $(BLOCK)/6_final.odb --ports block/vddl_ports \
+	  --liberty lib/wg__tt_025C_1v80.lib --liberty $(KIT_LIB)
+
 # tests
 test: $(VENV)
 	$(PYTHON) -m pytest -q -m "not sim" tests
@@ -51,10 +82,10 @@ test-sim: extract
 	$(PYTHON) -m pytest -q -m sim tests
 
 # sign-off
-signoff: extract lib verilog
+signoff: extract lib verilog block
 	$(SIGNOFF) run $(CONFIG)
 
-check: test test-sim signoff
+check: test test-sim block vddl-nets signoff
 
 clean:
 	rm -rf build

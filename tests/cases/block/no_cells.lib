@@ -1,0 +1,3 @@
+library ("wg_case_no_cells") {
+    time_unit : "1ns";
+}
