@@ -31,7 +31,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - The block flow buffers every VDDL port and may swap cells.
      - serious
      - ``DONT_BUFFER_PORTS = 1``, ``set_dont_touch``, a footprint per cell and an own check of the VDDL nets.
-     - Each cell's Liberty carries a cell_footprint of its own name, so no repair step can swap it for another. The rest is open for the routed block (``block:latch_array`` and ``library:fault:vddl_port_buffer``).
+     - Each cell's Liberty carries a cell_footprint of its own name, so no repair step can swap it for another. The block's configuration sets ``DONT_BUFFER_PORTS = 1``, marks every wade-gate instance and VDDL port net ``set_dont_touch`` before the first repair step, and lists the wade-gate cells as don't-use (page Latch array block). ``make vddl-nets`` reads the routed database and passes only when every VDDL port net reaches receiver pins alone, which ``tests/test_vddl_nets.py`` tests with a kit buffer on either of two ports, a receiver's output, a feed-through, a floating port, a missing port, an unknown cell and garbled inputs. The fault ``vddl_port_buffer`` puts a kit buffer on ``RA[0]``, and the check fails on it in signoff's faults check. The routed decoder passes the check (commit bb52f21, ``make block`` and ``make vddl-nets``). The latches and clock gates join the block with their cells (``block:latch_array``).
    * - R5
      - The static bound held only at exactly VDDH - 0.6 V.
      - serious

@@ -36,10 +36,25 @@ The CI budget rests on these measured times. Each was taken on an 8-core machine
      - --
      - 217
      - 60 min
+   * - block, flow alone
+     - ``make route`` (after ``make block``)
+     - --
+     - 71.4
+     - 5 min
+   * - block with its views
+     - ``make block``
+     - --
+     - 97.5
+     - --
 
 The layout, sign-off and first CI rows are commit 5da6171, except the 8-core CI run, which is commit 7c57b7b and took its time from ``time``. In the 2-core CI run the unit tests took 5.3 s, the two simulation cross-checks 70 s and the sign-off run about 20 s. The cross-checks read the kit's models through ``.lib``, which costs about 7 s per ngspice process, while signoff's own header includes the corner's model files directly and loads in about 0.3 s. In the 8-core sign-off run the spec benches took 5 s, DRC 6 s, abutment 7 s and the fault 3 s, with checks running side by side.
 
 The second CI row is commit ca4575e in a fresh clone with a read-only copy of shared/ beside it, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time``. A characterisation run of about 15 s on three workers ran on the same machine during its simulation tests, so the figure may be a few seconds high. In it the unit tests took 14.6 s, the simulation tests 126 s and the characterisation 18.7 s, and the sign-off ended in ``SIGNOFF OPEN`` with only routed and the missing cells' rows open.
+
+Block
+-----
+
+The block rows are commit bb52f21 in a fresh clone with a new Python environment, ``taskset -c 0,1 make block`` and then ``taskset -c 0,1 make route``, timed with ``/usr/bin/time`` on an otherwise idle machine. The block then held the read-address decoder alone (page Latch array block). ``make block`` draws, extracts and characterises both cells before it runs the flow. The flow's stages took 28 s by its own log, and the rest of the 71.4 s goes to starting a tool and reading the kit's Liberty at each of its 19 stages. ``make vddl-nets`` took 3.2 s, most of it in reading the kit's Liberty.
 
 Characterisation
 ----------------

@@ -58,7 +58,7 @@ Placing the cells
 
 Each single-height cell is a whole number of unithd sites, with the kit's rail, well and implant edges, so it abuts kit cells on either side and in flipped rows. A cell holds no taps. Place it between the kit's tap cells as you would a kit cell, which also ties VPB to VPWR and VNB to VGND. Signal pins are li1 shapes that cover the hd li1 track grid.
 
-Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell.
+Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell. In OpenROAD-flow-scripts, set ``DONT_BUFFER_PORTS = 1``, mark every wade-gate instance and every VDDL net ``set_dont_touch`` before the first repair step, and add the wade-gate cells to ``DONT_USE_CELLS``. The page Latch array block shows a configuration that does this, and ``python -m wadegate.block.vddl_nets`` checks a routed database for you.
 
 Timing views
 ------------
@@ -72,6 +72,6 @@ The Verilog models in ``verilog/`` are written from the tt Liberty. Each has the
 Building and signing off
 ------------------------
 
-``make`` draws every cell into ``build/gds``, ``build/mag`` and ``build/lef``, extracts it with ``signoff extract``, characterises the extracted netlists into ``build/lib`` and writes the Verilog models into ``build/verilog``. ``make views`` copies the LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, which you commit, because the sign-off run compares them with the rebuilt ones. ``make check`` runs the unit tests, the simulation cross-checks and the whole sign-off run. Only a run that ends in ``SIGNOFF PASS`` is signed off. While cells of the plan are still missing, the run ends in ``SIGNOFF OPEN``, which means that every failing item is on the pending list.
+``make`` draws every cell into ``build/gds``, ``build/mag`` and ``build/lef``, extracts it with ``signoff extract``, characterises the extracted netlists into ``build/lib`` and writes the Verilog models into ``build/verilog``. ``make views`` copies the LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, which you commit, because the sign-off run compares them with the rebuilt ones. ``make block`` then places and routes the latch array block into ``build/block``. ``make check`` runs the unit tests, the simulation cross-checks, the block, its VDDL-net check and the whole sign-off run. Only a run that ends in ``SIGNOFF PASS`` is signed off. While cells of the plan are still missing, the run ends in ``SIGNOFF OPEN``, which means that every failing item is on the pending list.
 
 If you change a cell's devices, sweep the new width and length in the device-bin table first (``python -m wadegate.characterise.devbin``), because some pfet_01v8_hvt bins stop ngspice or give wrong figures at ss.

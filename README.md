@@ -13,9 +13,9 @@ The other cells of the plan (NAND, latches and clock gates) are listed in `signo
 
 ## Setting up
 
-You need a machine with the sky130A kit under `$PDK_ROOT`, and with `magic`, `netgen`, `ngspice`, `klayout` and `signoff` on the PATH. `signoff` is the project's sign-off command and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need a machine with the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `magic`, `netgen`, `ngspice`, `klayout`, `openroad`, `yosys` and `signoff` on the PATH. `signoff` is the project's sign-off command and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Build the library (a Python environment in `.venv`, the layouts in `build/gds`, `build/mag` and `build/lef`, the extracted netlists in `build/extracted`, the Liberty files in `build/lib` and the Verilog models in `build/verilog`):
+Build the library (a Python environment in `.venv`, the layouts in `build/gds`, `build/mag` and `build/lef`, the extracted netlists in `build/extracted`, the Liberty files in `build/lib`, the Verilog models in `build/verilog` and the routed block in `build/block`):
 
     make
 
@@ -32,10 +32,13 @@ Run the tests and the whole sign-off:
 | `extract` | `signoff extract signoff/wg.toml`, writing `build/extracted` |
 | `lib` | characterises the extracted netlists at both corners into `build/lib` (`JOBS=N` sets the ngspice workers, 2 by default) |
 | `verilog` | writes `build/verilog` from the tt Liberty |
+| `block` | builds the views, then places and routes the latch array block into `build/block` |
+| `route` | the block's flow alone, on the views already built |
+| `vddl-nets` | checks that every VDDL port of the routed block reaches only receiver pins |
 | `test` | unit tests, without simulation |
 | `test-sim` | the cross-checks that simulate the extracted netlists |
 | `signoff` | `signoff run signoff/wg.toml` |
-| `check` | `test`, `test-sim` and `signoff` |
+| `check` | `test`, `test-sim`, `block`, `vddl-nets` and `signoff` |
 
 ## Layout
 
@@ -43,9 +46,11 @@ Run the tests and the whole sign-off:
 |---|---|
 | `wadegate/` | geometry core, row template, writers and cell generators |
 | `wadegate/benches/` | the specification benches that signoff runs |
-| `wadegate/characterise/` | the ngspice runner and the device-bin sweep |
+| `wadegate/characterise/` | the ngspice runner, the characteriser and the device-bin sweep |
+| `wadegate/block/` | the VDDL-net check of the routed block |
+| `block/` | the latch array's RTL, constraints, flow configuration and VDDL port list |
 | `cells/FAMILY/` | hand-written netlists and Verilog models |
 | `lef/` | committed LEF, compared with the rebuilt one on every sign-off run |
 | `signoff/` | `wg.toml`, the locked `wg.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | user guide, device-bin table, review table and run times |
+| `doc/` | user guide, block page, device-bin table, review table and run times |
