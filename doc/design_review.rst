@@ -16,7 +16,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - Characterisation of 9 cells at 2 corners with 5 by 5 tables and bisected setup and hold counted at 50 to 100 minutes on 2 cores against a 12-minute share.
      - blocker
      - 3 by 3 constraint tables, a seeded secant search, one ngspice process per cell and corner, a 10 ps step cap, and a 20-minute share.
-     - The characteriser (``python -m wadegate.characterise``, ``make lib``) runs one ngspice process for each cell and corner, with two workers by default, and caps the step at 10 ps, which ``tests/test_characterise_sim.py`` holds to within 1% of a 1 ps run at one grid point of each edge. On two cores ``make lib`` took 23.9 s for wg_rxinv_1 and wg_rxnor2_1 at both corners (commit 925b6c8, page Run times), which projects to about 12 minutes for the nine cells. Constraint tables and the seeded secant search come with the first latch, which is timed again then (``library:cell:wg_dlrx2_1``).
+     - The characteriser (``python -m wadegate.characterise``, ``make lib``) runs one ngspice process for each cell and corner, with two workers by default, and caps the step at 10 ps, which ``tests/test_characterise_sim.py`` holds to within 1% of a 1 ps run at one grid point of each edge. On two cores ``make lib`` took 23.9 s for wg_rxinv_1 and wg_rxnor2_1 at both corners (commit 925b6c8, page Run times), which projects to about 12 minutes for the nine cells. The block's flow took 71.4 s on two cores against its 5 minutes, and the whole CI run with the routed block 442.6 s against 60 minutes (commits bb52f21 and e9c4561, page Run times). Constraint tables and the seeded secant search come with the first latch, which is timed again then (``library:cell:wg_dlrx2_1``).
    * - R2
      - A step-down VDDLLIMIT search takes about 50 runs at tt and 36 at ss for each cell.
      - serious

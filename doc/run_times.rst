@@ -36,6 +36,11 @@ The CI budget rests on these measured times. Each was taken on an 8-core machine
      - --
      - 217
      - 60 min
+   * - whole CI with the routed block, empty HOME
+     - ``bash .ci/run``
+     - --
+     - 443
+     - 60 min
    * - block, flow alone
      - ``make route`` (after ``make block``)
      - --
@@ -54,7 +59,9 @@ The second CI row is commit ca4575e in a fresh clone with a read-only copy of sh
 Block
 -----
 
-The block rows are commit bb52f21 in a fresh clone with a new Python environment, ``taskset -c 0,1 make block`` and then ``taskset -c 0,1 make route``, timed with ``/usr/bin/time`` on an otherwise idle machine. The block then held the read-address decoder alone (page Latch array block). ``make block`` draws, extracts and characterises both cells before it runs the flow. The flow's stages took 28 s by its own log, and the rest of the 71.4 s goes to starting a tool and reading the kit's Liberty at each of its 19 stages. ``make vddl-nets`` took 3.2 s, most of it in reading the kit's Liberty.
+The block rows are commit bb52f21 in a fresh clone with a new Python environment, ``taskset -c 0,1 make block`` and then ``taskset -c 0,1 make route``, timed with ``/usr/bin/time`` on an otherwise idle machine. The block then held the read-address decoder alone (page Latch array block). ``make block`` draws, extracts and characterises both cells before it runs the flow. The flow's own log gives 28 s for its 19 stages together. The rest of the 71.4 s lies outside those stage timers and was not broken down. ``make vddl-nets`` took 3.2 s.
+
+The CI row with the block is commit e9c4561 in a fresh clone with a read-only copy of shared/ beside it, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time`` on an otherwise idle machine. It took 442.6 s and ended in ``SIGNOFF OPEN``. In it the unit tests took 26.3 s, the simulation tests 140 s and the characterisation 26.4 s. In the sign-off run the faults check took longest, 98 s, because the fault ``vddl_port_buffer`` routes the block again in its copy.
 
 Characterisation
 ----------------
