@@ -317,8 +317,10 @@ def test_unknown_cell_fails(odb, capsys):
            f"files ({WG_LIBERTY})" in lines
 
 
-def test_garbled_database_cannot_pass(capsys):
-    code, lines = run_check(capsys, CASES / "garbled.odb")
+def test_garbled_database_cannot_pass(capsys, tmp_path):
+    garbled = tmp_path / "garbled.odb"
+    garbled.write_bytes(b"OpenDB\x00\x01 this is not a database\n")
+    code, lines = run_check(capsys, garbled)
     cannot_run(code, lines, "garbled.odb", "openroad cannot read the database")
 
 
