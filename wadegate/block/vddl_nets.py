@@ -14,10 +14,10 @@ from pathlib import Path
 from typing import Mapping, Sequence
 
 from wadegate.characterise import liberty_read
+from wadegate.characterise.liberty import RECEIVER_LEVEL
 from wadegate.characterise.liberty_read import LibertyError
 
 PORT_NETS = Path(__file__).with_name("port_nets.py")
-RECEIVER_LEVEL = "VDDL"
 
 # Port names as the database spells them, bus bits included (RA[0])
 _PORT_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$.]*(\[[0-9]+\])*")
