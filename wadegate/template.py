@@ -63,6 +63,40 @@ def single_height(name, sites):
     return cell
 
 
+def double_height(name, sites):
+    """A double-height cell on wgdbl: a normal row below and a flipped one above, sharing VPWR."""
+    site_width, height = SITES["wgdbl"]
+    row = ROW["areaid_sc"][1]
+    width = sites * site_width
+    cell = Cell(name, width, height, "wgdbl")
+
+    def flipped(span):
+        return (height - span[1], height - span[0])
+
+    # rails
+    vgnd = [cell.rect("met1", 0, span[0], width, span[1]) for span in (ROW["met1_vgnd"], flipped(ROW["met1_vgnd"]))]
+    vpwr = cell.rect("met1", 0, ROW["met1_vpwr"][0], width, ROW["met1_vpwr"][1])
+    for span in (ROW["li1_vgnd"], ROW["li1_vpwr"], flipped(ROW["li1_vgnd"])):
+        cell.rect("li1", 0, span[0], width, span[1])
+    for y in (0, row, height):
+        rail_mcons(cell, width, y)
+
+    # wells and implants, merged across the shared VPWR rail
+    nwell = cell.rect("nwell", -NWELL_OVERHANG, ROW["nwell"][0], width + NWELL_OVERHANG, height - ROW["nwell"][0])
+    for layer in ("psdm", "hvtp"):
+        cell.rect(layer, 0, ROW[layer][0], width, height - ROW[layer][0])
+    for span in (ROW["nsdm"], flipped(ROW["nsdm"])):
+        cell.rect("nsdm", 0, span[0], width, span[1])
+    cell.rect("areaid_sc", 0, 0, width, height)
+
+    # supply ports
+    cell.port("VGND", "inout", vgnd, use="ground", abutment=True)
+    cell.port("VPWR", "inout", [vpwr], use="power", abutment=True)
+    cell.port("VPB", "inout", [nwell], use="power")
+    cell.port("VNB", "inout", [Rect("pwell", RAIL_MCON_X0, -85, RAIL_MCON_X0 + 170, 85)], use="ground")
+    return cell
+
+
 def npc_band(cell):
     """Nitride opening across the cell for poly contacts in the middle band."""
     cell.rect("npc", 0, NPC_BAND[0], cell.width, NPC_BAND[1])
