@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG = signoff/wg.toml
-CELLS = wg_rxinv_1 wg_rxnor2_1
+CELLS = wg_rxinv_1 wg_rxnor2_1 wg_dlrx2_1
 JOBS ?= 2
 VENV = .venv/installed
 BLOCK = build/block

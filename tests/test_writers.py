@@ -12,10 +12,11 @@ import pytest
 from wadegate import build, gds, lef, magic
 from wadegate.cells import rxinv
 from wadegate.geometry import Polygon
-from wadegate.tech import LABEL_LAYERS, LAYERS, LEF_LAYERS, PIN_LAYERS
-from wadegate.template import single_height
+from wadegate.tech import LABEL_LAYERS, LAYERS, LEF_LAYERS, PIN_LAYERS, SITES
+from wadegate.template import double_height, single_height
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_TECH_LEF = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 L_SHAPE = ((295, 415), (1085, 415), (1085, 585), (465, 585), (465, 1245), (295, 1245))
 
 
@@ -243,6 +244,22 @@ def test_lef_covers_every_li1_and_met1_shape(inverter, inverter_lef):
     assert Counter(macro["obs"]) <= drawn
 
 
+def test_lef_double_height_macro(tmp_path):
+    cell = double_height("wg_dbl_row", 2)
+    path = tmp_path / "wg_dbl_row.lef"
+    lef.write([cell], path)
+    macro = parse_lef(path.read_text())["wg_dbl_row"]
+    assert "SIZE 0.920 BY 5.440" in macro["lines"]
+    assert "SITE wgdbl" in macro["lines"]
+    assert "wgdbl" in parse_sites(lef.site_text(build.OWN_SITES))
+
+    vgnd = macro["pins"]["VGND"]
+    assert "SHAPE ABUTMENT" in vgnd["words"] and "USE GROUND" in vgnd["words"]
+    assert sorted(vgnd["rects"]) == [("met1", (0, -240, 920, 240)), ("met1", (0, 5200, 920, 5680))]
+    assert macro["pins"]["VPWR"]["rects"] == [("met1", (0, 2480, 920, 2960))]
+    assert macro["pins"]["VPB"]["rects"] == [("nwell", (-190, 1305, 1110, 4135))]
+
+
 def test_lef_polygon_pin_is_exact(tmp_path):
     cell = polygon_cell()
     path = tmp_path / "wg_ell.lef"
@@ -264,13 +281,125 @@ def test_lef_accepts_polygon_given_as_list(tmp_path):
     assert "PIN A" in path.read_text()
 
 
+# site LEF
+
+def parse_sites(text):
+    """SITE blocks as {name: {keyword: value}}, with SIZE in nm."""
+    sites = {}
+    site = None
+    for raw in text.splitlines():
+        words = raw.replace(";", " ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "SITE":
+            site = sites.setdefault(words[1], {})
+        elif site is not None and words[0] == "END":
+            site = None
+        elif site is not None and words[0] == "SIZE":
+            if len(words) != 4 or words[2] != "BY":
+                raise ValueError(f"garbled SIZE: {raw.strip()}")
+            site["SIZE"] = (to_nm(float(words[1])), to_nm(float(words[3])))
+        elif site is not None:
+            site[words[0]] = " ".join(words[1:])
+    return sites
+
+
+def test_site_lef_declares_wgdbl():
+    text = lef.site_text(["wgdbl"])
+    print(text)
+    assert text.splitlines()[0] == lef.HEADER.splitlines()[0]
+    assert text.endswith("END LIBRARY\n")
+    assert "  SIZE 0.460 BY 5.440 ;" in text.splitlines()
+    assert parse_sites(text) == {"wgdbl": {"SYMMETRY": "X Y", "CLASS": "CORE", "SIZE": SITES["wgdbl"]}}
+
+
+def test_site_lef_follows_the_site_table(monkeypatch):
+    monkeypatch.setitem(SITES, "wgdbl", (465, 5445))
+    assert parse_sites(lef.site_text(["wgdbl"]))["wgdbl"]["SIZE"] == (465, 5445)
+    assert "SIZE 0.465 BY 5.445" in lef.site_text(["wgdbl"])
+
+
+def test_site_lef_has_the_kit_form():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail(f"PDK_ROOT is not set, so the kit tech LEF {KIT_TECH_LEF} cannot be read")
+    path = Path(root) / KIT_TECH_LEF
+    if not path.is_file():
+        pytest.fail(f"kit tech LEF missing: {path}")
+    kit = parse_sites(path.read_text())
+    print(f"kit sites: {kit}")
+
+    # the kit's own site must agree with the site table, and ours must use its keywords
+    assert kit["unithd"]["SIZE"] == SITES["unithd"]
+    assert kit["unithd"]["CLASS"] == "CORE"
+    assert set(parse_sites(lef.site_text(["wgdbl"]))["wgdbl"]) == set(kit["unithd"])
+
+
+@pytest.mark.parametrize("names, message", [
+    (["wgdbl2"], "unknown site 'wgdbl2' (known: unithd, wgdbl)"),
+    (["WGDBL"], "unknown site 'WGDBL' (known: unithd, wgdbl)"),
+    (["wgdbl "], "unknown site 'wgdbl ' (known: unithd, wgdbl)"),
+    (["wgdbl", "wg_nosuch"], "unknown site 'wg_nosuch' (known: unithd, wgdbl)"),
+    (["wgdbl", "wgdbl"], "site wgdbl given twice"),
+    ([], "no site to declare"),
+    ("wgdbl", "site names must be a list, not the string 'wgdbl'"),
+])
+def test_site_lef_refuses_bad_names(names, message, tmp_path):
+    target = tmp_path / "wg_site.lef"
+    with pytest.raises(ValueError) as caught:
+        lef.write_sites(names, target)
+    print(caught.value)
+    assert str(caught.value) == message
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_site_lef_write_into_missing_folder_leaves_nothing(tmp_path):
+    with pytest.raises(OSError):
+        lef.write_sites(["wgdbl"], tmp_path / "missing" / "wg_site.lef")
+    assert list(tmp_path.rglob("*")) == []
+
+
+def test_site_lef_failed_rename_leaves_no_part_file(tmp_path):
+    target = tmp_path / "wg_site.lef"
+    target.mkdir()
+    with pytest.raises(OSError):
+        lef.write_sites(["wgdbl"], target)
+    assert [path.name for path in tmp_path.iterdir()] == [target.name]
+    assert list(target.iterdir()) == []
+
+
+def test_site_lef_garbled_size_fails_to_parse():
+    text = lef.site_text(["wgdbl"]).replace("SIZE 0.460 BY 5.440", "SIZE 0.460 5.440")
+    with pytest.raises(ValueError, match="garbled SIZE"):
+        parse_sites(text)
+
+
 # build
 
-def test_build_writes_three_views(tmp_path):
+def test_build_writes_three_views_and_the_site(tmp_path):
     out = tmp_path / "out"
     build.main(["wg_rxinv_1", "--out", str(out)])
     written = sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file())
-    assert written == ["gds/wg_rxinv_1.gds", "lef/wg_rxinv_1.lef", "mag/wg_rxinv_1.mag"]
+    assert written == ["gds/wg_rxinv_1.gds", "lef/wg_rxinv_1.lef", "lef/wg_site.lef", "mag/wg_rxinv_1.mag"]
+    assert (out / "lef" / "wg_site.lef").read_text() == lef.site_text(["wgdbl"])
+
+
+def test_build_rewrites_the_site_every_run(tmp_path):
+    out = tmp_path / "out"
+    (out / "lef").mkdir(parents=True)
+    stale = out / "lef" / "wg_site.lef"
+    stale.write_text("SITE wgdbl\n  SIZE 0.460 BY 2.720 ;\nEND wgdbl\n")
+    build.main(["wg_rxnor2_1", "--out", str(out)])
+    assert stale.read_text() == lef.site_text(["wgdbl"])
+
+
+def test_build_site_write_failure_stops_the_run(tmp_path):
+    out = tmp_path / "out"
+    (out / "lef" / "wg_site.lef").mkdir(parents=True)
+    with pytest.raises(OSError):
+        build.main(["wg_rxinv_1", "--out", str(out)])
+    leftovers = sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file())
+    assert leftovers == []
 
 
 @pytest.mark.parametrize("names", [["wg_nosuch_1"], ["wg_rxinv_1", "wg_nosuch_1"]])

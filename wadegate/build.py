@@ -5,9 +5,13 @@ import os
 import sys
 
 from . import gds, lef, magic
-from .cells import rxinv, rxnor2
+from .cells import dlrx2, rxinv, rxnor2
 
-FAMILIES = (rxinv, rxnor2)
+FAMILIES = (rxinv, rxnor2, dlrx2)
+
+# The kit declares unithd, so only the project's own sites go in its site LEF.
+OWN_SITES = ("wgdbl",)
+SITE_LEF = "wg_site.lef"
 
 
 def all_cells():
@@ -24,6 +28,12 @@ def layout(names, out):
         raise SystemExit(f"wadegate.build: unknown cell {', '.join(unknown)} (known: {', '.join(sorted(cells))})")
     for view in ("gds", "mag", "lef"):
         os.makedirs(os.path.join(out, view), exist_ok=True)
+
+    # declare the own sites
+    print(f"sites {', '.join(OWN_SITES)}: lef/{SITE_LEF}", flush=True)
+    lef.write_sites(OWN_SITES, os.path.join(out, "lef", SITE_LEF))
+
+    # draw the cells
     for name in names or sorted(cells):
         cell = cells[name]
         print(f"layout {name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um", flush=True)

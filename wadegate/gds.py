@@ -15,15 +15,13 @@ NAME_LAYER = (83, 44)
 FIXED_TIME = datetime.datetime(2000, 1, 1)
 
 
-def label_point(cell, port):
-    """A point inside the port's first shape, on a track where it can be."""
-    for shape in port.shapes:
-        x0, y0, x1, y1 = shape.box
-        for x in range(x0, x1 + 1, 5):
-            for y in range(y0, y1 + 1, 5):
-                if on_track(x, y) and shape.contains(x, y):
-                    return x, y
-    x0, y0, x1, y1 = port.shapes[0].box
+def label_point(shape):
+    """A point inside a port shape, on a track where it can be."""
+    x0, y0, x1, y1 = shape.box
+    for x in range(x0, x1 + 1, 5):
+        for y in range(y0, y1 + 1, 5):
+            if on_track(x, y) and shape.contains(x, y):
+                return x, y
     return (x0 + x1) // 2 // 5 * 5, (y0 + y1) // 2 // 5 * 5
 
 
@@ -42,15 +40,16 @@ def gds_cell(cell):
     for shape in cell.shapes:
         top.add(to_gdstk(shape))
 
-    # pins and labels
+    # pins, and a label on each piece of a port that the row joins
     for port in cell.ports:
         for shape in port.shapes:
             layer, datatype = PIN_LAYERS[shape.layer]
             x0, y0, x1, y1 = shape.box
             top.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=layer, datatype=datatype))
-        x, y = label_point(cell, port)
-        layer, texttype = LABEL_LAYERS[port.shapes[0].layer]
-        top.add(gdstk.Label(port.name, (um(x), um(y)), layer=layer, texttype=texttype))
+        for shape in port.shapes if port.abutment else port.shapes[:1]:
+            x, y = label_point(shape)
+            layer, texttype = LABEL_LAYERS[shape.layer]
+            top.add(gdstk.Label(port.name, (um(x), um(y)), layer=layer, texttype=texttype))
     top.add(gdstk.Label(cell.name, (0, 0), layer=NAME_LAYER[0], texttype=NAME_LAYER[1]))
     return top
 
