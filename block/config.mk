@@ -13,8 +13,9 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(WG_HOME)/block/wg_latch_array.v
 export SDC_FILE = $(WG_HOME)/block/constraint.sdc
 
-# wade-gate views, as built
-export ADDITIONAL_LEFS = $(foreach cell,$(WG_CELLS),$(WG_HOME)/build/lef/$(cell).lef)
+# wade-gate views, as built; the site comes before the cells that sit on it
+export ADDITIONAL_SITES = wgdbl
+export ADDITIONAL_LEFS = $(WG_HOME)/build/lef/wg_site.lef $(foreach cell,$(WG_CELLS),$(WG_HOME)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(WG_CELLS),$(WG_HOME)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(WG_HOME)/build/lib/wg__tt_025C_1v80.lib
 $(foreach view,$(ADDITIONAL_LEFS) $(ADDITIONAL_GDS) $(ADDITIONAL_LIBS),\
@@ -25,6 +26,8 @@ $(foreach view,$(ADDITIONAL_LEFS) $(ADDITIONAL_GDS) $(ADDITIONAL_LIBS),\
 export DONT_BUFFER_PORTS = 1
 export DONT_USE_CELLS += $(WG_CELLS)
 export PRE_FLOORPLAN_TCL = $(WG_HOME)/block/dont_touch.tcl
+export PRE_CTS_TCL = $(WG_HOME)/block/cts_pre.tcl
+export POST_CTS_TCL = $(WG_HOME)/block/cts_post.tcl
 
 # Fix the detailed router's seed.
 export OR_SEED = 1

@@ -1,10 +1,15 @@
 // wade-gate latch array
 
-// Read address RA arrives at VDDL swing and reaches only receiver pins. The
-// word selects will drive the read multiplexer once the latches are placed.
+// Read address RA and write data WD arrive at VDDL swing and reach only
+// receiver pins. Word 0's latches take their GATE from a full-swing port until
+// the clock gate is drawn, and the word selects will drive the read
+// multiplexer once it is.
 module wg_latch_array (
     input  wire [1:0] RA,
-    output wire [3:0] SEL
+    output wire [3:0] SEL,
+    input  wire [7:0] WD,
+    input  wire       GATE0,
+    output wire [7:0] WQ0
 );
 
   wire [1:0] ra_n;
@@ -18,5 +23,15 @@ module wg_latch_array (
   wg_rxnor2_1 u_sel1 (.A(RA[1]),   .B(ra_n[0]), .Y(SEL[1]));
   wg_rxnor2_1 u_sel2 (.A(ra_n[1]), .B(RA[0]),   .Y(SEL[2]));
   wg_rxnor2_1 u_sel3 (.A(ra_n[1]), .B(ra_n[0]), .Y(SEL[3]));
+
+  // word 0, two bits a cell
+  genvar pair;
+  generate
+    for (pair = 0; pair < 4; pair = pair + 1) begin : word0
+      wg_dlrx2_1 u_latch (
+          .D0(WD[2 * pair]), .D1(WD[2 * pair + 1]), .GATE(GATE0),
+          .Q0(WQ0[2 * pair]), .Q1(WQ0[2 * pair + 1]));
+    end
+  endgenerate
 
 endmodule
