@@ -6,7 +6,7 @@ import pytest
 
 from wadegate.benches import BenchError, Corner, instance, main, subckt_ports
 from wadegate.benches.cells import Cell, UnknownCell, combinational, lookup
-from wadegate.benches.static import (Case, cases, deck, figures, measure,
+from wadegate.benches.static import (Case, cases, check_states, deck, figures, measure,
                                      supply_currents, waveforms, worst)
 
 INVERTER = lookup("wg_rxinv_1")
@@ -65,10 +65,20 @@ def test_deck_gives_each_case_its_own_supply(corner):
     text, want = deck(INVERTER, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
                       cases(INVERTER), corner)
     print(text)
-    assert "xdut0 a0 0 0 vpwr0 vpwr0 y0 wg_rxinv_1" in text
-    assert "xdut1 a1 0 0 vpwr1 vpwr1 y1 wg_rxinv_1" in text
+    assert "xdut0 a_0 0 0 vpwr0 vpwr0 y_0 wg_rxinv_1" in text
+    assert "xdut1 a_1 0 0 vpwr1 vpwr1 y_1 wg_rxinv_1" in text
     assert "vh1 vpwr1 0 1.8" in text
-    assert want == ["early0", "late0", "early1", "late1"]
+    assert ".meas tran y_held1 find v(y_1) at=0.001" in text
+    assert ".options method=gear" in text
+    assert want == ["early0", "late0", "early1", "late1", "y_held0", "y_held1"]
+
+
+def test_nets_of_similar_pins_stay_apart(corner):
+    cell = Cell(name="wg_testand", receivers=("A", "A1"), outputs=("Y",),
+                logic=combinational(lambda v: {"Y": v["A"] & v["A1"]}))
+    all_cases = [held_case(("A", "A1"))] * 11
+    text, _ = deck(cell, ["A", "A1", "VGND", "VNB", "VPB", "VPWR", "Y"], all_cases, corner)
+    assert "xdut10 a_10 a1_10 " in text and "xdut0 a_0 a1_0 " in text
 
 
 # ports
@@ -156,7 +166,7 @@ def test_no_case_at_a_level_fails():
 def test_measure_with_a_fake_simulator(corner):
     def runner(text, run_dir, want, name):
         return {"early0": -9.6e-12, "late0": -9.6e-12,
-                "early1": -53.4e-12, "late1": -53.4e-12}
+                "early1": -53.4e-12, "late1": -53.4e-12, "y_held0": 0.0, "y_held1": 0.0}
 
     values = measure(INVERTER, corner, runner=runner)
     assert values["idd_na"] == pytest.approx(0.0096)
@@ -190,7 +200,7 @@ def test_unknown_cell_fails(capsys, fake_signoff):
     fake_signoff("")
     assert main("static", measure, ["wg_nosuch_1"]) == 2
     assert "no bench description for cell 'wg_nosuch_1'" in capsys.readouterr().err
-    with pytest.raises(UnknownCell, match="known cells: wg_rxinv_1"):
+    with pytest.raises(UnknownCell, match="known cells: wg_dlrx2_1, wg_rxinv_1, wg_rxnor2_1"):
         lookup("wg_nosuch_1")
 
 
@@ -204,8 +214,8 @@ def latch(vector, state):
 
 LATCH = Cell(name="wg_testlatch", receivers=("D",), inputs=("GATE",), outputs=("Q",),
              logic=latch,
-             sequences=(({"D": 1, "GATE": 1}, {"D": 0, "GATE": 0}),),
-             histories=(({"D": 0, "GATE": 1},),
+             sequences=(({"D": 1, "GATE": 1}, {"D": 1, "GATE": 0}, {"D": 0, "GATE": 0}),),
+             histories=(({"D": 0, "GATE": 1}, {"D": 0, "GATE": 0}),
                         ({"D": 0, "GATE": 0}, {"D": 1, "GATE": 1}, {"D": 1, "GATE": 0})))
 
 
@@ -216,6 +226,16 @@ def test_latch_cases_cover_histories_and_gate_states():
         (history, (("GATE", gate),)) for history in (0, 1) for gate in (0, 1)}
 
 
+def test_latch_cases_keep_or_follow():
+    # Reopening the latch as D moves is no race, whichever edge comes first.
+    for case in cases(LATCH):
+        stored = 0 if case.history == 0 else 1
+        gate = dict(case.inputs)["GATE"]
+        print(case.describe())
+        assert case.stored == (("Q", stored),)
+        assert case.expects == (("Q", 1 if gate else stored),)
+
+
 def picoseconds(trace):
     return [(round(time * 1e12), round(value, 6)) for time, value in trace]
 
@@ -224,7 +244,7 @@ def test_histories_end_together_before_the_hold(corner):
     held = Case(history=0, inputs=(("GATE", 0),), at_level=("D",), level=0.95)
     traces = waveforms(LATCH, held, corner)
     print(traces)
-    assert picoseconds(traces["GATE"]) == [(0, 1.8), (30000, 1.8), (30100, 0.0)]
+    assert picoseconds(traces["GATE"]) == [(0, 1.8), (20000, 1.8), (20100, 0.0)]
     assert picoseconds(traces["D"]) == [(0, 0.0), (30000, 0.0), (30100, 1.14)]
     stored = Case(history=1, inputs=(("GATE", 0),), at_level=("D",), level=1.0)
     traces = waveforms(LATCH, stored, corner)
@@ -236,34 +256,100 @@ def test_histories_end_together_before_the_hold(corner):
 
 def test_description_names_the_other_inputs():
     case = Case(history=1, inputs=(("GATE", 0),), at_level=("D",), level=0.95)
-    assert case.describe() == "D at 0.95 VDDL, GATE 0, history 1"
+    assert case.describe() == "D at 0.95 VDDL, GATE 0"
 
 
 def test_description_without_other_inputs():
     case = Case(history=0, inputs=(), at_level=("A", "B"), level=1.0)
-    assert case.describe() == "A, B at 1.00 VDDL, history 0"
+    assert case.describe() == "A, B at 1.00 VDDL"
+
+
+def test_description_names_grounded_inputs_and_state():
+    case = Case(history=2, inputs=(("GATE", 0),), at_level=("D0",), level=0.95,
+                grounded=("D1",), stored=(("Q0", 1), ("Q1", 0)),
+                expects=(("Q0", 1), ("Q1", 0)))
+    assert case.describe() == ("D0 at 0.95 VDDL, D1 at 0, GATE 0, history 2 stored "
+                               "Q0 1 Q1 0, expects Q0 1 Q1 0")
+
+
+def latch_runner(currents, held=None):
+    def runner(text, run_dir, want, name):
+        figures = {f"{window}{index}": -current for index, current in enumerate(currents)
+                   for window in ("early", "late")}
+        for index, case in enumerate(cases(LATCH)):
+            figures[f"q_held{index}"] = 1.8 * dict(case.expects)["Q"]
+        figures.update(held or {})
+        return figures
+    return runner
+
+
+@pytest.fixture
+def latch_corner(corner):
+    netlist = corner.run_dir.parent / "latch.spice"
+    netlist.write_text(".subckt wg_testlatch D GATE Q VGND VNB VPB VPWR\n.ends\n")
+    return replace(corner, netlist=netlist)
 
 
 @pytest.mark.parametrize("worst_index, text", [
-    (1, "D at 1.00 VDDL, GATE 1, history 0"),
-    (2, "D at 1.00 VDDL, GATE 0, history 1"),
+    (1, "D at 1.00 VDDL, GATE 1, history 0 stored Q 0, expects Q 1"),
+    (2, "D at 1.00 VDDL, GATE 0, history 1 stored Q 1, expects Q 1"),
 ])
-def test_worst_case_line_names_its_state(corner, capsys, worst_index, text):
-    netlist = corner.run_dir.parent / "latch.spice"
-    netlist.write_text(".subckt wg_testlatch D GATE Q VGND VNB VPB VPWR\n.ends\n")
+def test_worst_case_line_names_its_state(latch_corner, capsys, worst_index, text):
     currents = [0.2e-9] * len(cases(LATCH))
     currents[worst_index] = 0.5e-9
     currents[3 - worst_index] = 0.3e-9
-
-    def runner(text, run_dir, want, name):
-        return {f"{window}{index}": -current for index, current in enumerate(currents)
-                for window in ("early", "late")}
-
-    measure(LATCH, replace(corner, netlist=netlist), runner=runner)
+    measure(LATCH, latch_corner, runner=latch_runner(currents))
     lines = capsys.readouterr().err.splitlines()
     print("\n".join(lines))
     assert f"idd: 0.5 nA with {text}" in lines
     assert f"idd_per_input: 0.5 nA with {text}" in lines
+
+
+# outputs at the end of the hold
+
+@pytest.mark.parametrize("value, good", [(1.621, True), (1.619, False)])
+def test_output_just_inside_and_past_its_rail(latch_corner, value, good):
+    runner = latch_runner([0.2e-9] * 8, {"q_held1": value})
+    if good:
+        measure(LATCH, latch_corner, runner=runner)
+        return
+    with pytest.raises(BenchError, match="case 1 .*expects Q 1.* ends with Q at 1.619 V"):
+        measure(LATCH, latch_corner, runner=runner)
+
+
+@pytest.mark.parametrize("value, good", [(0.179, True), (0.181, False)])
+def test_stored_zero_just_inside_and_past_its_rail(latch_corner, value, good):
+    runner = latch_runner([0.2e-9] * 8, {"q_held0": value})
+    if good:
+        measure(LATCH, latch_corner, runner=runner)
+        return
+    with pytest.raises(BenchError, match="case 0 .*stored Q 0, expects Q 0.* at 0.181 V"):
+        measure(LATCH, latch_corner, runner=runner)
+
+
+def test_missing_output_sample_fails():
+    with pytest.raises(BenchError, match="ngspice printed no q_held1"):
+        check_states(cases(LATCH)[:2], {"q_held0": 0.0}, 1.8)
+
+
+# histories that do not combine with the held vector
+
+def test_history_ending_open_is_refused():
+    # GATE falls as the held vector moves D, so the stored bit is a race.
+    cell = replace(LATCH, histories=(({"D": 0, "GATE": 1},),))
+    with pytest.raises(BenchError, match="history 0 into the held vector: .*moves D, GATE together"):
+        cases(cell)
+
+
+def test_hold_that_leaves_an_output_unknown_is_refused():
+    def forgetful(vector, state):
+        return {"Q": vector["D"] if vector["GATE"] else None}, 1
+
+    cell = Cell(name="wg_testforget", receivers=("D",), inputs=("GATE",), outputs=("Q",),
+                logic=forgetful, sequences=(({"D": 1, "GATE": 1},),),
+                histories=(({"D": 1, "GATE": 1}, {"D": 1, "GATE": 0}),))
+    with pytest.raises(BenchError, match="history 0 with .* held leaves Q unknown"):
+        cases(cell)
 
 
 def test_cell_description_is_checked():
@@ -275,3 +361,10 @@ def test_cell_description_is_checked():
     with pytest.raises(ValueError, match="both sequences and histories"):
         Cell(name="wg_bad", receivers=("D",), inputs=("GATE",), outputs=("Q",), logic=latch,
              sequences=(({"D": 1, "GATE": 1},),))
+    with pytest.raises(ValueError, match="moves D, GATE together"):
+        Cell(name="wg_bad", receivers=("D",), inputs=("GATE",), outputs=("Q",), logic=latch,
+             sequences=(({"D": 1, "GATE": 1}, {"D": 0, "GATE": 0}),),
+             histories=(({"D": 1, "GATE": 1},),))
+    with pytest.raises(ValueError, match="history 0 stores nothing"):
+        Cell(name="wg_bad", receivers=("D",), inputs=("GATE",), outputs=("Q",), logic=latch,
+             sequences=(({"D": 1, "GATE": 1},),), histories=(({"D": 1, "GATE": 0},),))

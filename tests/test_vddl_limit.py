@@ -255,11 +255,13 @@ def test_unknown_state_is_not_judged():
     from wadegate.benches.cells import Cell
     cell = Cell(name="wg_testlatch", receivers=("D",), inputs=("GATE",), outputs=("Q",),
                 logic=latch,
-                sequences=(({"D": 1, "GATE": 0}, {"D": 1, "GATE": 1}, {"D": 0, "GATE": 0}),),
+                sequences=(({"D": 1, "GATE": 0}, {"D": 1, "GATE": 1}, {"D": 1, "GATE": 0},
+                            {"D": 0, "GATE": 0}),),
                 histories=(({"D": 0, "GATE": 1},),))
     expected = cell.expected(cell.drive_sequence())
-    assert expected == [{"Q": None}, {"Q": 1}, {"Q": 1}]
-    assert judge({("Q", 0): 0.9, ("Q", 1): 1.7, ("Q", 2): 1.7}, expected, 1.8) == []
+    assert expected == [{"Q": None}, {"Q": 1}, {"Q": 1}, {"Q": 1}]
+    assert judge({("Q", 0): 0.9, ("Q", 1): 1.7, ("Q", 2): 1.7, ("Q", 3): 1.7},
+                 expected, 1.8) == []
 
 
 # output load against the kit's inv_1 input

@@ -14,7 +14,8 @@ from wadegate.block.vddl_nets import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
-PORTS = ROOT / "block" / "vddl_ports"
+PORTS = CASES / "vddl_ports"
+BLOCK_PORTS = ROOT / "block" / "vddl_ports"
 WG_LIBERTY = ROOT / "lib" / "wg__tt_025C_1v80.lib"
 KIT_BUFFER = CASES / "kit_buffer.lib"
 LIBERTY = (WG_LIBERTY, KIT_BUFFER)
@@ -117,6 +118,11 @@ BUFFERED = port("RA[1]", pin("rx_b", "wg_rxnor2_1", "B"), pin("input2", "sky130_
 
 def test_ports_file_gives_names_in_order():
     assert vddl_nets.read_ports(PORTS) == ["RA[0]", "RA[1]"]
+
+
+def test_block_lists_address_and_write_data():
+    expected = ["RA[0]", "RA[1]"] + [f"WD[{bit}]" for bit in range(8)]
+    assert vddl_nets.read_ports(BLOCK_PORTS) == expected
     assert vddl_nets.read_ports(CASES / "reversed_ports") == ["RA[1]", "RA[0]"]
     assert vddl_nets.read_ports(CASES / "extra_ports") == ["RA[0]", "RA[1]", "RA[2]"]
 

@@ -249,7 +249,6 @@ def test_arc_without_fall_table_fails(tmp_path):
 # refused cells and inputs
 
 @pytest.mark.parametrize("cell,message", [
-    ("wg_test_latch", "cell 'wg_test_latch' has a latch group"),
     ("wg_test_dff", "cell 'wg_test_dff' has a ff group"),
     ("wg_test_icg", "cell 'wg_test_icg' is a clock gate"),
     ("wg_test_state", "cell 'wg_test_state' has a statetable group"),
@@ -261,6 +260,15 @@ def test_unsupported_cell_fails(tmp_path, cell, message):
     print(error.value)
     assert message in str(error.value)
     assert "not supported yet" in str(error.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_latch_without_clock_enable_fails(tmp_path):
+    with pytest.raises(ModelError) as error:
+        verilog.write_models(LIBERTY / "refused.lib", tmp_path, ["wg_test_latch"])
+    print(error.value)
+    assert "refused.lib:53: cell 'wg_test_latch' latch (IQ, IQ_N): enable GATE is not a clock pin" \
+        in str(error.value)
     assert list(tmp_path.iterdir()) == []
 
 
@@ -404,3 +412,305 @@ def test_kit_nor(kit_models):
     # cell_rise and cell_fall [3][3] of the kit's nor2_1
     assert specify_paths(text) == {("A", "Y"): (0.1714398, 0.0802289),
                                    ("B", "Y"): (0.156933, 0.0741758)}
+
+
+# latches
+
+LATCH = GOLDEN / "latch2.lib"
+LATCH_CELL = "wg_test_dlrx2"
+EDGE_LINE = re.compile(r"^ +\(posedge (\w+) => \((\w+) ([+-]): (\w+)\)\) = \(([^,]+), ([^)]+)\);$",
+                       re.MULTILINE)
+SETUPHOLD_LINE = re.compile(r"^ +\$setuphold\(negedge (\w+), (posedge|negedge) (\w+), "
+                            r"([^,]+), ([^)]+)\);$", re.MULTILINE)
+WIDTH_LINE = re.compile(r"^ +\$width\((posedge|negedge) (\w+), ([^)]+)\);$", re.MULTILINE)
+
+
+def latch_text(tmp_path, old=None, new=None):
+    text = LATCH.read_text()
+    if old is None:
+        return write_one(LATCH, LATCH_CELL, tmp_path)
+    assert text.count(old) == 1, old
+    path = tmp_path / "latch2.lib"
+    path.write_text(text.replace(old, new))
+    return write_one(path, LATCH_CELL, tmp_path / "out")
+
+
+def line_of(text, marker, after=None):
+    """1-based line of the first marker, at or past the line holding `after`."""
+    lines = text.splitlines()
+    start = 0 if after is None else next(index for index, line in enumerate(lines) if after in line)
+    return next(index for index in range(start, len(lines)) if marker in lines[index]) + 1
+
+
+def without_block(text, header, after):
+    """The text less the first group that opens with `header` past `after`."""
+    lines = text.splitlines(keepends=True)
+    start = line_of(text, header, after) - 1
+    indent = len(lines[start]) - len(lines[start].lstrip())
+    end = next(index for index in range(start + 1, len(lines))
+               if lines[index].strip() == "}" and len(lines[index]) - len(lines[index].lstrip()) == indent)
+    return "".join(lines[:start] + lines[end + 1:])
+
+
+def middle_of(library, pin, timing_type, edge):
+    cell = library.child("cell", LATCH_CELL)
+    timing = next(timing for timing in cell.child("pin", pin).children("timing")
+                  if timing.attributes["timing_type"] == timing_type)
+    return liberty_read.table(timing.children(edge)[0], library).middle()
+
+
+def test_latch_matches_golden_model(tmp_path):
+    assert latch_text(tmp_path) == (GOLDEN / "wg_test_dlrx2.v").read_text()
+
+
+def test_latch_storage_is_transparent_high(tmp_path):
+    text = latch_text(tmp_path)
+    assert re.findall(r"^    reg (\w+);$", text, re.MULTILINE) == ["IQ0", "IQ1"]
+    assert "    always @* if (GATE) IQ0 <= D0;" in text
+    assert "    always @* if (GATE) IQ1 <= D1;" in text
+    assert assigns(text) == {"Q0": "IQ0", "Q1": "IQ1"}
+    assert "wire" not in text
+
+
+def test_latch_paths_are_middle_entries(tmp_path):
+    library = liberty_read.read(LATCH)
+    text = latch_text(tmp_path)
+    paths = specify_paths(text)
+    edges = {(clock, output): (polarity, data, float(rise), float(fall))
+             for clock, output, polarity, data, rise, fall in EDGE_LINE.findall(text)}
+    print(paths, edges)
+    cell = library.child("cell", LATCH_CELL)
+    for output, data in (("Q0", "D0"), ("Q1", "D1")):
+        tables = {}
+        for timing in cell.child("pin", output).children("timing"):
+            tables[timing.attributes["related_pin"]] = tuple(
+                liberty_read.table(timing.children(edge)[0], library).middle()
+                for edge in ("cell_rise", "cell_fall"))
+        assert paths[(data, output)] == tables[data]
+        assert edges[("GATE", output)] == ("+", data, *tables["GATE"])
+    assert len(paths) == len(edges) == 2
+
+
+def test_latch_checks_are_middle_entries(tmp_path):
+    library = liberty_read.read(LATCH)
+    text = latch_text(tmp_path)
+    checks = {(data, edge): (float(setup), float(hold))
+              for clock, edge, data, setup, hold in SETUPHOLD_LINE.findall(text)}
+    print(checks)
+    assert len(checks) == 4
+    for data in ("D0", "D1"):
+        for edge, keyword in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            assert checks[(data, keyword)] == (middle_of(library, data, "setup_falling", edge),
+                                               middle_of(library, data, "hold_falling", edge))
+    assert WIDTH_LINE.findall(text) == [("posedge", "GATE", "0.3561")]
+    assert checks[("D0", "posedge")][1] < 0 and checks[("D1", "negedge")][0] < 0
+
+
+@pytest.mark.parametrize("function, polarity", [("IQN0", "-"), ("!IQ0", "-"), ("!IQN0", "+")])
+def test_inverted_latch_output(tmp_path, function, polarity):
+    text = latch_text(tmp_path, 'function : "IQ0";', f'function : "{function}";')
+    edges = {output: (sign, data) for _, output, sign, data, _, _ in EDGE_LINE.findall(text)}
+    assert edges["Q0"] == (polarity, "D0") and edges["Q1"] == ("+", "D1")
+    if "IQN0" in function:
+        assert "    wire IQN0;" in text and "    assign IQN0 = !IQ0;" in text
+    else:
+        assert "IQN0" not in text
+
+
+# latch errors
+
+def latch_error(tmp_path, text):
+    path = tmp_path / "latch2.lib"
+    path.write_text(text)
+    with pytest.raises(ModelError) as error:
+        verilog.write_models(path, tmp_path / "out")
+    print(error.value)
+    assert not (tmp_path / "out").exists()
+    return str(error.value)
+
+
+def replaced(old, new, after=None):
+    text = LATCH.read_text()
+    start = 0 if after is None else text.index(after)
+    index = text.index(old, start)
+    return text[:index] + new + text[index + len(old):]
+
+
+LATCH_IQ0 = 'latch ("IQ0","IQN0")'
+
+
+def doubled_arc():
+    """Q0's arc from D0 given a second time as a rising_edge arc."""
+    text = LATCH.read_text()
+    start = text.index("            timing () {", text.index('pin ("Q0")'))
+    end = text.index("            timing () {", start + 1)
+    arc = text[start:end]
+    assert 'related_pin : "D0"' in arc
+    arc = arc.replace('"combinational"', '"rising_edge"').replace('"positive_unate"', '"non_unate"')
+    return text[:end] + arc + text[end:]
+
+
+LATCH_IQ1 = 'latch ("IQ1","IQN1")'
+
+LATCH_ERRORS = {
+    "enable names no pin": (
+        lambda: replaced('enable : "GATE";', 'enable : "GATEX";'), LATCH_IQ0, None,
+        "latch (IQ0, IQN0): enable \"GATEX\" names no input pin of the cell"),
+    "data_in names no pin": (
+        lambda: replaced('data_in : "D1";', 'data_in : "D2";'), LATCH_IQ1, None,
+        "latch (IQ1, IQN1): data_in \"D2\" names no input pin of the cell"),
+    "enable is an expression": (
+        lambda: replaced('enable : "GATE";', 'enable : "!GATE";'), LATCH_IQ0, None,
+        "enable \"!GATE\" is not a single pin, and such latches are not supported yet"),
+    "enable is not a clock": (
+        lambda: replaced('clock : "true";', 'clock : "false";'), LATCH_IQ0, None,
+        "latch (IQ0, IQN0): enable GATE is not a clock pin"),
+    "enable_also": (
+        lambda: replaced('data_in : "D0";', 'data_in : "D0";\n            enable_also : "D1";'),
+        LATCH_IQ0, None, "latch (IQ0, IQN0) has enable_also, which is not supported yet"),
+    "clear": (
+        lambda: replaced('data_in : "D1";', 'data_in : "D1";\n            clear : "D0";'),
+        LATCH_IQ1, None, "latch (IQ1, IQN1) has clear, which is not supported yet"),
+    "state unused": (
+        lambda: replaced('function : "IQ1";', 'function : "IQ0";'), LATCH_IQ1, None,
+        "latch (IQ1, IQN1) is used by no output function"),
+    "variable is a pin": (
+        lambda: replaced(LATCH_IQ1, 'latch ("Q1","IQN1")'), 'latch ("Q1","IQN1")', None,
+        "'Q1' is already a pin or latch variable"),
+    "missing hold fall table": (
+        lambda: without_block(LATCH.read_text(), "fall_constraint", 'timing_type : "hold_falling"'),
+        'timing_type : "hold_falling"', "timing ()",
+        "pin D0: hold_falling timing group has no fall_constraint table"),
+    "missing setup group": (
+        lambda: without_block(LATCH.read_text(), "timing ()", 'pin ("D1")'), 'pin ("D1")', None,
+        "pin D1 has no setup_falling timing group related to GATE"),
+    "missing pulse width table": (
+        lambda: without_block(LATCH.read_text(), 'rise_constraint ("wg_pulse")', 'pin ("GATE")'),
+        'timing_type : "min_pulse_width"', "timing ()",
+        "pin GATE: min_pulse_width timing group has no rise_constraint table"),
+    "missing pulse width group": (
+        lambda: without_block(LATCH.read_text(), "timing ()", 'pin ("GATE")'), 'pin ("GATE")', None,
+        "pin GATE has no min_pulse_width timing group related to GATE"),
+    "negative pulse width": (
+        lambda: replaced('"0.3120000, 0.3561000, 0.5122000"', '"0.3120000, -0.3561000, 0.5122000"'),
+        'pin ("GATE")', None, "min_pulse_width rise_constraint is negative (-0.3561 ns)"),
+    "setup on the opening edge": (
+        lambda: replaced('"setup_falling"', '"setup_rising"'), 'timing_type : "setup_rising"', "timing ()",
+        "pin D0: timing_type 'setup_rising' is not supported yet"),
+    "setup against a data pin": (
+        lambda: replaced('related_pin : "GATE";', 'related_pin : "D1";', 'pin ("D0")'),
+        'related_pin : "D1"', "timing ()",
+        "pin D0: setup_falling timing group related to 'D1' matches no latch of the cell"),
+    "combinational arc from the enable": (
+        lambda: replaced('"rising_edge"', '"combinational"'), 'pin ("Q0")', None,
+        "pin Q0: the arc from enable GATE must be rising_edge, not combinational"),
+    "edge arc from a data pin": (
+        lambda: replaced('"combinational"', '"rising_edge"'), 'pin ("Q0")', None,
+        "pin Q0: rising_edge arc from D0, but the latch it shows is enabled by GATE"),
+    "two kinds of arc from one pin": (
+        doubled_arc, 'timing_sense : "non_unate"', "timing ()",
+        "pin Q0: arcs from D0 are both combinational and rising_edge"),
+    "no enable": (
+        lambda: replaced('enable : "GATE";', ''), LATCH_IQ0, None,
+        "latch (IQ0, IQN0) has no enable"),
+    "data_in is the enable": (
+        lambda: replaced('data_in : "D0";', 'data_in : "GATE";'), LATCH_IQ0, None,
+        "latch (IQ0, IQN0): data_in is the enable GATE"),
+    "one variable": (
+        lambda: replaced(LATCH_IQ0, 'latch ("IQ0")'), 'latch ("IQ0")', None,
+        "latch (IQ0) must name its state and the inverse of it"),
+    "variable is no identifier": (
+        lambda: replaced(LATCH_IQ0, 'latch ("IQ0","IQ0.N")'), 'latch ("IQ0","IQ0.N")', None,
+        "'IQ0.N' is not a Verilog identifier"),
+    "edge arc through logic": (
+        lambda: replaced('function : "IQ0";', 'function : "IQ0 & D1";'), 'pin ("Q0")', None,
+        "pin Q0: an edge arc needs a function that is one latch variable or its inverse"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LATCH_ERRORS))
+def test_latch_error_names_cell_and_line(tmp_path, case):
+    make, marker, group, message = LATCH_ERRORS[case]
+    text = make()
+    line = line_of(text, marker)
+    if group:
+        # step back to the group that holds the marker
+        line = max(index + 1 for index, content in enumerate(text.splitlines()[:line])
+                   if group in content)
+    error = latch_error(tmp_path, text)
+    assert f"latch2.lib:{line}: cell '{LATCH_CELL}'" in error
+    assert message in error
+
+
+def test_negative_limits_compile_in_icarus(tmp_path):
+    icarus()
+    model = verilog.write_models(LATCH, tmp_path, [LATCH_CELL])[0]
+    for options in ([], ["-gspecify"]):
+        binary = tmp_path / "model.vvp"
+        done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(binary), str(model)],
+                              capture_output=True, text=True, timeout=60)
+        print(options, done.stdout, done.stderr)
+        assert done.returncode == 0
+        assert "error" not in (done.stdout + done.stderr).lower()
+
+
+def test_yosys_reads_two_latches(tmp_path):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    model = verilog.write_models(LATCH, tmp_path, [LATCH_CELL])[0]
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog {model}; proc; "
+                           f"select -assert-count 2 t:$dlatch"],
+                          capture_output=True, text=True, timeout=60)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    assert "error" not in (done.stdout + done.stderr).lower()
+
+
+LATCH_STEPS = [
+    # D0 D1 GATE, then Q0 Q1 expected once the step has settled
+    ("1 0 1", "10"), ("0 1 1", "01"), ("0 1 0", "01"), ("1 0 0", "01"),
+    ("1 0 1", "10"), ("1 0 0", "10"), ("0 1 0", "10"), ("1 1 1", "11"), ("0 0 0", "11"),
+]
+
+
+@pytest.mark.parametrize("options", [[], ["-gspecify"]])
+def test_icarus_latch_follows_and_holds(tmp_path, options):
+    icarus()
+    model = verilog.write_models(LATCH, tmp_path, [LATCH_CELL])[0]
+    body = ""
+    for applied, _ in LATCH_STEPS:
+        d0, d1, gate = applied.split()
+        # move D only while GATE is steady, one step after any GATE edge
+        body += (f"        GATE = {gate};\n        #2 {{D0, D1}} = 2'b{d0}{d1};\n"
+                 f"        #2 $display(\"%b %b\", {{D0, D1, GATE}}, {{Q0, Q1}});\n")
+    bench = tmp_path / "testbench.v"
+    bench.write_text(bench_text(LATCH_CELL, ["D0", "D1", "GATE"], ["Q0", "Q1"], body))
+    lines = [line for line in simulate(tmp_path, [bench, model], options).splitlines()
+             if not line.startswith(str(bench)) and "Timing checks" not in line]
+    print("\n".join(lines))
+    assert [line.split()[1] for line in lines] == [expected for _, expected in LATCH_STEPS]
+
+
+def test_kit_latch(kit_liberty, tmp_path):
+    cell = "sky130_fd_sc_hd__dlxtp_1"
+    text = verilog.write_models(kit_liberty, tmp_path, [cell])[0].read_text()
+    print(text)
+    assert "    always @* if (GATE) IQ <= D;" in text
+    assert assigns(text) == {"Q": "IQ"}
+    # setup_falling, hold_falling [1][1] and min_pulse_width [1] of the kit's dlxtp_1
+    checks = {(edge, data): (float(setup), float(hold))
+              for _, edge, data, setup, hold in SETUPHOLD_LINE.findall(text)}
+    assert checks == {("posedge", "D"): (0.1899883, -0.1701191),
+                      ("negedge", "D"): (0.022752, -0.0126484)}
+    assert WIDTH_LINE.findall(text) == [("posedge", "GATE", "0.8333333")]
+    assert [edge[:4] for edge in EDGE_LINE.findall(text)] == [("GATE", "Q", "+", "D")]
+
+
+def test_low_pulse_width_when_given(tmp_path):
+    text = latch_text(tmp_path, '''                    values("0.3120000, 0.3561000, 0.5122000");
+                }''', '''                    values("0.3120000, 0.3561000, 0.5122000");
+                }
+                fall_constraint ("wg_pulse") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.2800000, 0.3010000, 0.4400000");
+                }''')
+    assert WIDTH_LINE.findall(text) == [("posedge", "GATE", "0.3561"), ("negedge", "GATE", "0.301")]

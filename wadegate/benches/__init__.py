@@ -19,6 +19,8 @@ OPTIONS = ".options gmin=1e-15 abstol=1e-15"
 # VPB on VPWR and VNB on VGND, as the row's taps tie them
 SUPPLY_PORTS = {"VPWR": "supply", "VPB": "supply", "VGND": "0", "VNB": "0"}
 
+RAIL_FRACTION = 0.1
+
 
 class BenchError(RuntimeError):
     """A bench cannot give a trustworthy figure."""
@@ -87,6 +89,13 @@ def instance(name: str, cell: Cell, ports: Sequence[str],
     if extra:
         raise BenchError(f"{cell.name}: the netlist has no port(s) {', '.join(extra)}")
     return f"x{name} " + " ".join(nets[port] for port in ports) + f" {cell.name}"
+
+
+def within_rail(value: float, bit: int, vdd: float) -> bool:
+    """True when an output is within 10% of VDDH of the rail that `bit` names."""
+    if bit == 0:
+        return value <= RAIL_FRACTION * vdd
+    return value >= (1 - RAIL_FRACTION) * vdd
 
 
 def pwl(points: Sequence[tuple[float, float]]) -> str:

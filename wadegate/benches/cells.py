@@ -3,8 +3,8 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from itertools import combinations, product
-from typing import Callable, Hashable, Mapping, Optional
+from itertools import combinations, permutations, product
+from typing import Callable, Hashable, Mapping, Optional, Sequence
 
 Vector = Mapping[str, int]
 Outputs = Mapping[str, Optional[int]]
@@ -19,6 +19,24 @@ class UnknownCell(LookupError):
 def combinational(function: Callable[[Vector], Outputs]) -> Logic:
     """Wrap a function of the inputs alone as a logic model without state."""
     return lambda vector, state: (function(vector), state)
+
+
+def latches(data: Mapping[str, str], enable: str) -> Logic:
+    """Latches on one enable, each output following its data input while it is 1.
+
+    The state is the tuple of stored bits in the order of `data`, and None
+    until the enable has first been 1.
+    """
+    outputs = tuple(data)
+
+    def logic(vector: Vector, state: State) -> "tuple[Outputs, State]":
+        if vector[enable]:
+            state = tuple(vector[data[name]] for name in outputs)
+        if state is None:
+            return {name: None for name in outputs}, None
+        return dict(zip(outputs, state)), state
+
+    return logic
 
 
 @dataclass(frozen=True)
@@ -56,6 +74,13 @@ class Cell:
                     raise ValueError(f"{self.name}: vector {dict(vector)} does not "
                                      f"drive exactly {self.all_inputs}")
 
+        # check the model against every step
+        self.expected(self.drive_sequence())
+        for index, history in enumerate(self.histories):
+            _, state = self.replay(history)
+            if state is None:
+                raise ValueError(f"{self.name}: history {index} stores nothing")
+
     @property
     def all_inputs(self) -> tuple[str, ...]:
         return self.receivers + self.inputs
@@ -81,16 +106,50 @@ class Cell:
         # not only from the operating point.
         return self.gray_vectors() * 2
 
-    def expected(self, sequence: list[dict[str, int]]) -> list[dict[str, Optional[int]]]:
-        state: State = None
-        answers = []
-        for vector in sequence:
-            outputs, state = self.logic(vector, state)
+    def step(self, before: Optional[Vector], after: Vector,
+             state: State) -> "tuple[dict[str, Optional[int]], State]":
+        """The model's outputs and state once `after` follows `before`.
+
+        The benches move every changing input at the same instant, so a step
+        whose outcome depends on the order in which those inputs arrive (say
+        a latch's data input moving as its enable falls) is refused.
+        """
+        changed = [] if before is None else [
+            name for name in self.all_inputs if before[name] != after[name]]
+        outcomes = {}
+        for order in permutations(changed):
+            vectors = []
+            vector = dict(after if before is None else before)
+            for name in order:
+                vector[name] = after[name]
+                vectors.append(dict(vector))
+            current = state
+            for vector in vectors or [dict(after)]:
+                outputs, current = self.logic(vector, current)
             missing = set(self.outputs) - set(outputs)
             if missing:
                 raise ValueError(f"{self.name}: the logic model gives no {sorted(missing)}")
-            answers.append({name: outputs[name] for name in self.outputs})
-        return answers
+            answer = {name: outputs[name] for name in self.outputs}
+            outcomes[(tuple(answer.items()), current)] = (answer, current)
+        if len(outcomes) > 1:
+            raise ValueError(f"{self.name}: {dict(after)} after {dict(before)} "
+                             f"moves {', '.join(changed)} together, and the outcome "
+                             f"depends on which arrives first")
+        return next(iter(outcomes.values()))
+
+    def replay(self, sequence: Sequence[Vector]) -> "tuple[list[dict[str, Optional[int]]], State]":
+        """The model's outputs after each vector of a sequence, and the final state."""
+        answers = []
+        state: State = None
+        before: Optional[Vector] = None
+        for vector in sequence:
+            outputs, state = self.step(before, vector, state)
+            answers.append(outputs)
+            before = vector
+        return answers, state
+
+    def expected(self, sequence: Sequence[Vector]) -> list[dict[str, Optional[int]]]:
+        return self.replay(sequence)[0]
 
     def state_histories(self) -> tuple[tuple[Vector, ...], ...]:
         return self.histories if self.sequential else ((),)
@@ -106,11 +165,32 @@ class Cell:
                 for subset in combinations(self.receivers, size)]
 
 
+def dlrx2_vector(d0: int, d1: int, gate: int) -> dict[str, int]:
+    return {"D0": d0, "D1": d1, "GATE": gate}
+
+
+# Each latch follows D in both directions while GATE is high, captures a 1 and
+# a 0 as GATE falls, and keeps it while D moves to the other value. The two
+# bits always store opposite values, so a bit that copies its neighbour fails.
+DLRX2_SEQUENCE = tuple(dlrx2_vector(*bits) for bits in (
+    (0, 1, 1), (1, 0, 1), (1, 0, 0), (0, 1, 0),
+    (0, 1, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (0, 1, 1)))
+
+# Each history stores one value pair and ends with GATE low, so the held
+# vector either reopens the latches or moves D alone.
+DLRX2_HISTORIES = tuple(
+    (dlrx2_vector(q0, q1, 1), dlrx2_vector(q0, q1, 0))
+    for q0, q1 in product((0, 1), repeat=2))
+
+
 CELLS = {cell.name: cell for cell in (
     Cell(name="wg_rxinv_1", receivers=("A",), outputs=("Y",),
          logic=combinational(lambda vector: {"Y": 1 - vector["A"]})),
     Cell(name="wg_rxnor2_1", receivers=("A", "B"), outputs=("Y",),
          logic=combinational(lambda vector: {"Y": 1 - (vector["A"] | vector["B"])})),
+    Cell(name="wg_dlrx2_1", receivers=("D0", "D1"), inputs=("GATE",),
+         outputs=("Q0", "Q1"), logic=latches({"Q0": "D0", "Q1": "D1"}, "GATE"),
+         sequences=(DLRX2_SEQUENCE,), histories=DLRX2_HISTORIES),
 )}
 
 

@@ -5,10 +5,10 @@ from __future__ import annotations
 import sys
 import time
 from dataclasses import dataclass
-from typing import Sequence
+from typing import Optional, Sequence
 
 from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance,
-                              main, progress, pwl, subckt_ports)
+                              main, progress, pwl, subckt_ports, within_rail)
 from wadegate.benches.cells import Cell
 from wadegate.characterise.ngspice import run_deck
 
@@ -28,6 +28,19 @@ WINDOW = 100e-6
 SETTLED = 0.1e-12
 MAX_STEP = 1e-6
 
+# The trapezoidal rule rings on stiff nodes once the step nears MAX_STEP. After
+# a 1 ms hold it left Q0 of wg_dlrx2_1 at 1.762 V and the supply current 1.6 pA
+# away from the operating point at tt, so the hold is integrated with Gear's
+# method, which matched the operating point to 0.002 pA.
+METHOD = ".options method=gear"
+
+
+Bits = tuple[tuple[str, Optional[int]], ...]
+
+
+def bits(pairs: Bits) -> str:
+    return " ".join(f"{name} {bit}" for name, bit in pairs)
+
 
 @dataclass(frozen=True)
 class Case:
@@ -35,22 +48,61 @@ class Case:
     inputs: tuple[tuple[str, int], ...]
     at_level: tuple[str, ...]
     level: float
+    grounded: tuple[str, ...] = ()
+    stored: Bits = ()
+    expects: Bits = ()
 
     def describe(self) -> str:
-        held = ", ".join(self.at_level)
-        others = ", ".join(f"{name} {bit}" for name, bit in self.inputs)
-        text = f"{held} at {self.level:.2f} VDDL"
-        if others:
-            text += f", {others}"
-        return text + f", history {self.history}"
+        parts = [f"{', '.join(self.at_level)} at {self.level:.2f} VDDL"]
+        if self.grounded:
+            parts.append(f"{', '.join(self.grounded)} at 0")
+        parts += [f"{name} {bit}" for name, bit in self.inputs]
+        if self.stored:
+            parts.append(f"history {self.history} stored {bits(self.stored)}")
+        if self.expects:
+            parts.append(f"expects {bits(self.expects)}")
+        return ", ".join(parts)
+
+
+def held_vector(cell: Cell, inputs: dict[str, int], at_level: tuple[str, ...]) -> dict[str, int]:
+    vector = {name: int(name in at_level) for name in cell.receivers}
+    vector.update(inputs)
+    return vector
 
 
 def cases(cell: Cell) -> list[Case]:
-    return [Case(history, tuple(inputs.items()), subset, level)
-            for level in LEVELS.values()
-            for history in range(len(cell.state_histories()))
-            for inputs in cell.input_states()
-            for subset in cell.receiver_subsets()]
+    """Every level, history, full-swing input state and receiver set.
+
+    The logic model follows each history into the held vector. A case whose
+    outcome depends on the order of its simultaneous edges, or that leaves an
+    output unknown, is refused, because the bench would not know the state
+    whose current it measures.
+    """
+    found = []
+    for level in LEVELS.values():
+        for index, history in enumerate(cell.state_histories()):
+            try:
+                outputs, state = cell.replay(history)
+            except ValueError as error:
+                raise BenchError(f"history {index}: {error}") from None
+            stored = tuple(outputs[-1].items()) if history else ()
+            last = history[-1] if history else None
+            for inputs in cell.input_states():
+                for subset in cell.receiver_subsets():
+                    vector = held_vector(cell, inputs, subset)
+                    try:
+                        expects, _ = cell.step(last, vector, state)
+                    except ValueError as error:
+                        raise BenchError(f"history {index} into the held vector: "
+                                         f"{error}") from None
+                    unknown = sorted(name for name, bit in expects.items() if bit is None)
+                    if unknown:
+                        raise BenchError(f"{cell.name}: history {index} with {vector} "
+                                         f"held leaves {', '.join(unknown)} unknown")
+                    grounded = tuple(name for name in cell.receivers if name not in subset)
+                    found.append(Case(index, tuple(inputs.items()), subset, level,
+                                      grounded, stored, tuple(expects.items())))
+    return found
 
 
 def hold_start(cell: Cell) -> float:
@@ -84,27 +136,56 @@ def waveforms(cell: Cell, case: Case, corner: Corner) -> dict[str, list[tuple[fl
     return points
 
 
+def net(pin: str, index: int) -> str:
+    # Keep a separator so that pin A of case 10 and pin A1 of case 0 stay apart.
+    return f"{pin.lower()}_{index}"
+
+
 def deck(cell: Cell, ports: Sequence[str], all_cases: Sequence[Case],
          corner: Corner) -> tuple[str, list[str]]:
     stop = hold_start(cell) + HOLD
     lines = deck_head(f"static VDDH current of {cell.name} at {corner.name}", corner)
+    lines.append(METHOD)
     want = []
     for index, case in enumerate(all_cases):
         lines.append(f"* case {index}: {case.describe()}")
         lines.append(f"vh{index} vpwr{index} 0 {corner.vdd:.6g}")
-        nets = {port: (f"vpwr{index}" if net == "supply" else net)
-                for port, net in SUPPLY_PORTS.items()}
+        nets = {port: (f"vpwr{index}" if tie == "supply" else tie)
+                for port, tie in SUPPLY_PORTS.items()}
         for name, trace in waveforms(cell, case, corner).items():
-            lines.append(f"v{name.lower()}{index} {name.lower()}{index} 0 {pwl(trace)}")
-            nets[name] = f"{name.lower()}{index}"
-        nets.update({name: f"{name.lower()}{index}" for name in cell.outputs})
+            lines.append(f"v{net(name, index)} {net(name, index)} 0 {pwl(trace)}")
+            nets[name] = net(name, index)
+        nets.update({name: net(name, index) for name in cell.outputs})
         lines.append(instance(f"dut{index}", cell, ports, nets))
         for window, end in (("early", stop - WINDOW), ("late", stop)):
             lines.append(f".meas tran {window}{index} avg i(vh{index}) "
                          f"from={end - WINDOW:.9g} to={end:.9g}")
             want.append(f"{window}{index}")
+        for name, _ in case.expects:
+            lines.append(f".meas tran {held_label(name, index)} find "
+                         f"v({net(name, index)}) at={stop:.9g}")
+    want += [held_label(name, index) for index, case in enumerate(all_cases)
+             for name, _ in case.expects]
     lines += [f".tran {MAX_STEP:.6g} {stop:.9g}", ".end", ""]
     return "\n".join(lines), want
+
+
+def held_label(output: str, index: int) -> str:
+    return f"{output.lower()}_held{index}"
+
+
+def check_states(all_cases: Sequence[Case], figures: dict[str, float], vdd: float) -> None:
+    """Stop unless every output ends the hold at the rail the logic model expects."""
+    for index, case in enumerate(all_cases):
+        for name, bit in case.expects:
+            label = held_label(name, index)
+            if label not in figures:
+                raise BenchError(f"ngspice printed no {label}")
+            value = figures[label]
+            if not within_rail(value, bit, vdd):
+                raise BenchError(f"case {index} ({case.describe()}) ends with {name} at "
+                                 f"{value:.3f} V, so the cell is not in the state the "
+                                 f"bench means to measure")
 
 
 def supply_currents(figures: dict[str, float], count: int) -> list[float]:
@@ -158,6 +239,7 @@ def measure(cell: Cell, corner: Corner, runner=run_deck) -> dict[str, float]:
     started = time.monotonic()
     figures_printed = runner(text, corner.run_dir, want, name="static")
     progress(f"ngspice took {time.monotonic() - started:.1f} s")
+    check_states(all_cases, figures_printed, corner.vdd)
     currents = supply_currents(figures_printed, len(all_cases))
     results = list(zip(all_cases, currents))
     for case, current in results:

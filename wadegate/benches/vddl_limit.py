@@ -7,8 +7,8 @@ import time
 from dataclasses import dataclass, field
 from typing import Callable, Mapping, Optional, Sequence
 
-from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance,
-                              main, progress, pwl, subckt_ports)
+from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance, main,
+                              progress, pwl, subckt_ports, within_rail)
 from wadegate.benches.cells import Cell
 from wadegate.characterise.ngspice import run_deck
 
@@ -16,7 +16,6 @@ FLOOR_MV = 300
 GRID_MV = 10
 STEP = 10e-9
 EDGE = 100e-12
-RAIL_FRACTION = 0.1
 MAX_STEP = 10e-12
 
 # One kit inv_1 input (2.3 fF in the kit's tt Liberty) on each output
@@ -86,13 +85,6 @@ def find_limit(works: Callable[[int], bool], stated_mv: int,
     search.limit_mv = high
     search.works_below = known[low]
     return search
-
-
-def within_rail(value: float, bit: int, vdd: float) -> bool:
-    """True when an output is within 10% of VDDH of the rail that `bit` names."""
-    if bit == 0:
-        return value <= RAIL_FRACTION * vdd
-    return value >= (1 - RAIL_FRACTION) * vdd
 
 
 def judge(samples: Mapping[tuple[str, int], float],

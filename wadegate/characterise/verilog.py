@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
@@ -16,6 +17,9 @@ GENERATOR = "wadegate.characterise.verilog"
 POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 SEQUENTIAL_GROUPS = ("latch", "ff", "latch_bank", "ff_bank", "statetable")
 COMBINATIONAL = (None, "combinational")
+LATCH_ARCS = COMBINATIONAL + ("rising_edge",)
+LATCH_OPTIONS = ("enable_also", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # time_unit to nanoseconds
 TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0}
@@ -194,10 +198,19 @@ def arc_delays(library: Group, cell: Group, output: str, pin: Group,
     Several timing groups on one related pin (with different when conditions)
     give the largest middle entry of each edge.
     """
+    return {name: (rise, fall) for name, (_, rise, fall)
+            in arcs(library, cell, output, pin, inputs, scale).items()}
+
+
+def arcs(library: Group, cell: Group, output: str, pin: Group, inputs: Sequence[str],
+         scale: float, kinds: Sequence[str | None] = COMBINATIONAL
+         ) -> dict[str, tuple[str, float, float]]:
+    """Return the timing type and (rise, fall) delay in ns of each arc to output."""
     worst: dict[str, dict[str, float]] = {}
+    kind_of: dict[str, str] = {}
     for timing in pin.children("timing"):
         timing_type = timing.attributes.get("timing_type")
-        if timing_type not in COMBINATIONAL:
+        if timing_type not in kinds:
             raise ModelError(timing.path, timing.line,
                              f"cell '{cell.name}' pin {output}: timing_type "
                              f"'{timing_type}' is not supported yet")
@@ -210,6 +223,11 @@ def arc_delays(library: Group, cell: Group, output: str, pin: Group,
                 raise ModelError(timing.path, timing.line,
                                  f"cell '{cell.name}' pin {output}: related_pin "
                                  f"'{name}' is not an input of the cell")
+            kind = timing_type or "combinational"
+            if kind_of.setdefault(name, kind) != kind:
+                raise ModelError(timing.path, timing.line,
+                                 f"cell '{cell.name}' pin {output}: arcs from {name} are "
+                                 f"both {kind_of[name]} and {kind}")
 
         # middle entries
         for edge in ("cell_rise", "cell_fall"):
@@ -236,8 +254,173 @@ def arc_delays(library: Group, cell: Group, output: str, pin: Group,
             if edge not in worst[name]:
                 raise ModelError(pin.path, pin.line,
                                  f"cell '{cell.name}': arc {name} to {output} has no {edge} table")
-        delays[name] = (worst[name]["cell_rise"], worst[name]["cell_fall"])
+        delays[name] = (kind_of[name], worst[name]["cell_rise"], worst[name]["cell_fall"])
     return delays
+
+
+def constraint(library: Group, cell: Group, name: str, pin: Group, timing_type: str,
+               related: str, edge: str, scale: float) -> float:
+    """The middle entry, in ns, of an input pin's constraint table.
+
+    Several timing groups of the same type (with different when conditions)
+    give the largest middle entry.
+    """
+    groups = [timing for timing in pin.children("timing")
+              if timing.attributes.get("timing_type") == timing_type
+              and related in timing.attributes.get("related_pin", "").split()]
+    if not groups:
+        raise ModelError(pin.path, pin.line,
+                         f"cell '{cell.name}' pin {name} has no {timing_type} timing "
+                         f"group related to {related}")
+    values = []
+    for timing in groups:
+        tables = timing.children(f"{edge}_constraint")
+        if len(tables) != 1:
+            found = f"{len(tables)} {edge}_constraint tables" if tables else f"no {edge}_constraint table"
+            raise ModelError(timing.path, timing.line,
+                             f"cell '{cell.name}' pin {name}: {timing_type} timing group "
+                             f"has {found}")
+        values.append(liberty_read.table(tables[0], library).middle() * scale)
+    return max(values)
+
+
+# Latches
+
+@dataclass(frozen=True)
+class Latch:
+    state: str
+    inverted: str
+    enable: str
+    data: str
+    group: Group
+
+
+def _latch_pin(group: Group, where: str, attribute: str, inputs: dict[str, Group]) -> str:
+    text = group.attributes.get(attribute)
+    if text is None:
+        raise ModelError(group.path, group.line, f"{where} has no {attribute}")
+    try:
+        tree = parse_function(text)
+    except FunctionError as error:
+        raise ModelError(group.path, group.line,
+                         f'{where}: {attribute} "{text}": {error}') from None
+    if tree[0] != "name":
+        raise ModelError(group.path, group.line,
+                         f'{where}: {attribute} "{text}" is not a single pin, and such '
+                         f'latches are not supported yet')
+    if tree[1] not in inputs:
+        raise ModelError(group.path, group.line,
+                         f'{where}: {attribute} "{text}" names no input pin of the cell')
+    return tree[1]
+
+
+def latches(cell: Group, inputs: dict[str, Group], outputs: dict[str, Group]) -> list[Latch]:
+    """The cell's latch groups, each a transparent-high latch on one enable pin."""
+    found = []
+    taken = set(inputs) | set(outputs)
+    for group in cell.children("latch"):
+        where = f"cell '{cell.name}' latch ({', '.join(group.arguments)})"
+        if len(group.arguments) != 2:
+            raise ModelError(group.path, group.line,
+                             f"{where} must name its state and the inverse of it")
+        for option in LATCH_OPTIONS:
+            if option in group.attributes:
+                raise ModelError(group.path, group.line,
+                                 f"{where} has {option}, which is not supported yet")
+        for variable in group.arguments:
+            if not IDENTIFIER.fullmatch(variable):
+                raise ModelError(group.path, group.line,
+                                 f"{where}: '{variable}' is not a Verilog identifier")
+            if variable in taken:
+                raise ModelError(group.path, group.line,
+                                 f"{where}: '{variable}' is already a pin or latch variable")
+            taken.add(variable)
+
+        # enable and data
+        enable = _latch_pin(group, where, "enable", inputs)
+        clock = inputs[enable]
+        if clock.attributes.get("clock", "").lower() != "true":
+            raise ModelError(group.path, group.line,
+                             f'{where}: enable {enable} is not a clock pin (pin {enable} at '
+                             f'line {clock.line} lacks clock : "true")')
+        data = _latch_pin(group, where, "data_in", inputs)
+        if data == enable:
+            raise ModelError(group.path, group.line, f"{where}: data_in is the enable {enable}")
+        found.append(Latch(group.arguments[0], group.arguments[1], enable, data, group))
+    return found
+
+
+def _edge_source(cell: Group, pin: Group, output: str, tree, related: str,
+                 variables: dict[str, tuple[Latch, bool]]) -> tuple[str, str]:
+    """The data pin and polarity of an output that shows one latch's state."""
+    inverted = False
+    while tree[0] == "not":
+        inverted = not inverted
+        tree = tree[1]
+    if tree[0] != "name" or tree[1] not in variables:
+        raise ModelError(pin.path, pin.line,
+                         f"cell '{cell.name}' pin {output}: an edge arc needs a function "
+                         f"that is one latch variable or its inverse")
+    latch, negative = variables[tree[1]]
+    if latch.enable != related:
+        raise ModelError(pin.path, pin.line,
+                         f"cell '{cell.name}' pin {output}: rising_edge arc from {related}, "
+                         f"but the latch it shows is enabled by {latch.enable}")
+    return latch.data, "-" if inverted != negative else "+"
+
+
+def _input_timing(cell: Group, inputs: dict[str, Group], found: list[Latch]) -> None:
+    """Refuse any input timing group that the model would drop."""
+    enables = {latch.enable for latch in found}
+    for name, pin in inputs.items():
+        for timing in pin.children("timing"):
+            timing_type = timing.attributes.get("timing_type")
+            related = timing.attributes.get("related_pin", "").split()
+            if timing_type in ("setup_falling", "hold_falling"):
+                allowed = {latch.enable for latch in found if latch.data == name}
+            elif timing_type == "min_pulse_width":
+                allowed = {name} if name in enables else set()
+            else:
+                raise ModelError(timing.path, timing.line,
+                                 f"cell '{cell.name}' pin {name}: timing_type "
+                                 f"'{timing_type}' is not supported yet")
+            if not related or not set(related) <= allowed:
+                raise ModelError(timing.path, timing.line,
+                                 f"cell '{cell.name}' pin {name}: {timing_type} timing group "
+                                 f"related to '{' '.join(related)}' matches no latch of the cell")
+
+
+def _timing_checks(library: Group, cell: Group, inputs: dict[str, Group],
+                   found: list[Latch], scale: float) -> list[str]:
+    checks = []
+
+    # setup and hold against the closing edge
+    pairs = []
+    for latch in found:
+        if (latch.enable, latch.data) not in pairs:
+            pairs.append((latch.enable, latch.data))
+    for enable, data in pairs:
+        for edge, keyword in (("rise", "posedge"), ("fall", "negedge")):
+            setup = constraint(library, cell, data, inputs[data], "setup_falling", enable, edge, scale)
+            hold = constraint(library, cell, data, inputs[data], "hold_falling", enable, edge, scale)
+            checks.append(f"        $setuphold(negedge {enable}, {keyword} {data}, "
+                          f"{_format_delay(setup)}, {_format_delay(hold)});")
+
+    # pulse widths
+    for enable in sorted({latch.enable for latch in found}):
+        pin = inputs[enable]
+        edges = [("rise", "posedge")]
+        if any(timing.children("fall_constraint") for timing in pin.children("timing")
+               if timing.attributes.get("timing_type") == "min_pulse_width"):
+            edges.append(("fall", "negedge"))
+        for edge, keyword in edges:
+            width = constraint(library, cell, enable, pin, "min_pulse_width", enable, edge, scale)
+            if width < 0:
+                raise ModelError(pin.path, pin.line,
+                                 f"cell '{cell.name}' pin {enable}: middle entry of the "
+                                 f"min_pulse_width {edge}_constraint is negative ({width} ns)")
+            checks.append(f"        $width({keyword} {enable}, {_format_delay(width)});")
+    return checks
 
 
 # Models
@@ -280,11 +463,11 @@ def _format_delay(value: float) -> str:
 
 
 def model(library: Group, cell: Group, source: str) -> str:
-    """Return the Verilog model of one combinational cell."""
+    """Return the Verilog model of one combinational or latch cell."""
 
-    # refuse sequential cells
+    # refuse other sequential cells
     for kind in SEQUENTIAL_GROUPS:
-        if cell.children(kind):
+        if kind != "latch" and cell.children(kind):
             raise ModelError(cell.path, cell.line,
                              f"cell '{cell.name}' has a {kind} group, and models of "
                              f"sequential cells are not supported yet")
@@ -297,10 +480,19 @@ def model(library: Group, cell: Group, source: str) -> str:
     if not outputs:
         raise ModelError(cell.path, cell.line, f"cell '{cell.name}' has no output pin")
     scale = time_scale(library)
+    found = latches(cell, inputs, outputs)
+    variables = {}
+    for latch in found:
+        variables[latch.state] = (latch, False)
+        variables[latch.inverted] = (latch, True)
+    enables = {latch.enable for latch in found}
+    if found:
+        _input_timing(cell, inputs, found)
 
     # functions
     assigns = []
     paths = []
+    used: set[str] = set()
     for name in sorted(outputs):
         pin = outputs[name]
         if "three_state" in pin.attributes:
@@ -315,16 +507,47 @@ def model(library: Group, cell: Group, source: str) -> str:
         except FunctionError as error:
             raise ModelError(pin.path, pin.line, f'cell \'{cell.name}\' pin {name}: '
                              f'function "{function}": {error}') from None
-        unknown = sorted(function_names(tree) - set(inputs))
+        unknown = sorted(function_names(tree) - set(inputs) - set(variables))
         if unknown:
+            known = "inputs or latch variables" if found else "inputs"
             raise ModelError(pin.path, pin.line, f'cell \'{cell.name}\' pin {name}: function '
-                             f'"{function}" names {", ".join(unknown)}, not inputs of the cell')
+                             f'"{function}" names {", ".join(unknown)}, not {known} of the cell')
+        used |= function_names(tree) & set(variables)
         assigns.append(f"    assign {name} = {_emit(tree, False)};")
 
         # specify paths
-        for related, (rise, fall) in arc_delays(library, cell, name, pin, list(inputs), scale).items():
-            paths.append(f"        ({related} => {name}) = "
-                         f"({_format_delay(rise)}, {_format_delay(fall)});")
+        kinds = LATCH_ARCS if found else COMBINATIONAL
+        for related, (kind, rise, fall) in arcs(library, cell, name, pin, list(inputs),
+                                                scale, kinds).items():
+            delays = f"({_format_delay(rise)}, {_format_delay(fall)})"
+            if kind == "rising_edge":
+                data, polarity = _edge_source(cell, pin, name, tree, related, variables)
+                paths.append(f"        (posedge {related} => ({name} {polarity}: {data})) = {delays};")
+            elif related in enables:
+                raise ModelError(pin.path, pin.line,
+                                 f"cell '{cell.name}' pin {name}: the arc from enable "
+                                 f"{related} must be rising_edge, not {kind}")
+            else:
+                paths.append(f"        ({related} => {name}) = {delays};")
+
+    # storage
+    storage = []
+    for latch in found:
+        if latch.state not in used and latch.inverted not in used:
+            raise ModelError(latch.group.path, latch.group.line,
+                             f"cell '{cell.name}' latch ({latch.state}, {latch.inverted}) "
+                             f"is used by no output function")
+    if found:
+        storage += [f"    reg {latch.state};" for latch in found]
+        storage += [f"    wire {latch.inverted};" for latch in found if latch.inverted in used]
+        storage.append("")
+        storage += [f"    always @* if ({latch.enable}) {latch.state} <= {latch.data};"
+                    for latch in found]
+        storage += [f"    assign {latch.inverted} = !{latch.state};"
+                    for latch in found if latch.inverted in used]
+        storage.append("")
+        checks = _timing_checks(library, cell, inputs, found, scale)
+        paths += [""] + checks
 
     # module text
     ports = ([f"    input  {name}" for name in sorted(inputs)]
@@ -338,6 +561,7 @@ def model(library: Group, cell: Group, source: str) -> str:
              ",\n".join(ports),
              ");",
              "",
+             *storage,
              *assigns,
              ""]
     if paths:
