@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Sequence
 
-from wadegate.characterise import arcs, cells, corners, liberty
+from wadegate.characterise import arcs, cells, corners, latch, liberty
 from wadegate.benches import BenchError
 from wadegate.characterise.ngspice import NgspiceError
 from wadegate.output import write_text
@@ -25,12 +25,12 @@ def cell_areas(names: Sequence[str]) -> dict[str, float]:
     return {name: drawn[name].width * drawn[name].height / 1e6 for name in names}
 
 
-def job(cell: cells.LibertyCell, corner: corners.Corner, netlists: Path, run: Path) -> arcs.Results:
+def job(cell, corner: corners.Corner, netlists: Path, run: Path):
     started = time.monotonic()
     folder = run / corner.name / cell.name
     print(f"characterise {cell.name} at {corner.name} in {folder}", flush=True)
-    result = arcs.characterise(cell, corner, corners.header(corner),
-                               netlists / f"{cell.name}.spice", folder)
+    characterise_one = latch.characterise if isinstance(cell, cells.LatchCell) else arcs.characterise
+    result = characterise_one(cell, corner, corners.header(corner), netlists / f"{cell.name}.spice", folder)
     print(f"characterise {cell.name} at {corner.name}: {time.monotonic() - started:.1f} s", flush=True)
     return result
 
@@ -41,8 +41,9 @@ def characterise(names: Sequence[str], netlists: Path, out: Path, run: Path, job
     areas = cell_areas(names)
     all_corners = corners.read_corners(limits)
 
-    # one ngspice process for each cell and corner
+    # one ngspice process for each cell and corner, the long latch jobs first
     work = [(cell, corner) for corner in all_corners for cell in described]
+    work.sort(key=lambda pair: not isinstance(pair[0], cells.LatchCell))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(job, cell, corner, netlists, run) for cell, corner in work]
         results = [future.result() for future in futures]

@@ -19,6 +19,9 @@ SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 # output loads (pF) of the single-drive receivers, 0.5 fF to 20 fF in equal ratios
 LOADS_1 = tuple(round(0.0005 * 40 ** (index / 6), 7) for index in range(7))
 
+# clock slews (ns) of the constraint and pulse-width tables, as the kit's
+CLOCK_SLEWS = (0.01, 0.5, 1.5)
+
 
 class NotCharacterised(LookupError):
     """The characteriser has no description of the cell."""
@@ -82,10 +85,59 @@ class LibertyCell:
         return [Quiet(pin, side) for pin, side, low, high in self.edges() if low == high]
 
 
-def describe(name: str) -> LibertyCell:
+@dataclass(frozen=True)
+class Bit:
+    data: str
+    output: str
+    state: str
+
+    @property
+    def inverted(self) -> str:
+        return self.state.replace("IQ", "IQN", 1)
+
+
+@dataclass(frozen=True)
+class LatchCell:
+    """Latches that share one enable, each with a receiver on its data input."""
+
+    name: str
+    bits: tuple[Bit, ...]
+    enable: str
+    loads: tuple[float, ...]
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return tuple(bit.data for bit in self.bits) + (self.enable,)
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return tuple(bit.output for bit in self.bits)
+
+    @property
+    def receivers(self) -> tuple[str, ...]:
+        return tuple(bit.data for bit in self.bits)
+
+    @property
+    def functions(self) -> dict:
+        return {bit.output: bit.state for bit in self.bits}
+
+    def swing(self, pin: str, vdd: float, vddl: float) -> float:
+        return vddl if pin in self.receivers else vdd
+
+
+LATCHES = {
+    "wg_dlrx2_1": LatchCell("wg_dlrx2_1", (Bit("D0", "Q0", "IQ0"), Bit("D1", "Q1", "IQ1")),
+                            "GATE", LOADS_1),
+}
+
+
+def describe(name: str) -> LibertyCell | LatchCell:
+    if name in LATCHES:
+        return LATCHES[name]
     if name not in FUNCTIONS:
+        known = sorted([*FUNCTIONS, *LATCHES])
         raise NotCharacterised(f"the characteriser has no description of cell {name!r}; "
-                               f"known cells: {', '.join(sorted(FUNCTIONS))}")
+                               f"known cells: {', '.join(known)}")
     cell = lookup(name)
     if cell.sequential:
         raise NotCharacterised(f"{name} is sequential, which the characteriser does not handle yet")

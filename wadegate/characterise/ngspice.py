@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 from typing import Iterable
 
@@ -204,3 +205,103 @@ def model_lib_line(section: str = "tt") -> str:
     if not re.fullmatch(r"[a-z_]+", section):
         raise PdkError(f"bad model section {section!r}")
     return f'.lib "{lib}" {section}'
+
+
+class Session:
+    """One ngspice process in pipe mode, fed commands in batches.
+
+    Each batch ends with an echoed mark, and the answer is everything that
+    ngspice printed up to that mark, checked as `parse_output` checks a
+    batch run. The commands are written from a thread of their own, because
+    a long batch can fill the output pipe while its input is still being
+    written.
+    """
+
+    MARK = "@@batch"
+
+    def __init__(self, deck: str, run_dir: str | Path, *, name: str = "session",
+                 ngspice: str = "ngspice",
+                 max_output_lines: int = DEFAULT_MAX_OUTPUT_LINES) -> None:
+        exe = find_ngspice(ngspice)
+        self.run_dir = Path(run_dir).resolve()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        (self.run_dir / ".spiceinit").write_text(SPICEINIT)
+        self.deck_path = self.run_dir / f"{name}.sp"
+        self.deck_path.write_text(deck)
+        self.log_path = self.run_dir / f"{name}.log"
+        self.log = self.log_path.open("w")
+        self.max_output_lines = max_output_lines
+        self.batches = 0
+        self.process = subprocess.Popen([exe, "-p", str(self.deck_path)], cwd=self.run_dir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, errors="replace",
+                                        bufsize=1)
+        try:
+            self.ask([])
+        except NgspiceError:
+            self.close(kill=True)
+            raise
+
+    def ask(self, commands: Iterable[str], want: Iterable[str] = ()) -> dict[str, float]:
+        """Run the commands and return the figures that they printed."""
+        self.batches += 1
+        mark = f"{self.MARK} {self.batches}"
+        text = "".join(f"{command}\n" for command in commands) + f"echo {mark}\n"
+        stdin, stdout = self.process.stdin, self.process.stdout
+        assert stdin is not None and stdout is not None
+
+        def write() -> None:
+            try:
+                stdin.write(text)
+                stdin.flush()
+            except BrokenPipeError:
+                pass
+
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
+        lines: list[str] = []
+        done = False
+        for line in stdout:
+            lines.append(line)
+            stripped = line.strip()
+            if stripped.endswith(mark) and "echo " not in stripped:
+                done = True
+                break
+            if len(lines) > self.max_output_lines:
+                self.log.write("".join(lines))
+                self.close(kill=True)
+                raise NgspiceRunError(self.deck_path.name, f"batch {self.batches} stopped after "
+                                      f"{self.max_output_lines} lines of output (count guard)",
+                                      self.log_path)
+        writer.join()
+        self.log.write("".join(lines))
+        self.log.flush()
+        if not done:
+            returncode = self.process.wait()
+            parse_output("".join(lines), self.deck_path.name, (), 0, self.log_path)
+            raise NgspiceRunError(self.deck_path.name, f"ngspice ended during batch {self.batches} "
+                                  f"with status {returncode}", self.log_path)
+        return parse_output("".join(lines), self.deck_path.name, want, 0, self.log_path)
+
+    def close(self, kill: bool = False) -> None:
+        if self.process.poll() is None:
+            if kill:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.flush()
+                except BrokenPipeError:
+                    pass
+            self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            if stream is not None and not stream.closed:
+                stream.close()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self) -> "Session":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close(kill=exc[0] is not None)

@@ -1,0 +1,493 @@
+"""Latch characterisation unit tests"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wadegate.characterise import cells, corners, latch, liberty, liberty_read
+from wadegate.characterise.arcs import ArcTables, CharacteriseError
+from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS
+from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
+from wadegate.characterise.ngspice import NgspiceRunError, Session
+
+TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
+LATCH = cells.describe("wg_dlrx2_1")
+
+
+# description
+
+def test_latch_is_described():
+    assert isinstance(LATCH, cells.LatchCell)
+    assert LATCH.inputs == ("D0", "D1", "GATE")
+    assert LATCH.outputs == ("Q0", "Q1")
+    assert LATCH.functions == {"Q0": "IQ0", "Q1": "IQ1"}
+    assert LATCH.swing("D1", 1.8, 1.2) == 1.2 and LATCH.swing("GATE", 1.8, 1.2) == 1.8
+
+
+def test_leakage_states_cover_open_and_closed_latches():
+    states = latch.leakage_states(LATCH)
+    whens = [liberty.when(dict(state)) for state in states]
+    print(whens)
+    assert len(states) == 4 + 16 == len(set(states))
+    assert "GATE&D0&!D1&Q0&!Q1" in whens
+    assert "!GATE&D0&!D1&Q0&Q1" in whens
+    assert all(dict(state)["Q0"] == dict(state)["D0"] for state in states if dict(state)["GATE"])
+
+
+# search
+
+def threshold(limit):
+    return lambda point: point >= limit
+
+
+def probed(search: Boundary) -> dict:
+    return dict(search.runs)
+
+
+@pytest.mark.parametrize("limit", [-700.0, -3.0, 0.0, 1.0, 159.0, 612.0])
+@pytest.mark.parametrize("seed_error", [0.0, 0.4, -6.0, 25.0, -300.0])
+def test_search_finds_the_least_passing_picosecond(limit, seed_error):
+    search = find_boundary(threshold(limit), limit + seed_error, step=2.0)
+    runs = probed(search)
+    assert search.value == limit
+    assert runs[limit] is True and runs[limit - 1] is False
+    assert len(search.runs) <= 2 * np.log2(max(abs(seed_error), 1)) + 4
+
+
+@pytest.mark.parametrize("seed", [160.0, 159.0])
+def test_search_from_a_seed_on_either_side_takes_two_or_three_runs(seed):
+    search = find_boundary(threshold(160.0), seed)
+    print(search.runs)
+    assert search.value == 160.0 and len(search.runs) <= 3
+
+
+@pytest.mark.parametrize("passes, answers", [
+    (lambda x: x >= 150 or 100 <= x < 120, {150.0, 100.0}),
+    (lambda x: x >= 150 and not 170 <= x < 175, {150.0, 175.0}),
+])
+def test_non_monotonic_passing_still_gives_a_true_boundary(passes, answers):
+    search = find_boundary(passes, 160.0, step=4.0)
+    runs = probed(search)
+    print(search.runs)
+    assert search.value in answers
+    assert runs[search.value] is True and runs[search.value - 1] is False
+
+
+def test_boundary_just_inside_the_window_end():
+    search = find_boundary(threshold(-9.0), 5.0, step=4.0, window=(-10.0, 10.0))
+    assert search.value == -9.0 and probed(search)[-10.0] is False
+
+
+@pytest.mark.parametrize("limit", [-10.0, -11.0])
+def test_boundary_at_or_past_the_window_end_fails(limit):
+    with pytest.raises(SearchError, match="window end at -10"):
+        find_boundary(threshold(limit), 5.0, step=4.0, window=(-10.0, 10.0))
+
+
+def test_boundary_past_the_upper_window_end_fails():
+    with pytest.raises(SearchError, match="fails up to the window end at 10"):
+        find_boundary(threshold(11.0), 5.0, window=(-10.0, 10.0))
+
+
+def test_seed_outside_the_window_fails():
+    with pytest.raises(SearchError, match="outside the window"):
+        find_boundary(threshold(0.0), 20.0, window=(-10.0, 10.0))
+
+
+def test_search_stops_after_its_run_count():
+    with pytest.raises(SearchError, match="after 6 runs"):
+        find_boundary(threshold(3000.0), 0.0, window=(-1e6, 1e6), most=6)
+
+
+def test_a_failed_simulation_ends_the_search():
+    def passes(point):
+        if point < 100:
+            raise NgspiceRunError("wg_dlrx2_1.sp", "Error: timestep too small")
+        return True
+
+    with pytest.raises(NgspiceRunError, match="timestep"):
+        find_boundary(passes, 120.0, step=8.0)
+
+
+def test_a_garbled_answer_ends_the_search():
+    with pytest.raises(TypeError, match="not True or False"):
+        find_boundary(lambda point: 0.9, 120.0)
+
+
+# seeds
+
+def test_setup_seeds_follow_the_data_delay_and_the_row_before():
+    delay = np.array([0.30, 0.31, 0.33, 0.36, 0.42, 0.55, 0.80])
+    table = np.zeros((3, 7))
+    assert latch.predict(table, 0, 0, delay, None) == (150.0, 8.0)
+    table[0, :2] = [160.0, 171.0]
+    assert latch.predict(table, 0, 2, delay, None) == pytest.approx((191.0, 2.0))
+    table[1, 1] = 60.0
+    table[0, 2] = 190.0
+    assert latch.predict(table, 1, 2, delay, None)[0] == pytest.approx(60.0 + 190.0 - 171.0)
+    first = np.full((3, 7), 0.123)
+    assert latch.predict(table, 2, 5, delay, first) == pytest.approx((123.0, 1.0))
+
+
+def test_hold_seed_keeps_the_sum_of_setup_and_hold_at_the_point_before():
+    setups = np.array([[137.0, 143.0, 160.0], [26.0, 32.0, 48.0]])
+    holds = np.full((2, 3), np.nan)
+    holds[0, :2] = [-134.0, -140.0]
+    assert latch.mirror(holds, setups, 0, 2) == (3.0 - 160.0, 1.0)
+    holds[0, 2] = -157.0
+    assert latch.mirror(holds, setups, 1, 0) == (3.0 - 26.0, 1.0)
+    assert latch.mirror(holds, setups, 0, 0) == (-137.0, 1.0)
+
+
+# waveforms
+
+def test_edge_is_centred_on_its_half_swing_time():
+    edge = Edge("D0", 1e-9, 0.6)
+    points = latch.waveform(0, [edge], 1.2, 5e-9)
+    assert np.allclose(points, [(0.0, 0.0), (0.5e-9, 0.0), (1.5e-9, 1.2), (5e-9, 1.2)], rtol=1e-9, atol=1e-15)
+
+
+def test_pulse_narrower_than_its_ramps_does_not_reach_the_rail():
+    ramp = 1.5e-9 / 0.6
+    rise, fall = Edge("GATE", 3e-9, 1.5), Edge("GATE", 3.5e-9, 1.5)
+    points = dict(latch.waveform(0, [rise, fall], 1.8, 10e-9))
+    peak = max(points.values())
+    print(points)
+    assert peak == pytest.approx(1.8 * 0.5e-9 / ramp)
+    times = sorted(points)
+    assert times[1] == pytest.approx(3e-9 - ramp / 2) and times[-2] == pytest.approx(3.5e-9 + ramp / 2)
+    assert points[times[1]] == pytest.approx(0.0, abs=1e-12) and points[times[-2]] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_edge_before_time_zero_is_refused():
+    with pytest.raises(CharacteriseError, match="does not fit"):
+        latch.waveform(1, [Edge("GATE", 0.1e-9, 1.5)], 1.8, 5e-9)
+
+
+def test_trial_drives_every_input_and_caps_the_step():
+    trial = latch.Trial("x1", (("D0", 0), ("D1", 1), ("GATE", 1)),
+                        (Edge("D0", 1e-9, 0.1), Edge("GATE", 1.2e-9, 0.01)), 0.001, 4e-9)
+    lines = latch.trial_commands(LATCH, TT, trial, ["meas tran e_x1 find v(q0) at=3.999e-09"])
+    print("\n".join(lines))
+    assert lines[1] == "alter @vd1[pwl] = [ 0 1.2 4e-09 1.2 ]"
+    assert lines[0].startswith("alter @vd0[pwl] = [ 0 0 ")
+    assert "tran 1e-11 4e-09 0 1e-11" in lines and lines[-1] == "destroy all"
+    assert "alter cq0 1e-15" in lines and "alter cq1 1e-15" in lines
+
+
+def test_deck_refuses_a_netlist_with_other_ports():
+    with pytest.raises(Exception, match="do not match"):
+        latch.deck(LATCH, TT, "* header", "/x.spice",
+                   ["D0", "D1", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q0", "Q1"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="missing"):
+        latch.characterise(LATCH, TT, "* header", tmp_path / "wg_dlrx2_1.spice", tmp_path,
+                           lambda *args, **keys: pytest.fail("no session without a netlist"))
+
+
+# worst side state
+
+def side(case, delay, transition, energy):
+    found = Side(case)
+    found.delay, found.transition, found.energy = (np.full((7, 7), value) for value in (delay, transition, energy))
+    return found
+
+
+ARC = LatchArc("GATE", "Q0", "rising_edge")
+ALONE = Case(ARC, "rise", "GATE", (), (), True, "alone")
+TOGETHER = Case(ARC, "rise", "GATE", (), (), False, "together")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_side_state_gives_delay_and_slew_in_either_order(order):
+    sides = [side(ALONE, 0.20, 0.05, 0.004), side(TOGETHER, 0.22, 0.06, 0.009)]
+    delay, transition, energy = latch.worst(sides[::1 - 2 * order])
+    assert np.all(delay == 0.22) and np.all(transition == 0.06)
+    assert np.all(energy == 0.004)
+
+
+@pytest.mark.parametrize("first,second", [(0.004, 0.005), (0.005, 0.004)])
+def test_energy_is_the_largest_lone_side_state_in_either_order(first, second):
+    other = Case(ARC, "rise", "GATE", (("D1", 1),), (), True, "alone1")
+    delay, _, energy = latch.worst([side(ALONE, 0.2, 0.05, first), side(other, 0.2, 0.05, second)])
+    assert np.all(energy == 0.005)
+
+
+def test_worst_needs_a_lone_side_state_and_every_point():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        latch.worst([side(TOGETHER, 0.2, 0.05, 0.004)])
+    hole = side(ALONE, 0.2, 0.05, 0.004)
+    hole.delay[2, 3] = np.nan
+    with pytest.raises(CharacteriseError, match="not run"):
+        latch.worst([hole])
+
+
+def test_spread_is_a_share_of_the_slowest():
+    assert latch.spread_at([0.2, 0.25, 0.24]) == pytest.approx(0.2)
+
+
+# runs through a stand-in session
+
+class FakeSession:
+    """Answers every wanted figure from `answer(name)`, leaving out `drop`."""
+
+    def __init__(self, answer, drop=None):
+        self.answer, self.drop, self.batches = answer, drop, []
+
+    def ask(self, commands, want=()):
+        self.batches.append(list(commands))
+        return {name.lower(): self.answer(name) for name in want if name.lower() != self.drop}
+
+
+def settled_answer(levels, charge=-2e-15, input_charge=-3e-15):
+    def answer(name):
+        kind = name.split("_")[0]
+        if kind == "e":
+            return levels[name.rsplit("_", 1)[1].upper()] * 1.8
+        return {"d": 1e-10, "t": 3e-11, "q": charge, "qi": input_charge}[kind]
+    return answer
+
+
+def data_case():
+    before = latch.state_of(LATCH, {"GATE": 1, "D0": 0, "D1": 0, "Q0": 0, "Q1": 0})
+    after = latch.state_of(LATCH, {"GATE": 1, "D0": 1, "D1": 0, "Q0": 1, "Q1": 0})
+    return Case(LatchArc("D0", "Q0", "combinational"), "rise", "D0", before, after, True, "ad0r0")
+
+
+def test_case_runs_every_point_in_one_batch():
+    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))))
+    grid = [((i, j), slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LATCH.loads)]
+    found = work.run_case(data_case(), grid)
+    assert found.delay.shape == (7, 7) and np.all(found.delay == pytest.approx(0.1))
+    assert work.figures.transients == 49 and len(work.figures.session.batches) == 1
+    assert found.rising == 1
+
+
+def test_missing_figure_fails():
+    session = FakeSession(settled_answer({"Q0": 1, "Q1": 0}), drop="t_ad0r0_3_4_q0")
+    work = latch.Characteriser(LATCH, TT, latch.Figures(session))
+    with pytest.raises(CharacteriseError, match="t_ad0r0_3_4_q0"):
+        work.run_case(data_case(), [((3, 4), SLEWS[3], LATCH.loads[4])])
+
+
+def test_unsettled_output_fails():
+    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0.98, "Q1": 0}))))
+    with pytest.raises(CharacteriseError, match="not settled"):
+        work.run_case(data_case(), [((0, 0), SLEWS[0], LATCH.loads[0])])
+
+
+@pytest.mark.parametrize("first,second", [(-3e-15, -4e-15), (-4e-15, -3e-15)])
+def test_capacitance_takes_the_larger_side_state_in_either_order(first, second):
+    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))))
+    case = data_case()
+    other = Case(case.arc, "rise", "D0", case.before, case.after, True, "ad0r1")
+    middle = [((3, 3), SLEWS[3], LATCH.loads[3])]
+    sides = []
+    for found, charge in ((case, first), (other, second)):
+        work.figures.session.answer = settled_answer({"Q0": 1, "Q1": 0}, input_charge=charge)
+        sides.append(work.run_case(found, middle))
+    assert work.capacitance(sides, [])[("D0", "rise")] == pytest.approx(4e-15 / 1.2 * 1e12)
+
+
+@pytest.mark.parametrize("first,second", [(-2e-15, -5e-15), (-5e-15, -2e-15)])
+def test_quiet_energy_takes_the_larger_stored_level_in_either_order(first, second):
+    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0, "Q1": 0}))))
+    quiet = []
+    for own, charge in ((0, first), (1, second)):
+        levels = {"GATE": 0, "D0": 0, "D1": 0, "Q0": own, "Q1": 0}
+        before = latch.state_of(LATCH, levels)
+        after = latch.state_of(LATCH, {**levels, "D0": 1})
+        work.leak_currents[before] = work.leak_currents[after] = 0.0
+        work.figures.session.answer = settled_answer({"Q0": own, "Q1": 0}, charge=charge)
+        points = [((i, 3), slew, LATCH.loads[3]) for i, slew in enumerate(SLEWS)]
+        quiet.append(work.run_case(Case(None, "rise", "D0", before, after, True, f"qd0r{own}"), points, False))
+    _, energies = work.energies([], quiet)
+    assert energies[("D0", "rise")] == pytest.approx(np.full(7, 5e-15 * 1.8e12))
+
+
+def test_energy_of_a_rising_output_drops_the_load_and_leakage():
+    """Hand figure: the supply gives C V plus 1 fC, and 1 nA leaks for the whole run."""
+    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(None)))
+    trial = latch.Trial("x", (("D0", 0), ("D1", 0), ("GATE", 1)), (Edge("D0", 1e-9, 0.6),), 0.01, 5e-9)
+    work.figures.printed["q_x"] = -(10e-15 * 1.8 + 1e-15 + 1e-9 * (trial.end - 0.5e-9))
+    before, after = (("A", 0),), (("A", 1),)
+    work.leak_currents = {before: 1e-9, after: 1e-9}
+    assert work.energy(trial, "D0", before, after, 1) == pytest.approx(1.8e-3, rel=1e-6)
+    assert work.energy(trial, "D0", before, after, 0) == pytest.approx(1.8e-3 + 10e-15 * 1.8 ** 2 * 1e12)
+    with pytest.raises(CharacteriseError, match="no leakage run"):
+        work.energy(trial, "D0", (("A", 2),), after, 0)
+
+
+# Liberty
+
+def latch_results(corner=TT):
+    arcs = []
+    for bit in LATCH.bits:
+        for pin, kind in ((bit.data, "combinational"), ("GATE", "rising_edge")):
+            tables = ArcTables(LatchArc(pin, bit.output, kind))
+            for edge in ("rise", "fall"):
+                tables.delay[edge] = 0.2 + np.arange(49.0).reshape(7, 7) / 100
+                tables.transition[edge] = np.full((7, 7), 0.1)
+                tables.energy[edge] = np.full((7, 7), 0.002)
+            arcs.append(tables)
+    constraint = {(pin, edge): np.arange(21.0).reshape(3, 7) / 100 - 0.05 for pin in ("D0", "D1")
+                  for edge in ("rise", "fall")}
+    hold = {key: -value for key, value in constraint.items()}
+    quiet = {(pin, edge): np.full(7, 0.001) for pin in LATCH.inputs for edge in ("rise", "fall")}
+    capacitance = {(pin, edge): 0.002 for pin in LATCH.inputs for edge in ("rise", "fall")}
+    leakage = [(state, 0.01 * number) for number, state in enumerate(latch.leakage_states(LATCH))]
+    return latch.LatchResults(LATCH, corner, arcs, quiet, capacitance, leakage, constraint, hold,
+                              np.array([0.09, 0.4, 1.1]))
+
+
+def test_latch_liberty_text(tmp_path):
+    text = liberty.library_text(TT, [latch_results()], {"wg_dlrx2_1": 30.0})
+    path = tmp_path / "wg.lib"
+    path.write_text(text)
+    cell = liberty_read.read(path).child("cell", "wg_dlrx2_1")
+    latches = [(group.arguments, group.attributes) for group in cell.children("latch")]
+    print(latches)
+    assert [arguments for arguments, _ in latches] == [["IQ0", "IQN0"], ["IQ1", "IQN1"]]
+    assert latches[1][1]["enable"].strip('"') == "GATE" and latches[1][1]["data_in"].strip('"') == "D1"
+    gate = cell.child("pin", "GATE")
+    assert gate.attributes["clock"].strip('"') == "true"
+    width = gate.children("timing")[0]
+    assert width.attributes["timing_type"].strip('"') == "min_pulse_width"
+    assert width.children("rise_constraint")[0].name == "wg_pulse"
+    assert cell.child("pin", "Q1").attributes["function"].strip('"') == "IQ1"
+    kinds = {tuple(timing.attributes[key].strip('"') for key in ("related_pin", "timing_type", "timing_sense"))
+             for timing in cell.child("pin", "Q0").children("timing")}
+    assert kinds == {("D0", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate")}
+    d1 = cell.child("pin", "D1")
+    assert d1.attributes["input_signal_level"].strip('"') == "VDDL"
+    types = [timing.attributes["timing_type"].strip('"') for timing in d1.children("timing")]
+    assert types == ["setup_falling", "hold_falling"]
+    whens = [group.attributes["when"].strip('"') for group in cell.children("leakage_power")]
+    assert "!GATE&D0&!D1&Q0&Q1" in whens and len(whens) == 20
+
+
+def test_constraint_tables_have_three_clock_rows_of_seven_data_slews():
+    text = liberty.library_text(TT, [latch_results()], {"wg_dlrx2_1": 30.0})
+    template = text[text.index('lu_table_template ("wg_constraint")'):]
+    template = template[:template.index("}")]
+    assert "variable_1 : related_pin_transition;" in template
+    assert "variable_2 : constrained_pin_transition;" in template
+    start = text.index('rise_constraint ("wg_constraint")')
+    block = text[start:text.index(");", text.index("values(", start))]
+    rows = block[block.index("values("):].split("\\")
+    print(block)
+    assert 'index_1("0.0100000000, 0.5000000000, 1.5000000000")' in block
+    assert len(rows) == 3 and all(len(re.findall(r"-?\d+\.\d+", row)) == 7 for row in rows)
+    assert rows[0].strip().startswith('values("-0.0500000000, -0.0400000000')
+
+
+def test_receiver_only_library_has_no_sequential_templates():
+    from test_characterise import small_results
+    text = liberty.library_text(TT, [small_results()], {"wg_rxinv_1": 5.0})
+    assert "wg_constraint" not in text and "wg_pulse" not in text
+
+
+def test_latch_liberty_misses_no_figure():
+    results = latch_results()
+    del results.hold[("D1", "fall")]
+    with pytest.raises(KeyError):
+        liberty.library_text(TT, [results], {"wg_dlrx2_1": 30.0})
+
+
+# persistent session
+
+PIPE = '''
+import sys
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[:2] == ["meas", "tran"]:
+        print(f"{words[2]} = 1.5e-10", flush=True)
+    elif words[0] == "flood":
+        for number in range(int(words[1])):
+            print(f"line {number}", flush=True)
+    elif words[0] == "broken":
+        print("Error: no such vector v(qq)", flush=True)
+    elif words[0] == "quit":
+        sys.exit(0)
+    elif words[0] == "die":
+        sys.exit(3)
+'''
+
+
+@pytest.fixture
+def pipe_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    executable = folder / "ngspice"
+    executable.write_text(f"#!{sys.executable}\n{PIPE}")
+    executable.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    return tmp_path / "run"
+
+
+def test_session_answers_each_batch(pipe_ngspice):
+    with Session("* deck\n.end\n", pipe_ngspice, name="cell") as session:
+        first = session.ask(["meas tran d_a1 trig", "meas tran t_a1 trig"], ["d_a1", "t_a1"])
+        second = session.ask(["meas tran d_a2 trig"], ["d_a2"])
+    assert first == {"d_a1": 1.5e-10, "t_a1": 1.5e-10} and second == {"d_a2": 1.5e-10}
+    assert (pipe_ngspice / "cell.sp").read_text().startswith("* deck")
+    assert (pipe_ngspice / ".spiceinit").is_file()
+
+
+def test_session_fails_on_an_error_line(pipe_ngspice):
+    with pytest.raises(NgspiceRunError, match="no such vector"):
+        with Session("* deck\n", pipe_ngspice) as session:
+            session.ask(["broken"])
+
+
+def test_session_fails_on_a_missing_figure(pipe_ngspice):
+    with pytest.raises(Exception, match="d_b1"):
+        with Session("* deck\n", pipe_ngspice) as session:
+            session.ask(["echo nothing"], ["d_b1"])
+
+
+def test_session_fails_when_ngspice_ends(pipe_ngspice):
+    with pytest.raises(NgspiceRunError, match="ended during batch 2 with status 3"):
+        with Session("* deck\n", pipe_ngspice) as session:
+            session.ask(["die"])
+
+
+def test_session_stops_a_flood_by_count(pipe_ngspice):
+    with pytest.raises(NgspiceRunError, match="count guard"):
+        with Session("* deck\n", pipe_ngspice, max_output_lines=50) as session:
+            session.ask(["flood 200"])
+
+
+# command line
+
+def test_area_comes_from_the_layout():
+    from wadegate.characterise.__main__ import cell_areas
+    assert cell_areas(["wg_dlrx2_1"]) == {"wg_dlrx2_1": 6.9 * 5.44}
+    with pytest.raises(cells.NotCharacterised, match="no layout generator for wg_nosuch_1"):
+        cell_areas(["wg_nosuch_1"])
+
+
+def test_latch_description_agrees_with_the_benches():
+    from wadegate.benches.cells import lookup
+    for name, described in cells.LATCHES.items():
+        bench = lookup(name)
+        assert described.receivers == bench.receivers
+        assert described.outputs == bench.outputs
+        assert (described.enable,) == bench.inputs
+
+
+def test_session_that_cannot_load_its_deck_fails_and_ends(pipe_ngspice, tmp_path):
+    executable = tmp_path / "bin" / "ngspice"
+    executable.write_text(f"#!{sys.executable}\nprint('Error: unknown subckt wg_dlrx2_1', flush=True)\n")
+    with pytest.raises(NgspiceRunError, match="unknown subckt"):
+        Session("* deck\n", pipe_ngspice)

@@ -1,0 +1,839 @@
+"""Latch timing, power and leakage in one ngspice session"""
+
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+from wadegate.benches import SUPPLY_PORTS, BenchError, subckt_ports
+from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, MIDDLE, SETTLED, SLEW_SPAN, START, STEP_CAP,
+                                        ArcTables, CharacteriseError)
+from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, Bit, LatchCell
+from wadegate.characterise.corners import Corner
+from wadegate.characterise.ngspice import Session
+
+# edges that only set up a state
+QUICK = 0.05           # ns, 20% to 80%
+STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
+
+# Delay runs end 1 ns plus 0.03 ns per fF after the measured edge, and must
+# end settled.
+TAIL_BASE = 1e-9
+TAIL_PER_FARAD = 0.03e-9 / 1e-15
+
+# setup, hold and pulse-width searches
+RESOLUTION = 1.0       # ps
+MOST_PROBES = 40
+WINDOW = (-10_000.0, 10_000.0)    # ps, setup and hold
+PULSE_WINDOW = (1.0, 10_000.0)    # ps
+RAIL_SHARE = 0.1       # a stored level within 10% of its rail
+GLITCH_SHARE = 0.5     # a held output never moves half way
+CONSTRAINT_SETTLE = 1e-9          # s, least time after the last edge
+DATA_LEAD = 2e-9       # s from a new D to the GATE pulse that takes it
+
+# grid points at which every side state is run
+SURVEY = ((0, 0), (MIDDLE, MIDDLE))
+
+
+class SearchError(CharacteriseError):
+    """A setup, hold or pulse-width search found no boundary."""
+
+
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    time: float   # s, at the pin's 50% crossing
+    slew: float   # ns, 20% to 80%
+
+    @property
+    def ramp(self) -> float:
+        return self.slew * 1e-9 / SLEW_SPAN
+
+
+@dataclass(frozen=True)
+class Trial:
+    """One transient: input levels at the operating point, then edges that each flip a pin."""
+
+    label: str
+    start: tuple[tuple[str, int], ...]
+    edges: tuple[Edge, ...]
+    load: float     # pF on every output
+    stop: float     # s
+
+    @property
+    def end(self) -> float:
+        return self.stop - 1e-12
+
+    def last(self, pin: str) -> Edge:
+        return [edge for edge in self.edges if edge.pin == pin][-1]
+
+
+def waveform(level: int, edges: list[Edge], swing: float, stop: float) -> list[tuple[float, float]]:
+    """Straight ramps centred on their 50% times, summed and clipped to the rails."""
+    edges = sorted(edges, key=lambda edge: edge.time)
+    times = {0.0, stop}
+    for edge in edges:
+        if edge.time - edge.ramp / 2 < 0 or edge.time + edge.ramp / 2 > stop:
+            raise CharacteriseError(f"an edge of {edge.pin} at {edge.time * 1e9:.3f} ns does not fit "
+                                    f"between 0 and {stop * 1e9:.3f} ns")
+        times.update((edge.time - edge.ramp / 2, edge.time + edge.ramp / 2))
+    points = []
+    for moment in sorted(round(value, 15) for value in times):
+        share = float(level)
+        for number, edge in enumerate(edges):
+            rising = (level + number) % 2 == 0
+            part = min(max((moment - edge.time + edge.ramp / 2) / edge.ramp, 0.0), 1.0)
+            share += part if rising else -part
+        points.append((moment, min(max(share, 0.0), 1.0) * swing))
+    return points
+
+
+def source_name(pin: str) -> str:
+    return f"v{pin.lower()}"
+
+
+def trial_commands(cell: LatchCell, corner: Corner, trial: Trial, measures: list[str]) -> list[str]:
+    start = dict(trial.start)
+    lines = []
+    for pin in cell.inputs:
+        swing = cell.swing(pin, corner.vdd, corner.vddl)
+        points = waveform(start[pin], [edge for edge in trial.edges if edge.pin == pin], swing, trial.stop)
+        text = " ".join(f"{moment:.12g} {value:.6g}" for moment, value in points)
+        lines.append(f"alter @{source_name(pin)}[pwl] = [ {text} ]")
+    for output in cell.outputs:
+        lines.append(f"alter c{output.lower()} {trial.load * 1e-12:.6g}")
+    lines.append(f"tran {STEP_CAP:.6g} {trial.stop:.6g} 0 {STEP_CAP:.6g}")
+    lines += measures
+    lines.append("destroy all")
+    return lines
+
+
+def deck(cell: LatchCell, corner: Corner, header: str, netlist: str, ports: list[str]) -> str:
+    lines = [f"* characterisation of {cell.name} at {corner.name}", header.rstrip(),
+             f".include {netlist}", f"vh vpwr 0 {corner.vdd:.6g}"]
+    nets = {port: ("vpwr" if net == "supply" else net) for port, net in SUPPLY_PORTS.items()}
+    for pin in cell.inputs:
+        lines.append(f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)")
+        nets[pin] = pin.lower()
+    for output in cell.outputs:
+        lines.append(f"c{output.lower()} {output.lower()} 0 {cell.loads[MIDDLE]:.6g}p")
+        nets[output] = output.lower()
+    missing = [port for port in ports if port not in nets]
+    extra = sorted(set(nets) - set(ports))
+    if missing or extra:
+        raise BenchError(f"{cell.name}: the netlist's ports {ports} do not match the description "
+                         f"(no net for {missing}, no port for {extra})")
+    lines.append("xdut " + " ".join(nets[port] for port in ports) + f" {cell.name}")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+# searches
+
+@dataclass
+class Boundary:
+    value: float                                  # ps, least passing point
+    runs: list[tuple[float, bool]] = field(default_factory=list)
+
+
+def find_boundary(passes: Callable[[float], bool], seed: float, step: float = RESOLUTION,
+                  window: tuple[float, float] = WINDOW, resolution: float = RESOLUTION,
+                  most: int = MOST_PROBES) -> Boundary:
+    """The least passing point next to a failing one, on a grid of `resolution` ps.
+
+    Larger values must be the safer side. The search starts at the seed, the
+    answer that the neighbouring grid point predicts, and walks away from it
+    in steps that double from `step` until the result changes, then bisects
+    the last step. A seed within one step of the answer costs two or three
+    runs. When passing is not monotonic the answer is still a boundary,
+    though not necessarily the lowest one. A window end counts as a point,
+    and a search that needs to go past it, or takes more than `most` runs,
+    fails.
+    """
+    low, high = window
+    if not low <= seed <= high:
+        raise SearchError(f"seed {seed:.1f} ps lies outside the window {low:g} to {high:g} ps")
+    units = max(1, int(round(step / resolution)))
+    origin = round(seed / resolution)
+    first, last = int(np.ceil(low / resolution)) - origin, int(np.floor(high / resolution)) - origin
+    search = Boundary(value=float("nan"))
+    known: dict[int, bool] = {}
+
+    def probe(offset: int) -> bool:
+        if offset not in known:
+            if len(search.runs) >= most:
+                raise SearchError(f"no boundary after {most} runs from a seed of {seed:.1f} ps; "
+                                  f"runs {search.runs}")
+            point = (origin + offset) * resolution
+            result = passes(point)
+            if not isinstance(result, bool):
+                raise TypeError(f"passes({point}) gave {result!r}, not True or False")
+            known[offset] = result
+            search.runs.append((point, result))
+        return known[offset]
+
+    # walk until the result changes
+    here = 0
+    result = probe(here)
+    direction = -1 if result else 1
+    while True:
+        target = here + direction * units
+        target = min(max(target, first), last)
+        if target == here:
+            verb, way = ("passes", "down") if result else ("fails", "up")
+            raise SearchError(f"every point {verb} {way} to the window end at "
+                              f"{(origin + here) * resolution:g} ps")
+        if probe(target) != result:
+            break
+        here = target
+        units *= 2
+    failing, passing = sorted((here, target)) if not result else sorted((target, here))
+
+    # bisect the last step
+    while passing - failing > 1:
+        middle = (passing + failing) // 2
+        if probe(middle):
+            passing = middle
+        else:
+            failing = middle
+    search.value = (origin + passing) * resolution
+    return search
+
+
+# figures of one session
+
+class Figures:
+    def __init__(self, session: Session) -> None:
+        self.session = session
+        self.printed: dict[str, float] = {}
+        self.transients = 0
+
+    def run(self, cell: LatchCell, corner: Corner, trials: list[tuple[Trial, list[str]]],
+            want: list[str]) -> dict[str, float]:
+        commands = [line for trial, measures in trials for line in trial_commands(cell, corner, trial, measures)]
+        found = self.session.ask(commands, want)
+        self.transients += len(trials)
+        self.printed.update(found)
+        return found
+
+    def __getitem__(self, name: str) -> float:
+        try:
+            return self.printed[name.lower()]
+        except KeyError:
+            raise CharacteriseError(f"ngspice printed no {name}") from None
+
+
+@dataclass
+class Measured:
+    """The names of one run's figures."""
+
+    lines: list[str] = field(default_factory=list)
+    names: list[str] = field(default_factory=list)
+
+    def add(self, name: str, text: str) -> str:
+        self.lines.append(f"meas tran {name} {text}")
+        self.names.append(name)
+        return name
+
+
+def edge_word(rises: bool) -> str:
+    return "rise" if rises else "fall"
+
+
+def timing_measures(measured: Measured, trial: Trial, edge: Edge, rises: bool, output: str,
+                    output_rises: bool, cell: LatchCell, corner: Corner) -> None:
+    """Delay and slew of one output after one input edge, counted from the edge's ramp on."""
+    swing = cell.swing(edge.pin, corner.vdd, corner.vddl)
+    after = max(edge.time - edge.ramp / 2 - 1e-12, 0.0)
+    out, word, out_word = output.lower(), edge_word(rises), edge_word(output_rises)
+    low, high = (0.2, 0.8) if output_rises else (0.8, 0.2)
+    label = f"{trial.label}_{out}"
+    measured.add(f"d_{label}", f"trig v({edge.pin.lower()}) val={swing / 2:.6g} td={after:.6g} {word}=1 "
+                               f"targ v({out}) val={corner.vdd / 2:.6g} td={after:.6g} {out_word}=1")
+    measured.add(f"t_{label}", f"trig v({out}) val={low * corner.vdd:.6g} td={after:.6g} {out_word}=1 "
+                               f"targ v({out}) val={high * corner.vdd:.6g} td={after:.6g} {out_word}=1")
+
+
+def charge_measures(measured: Measured, trial: Trial, edge: Edge, cell: LatchCell) -> None:
+    after = edge.time - edge.ramp / 2
+    measured.add(f"q_{trial.label}", f"integ i(vh) from={after:.6g} to={trial.end:.6g}")
+    measured.add(f"qi_{trial.label}", f"integ i({source_name(edge.pin)}) from={after:.6g} to={trial.end:.6g}")
+    for output in cell.outputs:
+        measured.add(f"e_{trial.label}_{output.lower()}", f"find v({output.lower()}) at={trial.end:.6g}")
+
+
+# state of a cell: every input and every output
+
+State = tuple[tuple[str, int], ...]
+
+
+def state_of(cell: LatchCell, levels: dict) -> State:
+    return tuple((pin, int(levels[pin])) for pin in (cell.enable, *cell.receivers, *cell.outputs))
+
+
+def leakage_states(cell: LatchCell) -> list[State]:
+    """GATE high with every D, then GATE low with every D and every stored Q."""
+    states = []
+    for data in product((0, 1), repeat=len(cell.bits)):
+        levels = {cell.enable: 1, **{bit.data: value for bit, value in zip(cell.bits, data)},
+                  **{bit.output: value for bit, value in zip(cell.bits, data)}}
+        states.append(state_of(cell, levels))
+    for data in product((0, 1), repeat=len(cell.bits)):
+        for stored in product((0, 1), repeat=len(cell.bits)):
+            levels = {cell.enable: 0, **{bit.data: value for bit, value in zip(cell.bits, data)},
+                      **{bit.output: value for bit, value in zip(cell.bits, stored)}}
+            states.append(state_of(cell, levels))
+    return states
+
+
+def storing(cell: LatchCell, stored: dict, data: dict) -> tuple[tuple, list[Edge], float]:
+    """Start transparent at the stored levels, close GATE, then move D to `data`.
+
+    Returns the start levels, the edges and the time from which the state stands.
+    """
+    levels = {cell.enable: 1, **{bit.data: stored[bit.output] for bit in cell.bits}}
+    start = tuple((pin, levels[pin]) for pin in cell.inputs)
+    closed = START + QUICK * 1e-9 / SLEW_SPAN / 2
+    edges = [Edge(cell.enable, closed, QUICK)]
+    moved = closed + STATE_SETTLE / 5
+    edges += [Edge(bit.data, moved, QUICK) for bit in cell.bits if data[bit.data] != stored[bit.output]]
+    return start, edges, moved + STATE_SETTLE
+
+
+# results
+
+@dataclass(frozen=True)
+class LatchArc:
+    pin: str
+    output: str
+    kind: str                 # combinational or rising_edge
+
+    @property
+    def sense(self) -> str:
+        return "positive_unate" if self.kind == "combinational" else "non_unate"
+
+
+@dataclass
+class LatchResults:
+    cell: LatchCell
+    corner: Corner
+    arcs: list                # ArcTables of LatchArc, slowest side state
+    quiet: dict               # (pin, input edge) -> energy per slew, pJ
+    capacitance: dict         # (pin, input edge) -> pF
+    leakage: list             # (state, nW)
+    setup: dict               # (pin, D edge) -> GATE slews x D slews, ns
+    hold: dict
+    pulse: np.ndarray         # GATE slews, ns
+    spread: dict = field(default_factory=dict)
+    transients: int = 0
+
+    @property
+    def cell_leakage(self) -> float:
+        return float(np.mean([value for _, value in self.leakage]))
+
+
+@dataclass(frozen=True)
+class Case:
+    """One input edge from one state, and the output edge that it makes."""
+
+    arc: LatchArc | None      # None for an edge that moves no output
+    edge: str                 # output edge, or input edge when quiet
+    pin: str
+    before: State
+    after: State
+    alone: bool               # no other output moves
+    label: str
+
+
+@dataclass
+class Side:
+    """The figures of one case over a set of grid points."""
+
+    case: Case
+    trials: list = field(default_factory=list)
+    delay: np.ndarray | None = None
+    transition: np.ndarray | None = None
+    energy: np.ndarray | None = None
+    rising: int = 0
+
+
+def tail(load: float) -> float:
+    return TAIL_BASE + TAIL_PER_FARAD * load * 1e-12
+
+
+def worst(sides: list[Side]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Delay and slew of the slowest side state at each point, energy the largest where no other output moves."""
+    alone = [side for side in sides if side.case.alone]
+    if not sides or not alone:
+        raise CharacteriseError("no side state to take a table from")
+    delays = np.array([side.delay for side in sides])
+    if np.isnan(delays).any():
+        raise CharacteriseError(f"{sides[0].case.label}: a grid point was not run")
+    slowest = np.argmax(delays, axis=0)[None]
+    transitions = np.array([side.transition for side in sides])
+    return (np.take_along_axis(delays, slowest, 0)[0], np.take_along_axis(transitions, slowest, 0)[0],
+            np.max([side.energy for side in alone], axis=0))
+
+
+def spread_at(delays: list[float]) -> float:
+    """Difference between the slowest and the fastest side state, as a share of the slowest."""
+    return float((max(delays) - min(delays)) / max(delays))
+
+
+class Characteriser:
+    def __init__(self, cell: LatchCell, corner: Corner, figures: Figures) -> None:
+        self.cell, self.corner, self.figures = cell, corner, figures
+        self.leak_currents: dict[State, float] = {}
+        self.races = 0
+
+    def say(self, text: str) -> None:
+        print(f"{self.cell.name} at {self.corner.name}: {text}", flush=True)
+
+    def rail(self, bit: int) -> float:
+        return bit * self.corner.vdd
+
+    # delay and energy runs
+
+    def run_trials(self, trials: list[tuple[Trial, Measured]]) -> None:
+        want = [name for _, measured in trials for name in measured.names]
+        self.figures.run(self.cell, self.corner, [(trial, measured.lines) for trial, measured in trials], want)
+
+    def check_end(self, trial: Trial, expected: dict) -> None:
+        for output, bit in expected.items():
+            final = self.figures[f"e_{trial.label}_{output.lower()}"]
+            if abs(final - self.rail(bit)) > SETTLED * self.corner.vdd:
+                raise CharacteriseError(f"run {trial.label}: {output} is at {final:.3f} V at "
+                                        f"{trial.stop * 1e9:.2f} ns, not settled at {bit}")
+
+    def start_of(self, case: Case) -> tuple[tuple, list[Edge], float]:
+        """Start levels, set-up edges and the time from which the case's start state stands."""
+        cell, before = self.cell, dict(case.before)
+        if before[cell.enable]:
+            return tuple((pin, before[pin]) for pin in cell.inputs), [], START
+        return storing(cell, {bit.output: before[bit.output] for bit in cell.bits},
+                       {bit.data: before[bit.data] for bit in cell.bits})
+
+    def run_case(self, case: Case, points: list, measure_output: bool = True) -> Side:
+        """Run one arc edge in one side state at the given (index, slew, load) points."""
+        cell, record = self.cell, Side(case)
+        shape = (len(SLEWS), len(cell.loads))
+        record.delay, record.transition = np.full(shape, np.nan), np.full(shape, np.nan)
+        before, after = dict(case.before), dict(case.after)
+        runs = []
+        for index, slew, load in points:
+            ramp = slew * 1e-9 / SLEW_SPAN
+            start, edges, ready = self.start_of(case)
+            moved = Edge(case.pin, ready + ramp / 2, slew)
+            trial = Trial(f"{case.label}_{'_'.join(map(str, index))}", start, (*edges, moved), load,
+                          ready + ramp + tail(load))
+            measured = Measured()
+            if measure_output:
+                timing_measures(measured, trial, moved, bool(after[case.pin]), case.arc.output,
+                                case.edge == "rise", cell, self.corner)
+            charge_measures(measured, trial, moved, cell)
+            runs.append((trial, measured))
+            record.trials.append((index, trial))
+        self.run_trials(runs)
+        for index, trial in record.trials:
+            self.check_end(trial, {bit.output: after[bit.output] for bit in cell.bits})
+            if measure_output:
+                name = f"{trial.label}_{case.arc.output.lower()}"
+                record.delay[index] = self.figures[f"d_{name}"] * 1e9
+                record.transition[index] = self.figures[f"t_{name}"] * 1e9
+        record.rising = sum(1 for bit in cell.bits if after[bit.output] > before[bit.output])
+        return record
+
+    def cases(self) -> list[Case]:
+        """Every arc edge in every side state that its (empty) `when` allows."""
+        cell, found = self.cell, []
+
+        # D to Q while GATE is high, every level of the other D
+        for bit in cell.bits:
+            arc = LatchArc(bit.data, bit.output, "combinational")
+            for rises in (True, False):
+                for level in (0, 1):
+                    levels = {cell.enable: 1, **{other.data: level for other in cell.bits},
+                              **{other.output: level for other in cell.bits}}
+                    before = {**levels, bit.data: 1 - rises, bit.output: 1 - rises}
+                    after = {**levels, bit.data: int(rises), bit.output: int(rises)}
+                    label = f"a{bit.data.lower()}{edge_word(rises)[0]}{level}"
+                    found.append(Case(arc, edge_word(rises), bit.data, state_of(cell, before),
+                                      state_of(cell, after), True, label))
+
+        # GATE rising after D moved, every data and stored level with this output moving
+        for bit in cell.bits:
+            arc = LatchArc(cell.enable, bit.output, "rising_edge")
+            for values in product((0, 1), repeat=2 * len(cell.bits)):
+                data = {other.data: values[2 * k] for k, other in enumerate(cell.bits)}
+                stored = {other.output: values[2 * k + 1] for k, other in enumerate(cell.bits)}
+                if data[bit.data] == stored[bit.output]:
+                    continue
+                before = {cell.enable: 0, **data, **stored}
+                after = {cell.enable: 1, **data, **{other.output: data[other.data] for other in cell.bits}}
+                alone = all(data[other.data] == stored[other.output] for other in cell.bits if other is not bit)
+                found.append(Case(arc, edge_word(bool(data[bit.data])), cell.enable, state_of(cell, before),
+                                  state_of(cell, after), alone,
+                                  f"g{bit.output.lower()}{''.join(map(str, values))}"))
+        return found
+
+    def timing(self) -> tuple[list[Side], list[Side], dict]:
+        """Survey every side state at two grid points, then run the slowest and the
+        costliest lone one over the whole grid."""
+        cell = self.cell
+        grid = [((i, j), slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(cell.loads)]
+        survey = [point for point in grid if point[0] in SURVEY]
+        cases = self.cases()
+        surveyed = [self.run_case(case, survey) for case in cases]
+        self.say(f"side states surveyed, {self.figures.transients} transients so far")
+
+        sides, spread = [], {}
+        for key in dict.fromkeys((case.arc, case.edge) for case in cases):
+            group = [side for side in surveyed if (side.case.arc, side.case.edge) == key]
+            chosen = {group[int(np.argmax([side.delay[index] for side in group]))].case for index in SURVEY}
+            alone = [side for side in group if side.case.alone]
+            costliest = max(alone, key=lambda side: -self.figures[f"q_{dict(side.trials)[(MIDDLE, MIDDLE)].label}"])
+            chosen.add(costliest.case)
+            spread[key] = {index: spread_at([side.delay[index] for side in group]) for index in SURVEY}
+            for case in sorted(chosen, key=cases.index):
+                sides.append(self.run_case(case, grid))
+            self.say(f"{key[0].pin} to {key[0].output} {key[1]} done, {len(chosen)} of {len(group)} side states, "
+                     f"{self.figures.transients} transients so far")
+
+        # D moving while GATE is low, at each stored level of its own bit
+        quiet = []
+        middle_load = [((i, MIDDLE), slew, cell.loads[MIDDLE]) for i, slew in enumerate(SLEWS)]
+        for bit in cell.bits:
+            for rises in (True, False):
+                for own in (0, 1):
+                    stored = {other.output: 0 for other in cell.bits}
+                    stored[bit.output] = own
+                    before = {cell.enable: 0, **{other.data: 0 for other in cell.bits}, bit.data: 1 - rises,
+                              **stored}
+                    after = {**before, bit.data: int(rises)}
+                    quiet.append(self.run_case(Case(None, edge_word(rises), bit.data, state_of(cell, before),
+                                                    state_of(cell, after), True,
+                                                    f"q{bit.data.lower()}{edge_word(rises)[0]}{own}"),
+                                               middle_load, False))
+
+        # GATE moving with every D at its stored level
+        for values in product((0, 1), repeat=len(cell.bits)):
+            opened = {cell.enable: 1, **{bit.data: value for bit, value in zip(cell.bits, values)},
+                      **{bit.output: value for bit, value in zip(cell.bits, values)}}
+            closed = {**opened, cell.enable: 0}
+            word = "".join(map(str, values))
+            for rises, before, after in ((True, closed, opened), (False, opened, closed)):
+                quiet.append(self.run_case(Case(None, edge_word(rises), cell.enable, state_of(cell, before),
+                                                state_of(cell, after), True, f"qg{edge_word(rises)[0]}{word}"),
+                                           middle_load, False))
+        self.say(f"quiet edges done, {self.figures.transients} transients so far")
+        return sides, quiet, spread
+
+    def energy(self, trial: Trial, pin: str, before: State, after: State, rising_outputs: int) -> float:
+        """VDDH energy from the edge's ramp on, less leakage, less C VDDH^2 for each rising output, in pJ."""
+        edge = trial.last(pin)
+        charge = -self.figures[f"q_{trial.label}"]
+        start = edge.time - edge.ramp / 2
+        leaked = (self.leakage_current(before) * (edge.time - start)
+                  + self.leakage_current(after) * (trial.end - edge.time))
+        value = (charge - leaked) * self.corner.vdd
+        value -= rising_outputs * trial.load * 1e-12 * self.corner.vdd ** 2
+        return value * 1e12
+
+    def leakage_current(self, state: State) -> float:
+        try:
+            return self.leak_currents[state]
+        except KeyError:
+            raise CharacteriseError(f"{self.cell.name}: no leakage run for {dict(state)}") from None
+
+    def capacitance(self, sides: list[Side], quiet: list[Side]) -> dict:
+        """Input charge over swing at the middle slew (and load), the largest over side states."""
+        found: dict = {}
+        for side in sides + quiet:
+            pin = side.case.pin
+            rises = dict(side.case.after)[pin] > dict(side.case.before)[pin]
+            swing = self.cell.swing(pin, self.corner.vdd, self.corner.vddl)
+            for index, trial in side.trials:
+                if index == (MIDDLE, MIDDLE):
+                    value = abs(self.figures[f"qi_{trial.label}"]) / swing * 1e12
+                    key = (pin, edge_word(rises))
+                    found[key] = max(found.get(key, 0.0), value)
+        return found
+
+    def energies(self, sides: list[Side], quiet: list[Side]) -> tuple[list, dict]:
+        for side in sides + quiet:
+            side.energy = np.full(side.delay.shape, np.nan)
+            for index, trial in side.trials:
+                side.energy[index] = self.energy(trial, side.case.pin, side.case.before, side.case.after,
+                                                 side.rising)
+        arcs = []
+        for arc in dict.fromkeys(side.case.arc for side in sides):
+            merged = ArcTables(arc)
+            for edge in ("rise", "fall"):
+                merged.delay[edge], merged.transition[edge], merged.energy[edge] = worst(
+                    [side for side in sides if (side.case.arc, side.case.edge) == (arc, edge)])
+            arcs.append(merged)
+
+        # quiet energies, the largest over the stored levels
+        energies: dict = {}
+        for side in quiet:
+            key = (side.case.pin, side.case.edge)
+            values = side.energy[:, MIDDLE]
+            energies[key] = values if key not in energies else np.maximum(energies[key], values)
+        return arcs, energies
+
+    # setup, hold and pulse width
+
+    def settle_time(self, sides: list[Side]) -> float:
+        """Time after the last edge for a stored level to show: four GATE-to-Q delays and five
+        slews at the fastest GATE and the lightest load."""
+        closing = [side for side in sides if side.case.pin == self.cell.enable]
+        longest = max(4 * side.delay[0, 0] + 5 * side.transition[0, 0] for side in closing)
+        return max(CONSTRAINT_SETTLE, longest * 1e-9)
+
+    def race(self, bit: Bit, rises: bool, kind: str, gate_slew: float, data_slew: float,
+             gap: float, settle: float, others: int = 0) -> bool:
+        """Whether the latch stores what it should with D `gap` ps before (setup) or after (hold)
+        GATE falls, every other bit holding `others`."""
+        cell = self.cell
+        self.races += 1
+        label = f"c{self.races}"
+        old, new = (0, 1) if rises else (1, 0)
+        start = {cell.enable: 1, **{other.data: others for other in cell.bits}, bit.data: old}
+        data_ramp, gate_ramp = data_slew * 1e-9 / SLEW_SPAN, gate_slew * 1e-9 / SLEW_SPAN
+        offset = gap * 1e-12 if kind == "setup" else -gap * 1e-12   # D before GATE
+        data_time = START + max(data_ramp / 2, gate_ramp / 2 - offset)
+        gate_time = data_time + offset
+        stop = max(data_time + data_ramp / 2, gate_time + gate_ramp / 2) + settle
+        trial = Trial(label, tuple(start.items()), (Edge(bit.data, data_time, data_slew),
+                                                     Edge(cell.enable, gate_time, gate_slew)),
+                      cell.loads[0], stop)
+        measured = Measured()
+        out = bit.output.lower()
+        final = measured.add(f"e_{label}", f"find v({out}) at={trial.end:.6g}")
+        highest = measured.add(f"h_{label}", f"max v({out}) from=0 to={trial.end:.6g}")
+        lowest = measured.add(f"l_{label}", f"min v({out}) from=0 to={trial.end:.6g}")
+        found = self.figures.run(cell, self.corner, [(trial, measured.lines)], measured.names)
+        vdd = self.corner.vdd
+        if kind == "setup":
+            return abs(found[final] - self.rail(new)) <= RAIL_SHARE * vdd
+        moved = found[highest] if old == 0 else vdd - found[lowest]
+        return abs(found[final] - self.rail(old)) <= RAIL_SHARE * vdd and moved < GLITCH_SHARE * vdd
+
+    def pulse_passes(self, bit: Bit, rises: bool, slew: float, width: float, settle: float) -> bool:
+        """Whether a GATE pulse `width` ps wide, between 50% points, stores a D set long before."""
+        cell = self.cell
+        self.races += 1
+        label = f"c{self.races}"
+        old, new = (0, 1) if rises else (1, 0)
+        stored = {other.output: 0 for other in cell.bits}
+        stored[bit.output] = old
+        data = {other.data: 0 for other in cell.bits}
+        data[bit.data] = new
+        start, edges, ready = storing(cell, stored, data)
+        ramp = slew * 1e-9 / SLEW_SPAN
+        opening = ready + DATA_LEAD + ramp / 2
+        closing = opening + width * 1e-12
+        stop = closing + ramp / 2 + settle
+        trial = Trial(label, start, (*edges, Edge(cell.enable, opening, slew), Edge(cell.enable, closing, slew)),
+                      cell.loads[0], stop)
+        measured = Measured()
+        final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
+        found = self.figures.run(cell, self.corner, [(trial, measured.lines)], measured.names)
+        return abs(found[final] - self.rail(new)) <= RAIL_SHARE * self.corner.vdd
+
+    def worst_level(self, kind: str, bit: Bit, rises: bool, gate_slew: float, seed: float, step: float,
+                    settle: float) -> tuple[int, list[float], int]:
+        """The level of the other bits that needs the larger setup or hold at the fastest D."""
+        values, runs = [], 0
+        for others in (0, 1):
+            found = find_boundary(lambda gap: self.race(bit, rises, kind, gate_slew, SLEWS[0], gap, settle, others),
+                                  seed, step)
+            values.append(found.value)
+            runs += len(found.runs)
+            seed, step = found.value, RESOLUTION
+        return int(np.argmax(values)), values, runs
+
+    def table(self, kind: str, bit: Bit, rises: bool, seed_of: Callable,
+              settle: float) -> tuple[np.ndarray, int, list]:
+        """Every grid point of one constraint table in ps, each GATE slew at the worse level of the other bits.
+
+        The other bits load the shared clock inverters through their own
+        clocked devices, by an amount that follows their data, so the worse
+        level is found again for every GATE slew.
+        """
+        table, runs, levels = np.full((len(CLOCK_SLEWS), len(SLEWS)), np.nan), 0, []
+        for j, gate_slew in enumerate(CLOCK_SLEWS):
+            level, values, used = self.worst_level(kind, bit, rises, gate_slew, *seed_of(table, j, 0), settle)
+            table[j, 0], runs = values[level], runs + used
+            levels.append(values)
+            for i, data_slew in enumerate(SLEWS[1:], 1):
+                seed, step = seed_of(table, j, i)
+                found = find_boundary(lambda gap: self.race(bit, rises, kind, gate_slew, data_slew, gap, settle,
+                                                            level), seed, step)
+                runs += len(found.runs)
+                table[j, i] = found.value
+        return table, runs, levels
+
+    def constraints(self, sides: list[Side], settle: float) -> tuple[dict, dict, np.ndarray, int, dict]:
+        cell = self.cell
+        setup, hold, spread = {}, {}, {}
+        runs = 0
+        for rises in (True, False):
+            edge = edge_word(rises)
+            for bit in cell.bits:
+                first = setup.get((cell.bits[0].data, edge))
+                delay = np.max([side.delay[:, 0] for side in sides
+                                if side.case.pin == bit.data and side.case.edge == edge], axis=0)
+                table, used, levels = self.table("setup", bit, rises,
+                                                 lambda table, j, i: predict(table, j, i, delay, first), settle)
+                runs += used
+                setup[(bit.data, edge)], spread[("setup", bit.data, edge)] = table / 1000, levels
+                self.say(f"setup of {bit.data} {edge} done, {runs} runs in all; with the other D at 0 and 1 "
+                         f"at the fastest D: {levels} ps")
+
+                # One D edge near the falling GATE is either taken or not, so
+                # its hold lies close to the negative of its setup.
+                table, used, levels = self.table("hold", bit, rises,
+                                                 lambda holds, j, i, setups=table: mirror(holds, setups, j, i),
+                                                 settle)
+                runs += used
+                hold[(bit.data, edge)], spread[("hold", bit.data, edge)] = table / 1000, levels
+                self.say(f"hold of {bit.data} {edge} done, {runs} runs in all; with the other D at 0 and 1 "
+                         f"at the fastest D: {levels} ps")
+
+        pulse = np.zeros(len(CLOCK_SLEWS))
+        previous = None
+        for j, slew in enumerate(CLOCK_SLEWS):
+            widths = []
+            for bit in cell.bits:
+                for rises in (True, False):
+                    seed, step = (previous, 4 * RESOLUTION) if not widths else (widths[0], RESOLUTION)
+                    if seed is None:
+                        seed, step = 100.0, 16 * RESOLUTION
+                    found = find_boundary(lambda width: self.pulse_passes(bit, rises, slew, width, settle),
+                                          seed, step, PULSE_WINDOW)
+                    runs += len(found.runs)
+                    widths.append(found.value)
+            pulse[j] = max(widths)
+            previous = widths[0]
+        self.say(f"pulse width done, {runs} search runs in all")
+        return setup, hold, pulse / 1000, runs, spread
+
+    # leakage
+
+    def leakage(self, session: Session, run_dir: Path, header: str, netlist: str, ports: list[str]) -> list:
+        """Operating points of every state, each started from the end of a transient that made it."""
+        cell, states = self.cell, leakage_states(self.cell)
+        lines = [f"* leakage of {cell.name} at {self.corner.name}", header.rstrip(), f".include {netlist}"]
+        nodesets, checks = [], []
+        for number, state in enumerate(states):
+            levels = dict(state)
+            stored = {bit.output: levels[bit.output] for bit in cell.bits}
+            data = {bit.data: levels[bit.data] for bit in cell.bits}
+            if levels[cell.enable]:
+                start, edges, ready = tuple({cell.enable: 1, **data}.items()), [], START
+            else:
+                start, edges, ready = storing(cell, stored, data)
+            trial = Trial(f"l{number}", start, tuple(edges), cell.loads[0], ready + STATE_SETTLE)
+            nodes = run_dir / f"state{number}.nodes"
+            commands = trial_commands(cell, self.corner, trial, [f"wrnodev {nodes.name}"])
+            session.ask(commands)
+            self.figures.transients += 1
+            found = re.findall(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)", nodes.read_text(), re.MULTILINE)
+            if not found:
+                raise CharacteriseError(f"ngspice wrote no node voltages to {nodes}")
+
+            prefix = f"x{number}"
+            nets = {port: ("vpwr" if net == "supply" else net) for port, net in SUPPLY_PORTS.items()}
+            nets.update({pin: pin.lower() for pin in (*cell.inputs, *cell.outputs)})
+            lines += [f".subckt state{number}", f"vh vpwr 0 {self.corner.vdd:.6g}"]
+            for pin in cell.inputs:
+                lines.append(f"{source_name(pin)} {pin.lower()} 0 "
+                             f"{levels[pin] * cell.swing(pin, self.corner.vdd, self.corner.vddl):.6g}")
+            lines += ["xdut " + " ".join(nets[port] for port in ports) + f" {cell.name}", ".ends",
+                      f"{prefix} state{number}"]
+            nodesets += [f".nodeset v({prefix}.{node})={value}" for node, value in found if node != "vpwr"]
+            checks.append((number, state, prefix))
+        lines += nodesets + [".end", ""]
+        path = run_dir / "leakage.sp"
+        path.write_text("\n".join(lines))
+
+        # The leakage circuit replaces the timing one, so it comes last.
+        commands = [f"source {path.name}", LEAKAGE_OPTIONS, "op"]
+        want = []
+        for number, state, prefix in checks:
+            commands += [f"let leak_{number} = -i(v.{prefix}.vh)", f'echo "leak_{number} = $&leak_{number}"']
+            want.append(f"leak_{number}")
+            for output in cell.outputs:
+                name = f"level_{number}_{output.lower()}"
+                commands += [f"let {name} = v({prefix}.{output.lower()})", f'echo "{name} = $&{name}"']
+                want.append(name)
+        found = session.ask(commands, want)
+        results = []
+        for number, state, _ in checks:
+            levels = dict(state)
+            for output in cell.outputs:
+                value = found[f"level_{number}_{output.lower()}"]
+                if abs(value - self.rail(levels[output])) > RAIL_SHARE * self.corner.vdd:
+                    raise CharacteriseError(f"{cell.name}: the operating point of {dict(state)} lost its "
+                                            f"state ({output} at {value:.3f} V)")
+            self.leak_currents[state] = found[f"leak_{number}"]
+            results.append((state, found[f"leak_{number}"] * self.corner.vdd * 1e9))
+        return results
+
+
+def predict(table: np.ndarray, j: int, i: int, delay: np.ndarray, first: np.ndarray | None) -> tuple[float, float]:
+    """Seed and first step (ps) of one setup search from the answers already found.
+
+    A later bit starts from the first bit's answer. Along the D slews the
+    setup moves with the D-to-Q delay, and across GATE slews the new row
+    keeps the shape of the one before.
+    """
+    if first is not None:
+        return float(first[j, i] * 1000), RESOLUTION
+    if i == 0 and j == 0:
+        return float(delay[0] * 1000 / 2), 8 * RESOLUTION
+    if j == 0:
+        return float(table[0, i - 1] + (delay[i] - delay[i - 1]) * 1000), 2 * RESOLUTION
+    if i == 0:
+        return float(table[j - 1, 0]), 8 * RESOLUTION
+    return float(table[j, i - 1] + table[j - 1, i] - table[j - 1, i - 1]), 2 * RESOLUTION
+
+
+def mirror(holds: np.ndarray, setups: np.ndarray, j: int, i: int) -> tuple[float, float]:
+    """Seed and first step (ps) of one hold search: minus the setup, moved by the sum of
+    hold and setup at the grid point before."""
+    if (j, i) == (0, 0):
+        return float(-setups[0, 0]), RESOLUTION
+    before = (j, i - 1) if i else (j - 1, 0)
+    return float(holds[before] + setups[before] - setups[j, i]), RESOLUTION
+
+
+def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
+                 session_factory: Callable = Session) -> LatchResults:
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise CharacteriseError(f"{cell.name}: netlist {netlist} is missing; run `make extract` first")
+    run_dir = Path(run_dir).resolve()
+    ports = subckt_ports(netlist.read_text(), cell.name)
+    text = deck(cell, corner, header, str(netlist), ports)
+    started = time.monotonic()
+    with session_factory(text, run_dir, name=cell.name) as session:
+        figures = Figures(session)
+        work = Characteriser(cell, corner, figures)
+        sides, quiet, side_spread = work.timing()
+        timed = time.monotonic()
+        setup, hold, pulse, search_runs, constraint_spread = work.constraints(sides, work.settle_time(sides))
+        searched = time.monotonic()
+        leakage = work.leakage(session, run_dir, header, str(netlist), ports)
+    arcs, energies = work.energies(sides, quiet)
+    work.say(f"{figures.transients} transients ({search_runs} in searches): tables {timed - started:.1f} s, "
+             f"searches {searched - timed:.1f} s, leakage {time.monotonic() - searched:.1f} s")
+    return LatchResults(cell, corner, arcs, energies, work.capacitance(sides, quiet), leakage, setup, hold,
+                        pulse, {**side_spread, **constraint_spread}, figures.transients)
