@@ -9,13 +9,13 @@ import numpy as np
 import pytest
 
 from wadegate.benches import subckt_ports
-from wadegate.characterise import cells, corners, latch, liberty
+from wadegate.characterise import cells, corners, liberty_read
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS
 from wadegate.characterise.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "wg_dlrx2_1.spice"
-SCHEMATIC = ROOT / "cells" / "dlrx2" / "wg_dlrx2_1.spice"
+LIBERTY = ROOT / "lib" / "wg__tt_025C_1v80.lib"
 TT = corners.corner_named("tt_025C_1v80", ROOT / "signoff" / "wg.limits.toml")
 LATCH = cells.describe("wg_dlrx2_1")
 
@@ -30,19 +30,33 @@ pytestmark = pytest.mark.sim
 
 @functools.cache
 def netlist() -> Path:
-    """The extracted netlist, or the schematic until the cell has a layout."""
-    chosen = EXTRACTED if EXTRACTED.is_file() else SCHEMATIC
-    if not chosen.is_file():
-        pytest.fail(f"neither {EXTRACTED} nor {SCHEMATIC} exists")
-    print(f"wg_dlrx2_1 netlist: {chosen.relative_to(ROOT)}")
-    return chosen
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; run make extract first")
+    return EXTRACTED
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("latch")
-    print(f"characterising wg_dlrx2_1 at tt in {folder}")
-    return latch.characterise(LATCH, TT, corners.header(TT), netlist(), folder)
+def cell():
+    """wg_dlrx2_1 in the committed tt Liberty, which make views wrote from the extracted netlist."""
+    return liberty_read.read(LIBERTY).child("cell", "wg_dlrx2_1")
+
+
+def constraint(cell, pin: str, kind: str, edge: str) -> np.ndarray:
+    """A constraint table in ps, GATE slews by D slews."""
+    for timing in cell.child("pin", pin).children("timing"):
+        if timing.attributes.get("timing_type", "").strip('"') == kind:
+            table = liberty_read.table(timing.children(f"{edge}_constraint")[0])
+            assert table.index_1 == list(CLOCK_SLEWS) and table.index_2 == list(SLEWS)
+            return np.array(table.values) * 1000
+    pytest.fail(f"pin {pin} has no {kind} timing")
+
+
+def delay(cell, output: str, related: str, edge: str) -> np.ndarray:
+    """A delay table in ns, slews by loads."""
+    for timing in cell.child("pin", output).children("timing"):
+        if timing.attributes.get("related_pin", "").strip('"') == related:
+            return np.array(liberty_read.table(timing.children(f"cell_{edge}")[0]).values)
+    pytest.fail(f"pin {output} has no timing from {related}")
 
 
 def direct_deck(lines: list[str]) -> str:
@@ -88,10 +102,10 @@ def direct_setup(rising: bool, gate_slew: float, data_slew: float, guess: float,
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_setup_between_data_slews_against_a_direct_search(results, tmp_path, rising):
+def test_setup_between_data_slews_against_a_direct_search(cell, tmp_path, rising):
     """GATE at 0.5 ns and D half way between the grid's 0.28 and 0.65 ns, across the receiver's bend."""
     edge = "rise" if rising else "fall"
-    table = results.setup[("D0", edge)] * 1000
+    table = constraint(cell, "D0", "setup_falling", edge)
     j, i = CLOCK_SLEWS.index(0.5), 4
     data_slew = (SLEWS[i] + SLEWS[i + 1]) / 2
     interpolated = (table[j, i] + table[j, i + 1]) / 2
@@ -102,15 +116,15 @@ def test_setup_between_data_slews_against_a_direct_search(results, tmp_path, ris
     assert abs(interpolated - simulated) <= allowed
 
 
-def test_hold_mirrors_setup(results):
+def test_hold_mirrors_setup(cell):
     """One D edge near the closing GATE is either taken or not, so hold sits near minus setup.
 
     The sum is at least the 1 ps grid. It grows by the other bit's effect on the
     shared clock inverters, because setup and hold each take the other bit's worse level.
     """
-    for key, setup in results.setup.items():
-        total = (setup + results.hold[key]) * 1000
-        print(f"{key}: setup plus hold {total.min():.0f} to {total.max():.0f} ps")
+    for pin, edge in ((pin, edge) for pin in ("D0", "D1") for edge in ("rise", "fall")):
+        total = constraint(cell, pin, "setup_falling", edge) + constraint(cell, pin, "hold_falling", edge)
+        print(f"{pin} {edge}: setup plus hold {total.min():.0f} to {total.max():.0f} ps")
         assert np.all(total >= 1) and np.all(total <= 25)
 
 
@@ -126,9 +140,8 @@ def gate_delay(data1: int, stored1: int, folder: Path) -> float:
     return run_deck(direct_deck(lines), folder, ["d"], name=f"gate_{data1}{stored1}")["d"] * 1e9
 
 
-def test_gate_to_q_delay_at_a_grid_point_is_the_slowest_side_state(results, tmp_path):
-    table = next(tables for tables in results.arcs if (tables.arc.pin, tables.arc.output) == ("GATE", "Q0"))
-    stated = table.delay["rise"][3, 3]
+def test_gate_to_q_delay_at_a_grid_point_is_the_slowest_side_state(cell, tmp_path):
+    stated = delay(cell, "Q0", "GATE", "rise")[3, 3]
     delays = {(data1, stored1): gate_delay(data1, stored1, tmp_path) for data1 in (0, 1) for stored1 in (0, 1)}
     print(f"GATE to Q0 rise at {SLEWS[3]} ns, {LATCH.loads[3] * 1e3:.2f} fF: {stated * 1e3:.2f} ps in the table; "
           + ", ".join(f"D1={d} Q1={q}: {value * 1e3:.2f} ps" for (d, q), value in delays.items()))
@@ -136,18 +149,16 @@ def test_gate_to_q_delay_at_a_grid_point_is_the_slowest_side_state(results, tmp_
     assert abs(stated - slowest) <= max(DELAY_PERCENT / 100 * slowest, DELAY_PS * 1e-3)
 
 
-def test_opensta_and_yosys_read_the_library(results, tmp_path):
+def test_opensta_and_yosys_read_the_library(tmp_path):
     for tool in ("sta", "yosys"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
-    path = tmp_path / "wg__tt_025C_1v80.lib"
-    path.write_text(liberty.library_text(TT, [results], {"wg_dlrx2_1": 30.0}))
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nexit\n")
+    script.write_text(f"read_liberty {LIBERTY}\nexit\n")
     sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     print(sta.stdout, sta.stderr)
     said = sta.stdout + sta.stderr
     assert sta.returncode == 0 and "Warning" not in said and "Error" not in said
-    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {LIBERTY}"], capture_output=True, text=True)
     print(yosys.stdout, yosys.stderr)
     assert yosys.returncode == 0 and "Warning" not in yosys.stdout + yosys.stderr
