@@ -374,7 +374,7 @@ def test_missing_openroad_cannot_pass(odb, capsys, monkeypatch, tmp_path):
 def test_command_line_with_kit_liberty(odb, case, code):
     kit = flow_home() / "platforms" / "sky130hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     command = [sys.executable, "-m", "wadegate.block.vddl_nets", "--odb", str(odb(case)),
-               "--ports", "block/vddl_ports", "--liberty", "lib/wg__tt_025C_1v80.lib",
+               "--ports", str(PORTS), "--liberty", "lib/wg__tt_025C_1v80.lib",
                "--liberty", str(kit)]
     started = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
