@@ -1,7 +1,7 @@
 Latch array block
 =================
 
-``wg_latch_array`` carries the library into a placed and routed design. It will become a latch array of 4 words by 8 bits with one clock gate per word. The latches and clock gates are not drawn yet, so the block now holds the read-address decoder alone. OpenROAD-flow-scripts places and routes it on the sky130hd platform and adds the kit's tap and filler cells, and signoff's routed check runs DRC and LVS on its GDS.
+``wg_latch_array`` carries the library into a placed and routed design. It will become a latch array of 4 words by 8 bits with one clock gate per word. It now holds the read-address decoder and the write latches of word 0, whose GATE comes from a port until the clock gate is drawn. OpenROAD-flow-scripts places and routes it on the sky130hd platform and adds the kit's tap, filler and clock buffer cells, and signoff's routed check runs DRC and LVS on its GDS.
 
 Ports
 -----
@@ -21,6 +21,18 @@ Ports
      - output
      - VDDH
      - word selects, ``SEL[n]`` high when ``RA`` is n
+   * - ``WD[7:0]``
+     - input
+     - VDDL
+     - write data
+   * - ``GATE0``
+     - input
+     - VDDH
+     - word 0's latches are transparent while it is high
+   * - ``WQ0[7:0]``
+     - output
+     - VDDH
+     - word 0's stored data
 
 The ports that arrive at VDDL are listed in ``block/vddl_ports``. The flow configuration and the VDDL-net check both read that file.
 
@@ -63,10 +75,39 @@ Two inverters give the complement of each address bit, and each word select is t
 
 Every pin that ``RA`` reaches is a receiver. The NOR inputs that the inverters drive see full swing, which a receiver also accepts.
 
+Word 0
+------
+
+Four wg_dlrx2_1 hold the eight bits of word 0, two a cell. ``WD`` reaches only their D receivers, and ``GATE0`` drives the GATE of all four. The constraints give ``GATE0`` a 10 ns clock of its own, ``gate0``, which times ``WD`` and ``WQ0``, so the flow builds a clock tree on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - D0, D1
+     - Q0, Q1
+   * - ``word0[0].u_latch``
+     - wg_dlrx2_1
+     - ``WD[0]``, ``WD[1]``
+     - ``WQ0[0]``, ``WQ0[1]``
+   * - ``word0[1].u_latch``
+     - wg_dlrx2_1
+     - ``WD[2]``, ``WD[3]``
+     - ``WQ0[2]``, ``WQ0[3]``
+   * - ``word0[2].u_latch``
+     - wg_dlrx2_1
+     - ``WD[4]``, ``WD[5]``
+     - ``WQ0[4]``, ``WQ0[5]``
+   * - ``word0[3].u_latch``
+     - wg_dlrx2_1
+     - ``WD[6]``, ``WD[7]``
+     - ``WQ0[6]``, ``WQ0[7]``
+
 Building the block
 ------------------
 
-``make block`` draws and characterises the cells and then runs the flow. ``make route`` runs the flow alone on the views already in ``build/``. Either writes ``build/block/6_final.odb``, ``6_final.gds`` and ``6_final.v``, which are copied out of the flow's own folder only after every stage has passed, and the flow's log goes to ``build/block/flow.log``. The flow reads the built LEF, GDS and tt Liberty of every cell of the library.
+``make block`` draws and characterises the cells and then runs the flow. ``make route`` runs the flow alone on the views already in ``build/``. Either writes ``build/block/6_final.odb``, ``6_final.gds`` and ``6_final.v``, which are copied out of the flow's own folder only after every stage has passed, and the flow's log goes to ``build/block/flow.log``. The flow reads the site LEF and the built LEF, GDS and tt Liberty of every cell of the library.
 
 The flow's defaults would put kit cells where the receivers must be, so the configuration in ``block/config.mk`` changes them.
 
@@ -82,6 +123,12 @@ The flow's defaults would put kit cells where the receivers must be, so the conf
    * - ``PRE_FLOORPLAN_TCL``
      - ``block/dont_touch.tcl``
      - every wade-gate instance and every VDDL port net is ``set_dont_touch`` before the first repair step
+   * - ``PRE_CTS_TCL``, ``POST_CTS_TCL``
+     - ``block/cts_pre.tcl``, ``block/cts_post.tcl``
+     - the latches lose ``dont_touch`` for clock tree synthesis alone, which must cut their GATE net, and get it back after
+   * - ``ADDITIONAL_SITES``
+     - ``wgdbl``
+     - rows of the double-height site for the latches, whose LEF ``build/lef/wg_site.lef`` is read first
    * - ``DONT_USE_CELLS``
      - the platform's list and every wade-gate cell
      - synthesis and repair never map logic onto a receiver
@@ -95,7 +142,7 @@ The flow's defaults would put kit cells where the receivers must be, so the conf
      - 50 by 50 um, core 5 um inside
      - room for one met4 and one met5 strap of the platform's grid
 
-Note that ``global_connect`` skips instances that are ``dont_touch``. ``block/dont_touch.tcl`` therefore connects VPWR, VPB, VGND and VNB of every instance before it marks them.
+Note that ``global_connect`` skips instances that are ``dont_touch``. ``block/dont_touch.tcl`` therefore connects VPWR, VPB, VGND and VNB of every instance before it marks them. The VDDL nets keep ``dont_touch`` through clock tree synthesis, and each cell's own footprint keeps it from being swapped while the latches are open.
 
 VDDL nets
 ---------
@@ -114,13 +161,19 @@ VDDL nets
    * - ``RA[1]``
      - ``u_ra1_inv/A``, ``u_sel0/A``, ``u_sel1/A``
      - wg_rxinv_1, wg_rxnor2_1, wg_rxnor2_1
+   * - ``WD[2n]``, n = 0 to 3
+     - ``word0[n].u_latch/D0``
+     - wg_dlrx2_1
+   * - ``WD[2n+1]``, n = 0 to 3
+     - ``word0[n].u_latch/D1``
+     - wg_dlrx2_1
 
 Every pin in the table is a receiver, and the check passes.
 
 Results
 -------
 
-The figures below come from commit bb52f21 in a fresh clone, ``taskset -c 0,1 make block`` followed by ``make vddl-nets`` and ``signoff run signoff/wg.toml --only routed``. Areas and counts are the flow's own report.
+The figures below come from commit e99ec93, ``taskset -c 0,1 make route`` on the views that ``make lib`` had built in the working copy, followed by ``make vddl-nets`` and ``signoff run signoff/wg.toml --only routed``. Areas and counts are the flow's own report.
 
 .. list-table::
    :header-rows: 1
@@ -132,22 +185,24 @@ The figures below come from commit bb52f21 in a fresh clone, ``taskset -c 0,1 ma
    * - core area
      - 1,506 um\ :sup:`2`
    * - wade-gate cells
-     - 2 wg_rxinv_1 and 4 wg_rxnor2_1, 40.0 um\ :sup:`2`
+     - 2 wg_rxinv_1, 4 wg_rxnor2_1 and 4 wg_dlrx2_1, 190.2 um\ :sup:`2`
    * - kit buffers added by the flow
-     - 3 buf_4 and 2 clkdlybuf4s50_1, 42.5 um\ :sup:`2`
+     - 4 buf_4 on the word selects, 30.0 um\ :sup:`2`
+   * - clock buffers added by CTS on ``GATE0``
+     - 3 clkbuf_4, 22.5 um\ :sup:`2`
    * - tap cells
      - 16, 20.0 um\ :sup:`2`
    * - filler cells
-     - 185
+     - 179
    * - utilisation, fillers excluded
-     - 6.8%
+     - 17.4%
    * - setup and hold violations (the flow's own timing at tt)
      - 0
-   * - antenna violations (the flow's global router)
+   * - antenna violations (the flow's global and detailed router)
      - 0
    * - signoff's routed check
-     - both cells used as drawn, DRC clean in Magic and KLayout, 66 devices matched in LVS
+     - all three cells used as drawn, DRC clean in Magic and KLayout, 218 devices matched in LVS
 
-The flow put kit buffers on all four word selects, which run at full swing. Its placement repair found two slew and two capacitance violations on those nets, because the wires to the output pins at the die edge load a NOR output, whose ``max_capacitance`` is 6.0 fF at tt. The core is sized for the whole array, so it is almost empty now.
+OpenROAD made a ``wgdbl`` row over each pair of unithd rows, 7 in all, alternately R0 and MX, and placed the four latches on three of them in both orientations. CTS built a two-level tree of kit clock buffers on ``GATE0``, which runs at full swing. The flow again put a kit buffer on each word select, whose NOR output sees the wire to the die edge.
 
-``make block`` took 97.5 s on two cores, of which the flow (``make route``) took 71.4 s against the plan's 5 minutes. The page Run times gives the rest of the CI budget.
+``make route`` took 85.5 s on two cores against the plan's 5 minutes. The page Run times gives the rest of the CI budget.

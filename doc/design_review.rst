@@ -16,7 +16,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - Characterisation of 9 cells at 2 corners with 5 by 5 tables and bisected setup and hold counted at 50 to 100 minutes on 2 cores against a 12-minute share.
      - blocker
      - 3 by 3 constraint tables, a seeded secant search, one ngspice process per cell and corner, a 10 ps step cap, and a 20-minute share.
-     - The characteriser (``python -m wadegate.characterise``, ``make lib``) runs one ngspice process for each cell and corner, with two workers by default, and caps the step at 10 ps, which ``tests/test_characterise_sim.py`` holds to within 1% of a 1 ps run at one grid point of each edge. On two cores ``make lib`` took 23.9 s for wg_rxinv_1 and wg_rxnor2_1 at both corners (commit 925b6c8, page Run times), which projects to about 12 minutes for the nine cells. The block's flow took 71.4 s on two cores against its 5 minutes, and the whole CI run with the routed block 442.6 s against 60 minutes (commits bb52f21 and e9c4561, page Run times). Constraint tables and the seeded secant search come with the first latch, which is timed again then (``library:cell:wg_dlrx2_1``).
+     - The characteriser (``python -m wadegate.characterise``, ``make lib``) runs one ngspice process for each cell and corner, with two workers by default, and caps the step at 10 ps, which ``tests/test_characterise_sim.py`` holds to within 1% of a 1 ps run at one grid point of each edge. A latch keeps its one ngspice process open and finds each setup, hold and pulse width to 1 ps from the neighbouring grid point's answer, in about five runs (830 search runs at tt for 171 points). Constraint tables are 3 GATE slews by 7 data slews on receiver pins, as C2 asks. On two cores ``make lib`` took 312.6 s for wg_rxinv_1, wg_rxnor2_1 and wg_dlrx2_1 at both corners, of which the latch took 244.6 s at tt and 307.8 s at ss (commit b964587, page Run times). That projects to about 21 minutes for the nine cells, just over the 20-minute share, so the searches must get cheaper before the clock gates are added. The block's flow took 71.4 s on two cores against its 5 minutes, and the whole CI run with the routed block 442.6 s against 60 minutes (commits bb52f21 and e9c4561, page Run times).
    * - R2
      - A step-down VDDLLIMIT search takes about 50 runs at tt and 36 at ss for each cell.
      - serious
@@ -31,7 +31,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - The block flow buffers every VDDL port and may swap cells.
      - serious
      - ``DONT_BUFFER_PORTS = 1``, ``set_dont_touch``, a footprint per cell and an own check of the VDDL nets.
-     - Each cell's Liberty carries a cell_footprint of its own name, so no repair step can swap it for another. The block's configuration sets ``DONT_BUFFER_PORTS = 1``, marks every wade-gate instance and VDDL port net ``set_dont_touch`` before the first repair step, and lists the wade-gate cells as don't-use (page Latch array block). ``make vddl-nets`` reads the routed database and passes only when every VDDL port net reaches receiver pins alone, which ``tests/test_vddl_nets.py`` tests with a kit buffer on either of two ports, a receiver's output, a feed-through, a floating port, a missing port, an unknown cell and garbled inputs. The fault ``vddl_port_buffer`` puts a kit buffer on ``RA[0]``, and the check fails on it in signoff's faults check. The routed decoder passes the check (commit bb52f21, ``make block`` and ``make vddl-nets``). The latches and clock gates join the block with their cells (``block:latch_array``).
+     - Each cell's Liberty carries a cell_footprint of its own name, so no repair step can swap it for another. The block's configuration sets ``DONT_BUFFER_PORTS = 1``, marks every wade-gate instance and VDDL port net ``set_dont_touch`` before the first repair step, and lists the wade-gate cells as don't-use (page Latch array block). ``make vddl-nets`` reads the routed database and passes only when every VDDL port net reaches receiver pins alone, which ``tests/test_vddl_nets.py`` tests with a kit buffer on either of two ports, a receiver's output, a feed-through, a floating port, a missing port, an unknown cell and garbled inputs. The fault ``vddl_port_buffer`` puts a kit buffer on ``RA[0]``, and the check fails on it in signoff's faults check. The routed decoder passes the check (commit bb52f21, ``make block`` and ``make vddl-nets``). Word 0's four wg_dlrx2_1 joined the block with their write data ``WD[7:0]`` in ``block/vddl_ports``, and the check passes on them too. Clock tree synthesis must cut the latches' GATE net, which a ``dont_touch`` instance refuses, so ``block/cts_pre.tcl`` clears ``dont_touch`` on the latches for that step alone and ``block/cts_post.tcl`` sets it again, while the VDDL nets keep theirs. The clock gates and the other words join with their cells (``block:latch_array``).
    * - R5
      - The static bound held only at exactly VDDH - 0.6 V.
      - serious
@@ -56,42 +56,4 @@ This table follows every finding of the review of the architecture plan (codes R
      - Three-point setup and hold tables interpolate across the receiver's bend. The bend is there. At tt with 2.3 fF on Y, wg_rxinv_1's rise delay is 352.8 ps with a 200 ps input ramp, where a straight line between the 10 ps and 500 ps ramps gives 361.4 ps, and its fall delay is 105.2 ps against 101.2 ps (commit 839ac35, ``pytest -s tests/test_review_cases.py``). A setup or hold table built on three slews would carry such an error with one sign or the other.
      - serious
      - Setup, hold and clock-gating tables of receiver pins get the seven data slews of the delay tables, with a direct simulation between grid slews.
-     - Open for the first latch. The rule is in the reason of the ``library:cell:wg_dlrx2_1`` row of ``signoff/pending``, and ``tests/test_review_cases.py`` keeps the ramp sweep.
-
-Review of the first cell
-------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 26 30
-
-   * - code
-     - failing case
-     - severity
-     - fix
-     - covered by
-   * - F1
-     - The .mag view used the device types nmos and pmoshvt, from which Magic writes no areaid.standardc (81/4).
-     - minor
-     - The writer uses the kit's standard-cell types scnmos, scpmos and scpmoshvt.
-     - ``tests/test_magic_gds.py`` compares 81/4 between the GDS that Magic writes from the .mag and the gdstk GDS, for both cells. With the old types it fails with 5.0048 um\ :sup:`2` of areaid.standardc missing on wg_rxinv_1.
-   * - F2
-     - The comment on the benches' gmin gave 9.6 pA for wg_rxinv_1 at tt, where the cell draws about 25 pA.
-     - minor
-     - The comment gives the figures of a run of the static bench on the extracted netlist at tt. The default gmin adds 1.8 pA to 25.4 pA.
-     - The comment itself, with the numbers of that run. No test reads it.
-   * - F3
-     - The VDDLLIMIT bench's 2.3 fF load could be doubled with no test failing.
-     - minor
-     - The load is held to the kit's inv_1 input capacitance.
-     - ``tests/test_vddl_limit.py`` reads 2.302 fF from the kit's tt Liberty and holds the load within 5% of it. The doubled load fails it.
-   * - F4
-     - ``Case.describe()``, which names the worst state in the static bench's output, could return None or drop the other inputs with no test failing.
-     - minor
-     - Tests of its exact text.
-     - ``tests/test_static.py`` checks the text for a case with a full-swing input and one without, and the worst-case lines that the bench prints. Each mutant fails them.
-   * - F5
-     - The rxinv generator refused every pull-up length from 0.35 to 0.55 um, inside the range of the device-bin table.
-     - serious
-     - The input contact takes the position nearest the gate whose li1 landing still covers a track when no track fits under the gate.
-     - ``tests/test_template.py`` draws both receiver families at every length from 0.35 to 1.0 um in 5 nm steps and at seven lengths with the full geometry checks. The old rule fails the sweep. A one-off DRC run of 128 generated variants between kit tap cells, with a script that is not in the repository, found no error in KLayout or Magic. signoff's DRC judges the two cells of the library.
+     - Every setup and hold table of wg_dlrx2_1's D0 and D1 takes the seven data slews of the delay tables by three GATE slews, in both committed Liberty files. ``tests/test_characterise_latch_sim.py`` searches the setup of D0 directly on the extracted netlist at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews and across the receiver's bend, and holds the table's interpolation to 5% or 10 ps. The table gave 259.5 ps against 264 ps simulated for a rising D, and 147.5 ps against 147 ps for a falling one (commit 98e5a44, ``pytest -s -m sim tests/test_characterise_latch_sim.py``). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners: the cell works at each value and is disturbed 30% short of it (sign-off run of commit b964587). ``tests/test_review_cases.py`` keeps the ramp sweep.

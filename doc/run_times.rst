@@ -21,6 +21,11 @@ The CI budget rests on these measured times. Each was taken on an 8-core machine
      - --
      - 23.9
      - 20 min for 9 cells
+   * - characterisation, with wg_dlrx2_1
+     - ``make lib`` (after ``make extract``)
+     - --
+     - 312.6
+     - 20 min for 9 cells
    * - whole sign-off run
      - ``signoff run signoff/wg.toml``
      - 10.9
@@ -51,6 +56,11 @@ The CI budget rests on these measured times. Each was taken on an 8-core machine
      - --
      - 97.5
      - --
+   * - block with word 0's latches, flow alone
+     - ``make route``
+     - --
+     - 85.5
+     - 5 min
 
 The layout, sign-off and first CI rows are commit 5da6171, except the 8-core CI run, which is commit 7c57b7b and took its time from ``time``. In the 2-core CI run the unit tests took 5.3 s, the two simulation cross-checks 70 s and the sign-off run about 20 s. The cross-checks read the kit's models through ``.lib``, which costs about 7 s per ngspice process, while signoff's own header includes the corner's model files directly and loads in about 0.3 s. In the 8-core sign-off run the spec benches took 5 s, DRC 6 s, abutment 7 s and the fault 3 s, with checks running side by side.
 
@@ -60,6 +70,8 @@ Block
 -----
 
 The block rows are commit bb52f21 in a fresh clone with a new Python environment, ``taskset -c 0,1 make block`` and then ``taskset -c 0,1 make route``, timed with ``/usr/bin/time`` on an otherwise idle machine. The block then held the read-address decoder alone (page Latch array block). ``make block`` draws, extracts and characterises both cells before it runs the flow. The flow's own log gives 28 s for its 19 stages together. The rest of the 71.4 s lies outside those stage timers and was not broken down. ``make vddl-nets`` took 3.2 s.
+
+The last block row is commit e99ec93, ``taskset -c 0,1 make route`` timed with ``/usr/bin/time`` in the working copy, on the views that ``make lib`` had just built. The block then held the decoder and word 0's four wg_dlrx2_1, and CTS built a clock tree on ``GATE0``.
 
 The CI row with the block is commit e9c4561 in a fresh clone with a read-only copy of shared/ beside it, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time`` on an otherwise idle machine. It took 442.6 s and ended in ``SIGNOFF OPEN``. In it the unit tests took 26.3 s, the simulation tests 140 s and the characterisation 26.4 s. In the sign-off run the faults check took longest, 98 s, because the fault ``vddl_port_buffer`` routes the block again in its copy.
 
@@ -84,25 +96,49 @@ The characterisation row is commit 925b6c8 in a fresh clone, ``taskset -c 0,1 ma
      - 15.9
      - 13.6
 
-The four processes took 39.7 s of ngspice between them, about 62 ms for each transient with a 10 ps step cap, model load included. The projection for the whole library below counts the transients that each cell family will need at that cost. The latch and clock-gate counts assume the plan's grids (7 by 7 delay tables, 7 data slews by 3 clock slews for constraints on receiver pins) and about five secant runs for each setup, hold and pulse-width point. Their transients are longer than a gate's, so they are counted at twice the cost. None of these cells is drawn yet, so the projection is an estimate, not a measurement.
+The four processes took 39.7 s of ngspice between them, about 62 ms for each transient with a 10 ps step cap, model load included.
+
+The first latch
+---------------
+
+The latch row is commit b964587 in a fresh clone, ``taskset -c 0,1 make extract`` and then ``taskset -c 0,1 make lib`` timed with ``/usr/bin/time`` (the Python environment was linked in from the working copy, so its install is not counted). The whole target took 312.6 s and the characteriser 307.9 s by its own clock. The Liberty files it wrote are byte for byte the committed ones. Each latch process stays open for the whole cell and corner and runs every table, search and leakage point in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients at tt, ss (in searches)
+     - tt_025C_1v80 (s)
+     - ss_100C_1v60 (s)
+   * - wg_rxinv_1
+     - 98, 98
+     - 4.3
+     - 3.6
+   * - wg_rxnor2_1
+     - 224, 224
+     - 13.0
+     - 13.7
+   * - wg_dlrx2_1
+     - 1,598 (830), 1,696 (928)
+     - 244.6
+     - 307.8
+
+A latch transient costs about 140 ms in the delay tables and 160 to 210 ms in the searches, more than twice a gate's, because the netlist is larger and each search run waits for the stored level to settle. With both latch corners on the two workers at once, the characteriser's time is the slower corner's. The projection below replaces the earlier estimate with these figures. It counts wg_dlrx2_2 and wg_dlrx2n_1 at the cost of wg_dlrx2_1, and each clock gate, which has one receiver pin and one output, at half of it.
 
 .. list-table::
    :header-rows: 1
 
    * - cells
-     - transients a cell and corner
      - ngspice time, both corners (s)
    * - wg_rxinv_1, wg_rxnor2_1 (measured)
-     - 98 and 224
-     - 40
+     - 35
+   * - wg_dlrx2_1 (measured)
+     - 552
    * - wg_rxnand2_1
-     - about 224
-     - about 30
-   * - wg_dlrx2_1, wg_dlrx2_2, wg_dlrx2n_1
-     - about 1,250 each
-     - about 930
+     - about 27
+   * - wg_dlrx2_2, wg_dlrx2n_1
+     - about 1,100
    * - wg_icgrx_1, wg_icgrx_4, wg_icgrxnor_1
-     - about 530 each
-     - about 390
+     - about 830
 
-That is about 1,400 s of ngspice, or about 12 minutes on two workers, inside the plan's 20 minutes. The first latch must be timed again before more cells are added.
+That is about 2,550 s of ngspice, or about 21 minutes on two workers, just over the plan's 20 minutes. The clock gates are not drawn, so their share is an estimate. The searches, which take more than half of a latch's time, must get cheaper before the next sequential cells are added.

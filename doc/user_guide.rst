@@ -24,10 +24,17 @@ Cells
      - A, B
      - 2.76 x 2.72
      - cells/rxnor2
+   * - wg_dlrx2_1
+     - two latches, transparent while GATE is high
+     - D0, D1
+     - 6.90 x 5.44
+     - cells/dlrx2
 
 In wg_rxnor2_1 the pull-up is two pfet_01v8_hvt in series, each of the size of wg_rxinv_1's, with A's device on the VPWR side. With A at VDDL and B at 0, A's device alone holds the static current, so each device is sized to meet the bound on its own.
 
-The NAND, latch and clock-gate cells of the plan are not drawn yet. ``signoff/pending`` lists each of them.
+wg_dlrx2_1 holds two bits. Each D input goes through a receiver of wg_rxinv_1's size into its own latch, and both latches share one pair of clock inverters on GATE.
+
+The NAND, the other latches and the clock gates of the plan are not drawn yet. ``signoff/pending`` lists each of them.
 
 Operating conditions
 --------------------
@@ -58,7 +65,9 @@ Placing the cells
 
 Each single-height cell is a whole number of unithd sites, with the kit's rail, well and implant edges, so it abuts kit cells on either side and in flipped rows. A cell holds no taps. Place it between the kit's tap cells as you would a kit cell, which also ties VPB to VPWR and VNB to VGND. Signal pins are li1 shapes that cover the hd li1 track grid.
 
-Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell. In OpenROAD-flow-scripts, set ``DONT_BUFFER_PORTS = 1``, mark every wade-gate instance and every VDDL net ``set_dont_touch`` before the first repair step, and add the wade-gate cells to ``DONT_USE_CELLS``. The page Latch array block shows a configuration that does this, and ``python -m wadegate.block.vddl_nets`` checks a routed database for you.
+The latches are double height. They sit on the site ``wgdbl``, 0.46 um by 5.44 um, which ``lef/wg_site.lef`` declares. The lower half is a normal unithd row and the upper half a flipped one, with VGND on both outer edges and VPWR in the middle, so a latch fits a pair of kit rows whose lower row has VGND at its bottom edge. Its two VGND rails are joined by the rows, not inside the cell. In OpenROAD-flow-scripts, set ``ADDITIONAL_SITES = wgdbl`` and read ``wg_site.lef`` ahead of the cells' LEF in ``ADDITIONAL_LEFS``. A checker that places the cells on their own needs the kit's tap cell named (signoff's ``tap`` key), because nothing else ties their wells.
+
+Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell. In OpenROAD-flow-scripts, set ``DONT_BUFFER_PORTS = 1``, mark every wade-gate instance and every VDDL net ``set_dont_touch`` before the first repair step, and add the wade-gate cells to ``DONT_USE_CELLS``. Clock tree synthesis must cut a latch's GATE net to insert its buffers, which a ``dont_touch`` instance refuses, so clear ``dont_touch`` on the latches for that step alone and set it again after it. The page Latch array block shows a configuration that does all this, and ``python -m wadegate.block.vddl_nets`` checks a routed database for you.
 
 Timing views
 ------------

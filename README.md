@@ -8,8 +8,9 @@ wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each c
 |---|---|---|---|---|---|
 | wg_rxinv_1 | Y = !A | A | Y | 1.84 x 2.72 | drawn, extracted, characterised, specification rows at both corners |
 | wg_rxnor2_1 | Y = !(A \| B) | A, B | Y | 2.76 x 2.72 | drawn, extracted, characterised, specification rows at both corners |
+| wg_dlrx2_1 | two latches, transparent while GATE is high | D0, D1 | Q0, Q1 | 6.90 x 5.44 | drawn on the double-height site `wgdbl`, extracted, characterised, specification rows at both corners |
 
-The other cells of the plan (NAND, latches and clock gates) are listed in `signoff/pending` until they are drawn.
+The other cells of the plan (the NAND, two more latches and the clock gates) are listed in `signoff/pending` until they are drawn.
 
 ## Setting up
 
@@ -50,7 +51,7 @@ Run the tests and the whole sign-off:
 | `wadegate/block/` | the VDDL-net check of the routed block |
 | `block/` | the latch array's RTL, constraints, flow configuration and VDDL port list |
 | `cells/FAMILY/` | hand-written netlists and Verilog models |
-| `lef/` | committed LEF, compared with the rebuilt one on every sign-off run |
+| `lef/` | committed LEF of the cells and of the site `wgdbl`, compared with the rebuilt ones on every sign-off run |
 | `signoff/` | `wg.toml`, the locked `wg.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | user guide, block page, device-bin table, review table and run times |
