@@ -1,16 +1,14 @@
 """Latch characterisation unit tests"""
 
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from wadegate.characterise import cells, corners, latch, liberty, liberty_read
 from wadegate.characterise.arcs import ArcTables, CharacteriseError
-from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS
+from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
 from wadegate.characterise.ngspice import NgspiceRunError, Session
 

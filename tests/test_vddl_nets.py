@@ -158,11 +158,16 @@ def test_receiver_pins_come_from_liberty(cells):
     assert cells["wg_rxinv_1"].pins["Y"].direction == "output"
 
 
+def without_inverter_level(text):
+    """The library with the level taken off wg_rxinv_1's receiver pin alone."""
+    head, marker, rest = text.partition('cell ("wg_rxinv_1")')
+    assert marker and 'input_signal_level : "VDDL";' in rest
+    return head + marker + rest.replace('input_signal_level : "VDDL";', "", 1)
+
+
 def test_receiver_needs_vddl_level(tmp_path):
-    text = WG_LIBERTY.read_text()
-    assert 'input_signal_level : "VDDL";' in text
     path = tmp_path / "no_level.lib"
-    path.write_text(text.replace('input_signal_level : "VDDL";', "", 1))
+    path.write_text(without_inverter_level(WG_LIBERTY.read_text()))
     cells = vddl_nets.read_cells([path])
     assert cells["wg_rxinv_1"].receivers() == []
     assert cells["wg_rxnor2_1"].receivers() == ["A", "B"]
@@ -175,7 +180,7 @@ def test_receiver_needs_vddl_level(tmp_path):
 
 def test_liberty_files_that_disagree_are_refused(tmp_path):
     path = tmp_path / "no_level.lib"
-    path.write_text(WG_LIBERTY.read_text().replace('input_signal_level : "VDDL";', "", 1))
+    path.write_text(without_inverter_level(WG_LIBERTY.read_text()))
     with pytest.raises(CheckError, match=r"cell wg_rxinv_1 has receiver pins A in .*wg__tt_025C_1v80.lib "
                                          r"but none in .*no_level.lib"):
         vddl_nets.read_cells([WG_LIBERTY, path])

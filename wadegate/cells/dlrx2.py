@@ -2,7 +2,7 @@
 
 from .. import devices
 from ..devices import COLUMN_TO_EDGE, GATE_REACH, LANDING_HALF
-from ..geometry import Cell, Rect, Transform
+from ..geometry import Cell, Transform
 from ..tech import RULES, SITES, nm
 from ..template import EDGE_MARGIN, double_height
 

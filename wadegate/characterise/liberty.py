@@ -169,34 +169,28 @@ def pg_pins(out: Writer) -> None:
         out.close()
 
 
-def cell(out: Writer, results: Results, area: float) -> None:
-    described = results.cell
-    name = described.name
+def cell_head(out: Writer, name: str, area: float, mean: float, leakage) -> None:
+    """Open a cell group with its area, footprint and leakage for every state."""
     out.open(f'cell ("{name}")')
     out.attribute("area", area)
     out.attribute("cell_footprint", f'"{name}"')
-    out.attribute("cell_leakage_power", results.cell_leakage)
-    for vector, value in results.leakage:
+    out.attribute("cell_leakage_power", mean)
+    for state, value in leakage:
         out.open("leakage_power ()")
         out.attribute("value", value)
-        out.attribute("when", f'"{when(vector)}"')
+        out.attribute("when", f'"{when(dict(state))}"')
         out.close()
+
+
+def cell(out: Writer, results: Results, area: float) -> None:
+    described = results.cell
+    cell_head(out, described.name, area, results.cell_leakage, results.leakage)
     pg_pins(out)
 
     # inputs
     for pin in described.cell.all_inputs:
         out.open(f'pin ("{pin}")')
-        rise, fall = results.capacitance[(pin, "rise")], results.capacitance[(pin, "fall")]
-        out.attribute("direction", "input")
-        out.attribute("capacitance", max(rise, fall))
-        out.attribute("rise_capacitance", rise)
-        out.attribute("fall_capacitance", fall)
-        out.attribute("max_transition", MAX_TRANSITION)
-        out.attribute("related_ground_pin", '"VGND"')
-        out.attribute("related_power_pin", '"VPWR"')
-        if pin in described.cell.receivers:
-            out.attribute("input_signal_level", f'"{RECEIVER_LEVEL}"')
-            out.attribute("input_voltage", f'"{RECEIVER_VOLTAGE}"')
+        input_pin(out, pin, results.capacitance, pin in described.cell.receivers)
         if (pin, "rise") in results.quiet:
             out.open("internal_power ()")
             out.table("rise_power", "wg_input_power", results.quiet[(pin, "rise")], SLEWS)
@@ -249,16 +243,7 @@ def input_pin(out: Writer, pin: str, capacitance: dict, receiver: bool) -> None:
 
 def latch_cell(out: Writer, results: LatchResults, area: float) -> None:
     described = results.cell
-    name = described.name
-    out.open(f'cell ("{name}")')
-    out.attribute("area", area)
-    out.attribute("cell_footprint", f'"{name}"')
-    out.attribute("cell_leakage_power", results.cell_leakage)
-    for state, value in results.leakage:
-        out.open("leakage_power ()")
-        out.attribute("value", value)
-        out.attribute("when", f'"{when(dict(state))}"')
-        out.close()
+    cell_head(out, described.name, area, results.cell_leakage, results.leakage)
     for bit in described.bits:
         out.open(f'latch ("{bit.state}","{bit.inverted}")')
         out.attribute("enable", f'"{described.enable}"')
