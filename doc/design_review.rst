@@ -16,7 +16,7 @@ This table follows every finding of the review of the architecture plan (codes R
      - Characterisation of 9 cells at 2 corners with 5 by 5 tables and bisected setup and hold counted at 50 to 100 minutes on 2 cores against a 12-minute share.
      - blocker
      - 3 by 3 constraint tables, a seeded secant search, one ngspice process per cell and corner, a 10 ps step cap, and a 20-minute share.
-     - The characteriser (``python -m wadegate.characterise``, ``make lib``) runs one ngspice process for each cell and corner, with two workers by default, and caps the step at 10 ps, which ``tests/test_characterise_sim.py`` holds to within 1% of a 1 ps run at one grid point of each edge. A latch keeps its one ngspice process open and finds each setup, hold and pulse width to 1 ps from the neighbouring grid point's answer, in about five runs (830 search runs at tt for 171 points). Constraint tables are 3 GATE slews by 7 data slews on receiver pins, as C2 asks. On two cores ``make lib`` took 312.6 s for wg_rxinv_1, wg_rxnor2_1 and wg_dlrx2_1 at both corners, of which the latch took 244.6 s at tt and 307.8 s at ss (commit b964587, page Run times). That projects to about 21 minutes for the nine cells, just over the 20-minute share, so the searches must get cheaper before the clock gates are added. The block's flow took 71.4 s on two cores against its 5 minutes, and the whole CI run with the routed block 442.6 s against 60 minutes (commits bb52f21 and e9c4561, page Run times).
+     - The characteriser (``python -m wadegate.characterise``, ``make lib``) runs one ngspice process for each cell and corner, with two workers by default, and caps the step at 10 ps, which ``tests/test_characterise_sim.py`` holds to within 1% of a 1 ps run at one grid point of each edge. A latch keeps its one ngspice process open and finds each setup, hold and pulse width to 1 ps from the neighbouring grid point's answer, in about five runs (830 search runs at tt for 171 points). Constraint tables are 3 GATE slews by 7 data slews on receiver pins, as C2 asks. On two cores ``make lib`` took 312.6 s for wg_rxinv_1, wg_rxnor2_1 and wg_dlrx2_1 at both corners, of which the latch took 244.6 s at tt and 307.8 s at ss (commit b964587, page Run times). That projects to about 21 minutes for the nine cells, just over the 20-minute share, so the searches must get cheaper before the clock gates are added. With word 0's latches the block's flow took 85.5 s on two cores against its 5 minutes, and the whole CI run 973 s against 60 minutes (commits e99ec93 and 5d7c8d2, page Run times).
    * - R2
      - A step-down VDDLLIMIT search takes about 50 runs at tt and 36 at ss for each cell.
      - serious
@@ -56,4 +56,4 @@ This table follows every finding of the review of the architecture plan (codes R
      - Three-point setup and hold tables interpolate across the receiver's bend. The bend is there. At tt with 2.3 fF on Y, wg_rxinv_1's rise delay is 352.8 ps with a 200 ps input ramp, where a straight line between the 10 ps and 500 ps ramps gives 361.4 ps, and its fall delay is 105.2 ps against 101.2 ps (commit 839ac35, ``pytest -s tests/test_review_cases.py``). A setup or hold table built on three slews would carry such an error with one sign or the other.
      - serious
      - Setup, hold and clock-gating tables of receiver pins get the seven data slews of the delay tables, with a direct simulation between grid slews.
-     - Every setup and hold table of wg_dlrx2_1's D0 and D1 takes the seven data slews of the delay tables by three GATE slews, in both committed Liberty files. ``tests/test_characterise_latch_sim.py`` searches the setup of D0 directly on the extracted netlist at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews and across the receiver's bend, and holds the table's interpolation to 5% or 10 ps. The table gave 259.5 ps against 264 ps simulated for a rising D, and 147.5 ps against 147 ps for a falling one (commit 98e5a44, ``pytest -s -m sim tests/test_characterise_latch_sim.py``). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners: the cell works at each value and is disturbed 30% short of it (sign-off run of commit b964587). ``tests/test_review_cases.py`` keeps the ramp sweep.
+     - Every setup and hold table of wg_dlrx2_1's D0 and D1 takes the seven data slews of the delay tables by three GATE slews, in both committed Liberty files. ``tests/test_characterise_latch_sim.py`` searches the setup of D0 directly on the extracted netlist at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews and across the receiver's bend, and holds the table's interpolation to 5% or 10 ps. The table gave 259.5 ps against 264 ps simulated for a rising D, and 147.5 ps against 147 ps for a falling one (commit 98e5a44, ``pytest -s -m sim tests/test_characterise_latch_sim.py``). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners: the cell works at each value and is disturbed 30% short of it (sign-off run of the CI at commit 5d7c8d2). ``tests/test_review_cases.py`` keeps the ramp sweep.

@@ -46,6 +46,11 @@ The CI budget rests on these measured times. Each was taken on an 8-core machine
      - --
      - 443
      - 60 min
+   * - whole CI with wg_dlrx2_1 and word 0's latches, empty HOME
+     - ``bash .ci/run``
+     - --
+     - 973
+     - 60 min
    * - block, flow alone
      - ``make route`` (after ``make block``)
      - --
@@ -70,6 +75,8 @@ Block
 -----
 
 The block rows are commit bb52f21 in a fresh clone with a new Python environment, ``taskset -c 0,1 make block`` and then ``taskset -c 0,1 make route``, timed with ``/usr/bin/time`` on an otherwise idle machine. The block then held the read-address decoder alone (page Latch array block). ``make block`` draws, extracts and characterises both cells before it runs the flow. The flow's own log gives 28 s for its 19 stages together. The rest of the 71.4 s lies outside those stage timers and was not broken down. ``make vddl-nets`` took 3.2 s.
+
+The CI row with the latch is commit 5d7c8d2 in a fresh clone with a read-only copy of shared/ beside it, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time``. It took 973 s and ended in ``SIGNOFF OPEN``. In it the unit tests took 40.3 s, the simulation tests 249 s and the characterisation 316.0 s. In the sign-off run the arcs check took 161 s, most of it on the latch's tables and constraints, and the faults check 93 s.
 
 The last block row is commit e99ec93, ``taskset -c 0,1 make route`` timed with ``/usr/bin/time`` in the working copy, on the views that ``make lib`` had just built. The block then held the decoder and word 0's four wg_dlrx2_1, and CTS built a clock tree on ``GATE0``.
 
