@@ -33,6 +33,11 @@ class Arc:
     output: str
     side: tuple[tuple[str, int], ...]
     negative: bool
+    kind = "combinational"
+
+    @property
+    def sense(self) -> str:
+        return "negative_unate" if self.negative else "positive_unate"
 
     def output_edge(self, input_rises: bool) -> str:
         return "rise" if input_rises != self.negative else "fall"

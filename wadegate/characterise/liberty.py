@@ -192,37 +192,46 @@ def cell(out: Writer, results: Results, area: float) -> None:
         out.open(f'pin ("{pin}")')
         input_pin(out, pin, results.capacitance, pin in described.cell.receivers)
         if (pin, "rise") in results.quiet:
-            out.open("internal_power ()")
-            out.table("rise_power", "wg_input_power", results.quiet[(pin, "rise")], SLEWS)
-            out.table("fall_power", "wg_input_power", results.quiet[(pin, "fall")], SLEWS)
-            out.close()
+            quiet_power(out, results.quiet, pin)
         out.close()
 
     # outputs
     for output in described.cell.outputs:
-        out.open(f'pin ("{output}")')
-        out.attribute("direction", "output")
-        out.attribute("function", f'"{described.functions[output]}"')
-        merged = worst_per_pin(results, output)
-        out.attribute("max_capacitance", max_capacitance(merged, described.loads))
-        out.attribute("max_transition", MAX_TRANSITION)
-        out.attribute("power_down_function", '"(!VPWR + VGND)"')
-        out.attribute("related_ground_pin", '"VGND"')
-        out.attribute("related_power_pin", '"VPWR"')
-        for tables in merged:
-            out.open("internal_power ()")
-            out.attribute("related_pin", f'"{tables.arc.pin}"')
-            for edge in ("rise", "fall"):
-                out.table(f"{edge}_power", "wg_power", tables.energy[edge], SLEWS, described.loads)
-            out.close()
-            out.open("timing ()")
-            out.attribute("related_pin", f'"{tables.arc.pin}"')
-            out.attribute("timing_sense", '"negative_unate"' if tables.arc.negative else '"positive_unate"')
-            out.attribute("timing_type", '"combinational"')
-            for edge in ("rise", "fall"):
-                out.table(f"cell_{edge}", "wg_delay", tables.delay[edge], SLEWS, described.loads)
-                out.table(f"{edge}_transition", "wg_delay", tables.transition[edge], SLEWS, described.loads)
-            out.close()
+        output_pin(out, output, described.functions[output], worst_per_pin(results, output), described.loads)
+    out.close()
+
+
+def quiet_power(out: Writer, quiet: dict, pin: str) -> None:
+    """Energy of an input's edges that leave every output where it was."""
+    out.open("internal_power ()")
+    out.table("rise_power", "wg_input_power", quiet[(pin, "rise")], SLEWS)
+    out.table("fall_power", "wg_input_power", quiet[(pin, "fall")], SLEWS)
+    out.close()
+
+
+def output_pin(out: Writer, name: str, function: str, arcs: Sequence, loads: Sequence[float]) -> None:
+    """An output pin with the energy and timing of each arc that ends on it."""
+    out.open(f'pin ("{name}")')
+    out.attribute("direction", "output")
+    out.attribute("function", f'"{function}"')
+    out.attribute("max_capacitance", max_capacitance(arcs, loads))
+    out.attribute("max_transition", MAX_TRANSITION)
+    out.attribute("power_down_function", '"(!VPWR + VGND)"')
+    out.attribute("related_ground_pin", '"VGND"')
+    out.attribute("related_power_pin", '"VPWR"')
+    for tables in arcs:
+        out.open("internal_power ()")
+        out.attribute("related_pin", f'"{tables.arc.pin}"')
+        for edge in ("rise", "fall"):
+            out.table(f"{edge}_power", "wg_power", tables.energy[edge], SLEWS, loads)
+        out.close()
+        out.open("timing ()")
+        out.attribute("related_pin", f'"{tables.arc.pin}"')
+        out.attribute("timing_sense", f'"{tables.arc.sense}"')
+        out.attribute("timing_type", f'"{tables.arc.kind}"')
+        for edge in ("rise", "fall"):
+            out.table(f"cell_{edge}", "wg_delay", tables.delay[edge], SLEWS, loads)
+            out.table(f"{edge}_transition", "wg_delay", tables.transition[edge], SLEWS, loads)
         out.close()
     out.close()
 
@@ -256,10 +265,7 @@ def latch_cell(out: Writer, results: LatchResults, area: float) -> None:
         out.open(f'pin ("{bit.data}")')
         input_pin(out, bit.data, results.capacitance, True)
         out.attribute("clock", '"false"')
-        out.open("internal_power ()")
-        out.table("rise_power", "wg_input_power", results.quiet[(bit.data, "rise")], SLEWS)
-        out.table("fall_power", "wg_input_power", results.quiet[(bit.data, "fall")], SLEWS)
-        out.close()
+        quiet_power(out, results.quiet, bit.data)
         for kind, tables in (("setup_falling", results.setup), ("hold_falling", results.hold)):
             out.open("timing ()")
             out.attribute("related_pin", f'"{described.enable}"')
@@ -273,10 +279,7 @@ def latch_cell(out: Writer, results: LatchResults, area: float) -> None:
     out.open(f'pin ("{described.enable}")')
     input_pin(out, described.enable, results.capacitance, False)
     out.attribute("clock", '"true"')
-    out.open("internal_power ()")
-    out.table("rise_power", "wg_input_power", results.quiet[(described.enable, "rise")], SLEWS)
-    out.table("fall_power", "wg_input_power", results.quiet[(described.enable, "fall")], SLEWS)
-    out.close()
+    quiet_power(out, results.quiet, described.enable)
     out.open("timing ()")
     out.attribute("related_pin", f'"{described.enable}"')
     out.attribute("timing_type", '"min_pulse_width"')
@@ -287,30 +290,7 @@ def latch_cell(out: Writer, results: LatchResults, area: float) -> None:
     # outputs
     for bit in described.bits:
         arcs = [tables for tables in results.arcs if tables.arc.output == bit.output]
-        out.open(f'pin ("{bit.output}")')
-        out.attribute("direction", "output")
-        out.attribute("function", f'"{bit.state}"')
-        out.attribute("max_capacitance", max_capacitance(arcs, described.loads))
-        out.attribute("max_transition", MAX_TRANSITION)
-        out.attribute("power_down_function", '"(!VPWR + VGND)"')
-        out.attribute("related_ground_pin", '"VGND"')
-        out.attribute("related_power_pin", '"VPWR"')
-        for tables in arcs:
-            out.open("internal_power ()")
-            out.attribute("related_pin", f'"{tables.arc.pin}"')
-            for edge in ("rise", "fall"):
-                out.table(f"{edge}_power", "wg_power", tables.energy[edge], SLEWS, described.loads)
-            out.close()
-        for tables in arcs:
-            out.open("timing ()")
-            out.attribute("related_pin", f'"{tables.arc.pin}"')
-            out.attribute("timing_sense", f'"{tables.arc.sense}"')
-            out.attribute("timing_type", f'"{tables.arc.kind}"')
-            for edge in ("rise", "fall"):
-                out.table(f"cell_{edge}", "wg_delay", tables.delay[edge], SLEWS, described.loads)
-                out.table(f"{edge}_transition", "wg_delay", tables.transition[edge], SLEWS, described.loads)
-            out.close()
-        out.close()
+        output_pin(out, bit.output, bit.state, arcs, described.loads)
     out.close()
 
 
