@@ -24,10 +24,53 @@ def liberty_eval(function, vector):
 
 # corners
 
+FS = corners.Corner("fs_100C_1v80", "fs", 1.8, 1.2, 100.0)
+
+
 def test_corners_come_from_the_locked_limits():
     found = corners.read_corners(ROOT / "signoff" / "wg.limits.toml")
     print([corner.name for corner in found])
+    assert found == [TT, SS, FS]
+
+
+def test_liberty_corners_are_those_with_a_lib():
+    found = corners.liberty_corners(ROOT / "signoff" / "wg.toml", ROOT / "signoff" / "wg.limits.toml")
+    print([corner.name for corner in found])
     assert found == [TT, SS]
+
+
+def liberty_config(tmp_path, names):
+    path = tmp_path / "wg.toml"
+    path.write_text("".join(f'[[corner]]\nname = "{name}"\nlib = ["lib/{name}.lib"]\n' for name in names))
+    return path
+
+
+def test_liberty_corners_keep_the_limits_order(tmp_path):
+    config = liberty_config(tmp_path, ["ss_100C_1v60", "tt_025C_1v80"])
+    found = corners.liberty_corners(config, ROOT / "signoff" / "wg.limits.toml")
+    assert found == [TT, SS]
+
+
+def test_liberty_corner_unknown_to_the_limits_fails(tmp_path):
+    config = liberty_config(tmp_path, ["tt_025C_1v80", "nokit_corner"])
+    with pytest.raises(corners.CornerError, match="nokit_corner"):
+        corners.liberty_corners(config, ROOT / "signoff" / "wg.limits.toml")
+
+
+def test_configuration_without_liberty_corners_fails(tmp_path):
+    config = tmp_path / "wg.toml"
+    config.write_text('[[corner]]\nname = "tt_025C_1v80"\n')
+    with pytest.raises(corners.CornerError, match="no \\[\\[corner\\]\\] a Liberty"):
+        corners.liberty_corners(config, ROOT / "signoff" / "wg.limits.toml")
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="missing"):
+        corners.liberty_corners(tmp_path / "none.toml", ROOT / "signoff" / "wg.limits.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\n")
+    with pytest.raises(corners.CornerError, match="garbled.toml"):
+        corners.liberty_corners(garbled, ROOT / "signoff" / "wg.limits.toml")
 
 
 def test_missing_corner_file_fails(tmp_path):

@@ -36,10 +36,10 @@ def job(cell, corner: corners.Corner, netlists: Path, run: Path):
 
 
 def characterise(names: Sequence[str], netlists: Path, out: Path, run: Path, jobs: int,
-                 limits: Path = corners.LIMITS) -> list[Path]:
+                 config: Path = corners.CONFIG, limits: Path = corners.LIMITS) -> list[Path]:
     described = [cells.describe(name) for name in names]
     areas = cell_areas(names)
-    all_corners = corners.read_corners(limits)
+    all_corners = corners.liberty_corners(config, limits)
 
     # one ngspice process for each cell and corner, the long latch jobs first
     work = [(cell, corner) for corner in all_corners for cell in described]

@@ -11,6 +11,7 @@ from pathlib import Path
 from .ngspice import COMBINED_LIB, PdkError
 
 LIMITS = Path("signoff/wg.limits.toml")
+CONFIG = Path("signoff/wg.toml")
 
 
 class CornerError(ValueError):
@@ -46,6 +47,28 @@ def read_corners(path: Path = LIMITS) -> list[Corner]:
     if not corners:
         raise CornerError(f"{path} names no [[corner]]")
     return corners
+
+
+def liberty_corners(config: Path = CONFIG, limits: Path = LIMITS) -> list[Corner]:
+    """The corners to which the sign-off configuration gives a Liberty file, in the limits' order.
+
+    The fs corner is a bench corner with no Liberty, so it is left out here.
+    """
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except FileNotFoundError:
+        raise CornerError(f"configuration {config} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{config}: {error}") from None
+    named = [entry.get("name") for entry in data.get("corner", []) if entry.get("lib")]
+    known = {corner.name: corner for corner in read_corners(limits)}
+    unknown = [name for name in named if name not in known]
+    if unknown:
+        raise CornerError(f"{config} gives a Liberty file to {', '.join(map(str, unknown))}, "
+                          f"which {limits} does not name")
+    if not named:
+        raise CornerError(f"{config} gives no [[corner]] a Liberty file")
+    return [corner for name, corner in known.items() if name in named]
 
 
 def corner_named(name: str, path: Path = LIMITS) -> Corner:
