@@ -2,6 +2,7 @@
 
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
 from wadegate.characterise.ngspice import NgspiceRunError, Session
 
+ROOT = Path(__file__).resolve().parents[1]
 TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
 LATCH = cells.describe("wg_dlrx2_1")
 
@@ -138,7 +140,7 @@ def test_hold_seed_keeps_the_sum_of_setup_and_hold_at_the_point_before():
     assert latch.mirror(holds, setups, 0, 2) == (3.0 - 160.0, 1.0)
     holds[0, 2] = -157.0
     assert latch.mirror(holds, setups, 1, 0) == (3.0 - 26.0, 1.0)
-    assert latch.mirror(holds, setups, 0, 0) == (-137.0, 1.0)
+    assert latch.mirror(holds, setups, 0, 0) == (-137.0, 8.0)
 
 
 # waveforms
@@ -189,6 +191,122 @@ def test_missing_netlist_fails(tmp_path):
                            lambda *args, **keys: pytest.fail("no session without a netlist"))
 
 
+# the kit's criterion
+
+REFERENCE = 400e-12
+
+
+@pytest.mark.parametrize("delay,passes", [(REFERENCE, True), (1.0999 * REFERENCE, True),
+                                          (1.1001 * REFERENCE, False), (3 * REFERENCE, False), (None, True)])
+def test_setup_takes_a_delay_at_most_ten_percent_over_an_early_edge(delay, passes):
+    if delay is None:
+        assert latch.degraded(None, REFERENCE)
+        return
+    assert latch.taken(1.78, delay, REFERENCE, 1.8, 1.8) is passes
+    assert latch.degraded(delay, REFERENCE) is not passes
+
+
+@pytest.mark.parametrize("final,passes", [(1.63, True), (1.61, False), (0.1, False)])
+def test_setup_needs_the_output_at_its_new_level(final, passes):
+    assert latch.taken(final, REFERENCE, REFERENCE, 1.8, 1.8) is passes
+
+
+def test_setup_without_a_delay_fails_when_the_level_was_not_taken():
+    assert latch.taken(0.05, None, REFERENCE, 1.8, 1.8) is False
+
+
+def test_setup_at_the_new_level_without_a_delay_is_an_error():
+    with pytest.raises(CharacteriseError, match="no delay"):
+        latch.taken(1.79, None, REFERENCE, 1.8, 1.8)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1e-12, float("nan")])
+def test_a_reference_that_is_no_delay_is_an_error(reference):
+    with pytest.raises(CharacteriseError, match="not a positive delay"):
+        latch.degraded(1e-10, reference)
+
+
+@pytest.mark.parametrize("moved,passes", [(0.0, True), (0.1799, True), (0.1801, False), (0.9, False)])
+def test_hold_lets_the_stored_output_move_at_most_ten_percent_of_vddh(moved, passes):
+    assert latch.kept(0.02, moved, 0.0, 1.8) is passes
+
+
+def test_hold_needs_the_output_back_at_its_old_level():
+    assert latch.kept(0.2, 0.05, 0.0, 1.8) is False
+    assert latch.kept(1.75, 0.05, 1.8, 1.8) is True
+
+
+def test_failed_measure_lines_of_that_measure_alone_are_expected():
+    from wadegate.characterise.ngspice import parse_output
+    text = (ROOT / "tests" / "cases" / "ngspice" / "meas_last_failed.txt").read_text()
+    with pytest.raises(NgspiceRunError, match="measure  de"):
+        parse_output(text, "race.sp", ["dd"])
+    with pytest.raises(NgspiceRunError, match="measure  de"):
+        parse_output(text, "race.sp", ["dd"], ignore=latch.failed_measure("d"))
+    found = parse_output(text, "race.sp", ["dd"], ignore=latch.failed_measure("de"))
+    assert found == {"dd": pytest.approx(6.935673e-10)}
+
+
+WINDOW_PS = 5
+
+
+def constraint_tables(path, cell_name, kind):
+    cell = liberty_read.read(path).child("cell", cell_name)
+    found = {}
+    for pin in cell.children("pin"):
+        for timing in pin.children("timing"):
+            if timing.attributes.get("timing_type", "").strip('"') == kind:
+                for edge in ("rise", "fall"):
+                    found[(pin.name, edge)] = np.array(
+                        liberty_read.table(timing.children(f"{edge}_constraint")[0]).values) * 1000
+    return found
+
+
+def window_misses(setups, holds, least=WINDOW_PS):
+    """Grid points at which setup plus hold is under `least` ps."""
+    if setups.keys() != holds.keys() or not setups:
+        raise ValueError(f"setup tables {sorted(setups)} and hold tables {sorted(holds)} do not pair up")
+    return {key: np.argwhere(setups[key] + holds[key] < least).tolist() for key in setups
+            if np.any(setups[key] + holds[key] < least)}
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_setup_and_hold_leave_a_window_at_every_grid_point(corner):
+    path = ROOT / "lib" / f"wg__{corner}.lib"
+    setups = constraint_tables(path, "wg_dlrx2_1", "setup_falling")
+    holds = constraint_tables(path, "wg_dlrx2_1", "hold_falling")
+    for key in setups:
+        total = setups[key] + holds[key]
+        print(f"{corner} {key}: setup plus hold {total.min():.1f} to {total.max():.1f} ps")
+    assert len(setups) == 4 and window_misses(setups, holds) == {}
+
+
+def test_window_check_sees_a_point_just_short():
+    setups = {("D0", "rise"): np.array([[100.0, 50.0], [20.0, 10.0]])}
+    holds = {("D0", "rise"): np.array([[-95.0, -45.0], [-15.1, -5.0]])}
+    assert window_misses(setups, holds) == {("D0", "rise"): [[1, 0]]}
+    holds[("D0", "rise")][1, 0] = -15.0
+    assert window_misses(setups, holds) == {}
+
+
+def test_window_check_needs_paired_tables():
+    with pytest.raises(ValueError, match="do not pair up"):
+        window_misses({("D0", "rise"): np.zeros((1, 1))}, {("D0", "fall"): np.zeros((1, 1))})
+    with pytest.raises(ValueError, match="do not pair up"):
+        window_misses({}, {})
+
+
+def test_constraint_groups_state_the_kit_criterion():
+    text = liberty.library_text(TT, [latch_results()], {"wg_dlrx2_1": 30.0})
+    cell = liberty_read.parse(text).child("cell", "wg_dlrx2_1")
+    stated = {(pin.name, timing.attributes["timing_type"].strip('"')):
+              timing.attributes.get("violation_delay_degrade_pct")
+              for pin in cell.children("pin") for timing in pin.children("timing")
+              if timing.attributes["timing_type"].strip('"') in ("setup_falling", "hold_falling", "min_pulse_width")}
+    print(stated)
+    assert len(stated) == 5 and all(float(value) == 10 for value in stated.values())
+
+
 # worst side state
 
 def side(case, delay, transition, energy):
@@ -236,11 +354,100 @@ class FakeSession:
     """Answers every wanted figure from `answer(name)`, leaving out `drop`."""
 
     def __init__(self, answer, drop=None):
-        self.answer, self.drop, self.batches = answer, drop, []
+        self.answer, self.drop, self.batches, self.ignored = answer, drop, [], []
 
-    def ask(self, commands, want=()):
+    def ask(self, commands, want=(), ignore=()):
         self.batches.append(list(commands))
+        self.ignored.append(list(ignore))
         return {name.lower(): self.answer(name) for name in want if name.lower() != self.drop}
+
+
+class PrintingSession:
+    """Prints, for each measure of a batch, the value that `printed` holds for it, and nothing for
+    those it lacks, as ngspice does for a measure that finds no crossing."""
+
+    def __init__(self, printed):
+        self.printed, self.batches, self.ignored = printed, [], []
+
+    def ask(self, commands, want=(), ignore=()):
+        commands = list(commands)
+        self.batches.append(commands)
+        self.ignored.append(list(ignore))
+        names = [line.split()[2] for line in commands if line.startswith("meas tran ")]
+        found = {name: self.printed[name] for name in names if name in self.printed}
+        missing = [name for name in want if name not in found]
+        if missing:
+            raise CharacteriseError(f"stand-in: no {missing}")
+        return found
+
+
+def racer(printed):
+    session = PrintingSession(printed)
+    return latch.Characteriser(LATCH, TT, latch.Figures(session)), session
+
+
+BIT0 = LATCH.bits[0]
+
+
+@pytest.mark.parametrize("delay,passes", [(440e-12, True), (441e-12, False)])
+def test_setup_race_holds_the_delay_to_an_early_edge(delay, passes):
+    work, session = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 1.79, "d_c2": delay})
+    assert work.race(BIT0, True, "setup", 0.5, 0.1, 150.0, 1e-9) is passes
+    reference, race = session.batches
+    assert not any("v(gate)" in line for line in reference if line.startswith("alter"))
+    assert any(line.startswith("alter @vgate[pwl]") and "1.8" in line for line in race)
+    assert session.ignored[1] == latch.failed_measure("d_c2")
+
+
+def test_setup_reference_runs_once_for_each_edge_and_slew():
+    work, session = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 1.8, "d_c2": 420e-12,
+                           "e_c3": 1.8, "d_c3": 500e-12})
+    assert work.race(BIT0, True, "setup", 0.5, 0.1, 150.0, 1e-9)
+    assert not work.race(BIT0, True, "setup", 0.5, 0.1, 90.0, 1e-9)
+    assert len(session.batches) == 3
+
+
+def test_setup_race_not_taken_fails_without_a_delay():
+    work, _ = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 0.01})
+    assert work.race(BIT0, True, "setup", 0.5, 0.1, -50.0, 1e-9) is False
+
+
+def test_early_edge_that_is_not_taken_is_an_error():
+    work, _ = racer({"e_c1": 0.3, "d_c1": 400e-12})
+    with pytest.raises(CharacteriseError, match="did not follow an early D0"):
+        work.race(BIT0, True, "setup", 0.5, 0.1, 150.0, 1e-9)
+
+
+@pytest.mark.parametrize("highest,passes", [(0.179, True), (0.181, False)])
+def test_hold_race_lets_a_rising_d_lift_the_stored_low_by_ten_percent(highest, passes):
+    work, session = racer({"e_c1": 0.0, "h_c1": highest, "l_c1": -0.02})
+    assert work.race(BIT0, True, "hold", 0.5, 0.1, 20.0, 1e-9) is passes
+    assert len(session.batches) == 1
+
+
+@pytest.mark.parametrize("lowest,passes", [(1.621, True), (1.619, False)])
+def test_hold_race_lets_a_falling_d_pull_the_stored_high_by_ten_percent(lowest, passes):
+    work, _ = racer({"e_c1": 1.8, "h_c1": 1.82, "l_c1": lowest})
+    assert work.race(BIT0, False, "hold", 0.5, 0.1, 20.0, 1e-9) is passes
+
+
+@pytest.mark.parametrize("delay,passes", [(330e-12, True), (331e-12, False)])
+def test_pulse_holds_the_gate_delay_to_an_open_gate(delay, passes):
+    work, session = racer({"e_c1": 1.8, "d_c1": 300e-12, "e_c2": 1.8, "d_c2": delay})
+    assert work.pulse_passes(BIT0, True, 0.5, 200.0, 1e-9) is passes
+    open_gate, pulse = session.batches
+    gate = [line for line in open_gate if line.startswith("alter @vgate[pwl]")][0]
+    assert len([line for line in pulse if line.startswith("alter @vgate[pwl]")]) == 1
+    assert len(gate.split()) < len([line for line in pulse if line.startswith("alter @vgate[pwl]")][0].split())
+
+
+def test_one_bit_latch_tries_one_level_of_the_other_bits():
+    one = cells.LatchCell("nokit_dlatch_1", (cells.Bit("D", "Q", "IQ"),), "GATE", LATCH.loads, False)
+    work = latch.Characteriser(one, TT, latch.Figures(PrintingSession({})))
+    assert work.other_levels() == (0,)
+    assert one.receivers == () and one.swing("D", 1.8, 1.2) == 1.8
+    two = latch.Characteriser(LATCH, TT, latch.Figures(PrintingSession({})))
+    assert two.other_levels() == (0, 1)
 
 
 def settled_answer(levels, charge=-2e-15, input_charge=-3e-15):

@@ -75,57 +75,93 @@ def ramp(start: float, first: float, second: float, slew_ns: float) -> str:
             f"100n {second})")
 
 
-def stores_new_level(rising: bool, gate_slew: float, data_slew: float, setup_ps: float, folder: Path) -> bool:
-    """Q0 ends near the new D when D0 moves `setup_ps` before GATE falls, both half way."""
-    gate_time = 3e-9
-    data_time = gate_time - setup_ps * 1e-12
+# The kit's criterion: setup lets the D-to-Q delay grow 10% over an early D's,
+# and hold lets the stored Q move 10% of VDDH.
+DEGRADE = 1.10
+MOVE = 0.1 * 1.8
+GATE_TIME = 3e-9
+STOP = 7e-9
+
+
+def q0_after_d0(rising: bool, gate_slew: float, data_slew: float, data_time: float | None, folder: Path,
+                name: str) -> dict:
+    """Q0's end level, extremes and last half-swing crossing after D0 moves at `data_time`, GATE falling
+    at GATE_TIME, or staying high when `data_time` is None."""
     old, new = (0.0, 1.2) if rising else (1.2, 0.0)
-    lines = [f"vd0 d0 0 {ramp(data_time, old, new, data_slew)}", "vd1 d1 0 0",
-             f"vg g 0 {ramp(gate_time, 1.8, 0.0, gate_slew)}", "cq0 q0 0 0.5f", "cq1 q1 0 0.5f",
-             ".control", "set num_threads=1", "tran 1p 7n 0 1p", "meas tran qend find v(q0) at=7n", ".endc"]
-    printed = run_deck(direct_deck(lines), folder, ["qend"], name=f"setup_{setup_ps:.0f}")
-    return abs(printed["qend"] - (1.8 if rising else 0.0)) < 0.18
+    edge = "rise" if rising else "fall"
+    moved = GATE_TIME - 1e-9 if data_time is None else data_time
+    gate = "vg g 0 1.8" if data_time is None else f"vg g 0 {ramp(GATE_TIME, 1.8, 0.0, gate_slew)}"
+    lines = [f"vd0 d0 0 {ramp(moved, old, new, data_slew)}", "vd1 d1 0 0", gate, "cq0 q0 0 0.5f", "cq1 q1 0 0.5f",
+             ".control", "set num_threads=1", f"tran 1p {STOP:.6g} 0 1p",
+             f"meas tran qend find v(q0) at={STOP:.6g}", f"meas tran qmax max v(q0) from=0 to={STOP:.6g}",
+             f"meas tran qmin min v(q0) from=0 to={STOP:.6g}",
+             f"meas tran delay trig v(d0) val=0.6 {edge}=1 targ v(q0) val=0.9 {edge}=last", ".endc"]
+    # a D edge that Q never follows leaves the delay measure without a crossing
+    return run_deck(direct_deck(lines), folder, ["qend", "qmax", "qmin"], name=name,
+                    ignore=[r"^error: measure\s+delay\s", r"^meas tran delay .*failed!$"])
 
 
-def direct_setup(rising: bool, gate_slew: float, data_slew: float, guess: float, folder: Path) -> float:
-    """Least setup in whole ps at which Q0 takes the new level, by bisection."""
+def setup_met(rising: bool, gate_slew: float, data_slew: float, setup_ps: float, reference: float,
+              folder: Path) -> bool:
+    printed = q0_after_d0(rising, gate_slew, data_slew, GATE_TIME - setup_ps * 1e-12, folder,
+                          f"setup_{setup_ps:.0f}")
+    taken = abs(printed["qend"] - (1.8 if rising else 0.0)) < 0.18
+    return taken and printed["delay"] <= DEGRADE * reference
+
+
+def hold_met(rising: bool, gate_slew: float, data_slew: float, hold_ps: float, folder: Path) -> bool:
+    printed = q0_after_d0(rising, gate_slew, data_slew, GATE_TIME + hold_ps * 1e-12, folder,
+                          f"hold_{hold_ps:.0f}")
+    if rising:
+        return printed["qend"] < 0.18 and printed["qmax"] <= MOVE
+    return printed["qend"] > 1.62 and 1.8 - printed["qmin"] <= MOVE
+
+
+def least_passing(passes, guess: float) -> float:
+    """Least whole ps at which `passes` holds, by bisection from 150 ps either side of the guess."""
     low, high = guess - 150, guess + 150
-    assert not stores_new_level(rising, gate_slew, data_slew, low, folder)
-    assert stores_new_level(rising, gate_slew, data_slew, high, folder)
+    assert not passes(low) and passes(high)
     while high - low > 1:
         middle = round((low + high) / 2)
-        if stores_new_level(rising, gate_slew, data_slew, middle, folder):
+        if passes(middle):
             high = middle
         else:
             low = middle
     return high
 
 
+def between_grid_slews(table: np.ndarray) -> tuple[int, float, float]:
+    """GATE at 0.5 ns and D half way between the grid's 0.28 and 0.65 ns, across the receiver's bend."""
+    j, i = CLOCK_SLEWS.index(0.5), 4
+    return j, (SLEWS[i] + SLEWS[i + 1]) / 2, (table[j, i] + table[j, i + 1]) / 2
+
+
 @pytest.mark.parametrize("rising", [True, False])
 def test_setup_between_data_slews_against_a_direct_search(cell, tmp_path, rising):
-    """GATE at 0.5 ns and D half way between the grid's 0.28 and 0.65 ns, across the receiver's bend."""
     edge = "rise" if rising else "fall"
     table = constraint(cell, "D0", "setup_falling", edge)
-    j, i = CLOCK_SLEWS.index(0.5), 4
-    data_slew = (SLEWS[i] + SLEWS[i + 1]) / 2
-    interpolated = (table[j, i] + table[j, i + 1]) / 2
-    simulated = direct_setup(rising, CLOCK_SLEWS[j], data_slew, interpolated, tmp_path)
+    j, data_slew, interpolated = between_grid_slews(table)
+    reference = q0_after_d0(rising, CLOCK_SLEWS[j], data_slew, None, tmp_path, "early")["delay"]
+    simulated = least_passing(lambda gap: setup_met(rising, CLOCK_SLEWS[j], data_slew, gap, reference, tmp_path),
+                              interpolated)
     allowed = max(SETUP_PERCENT / 100 * abs(simulated), SETUP_PS)
     print(f"setup of D0 {edge} at GATE {CLOCK_SLEWS[j]} ns, D {data_slew:.4f} ns: {interpolated:.1f} ps "
-          f"from the table, {simulated:.0f} ps simulated, {allowed:.1f} ps allowed; grid row {table[j]}")
+          f"from the table, {simulated:.0f} ps simulated (early D to Q {reference * 1e12:.1f} ps), "
+          f"{allowed:.1f} ps allowed; grid row {table[j]}")
     assert abs(interpolated - simulated) <= allowed
 
 
-def test_hold_mirrors_setup(cell):
-    """One D edge near the closing GATE is either taken or not, so hold sits near minus setup.
-
-    The sum is at least the 1 ps grid. It grows by the other bit's effect on the
-    shared clock inverters, because setup and hold each take the other bit's worse level.
-    """
-    for pin, edge in ((pin, edge) for pin in ("D0", "D1") for edge in ("rise", "fall")):
-        total = constraint(cell, pin, "setup_falling", edge) + constraint(cell, pin, "hold_falling", edge)
-        print(f"{pin} {edge}: setup plus hold {total.min():.0f} to {total.max():.0f} ps")
-        assert np.all(total >= 1) and np.all(total <= 25)
+@pytest.mark.parametrize("rising", [True, False])
+def test_hold_between_data_slews_against_a_direct_search(cell, tmp_path, rising):
+    edge = "rise" if rising else "fall"
+    table = constraint(cell, "D0", "hold_falling", edge)
+    j, data_slew, interpolated = between_grid_slews(table)
+    simulated = least_passing(lambda gap: hold_met(rising, CLOCK_SLEWS[j], data_slew, gap, tmp_path),
+                              interpolated)
+    allowed = max(SETUP_PERCENT / 100 * abs(simulated), SETUP_PS)
+    print(f"hold of D0 {edge} at GATE {CLOCK_SLEWS[j]} ns, D {data_slew:.4f} ns: {interpolated:.1f} ps "
+          f"from the table, {simulated:.0f} ps simulated, {allowed:.1f} ps allowed; grid row {table[j]}")
+    assert abs(interpolated - simulated) <= allowed
 
 
 def gate_delay(data1: int, stored1: int, folder: Path) -> float:

@@ -103,12 +103,13 @@ class Bit:
 
 @dataclass(frozen=True)
 class LatchCell:
-    """Latches that share one enable, each with a receiver on its data input."""
+    """Latches that share one enable, each with a receiver on its data input unless `receiving` is off."""
 
     name: str
     bits: tuple[Bit, ...]
     enable: str
     loads: tuple[float, ...]
+    receiving: bool = True
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -120,7 +121,7 @@ class LatchCell:
 
     @property
     def receivers(self) -> tuple[str, ...]:
-        return tuple(bit.data for bit in self.bits)
+        return tuple(bit.data for bit in self.bits) if self.receiving else ()
 
     @property
     def functions(self) -> dict:

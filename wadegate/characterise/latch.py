@@ -33,7 +33,12 @@ MOST_PROBES = 40
 WINDOW = (-10_000.0, 10_000.0)    # ps, setup and hold
 PULSE_WINDOW = (1.0, 10_000.0)    # ps
 RAIL_SHARE = 0.1       # a stored level within 10% of its rail
-GLITCH_SHARE = 0.5     # a held output never moves half way
+
+# The kit's criterion, which its Liberty states as violation_delay_degrade_pct.
+# Setup and pulse width allow the output's delay to grow by this much over an
+# early edge's, and hold allows the stored output to move by this share of VDDH.
+DEGRADE_PCT = 10.0
+HOLD_MOVE_SHARE = 0.1
 CONSTRAINT_SETTLE = 1e-9          # s, least time after the last edge
 DATA_LEAD = 2e-9       # s from a new D to the GATE pulse that takes it
 
@@ -134,6 +139,36 @@ def deck(cell: LatchCell, corner: Corner, header: str, netlist: str, ports: list
     return "\n".join(lines)
 
 
+# pass criteria
+
+def degraded(delay: float | None, reference: float) -> bool:
+    """Whether a delay grew by more than DEGRADE_PCT over its reference, or never ended."""
+    if not reference > 0:
+        raise CharacteriseError(f"reference delay {reference!r} s is not a positive delay")
+    return delay is None or delay > reference * (1 + DEGRADE_PCT / 100)
+
+
+def taken(final: float, delay: float | None, reference: float, level: float, vdd: float) -> bool:
+    """The output ends at the new level with its delay at most DEGRADE_PCT over the reference."""
+    if abs(final - level) > RAIL_SHARE * vdd:
+        return False
+    if delay is None:
+        raise CharacteriseError(f"the output ended at {final:.3f} V, the new level, but no delay "
+                                f"to it was measured")
+    return not degraded(delay, reference)
+
+
+def kept(final: float, moved: float, level: float, vdd: float) -> bool:
+    """The stored output ends at its old level and never moves more than HOLD_MOVE_SHARE of VDDH."""
+    return abs(final - level) <= RAIL_SHARE * vdd and moved <= HOLD_MOVE_SHARE * vdd
+
+
+def failed_measure(name: str) -> list[str]:
+    """ngspice's lines for a measure that found no crossing, which a search expects."""
+    word = re.escape(name)
+    return [rf"^error: measure\s+{word}\s", rf"^meas tran {word}\s.*failed!$"]
+
+
 # searches
 
 @dataclass
@@ -215,9 +250,9 @@ class Figures:
         self.transients = 0
 
     def run(self, cell: LatchCell, corner: Corner, trials: list[tuple[Trial, list[str]]],
-            want: list[str]) -> dict[str, float]:
+            want: list[str], ignore: list[str] = ()) -> dict[str, float]:
         commands = [line for trial, measures in trials for line in trial_commands(cell, corner, trial, measures)]
-        found = self.session.ask(commands, want)
+        found = self.session.ask(commands, want, ignore)
         self.transients += len(trials)
         self.printed.update(found)
         return found
@@ -332,6 +367,7 @@ class LatchResults:
     pulse: np.ndarray         # GATE slews, ns
     spread: dict = field(default_factory=dict)
     transients: int = 0
+    data_slews: tuple = SLEWS  # ns, the constraint tables' second index
 
     @property
     def cell_leakage(self) -> float:
@@ -390,6 +426,7 @@ class Characteriser:
     def __init__(self, cell: LatchCell, corner: Corner, figures: Figures) -> None:
         self.cell, self.corner, self.figures = cell, corner, figures
         self.leak_currents: dict[State, float] = {}
+        self.references: dict = {}
         self.races = 0
 
     def say(self, text: str) -> None:
@@ -596,11 +633,52 @@ class Characteriser:
         longest = max(4 * side.delay[0, 0] + 5 * side.transition[0, 0] for side in closing)
         return max(CONSTRAINT_SETTLE, longest * 1e-9)
 
+    def crossing(self, measured: Measured, label: str, pin: str, rises: bool, output: str,
+                 output_rises: bool) -> str:
+        """Delay from the first edge of `pin` to the last crossing of `output` in its direction."""
+        swing = self.cell.swing(pin, self.corner.vdd, self.corner.vddl)
+        return measured.add(f"d_{label}", f"trig v({pin.lower()}) val={swing / 2:.6g} {edge_word(rises)}=1 "
+                                          f"targ v({output.lower()}) val={self.corner.vdd / 2:.6g} "
+                                          f"{edge_word(output_rises)}=last")
+
+    def ask(self, trial: Trial, measured: Measured, want: list[str], optional: list[str]) -> dict:
+        found = self.figures.run(self.cell, self.corner, [(trial, measured.lines)], want,
+                                 [pattern for name in optional for pattern in failed_measure(name)])
+        return found
+
+    def reference(self, bit: Bit, rises: bool, data_slew: float, settle: float, others: int) -> float:
+        """D-to-Q delay, in s, of an early D: GATE stays high."""
+        key = (bit, rises, data_slew, others)
+        if key not in self.references:
+            cell = self.cell
+            self.races += 1
+            label = f"c{self.races}"
+            start = {cell.enable: 1, **{other.data: others for other in cell.bits}, bit.data: int(not rises)}
+            data_ramp = data_slew * 1e-9 / SLEW_SPAN
+            data_time = START + data_ramp / 2
+            trial = Trial(label, tuple(start.items()), (Edge(bit.data, data_time, data_slew),),
+                          cell.loads[0], data_time + data_ramp / 2 + settle)
+            measured = Measured()
+            final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
+            delay = self.crossing(measured, label, bit.data, rises, bit.output, rises)
+            found = self.ask(trial, measured, [final, delay], [])
+            if abs(found[final] - self.rail(int(rises))) > RAIL_SHARE * self.corner.vdd:
+                raise CharacteriseError(f"{cell.name}: {bit.output} did not follow an early {bit.data} "
+                                        f"{edge_word(rises)} (ended at {found[final]:.3f} V)")
+            self.references[key] = found[delay]
+        return self.references[key]
+
     def race(self, bit: Bit, rises: bool, kind: str, gate_slew: float, data_slew: float,
              gap: float, settle: float, others: int = 0) -> bool:
-        """Whether the latch stores what it should with D `gap` ps before (setup) or after (hold)
-        GATE falls, every other bit holding `others`."""
+        """Whether a D edge `gap` ps before (setup) or after (hold) GATE falls meets the kit's criterion,
+        every other bit holding `others`.
+
+        Setup passes when Q takes the new D with a D-to-Q delay at most
+        DEGRADE_PCT over an early D's. Hold passes when the stored Q never
+        moves more than HOLD_MOVE_SHARE of VDDH and ends where it was.
+        """
         cell = self.cell
+        reference = self.reference(bit, rises, data_slew, settle, others) if kind == "setup" else None
         self.races += 1
         label = f"c{self.races}"
         old, new = (0, 1) if rises else (1, 0)
@@ -616,17 +694,21 @@ class Characteriser:
         measured = Measured()
         out = bit.output.lower()
         final = measured.add(f"e_{label}", f"find v({out}) at={trial.end:.6g}")
-        highest = measured.add(f"h_{label}", f"max v({out}) from=0 to={trial.end:.6g}")
-        lowest = measured.add(f"l_{label}", f"min v({out}) from=0 to={trial.end:.6g}")
-        found = self.figures.run(cell, self.corner, [(trial, measured.lines)], measured.names)
         vdd = self.corner.vdd
         if kind == "setup":
-            return abs(found[final] - self.rail(new)) <= RAIL_SHARE * vdd
-        moved = found[highest] if old == 0 else vdd - found[lowest]
-        return abs(found[final] - self.rail(old)) <= RAIL_SHARE * vdd and moved < GLITCH_SHARE * vdd
+            delay = self.crossing(measured, label, bit.data, rises, bit.output, rises)
+            found = self.ask(trial, measured, [final], [delay])
+            return taken(found[final], found.get(delay), reference, self.rail(new), vdd)
+        highest = measured.add(f"h_{label}", f"max v({out}) from=0 to={trial.end:.6g}")
+        lowest = measured.add(f"l_{label}", f"min v({out}) from=0 to={trial.end:.6g}")
+        found = self.ask(trial, measured, measured.names, [])
+        moved = found[highest] - self.rail(old) if old == 0 else self.rail(old) - found[lowest]
+        return kept(found[final], moved, self.rail(old), vdd)
 
-    def pulse_passes(self, bit: Bit, rises: bool, slew: float, width: float, settle: float) -> bool:
-        """Whether a GATE pulse `width` ps wide, between 50% points, stores a D set long before."""
+    def pulse_trial(self, bit: Bit, rises: bool, slew: float, width: float | None,
+                    settle: float) -> tuple[Trial, Measured, str, str]:
+        """A GATE pulse `width` ps wide between 50% points, or GATE left open when None, taking a D set
+        long before."""
         cell = self.cell
         self.races += 1
         label = f"c{self.races}"
@@ -638,49 +720,81 @@ class Characteriser:
         start, edges, ready = storing(cell, stored, data)
         ramp = slew * 1e-9 / SLEW_SPAN
         opening = ready + DATA_LEAD + ramp / 2
-        closing = opening + width * 1e-12
-        stop = closing + ramp / 2 + settle
-        trial = Trial(label, start, (*edges, Edge(cell.enable, opening, slew), Edge(cell.enable, closing, slew)),
-                      cell.loads[0], stop)
+        edges = [*edges, Edge(cell.enable, opening, slew)]
+        stop = opening + ramp / 2 + settle
+        if width is not None:
+            closing = opening + width * 1e-12
+            edges.append(Edge(cell.enable, closing, slew))
+            stop = closing + ramp / 2 + settle
+        trial = Trial(label, start, tuple(edges), cell.loads[0], stop)
         measured = Measured()
         final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
-        found = self.figures.run(cell, self.corner, [(trial, measured.lines)], measured.names)
-        return abs(found[final] - self.rail(new)) <= RAIL_SHARE * self.corner.vdd
+        delay = measured.add(f"d_{label}", f"trig v({cell.enable.lower()}) val={self.corner.vdd / 2:.6g} "
+                                           f"td={opening - ramp:.6g} rise=1 "
+                                           f"targ v({bit.output.lower()}) val={self.corner.vdd / 2:.6g} "
+                                           f"{edge_word(rises)}=last")
+        return trial, measured, final, delay
 
-    def worst_level(self, kind: str, bit: Bit, rises: bool, gate_slew: float, seed: float, step: float,
-                    settle: float) -> tuple[int, list[float], int]:
-        """The level of the other bits that needs the larger setup or hold at the fastest D."""
+    def pulse_reference(self, bit: Bit, rises: bool, slew: float, settle: float) -> float:
+        """GATE-to-Q delay, in s, of an opening GATE that stays open."""
+        key = ("pulse", bit, rises, slew)
+        if key not in self.references:
+            trial, measured, final, delay = self.pulse_trial(bit, rises, slew, None, settle)
+            found = self.ask(trial, measured, [final, delay], [])
+            if abs(found[final] - self.rail(int(rises))) > RAIL_SHARE * self.corner.vdd:
+                raise CharacteriseError(f"{self.cell.name}: {bit.output} did not take {bit.data} through an "
+                                        f"open GATE (ended at {found[final]:.3f} V)")
+            self.references[key] = found[delay]
+        return self.references[key]
+
+    def pulse_passes(self, bit: Bit, rises: bool, slew: float, width: float, settle: float) -> bool:
+        """Whether a GATE pulse `width` ps wide stores a D set long before, with a GATE-to-Q delay at
+        most DEGRADE_PCT over an open GATE's."""
+        reference = self.pulse_reference(bit, rises, slew, settle)
+        trial, measured, final, delay = self.pulse_trial(bit, rises, slew, width, settle)
+        found = self.ask(trial, measured, [final], [delay])
+        return taken(found[final], found.get(delay), reference, self.rail(int(rises)), self.corner.vdd)
+
+    def other_levels(self) -> tuple[int, ...]:
+        """Levels of the other bits that a search tries; a one-bit latch has none to vary."""
+        return (0, 1) if len(self.cell.bits) > 1 else (0,)
+
+    def worst_level(self, kind: str, bit: Bit, rises: bool, gate_slew: float, data_slew: float, seed: float,
+                    step: float, settle: float) -> tuple[int, list[float], int]:
+        """The level of the other bits that needs the larger setup or hold at the first D slew."""
         values, runs = [], 0
-        for others in (0, 1):
-            found = find_boundary(lambda gap: self.race(bit, rises, kind, gate_slew, SLEWS[0], gap, settle, others),
-                                  seed, step)
+        for others in self.other_levels():
+            found = find_boundary(lambda gap: self.race(bit, rises, kind, gate_slew, data_slew, gap, settle,
+                                                        others), seed, step)
             values.append(found.value)
             runs += len(found.runs)
             seed, step = found.value, RESOLUTION
         return int(np.argmax(values)), values, runs
 
-    def table(self, kind: str, bit: Bit, rises: bool, seed_of: Callable,
-              settle: float) -> tuple[np.ndarray, int, list]:
+    def table(self, kind: str, bit: Bit, rises: bool, seed_of: Callable, settle: float,
+              data_slews: tuple[float, ...] = SLEWS) -> tuple[np.ndarray, int, list]:
         """Every grid point of one constraint table in ps, each GATE slew at the worse level of the other bits.
 
         The other bits load the shared clock inverters through their own
         clocked devices, by an amount that follows their data, so the worse
         level is found again for every GATE slew.
         """
-        table, runs, levels = np.full((len(CLOCK_SLEWS), len(SLEWS)), np.nan), 0, []
+        table, runs, levels = np.full((len(CLOCK_SLEWS), len(data_slews)), np.nan), 0, []
         for j, gate_slew in enumerate(CLOCK_SLEWS):
-            level, values, used = self.worst_level(kind, bit, rises, gate_slew, *seed_of(table, j, 0), settle)
+            level, values, used = self.worst_level(kind, bit, rises, gate_slew, data_slews[0],
+                                                   *seed_of(table, j, 0), settle)
             table[j, 0], runs = values[level], runs + used
             levels.append(values)
-            for i, data_slew in enumerate(SLEWS[1:], 1):
+            for i, data_slew in enumerate(data_slews[1:], 1):
                 seed, step = seed_of(table, j, i)
                 found = find_boundary(lambda gap: self.race(bit, rises, kind, gate_slew, data_slew, gap, settle,
-                                                            level), seed, step)
+                                                            self.other_levels()[level]), seed, step)
                 runs += len(found.runs)
                 table[j, i] = found.value
         return table, runs, levels
 
-    def constraints(self, sides: list[Side], settle: float) -> tuple[dict, dict, np.ndarray, int, dict]:
+    def constraints(self, sides: list[Side], settle: float,
+                    data_slews: tuple[float, ...] = SLEWS) -> tuple[dict, dict, np.ndarray, int, dict]:
         cell = self.cell
         setup, hold, spread = {}, {}, {}
         runs = 0
@@ -688,20 +802,23 @@ class Characteriser:
             edge = edge_word(rises)
             for bit in cell.bits:
                 first = setup.get((cell.bits[0].data, edge))
-                delay = np.max([side.delay[:, 0] for side in sides
-                                if side.case.pin == bit.data and side.case.edge == edge], axis=0)
+                delay = np.interp(data_slews, SLEWS, np.max([side.delay[:, 0] for side in sides
+                                                             if side.case.pin == bit.data and side.case.edge == edge],
+                                                            axis=0))
                 table, used, levels = self.table("setup", bit, rises,
-                                                 lambda table, j, i: predict(table, j, i, delay, first), settle)
+                                                 lambda table, j, i: predict(table, j, i, delay, first), settle,
+                                                 data_slews)
                 runs += used
                 setup[(bit.data, edge)], spread[("setup", bit.data, edge)] = table / 1000, levels
                 self.say(f"setup of {bit.data} {edge} done, {runs} runs in all; with the other D at 0 and 1 "
                          f"at the fastest D: {levels} ps")
 
-                # One D edge near the falling GATE is either taken or not, so
-                # its hold lies close to the negative of its setup.
+                # Setup and hold sit either side of the capture boundary, so a
+                # hold search starts from minus the setup, moved by the window
+                # found at the grid point before.
                 table, used, levels = self.table("hold", bit, rises,
                                                  lambda holds, j, i, setups=table: mirror(holds, setups, j, i),
-                                                 settle)
+                                                 settle, data_slews)
                 runs += used
                 hold[(bit.data, edge)], spread[("hold", bit.data, edge)] = table / 1000, levels
                 self.say(f"hold of {bit.data} {edge} done, {runs} runs in all; with the other D at 0 and 1 "
@@ -810,13 +927,13 @@ def mirror(holds: np.ndarray, setups: np.ndarray, j: int, i: int) -> tuple[float
     """Seed and first step (ps) of one hold search: minus the setup, moved by the sum of
     hold and setup at the grid point before."""
     if (j, i) == (0, 0):
-        return float(-setups[0, 0]), RESOLUTION
+        return float(-setups[0, 0]), 8 * RESOLUTION
     before = (j, i - 1) if i else (j - 1, 0)
     return float(holds[before] + setups[before] - setups[j, i]), RESOLUTION
 
 
 def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
-                 session_factory: Callable = Session) -> LatchResults:
+                 session_factory: Callable = Session, data_slews: tuple[float, ...] = SLEWS) -> LatchResults:
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{cell.name}: netlist {netlist} is missing; run `make extract` first")
@@ -829,11 +946,11 @@ def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
         work = Characteriser(cell, corner, figures)
         sides, quiet, side_spread = work.timing()
         timed = time.monotonic()
-        setup, hold, pulse, search_runs, constraint_spread = work.constraints(sides, work.settle_time(sides))
+        setup, hold, pulse, search_runs, constraint_spread = work.constraints(sides, work.settle_time(sides), data_slews)
         searched = time.monotonic()
         leakage = work.leakage(session, run_dir, header, str(netlist), ports)
     arcs, energies = work.energies(sides, quiet)
     work.say(f"{figures.transients} transients ({search_runs} in searches): tables {timed - started:.1f} s, "
              f"searches {searched - timed:.1f} s, leakage {time.monotonic() - searched:.1f} s")
     return LatchResults(cell, corner, arcs, energies, work.capacitance(sides, quiet), leakage, setup, hold,
-                        pulse, {**side_spread, **constraint_spread}, figures.transients)
+                        pulse, {**side_spread, **constraint_spread}, figures.transients, tuple(data_slews))

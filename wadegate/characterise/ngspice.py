@@ -242,8 +242,13 @@ class Session:
             self.close(kill=True)
             raise
 
-    def ask(self, commands: Iterable[str], want: Iterable[str] = ()) -> dict[str, float]:
-        """Run the commands and return the figures that they printed."""
+    def ask(self, commands: Iterable[str], want: Iterable[str] = (),
+            ignore: Iterable[str] = ()) -> dict[str, float]:
+        """Run the commands and return the figures that they printed.
+
+        ``ignore`` holds regular expressions for error lines that the caller
+        expects, as `parse_output` takes them.
+        """
         self.batches += 1
         mark = f"{self.MARK} {self.batches}"
         text = "".join(f"{command}\n" for command in commands) + f"echo {mark}\n"
@@ -281,7 +286,7 @@ class Session:
             parse_output("".join(lines), self.deck_path.name, (), 0, self.log_path)
             raise NgspiceRunError(self.deck_path.name, f"ngspice ended during batch {self.batches} "
                                   f"with status {returncode}", self.log_path)
-        return parse_output("".join(lines), self.deck_path.name, want, 0, self.log_path)
+        return parse_output("".join(lines), self.deck_path.name, want, 0, self.log_path, ignore)
 
     def close(self, kill: bool = False) -> None:
         if self.process.poll() is None:
