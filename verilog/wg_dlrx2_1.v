@@ -29,11 +29,11 @@ module wg_dlrx2_1 (
         (D1 => Q1) = (0.4671976, 0.6008708);
         (posedge GATE => (Q1 +: D1)) = (0.4037502, 0.5048685);
 
-        $setuphold(negedge GATE, posedge D0, 0.11, -0.105);
-        $setuphold(negedge GATE, negedge D0, 0.003, 0);
-        $setuphold(negedge GATE, posedge D1, 0.115, -0.11);
-        $setuphold(negedge GATE, negedge D1, 0.005, -0.002);
-        $width(posedge GATE, 0.453);
+        $setuphold(negedge GATE, posedge D0, 0.142, -0.102);
+        $setuphold(negedge GATE, negedge D0, 0.01, 0);
+        $setuphold(negedge GATE, posedge D1, 0.146, -0.106);
+        $setuphold(negedge GATE, negedge D1, 0.012, -0.002);
+        $width(posedge GATE, 0.519);
     endspecify
 
 endmodule
