@@ -655,6 +655,15 @@ def test_session_fails_on_an_error_line(pipe_ngspice):
             session.ask(["broken"])
 
 
+def test_session_passes_only_the_error_lines_it_expects(pipe_ngspice):
+    with Session("* deck\n", pipe_ngspice) as session:
+        assert session.ask(["broken", "meas tran d_a1 trig"], ["d_a1"], [r"no such vector v\(qq\)"]) == \
+            {"d_a1": 1.5e-10}
+    with pytest.raises(NgspiceRunError, match="no such vector"):
+        with Session("* deck\n", pipe_ngspice) as session:
+            session.ask(["broken"], [], [r"no such vector v\(q0\)"])
+
+
 def test_session_fails_on_a_missing_figure(pipe_ngspice):
     with pytest.raises(Exception, match="d_b1"):
         with Session("* deck\n", pipe_ngspice) as session:
