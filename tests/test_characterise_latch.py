@@ -441,6 +441,28 @@ def test_pulse_holds_the_gate_delay_to_an_open_gate(delay, passes):
     assert len(gate.split()) < len([line for line in pulse if line.startswith("alter @vgate[pwl]")][0].split())
 
 
+@pytest.mark.parametrize("limits", [(120.0, 135.0), (135.0, 120.0)])
+def test_worst_level_of_the_other_bits_takes_the_larger_boundary_in_either_order(limits):
+    work, _ = racer({})
+    work.race = lambda bit, rises, kind, gate, data, gap, settle, others=0: gap >= limits[others]
+    level, values, runs = work.worst_level("setup", BIT0, True, 0.5, 0.01, 100.0, 8.0, 1e-9)
+    assert values == list(limits) and values[level] == 135.0 and runs > 2
+
+
+def test_constraint_table_runs_every_data_slew_at_the_worse_level():
+    work, _ = racer({})
+    tried = []
+
+    def race(bit, rises, kind, gate, data, gap, settle, others=0):
+        tried.append((gate, data, others))
+        return gap >= 100.0 + 10 * others + 50 * data
+
+    work.race = race
+    table, runs, levels = work.table("hold", BIT0, False, lambda table, j, i: (90.0, 4.0), 1e-9, (0.01, 0.5, 1.5))
+    assert table.shape == (3, 3) and np.allclose(table, [[111.0, 135.0, 185.0]] * 3)
+    assert {others for gate, data, others in tried if data != 0.01} == {1}
+
+
 def test_one_bit_latch_tries_one_level_of_the_other_bits():
     one = cells.LatchCell("nokit_dlatch_1", (cells.Bit("D", "Q", "IQ"),), "GATE", LATCH.loads, False)
     work = latch.Characteriser(one, TT, latch.Figures(PrintingSession({})))
