@@ -1,12 +1,14 @@
 """Characteriser unit tests"""
 
+import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from wadegate.benches.cells import Cell, combinational, lookup
-from wadegate.characterise import arcs, cells, corners, liberty
+from wadegate.characterise import arcs, cells, corners, liberty, load_index
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, Results, Run
 from wadegate.characterise.cells import Arc, LibertyCell
 from wadegate.characterise.ngspice import PdkError
@@ -14,6 +16,7 @@ from wadegate.characterise.ngspice import PdkError
 ROOT = Path(__file__).resolve().parents[1]
 TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
 SS = corners.Corner("ss_100C_1v60", "ss", 1.6, 1.0, 100.0)
+LOADS_TO_15FF = load_index.loads_to(0.015)
 
 
 def liberty_eval(function, vector):
@@ -336,12 +339,13 @@ def test_non_unate_arcs_are_refused():
 
 # Liberty text
 
-def small_results(corner=TT):
-    described = cells.describe("wg_rxinv_1")
+def small_results(corner=TT, loads=LOADS_TO_15FF, slowest=1.6):
+    """The inverter with a transition that grows to `slowest` ns at the index end."""
+    described = replace(cells.describe("wg_rxinv_1"), loads=loads)
     tables = ArcTables(Arc("A", "Y", (), True))
     for edge in ("rise", "fall"):
         tables.delay[edge] = np.arange(49.0).reshape(7, 7) / 100
-        tables.transition[edge] = np.ones((7, 7))
+        tables.transition[edge] = np.tile(np.linspace(0.1, slowest, 7), (7, 1))
         tables.energy[edge] = np.ones((7, 7)) * 0.001
     return Results(described, corner, [tables], {}, {("A", "rise"): 0.0036, ("A", "fall"): 0.0035},
                    [({"A": 0}, 0.2), ({"A": 1}, 45.0)])
@@ -361,6 +365,49 @@ def test_liberty_names_its_generator_and_corner():
 def test_liberty_refuses_a_cell_of_another_corner():
     with pytest.raises(ValueError, match="ss_100C_1v60"):
         liberty.library_text(TT, [small_results(SS)], {"wg_rxinv_1": 5.0048})
+
+
+def test_liberty_tables_carry_their_own_load_index():
+    first = small_results()
+    second = small_results(loads=load_index.loads_to(0.004))
+    second.cell = replace(second.cell, cell=lookup("wg_rxnor2_1"), functions={"Y": "(!A&!B)"})
+    second.arcs.append(ArcTables(Arc("B", "Y", (), True), *(dict(getattr(second.arcs[0], field))
+                                                           for field in ("delay", "transition", "energy"))))
+    second.capacitance.update({("B", "rise"): 0.0036, ("B", "fall"): 0.0035})
+    text = liberty.library_text(TT, [first, second], {"wg_rxinv_1": 5.0048, "wg_rxnor2_1": 6.3})
+    for results in (first, second):
+        block = text[text.index(f'cell ("{results.cell.name}")'):]
+        block = block[:block.index("\n    cell (") if "\n    cell (" in block else len(block)]
+        indices = re.findall(r"index_2\(\"([^\"]*)\"\)", block)
+        print(results.cell.name, indices[0])
+        assert len(indices) == 6 * len(results.arcs)
+        assert set(indices) == {", ".join(f"{load:.10f}" for load in results.loads)}
+        assert f"max_capacitance : {liberty.number(liberty.max_capacitance(results.arcs[:1], results.loads, 'Y'))}" \
+            in block
+    template = text[text.index('lu_table_template ("wg_delay")'):]
+    assert "index_2" not in template[:template.index("}")]
+    template = text[text.index('power_lut_template ("wg_power")'):]
+    assert "index_2" not in template[:template.index("}")]
+
+
+def test_writer_refuses_an_output_whose_index_ends_before_its_max_capacitance():
+    with pytest.raises(ValueError, match="wg_rxinv_1 Y: the slowest transition is 1.490 ns at the index end "
+                                         "0.015 pF, so it never reaches the 1.5 ns limit inside its index"):
+        liberty.library_text(TT, [small_results(slowest=1.49)], {"wg_rxinv_1": 5.0048})
+
+
+def test_writer_takes_an_output_that_reaches_the_limit_at_its_index_end():
+    text = liberty.library_text(TT, [small_results(slowest=1.5)], {"wg_rxinv_1": 5.0048})
+    assert f"max_capacitance : {liberty.number(0.015)};" in text
+
+
+def test_writer_refuses_tables_that_do_not_fit_their_index():
+    results = small_results()
+    results.cell = replace(results.cell, loads=results.loads[:6])
+    with pytest.raises(ValueError, match="wg_rxinv_1 Y: the tables have 7 load columns but the index has 6"):
+        liberty.library_text(TT, [results], {"wg_rxinv_1": 5.0048})
+    with pytest.raises(ValueError, match=r"a cell_rise table of \(7, 7\) values does not fit its indices of \(7, 6\)"):
+        liberty.Writer().table("cell_rise", "wg_delay", np.ones((7, 7)), cells.SLEWS, results.loads)
 
 
 def test_liberty_tables_keep_slew_rows():
@@ -387,34 +434,38 @@ FAST = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 
 @pytest.mark.parametrize("rise,fall", [(SLOW, FAST), (FAST, SLOW)])
 def test_max_capacitance_follows_the_slower_edge_in_either_order(rise, fall):
-    value = liberty.max_capacitance([transition_tables(rise, fall)], LOADS, limit=1.5)
+    value = liberty.max_capacitance([transition_tables(rise, fall)], LOADS, "wg_test Y", limit=1.5)
     assert value == pytest.approx(3.5)
 
 
-def test_max_capacitance_follows_the_slower_arc():
-    value = liberty.max_capacitance([transition_tables(FAST, FAST), transition_tables(SLOW, FAST)],
-                                    LOADS, limit=1.5)
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_follows_the_slower_arc_in_either_order(order):
+    value = liberty.max_capacitance([transition_tables(FAST, FAST), transition_tables(SLOW, FAST)][::order],
+                                    LOADS, "wg_test Y", limit=1.5)
     assert value == pytest.approx(3.5)
 
 
 def test_max_capacitance_takes_the_slowest_input_slew():
     tables = transition_tables(FAST, FAST)
     tables.transition["rise"][6] = SLOW
-    assert liberty.max_capacitance([tables], LOADS, limit=1.5) == pytest.approx(3.5)
+    assert liberty.max_capacitance([tables], LOADS, "wg_test Y", limit=1.5) == pytest.approx(3.5)
 
 
 def test_max_capacitance_just_inside_and_past_the_limit():
-    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, limit=1.4) == 3.0
-    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, limit=1.399) < 3.0
+    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=1.4) == 3.0
+    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=1.399) < 3.0
 
 
-def test_max_capacitance_is_the_last_load_when_never_reached():
-    assert liberty.max_capacitance([transition_tables(FAST, FAST)], LOADS, limit=1.5) == 7.0
+def test_max_capacitance_refuses_an_index_that_ends_before_it():
+    with pytest.raises(ValueError, match="wg_test Y: the slowest transition is 0.800 ns at the index end 7 pF, "
+                                         "so it never reaches the 1.5 ns limit inside its index"):
+        liberty.max_capacitance([transition_tables(FAST, FAST)], LOADS, "wg_test Y", limit=1.5)
 
 
 def test_max_capacitance_refuses_a_cell_too_slow_at_the_lightest_load():
-    with pytest.raises(ValueError, match="lightest load"):
-        liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, limit=0.4)
+    with pytest.raises(ValueError, match="wg_test Y: the output transition is 0.500 ns at the lightest load"):
+        liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=0.4)
+    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=0.5) == 1.0
 
 
 # worst side state of capacitance and quiet energy

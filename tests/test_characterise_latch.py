@@ -2,11 +2,12 @@
 
 import re
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from wadegate.characterise import cells, corners, latch, liberty, liberty_read
+from wadegate.characterise import cells, corners, latch, liberty, liberty_read, load_index
 from wadegate.characterise.arcs import ArcTables, CharacteriseError
 from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
@@ -14,6 +15,7 @@ from wadegate.characterise.ngspice import NgspiceRunError, Session
 
 TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
 LATCH = cells.describe("wg_dlrx2_1")
+PROBED = replace(LATCH, loads=load_index.loads_to(0.176))
 
 
 # description
@@ -324,14 +326,15 @@ def test_energy_of_a_rising_output_drops_the_load_and_leakage():
 
 # Liberty
 
-def latch_results(corner=TT):
+def latch_results(corner=TT, slowest=1.6):
+    """wg_dlrx2_1 whose output transition grows to `slowest` ns at the index end."""
     arcs = []
-    for bit in LATCH.bits:
+    for bit in PROBED.bits:
         for pin, kind in ((bit.data, "combinational"), ("GATE", "rising_edge")):
             tables = ArcTables(LatchArc(pin, bit.output, kind))
             for edge in ("rise", "fall"):
                 tables.delay[edge] = 0.2 + np.arange(49.0).reshape(7, 7) / 100
-                tables.transition[edge] = np.full((7, 7), 0.1)
+                tables.transition[edge] = np.tile(np.linspace(0.1, slowest, 7), (7, 1))
                 tables.energy[edge] = np.full((7, 7), 0.002)
             arcs.append(tables)
     constraint = {(pin, edge): np.arange(21.0).reshape(3, 7) / 100 - 0.05 for pin in ("D0", "D1")
@@ -340,7 +343,7 @@ def latch_results(corner=TT):
     quiet = {(pin, edge): np.full(7, 0.001) for pin in LATCH.inputs for edge in ("rise", "fall")}
     capacitance = {(pin, edge): 0.002 for pin in LATCH.inputs for edge in ("rise", "fall")}
     leakage = [(state, 0.01 * number) for number, state in enumerate(latch.leakage_states(LATCH))]
-    return latch.LatchResults(LATCH, corner, arcs, quiet, capacitance, leakage, constraint, hold,
+    return latch.LatchResults(PROBED, corner, arcs, quiet, capacitance, leakage, constraint, hold,
                               np.array([0.09, 0.4, 1.1]))
 
 
@@ -368,6 +371,23 @@ def test_latch_liberty_text(tmp_path):
     assert types == ["setup_falling", "hold_falling"]
     whens = [group.attributes["when"].strip('"') for group in cell.children("leakage_power")]
     assert "!GATE&D0&!D1&Q0&Q1" in whens and len(whens) == 20
+
+
+def test_latch_outputs_carry_the_probed_load_index():
+    text = liberty.library_text(TT, [latch_results()], {"wg_dlrx2_1": 30.0})
+    cell = text[text.index('cell ("wg_dlrx2_1")'):]
+    indices = set(re.findall(r'index_2\("([^"]*)"\)', cell[cell.index('pin ("Q0")'):]))
+    print(indices)
+    assert indices == {", ".join(f"{load:.10f}" for load in PROBED.loads)}
+    # 1.5 ns lies 0.6 of the way from 1.35 ns at the sixth load to 1.6 ns at the last
+    expected = PROBED.loads[5] + 0.6 * (PROBED.loads[6] - PROBED.loads[5])
+    assert text.count(f"max_capacitance : {liberty.number(expected)};") == 2
+
+
+def test_latch_output_whose_index_ends_before_its_max_capacitance_is_refused():
+    with pytest.raises(ValueError, match="wg_dlrx2_1 Q0: the slowest transition is 1.400 ns at the index end "
+                                         "0.176 pF, so it never reaches the 1.5 ns limit inside its index"):
+        liberty.library_text(TT, [latch_results(slowest=1.4)], {"wg_dlrx2_1": 30.0})
 
 
 def test_constraint_tables_have_three_clock_rows_of_seven_data_slews():

@@ -52,6 +52,10 @@ class Results:
     leakage: list        # (vector, nW)
 
     @property
+    def loads(self) -> tuple[float, ...]:
+        return self.cell.loads
+
+    @property
     def cell_leakage(self) -> float:
         return float(np.mean([value for _, value in self.leakage]))
 
@@ -270,6 +274,28 @@ def collect(cell: LibertyCell, corner: Corner, printed: dict, timed: list[Run],
 
     leakage = [(vector, current * corner.vdd * 1e9) for vector, current in currents]
     return Results(cell, corner, arcs, quiet_energy, capacitance, leakage)
+
+
+def worst_per_pin(results: Results, output: str) -> list:
+    """One set of tables per related pin, the slowest side state at each point."""
+    merged: dict = {}
+    for tables in results.arcs:
+        if tables.arc.output != output:
+            continue
+        known = merged.get(tables.arc.pin)
+        if known is None:
+            merged[tables.arc.pin] = ArcTables(tables.arc, *({edge: table.copy() for edge, table in
+                                                              getattr(tables, field).items()}
+                                                             for field in ("delay", "transition", "energy")))
+            continue
+        if known.arc.negative != tables.arc.negative:
+            raise ValueError(f"{results.cell.name}: {tables.arc.pin} to {output} is not unate")
+        for edge in ("rise", "fall"):
+            slower = tables.delay[edge] > known.delay[edge]
+            for field in ("delay", "transition", "energy"):
+                mine, theirs = getattr(tables, field)[edge], getattr(known, field)[edge]
+                theirs[slower] = mine[slower]
+    return [merged[pin] for pin in sorted(merged)]
 
 
 def characterise(cell: LibertyCell, corner: Corner, header: str, netlist, run_dir,

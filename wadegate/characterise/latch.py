@@ -334,6 +334,10 @@ class LatchResults:
     transients: int = 0
 
     @property
+    def loads(self) -> tuple[float, ...]:
+        return self.cell.loads
+
+    @property
     def cell_leakage(self) -> float:
         return float(np.mean([value for _, value in self.leakage]))
 
