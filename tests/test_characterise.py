@@ -1,17 +1,18 @@
 """Characteriser unit tests"""
 
-import re
 from dataclasses import replace
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+import re
 
 from wadegate.benches.cells import Cell, combinational, lookup
 from wadegate.characterise import arcs, cells, corners, liberty, load_index
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, Results, Run
 from wadegate.characterise.cells import Arc, LibertyCell
-from wadegate.characterise.ngspice import PdkError
+from wadegate.characterise.ngspice import NgspiceError, PdkError
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
@@ -165,10 +166,10 @@ def test_unknown_cell_fails():
         cells.describe("nokit_inv_1")
 
 
-def test_loads_rise_in_equal_ratios_to_the_maximum():
-    ratios = np.diff(np.log(cells.LOADS_1))
-    assert cells.LOADS_1[0] == 0.0005 and cells.LOADS_1[-1] == 0.02
-    assert np.allclose(ratios, ratios[0], rtol=1e-3)
+def test_descriptions_have_no_load_index_until_probed():
+    assert cells.describe("wg_rxinv_1").loads == ()
+    with pytest.raises(CharacteriseError, match="wg_rxinv_1 has no load index"):
+        arcs.runs_of(cells.describe("wg_rxinv_1"))
 
 
 # runs and deck
@@ -184,16 +185,35 @@ def test_run_stops_later_for_a_larger_load():
     assert heavy.stop - light.stop == pytest.approx(arcs.TAIL_PER_FARAD * 0.0195e-12)
 
 
-def test_deck_caps_the_step_and_measures_each_point():
-    described = cells.describe("wg_rxinv_1")
-    text, want, timed, quiet, vectors = arcs.deck(described, TT, "* header", "/x/cell.spice",
-                                                  ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
-    assert len(timed) == 2 * 49 and not quiet and len(vectors) == 2
+def test_runs_cap_the_step_and_measure_each_point():
+    described = replace(cells.describe("wg_rxinv_1"), loads=LOADS_TO_15FF)
+    timed, quiet = arcs.runs_of(described)
+    assert len(timed) == 2 * 49 and not quiet
+    lines, want = [], []
+    for run in timed:
+        commands, names = arcs.run_commands(run, described, TT, described.loads[arcs.MIDDLE])
+        lines += commands
+        want += names
     assert all(line.split()[1] == "1e-11" and line.split()[4] == "1e-11"
-               for line in text.splitlines() if line.startswith("tran "))
-    assert "meas tran d_a0r_3_4 trig v(a) val=0.6 rise=1 targ v(y) val=0.9 fall=1" in text
-    assert "meas tran t_a0f_0_0 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1" in text
-    assert len(want) == 2 * 49 * 5 + 2
+               for line in lines if line.startswith("tran "))
+    assert "meas tran d_a0r_3_4 trig v(a) val=0.6 rise=1 targ v(y) val=0.9 fall=1" in lines
+    assert "meas tran t_a0f_0_0 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1" in lines
+    assert f"alter cy {described.loads[4] * 1e-12:.6g}" in lines
+    assert len(want) == 2 * 49 * 5
+
+
+def test_circuit_has_every_pin_and_no_commands():
+    text = arcs.circuit(cells.describe("wg_rxinv_1"), TT, "* header", "/x/cell.spice",
+                        ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    print(text)
+    assert "va a 0 pulse(" in text and "cy y 0 0.0005p" in text and "xdut a 0 0 vpwr vpwr y wg_rxinv_1" in text
+    assert ".control" not in text and text.rstrip().endswith(".end")
+
+
+def test_leakage_takes_one_operating_point_per_vector():
+    lines, want = arcs.leakage_commands(cells.describe("wg_rxinv_1"), TT, [{"A": 0}, {"A": 1}])
+    assert lines[0] == arcs.LEAKAGE_OPTIONS and lines.count("op") == 2 and want == ["leak_0", "leak_1"]
+    assert "alter @va[pulse] = [ 1.2 1.2 1e-10 1e-09 1e-09 1 2 ]" in lines
 
 
 def printed_for(run, charge, extra=None):
@@ -244,20 +264,54 @@ def test_unsettled_output_fails():
     arcs.check_settled(run, {"e_a0f_6_6": 1.79}, TT)
 
 
-def fake_runner(drop=None):
-    """Answer every wanted figure with plausible values, less one if asked."""
-    def run(text, run_dir, want, name):
+class FakeSession:
+    """Stands in for a pipe-mode ngspice session of one gate.
+
+    Each run's load and output edge are read from its commands. Its output
+    transition is `transition(load, output rises)` in ns, and its output ends
+    settled. `values` replaces the figures of a kind and label prefix, such as
+    ("qi", "a0r"), and `drop` leaves one figure out.
+    """
+
+    def __init__(self, transition=None, values=None, drop=None, leak=1e-11):
+        self.transition = transition or (lambda load, rises: 0.1 + load * 100)
+        self.values, self.drop, self.leak = values or {}, drop, leak
+        self.batches, self.deck = [], None
+
+    def __call__(self, deck, run_dir, name):
+        self.deck = deck
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return None
+
+    def ask(self, commands, want=()):
+        self.batches.append(list(commands))
+        loads, rising, load = {}, {}, None
+        for line in commands:
+            words = line.split()
+            if words[:2] == ["alter", "cy"]:
+                load = float(words[2]) * 1e12
+            elif words[:2] == ["meas", "tran"]:
+                label = words[2].lower().partition("_")[2]
+                loads[label] = load
+                if words[2].startswith("t_"):
+                    rising[label] = "rise=1" in line
         figures = {}
-        for label in want:
-            kind = label.split("_")[0]
-            value = {"d": 1e-10, "t": 2e-10, "q": -1e-15, "qi": -4e-15, "leak": 1e-11}.get(kind)
-            if kind == "e":
-                value = 1.8 if label.startswith("e_a0f") else 0.0
-            figures[label.lower()] = value
-        if drop:
-            figures.pop(drop)
+        for name in want:
+            kind, _, label = name.lower().partition("_")
+            if kind == "t":
+                value = self.transition(loads[label], rising[label]) * 1e-9
+            elif kind == "e":
+                value = 1.8 if rising[label] else 0.0
+            else:
+                value = {"d": 1e-10, "q": -1e-15, "qi": -4e-15, "leak": self.leak}[kind]
+            figures[name.lower()] = self.values.get((kind, label.split("_")[0]), value)
+        figures.pop(self.drop, None)
         return figures
-    return run
 
 
 @pytest.fixture
@@ -269,35 +323,100 @@ def netlist(tmp_path):
 
 def test_characterise_with_a_fake_simulator(netlist, tmp_path):
     described = cells.describe("wg_rxinv_1")
-    results = arcs.characterise(described, TT, "* header", netlist, tmp_path / "run", fake_runner())
+    session = FakeSession()
+    results = arcs.characterise(described, TT, "* header", netlist, tmp_path / "run", session)
     tables = results.arcs[0]
     assert tables.delay["rise"].shape == (7, 7)
     assert np.all(tables.delay["fall"] == pytest.approx(0.1))
     assert results.capacitance[("A", "rise")] == pytest.approx(4e-15 / 1.2 * 1e12)
     assert [value for _, value in results.leakage] == pytest.approx([1e-11 * 1.8e9] * 2)
+    assert ".control" not in session.deck and "wg_rxinv_1" in session.deck
 
 
-@pytest.mark.parametrize("dropped", ["d_a0r_2_5", "leak_1", "e_a0f_0_0"])
+def test_characterise_probes_the_load_index_first(netlist, tmp_path):
+    """A transition of 0.1 ns plus 100 ns per pF reaches 1.5 ns at 14 fF."""
+    session = FakeSession()
+    results = arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run", session)
+    print(results.loads)
+    assert results.loads == results.cell.loads
+    assert results.loads[0] == 0.0005
+    assert results.loads[-1] == pytest.approx(0.014 * load_index.MARGIN, rel=load_index.TOLERANCE)
+    probes = [batch for batch in session.batches if any("meas tran t_p" in line for line in batch)]
+    assert session.batches[:len(probes)] == probes and len(probes) <= load_index.MOST_RUNS
+    assert all("alter @va[pulse] = [ 0 1.2 1e-10 2.5e-09 2.5e-09 1 2 ]" in batch for batch in probes)
+    maximum = liberty.max_capacitance(liberty.worst_per_pin(results, "Y"), results.loads, "wg_rxinv_1 Y")
+    assert maximum == pytest.approx(0.014, rel=1e-6) and maximum < results.loads[-1]
+
+
+@pytest.mark.parametrize("rise,fall", [(200, 50), (50, 200)])
+def test_probe_follows_the_slower_output_edge_in_either_order(netlist, tmp_path, rise, fall):
+    """The slower edge grows by 200 ns per pF, so it reaches 1.5 ns at 7 fF."""
+    session = FakeSession(lambda load, rises: 0.1 + load * (rise if rises else fall))
+    results = arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run", session)
+    assert results.loads[-1] == pytest.approx(0.007 * load_index.MARGIN, rel=load_index.TOLERANCE)
+
+
+def test_cell_that_never_reaches_the_limit_in_the_probe_says_so(netlist, tmp_path):
+    session = FakeSession(lambda load, rises: 0.4)
+    with pytest.raises(CharacteriseError, match="wg_rxinv_1 at tt_025C_1v80: the slowest transition does not "
+                                                "grow with the load"):
+        arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run", session)
+
+
+def test_cell_whose_tables_never_reach_the_limit_inside_the_index_says_so(netlist, tmp_path):
+    """The probe's runs reach 1.5 ns, but the grid's runs, at the same loads, stay under it."""
+    probing = {"on": True}
+
+    def transition(load, rises):
+        return 0.1 + load * 100 if probing["on"] else 0.1 + load * 50
+
+    class Switching(FakeSession):
+        def ask(self, commands, want=()):
+            probing["on"] = any("meas tran t_p" in line for line in commands)
+            return super().ask(commands, want)
+
+    with pytest.raises(CharacteriseError, match=r"wg_rxinv_1 at tt_025C_1v80: wg_rxinv_1 Y: the slowest transition "
+                                                r"is 0\.870 ns at the index end 0\.0154\d* pF, so it never reaches "
+                                                r"the 1\.5 ns limit inside its index"):
+        arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run",
+                          Switching(transition))
+
+
+def test_cell_too_slow_at_the_lightest_load_says_so(netlist, tmp_path):
+    session = FakeSession(lambda load, rises: 1.6 + load)
+    with pytest.raises(CharacteriseError, match="wg_rxinv_1 at tt_025C_1v80: .* at the lightest load"):
+        arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run", session)
+
+
+@pytest.mark.parametrize("dropped", ["d_a0r_2_5", "leak_1", "e_a0f_0_0", "t_p1_0r", "e_p2_0f"])
 def test_characterise_fails_on_a_missing_figure(netlist, tmp_path, dropped):
     described = cells.describe("wg_rxinv_1")
     with pytest.raises(CharacteriseError, match=dropped):
-        arcs.characterise(described, TT, "* header", netlist, tmp_path / "run", fake_runner(dropped))
+        arcs.characterise(described, TT, "* header", netlist, tmp_path / "run", FakeSession(drop=dropped))
+
+
+def test_unsettled_probe_run_fails(netlist, tmp_path):
+    session = FakeSession(values={("e", "p3"): 0.9})
+    with pytest.raises(CharacteriseError, match=r"run p3_0r \(A rise, slew 1.5 ns, load 0.008 pF\): Y is at 0.900 V .* not settled"):
+        arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run", session)
 
 
 def test_characterise_fails_on_a_missing_netlist(tmp_path):
     described = cells.describe("wg_rxinv_1")
     with pytest.raises(CharacteriseError, match="missing"):
-        arcs.characterise(described, TT, "* header", tmp_path / "none.spice", tmp_path, fake_runner())
+        arcs.characterise(described, TT, "* header", tmp_path / "none.spice", tmp_path, FakeSession())
 
 
-def test_garbled_ngspice_output_fails(netlist, tmp_path, stand_in_ngspice, monkeypatch):
-    monkeypatch.setenv("PATH", f"{stand_in_ngspice}:/usr/bin:/bin")
-    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(ROOT / "tests" / "cases" / "ngspice" / "value_garbled.txt"))
-    described = cells.describe("wg_rxinv_1")
-    with pytest.raises(Exception) as error:
-        arcs.characterise(described, TT, "* header", netlist, tmp_path / "run")
-    print(error.value)
-    assert "not" in str(error.value)
+def test_garbled_ngspice_output_fails(netlist, tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    executable = folder / "ngspice"
+    executable.write_text(f"#!{sys.executable}\n" + (ROOT / "tests" / "cases" / "pipe_ngspice.py").read_text())
+    executable.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    monkeypatch.setenv("FAKE_PIPE_VALUE", "failed")
+    with pytest.raises(NgspiceError, match="figure 't_p1_0r' is not a number"):
+        arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run")
 
 
 # worst picks
@@ -312,7 +431,7 @@ def two_side_states(first, second):
             arc.transition[edge] = np.full((7, 7), value * 2)
             arc.energy[edge] = np.full((7, 7), value * 3)
         tables.append(arc)
-    described = LibertyCell(lookup("wg_rxinv_1"), {"Y": "(!A)"}, cells.LOADS_1)
+    described = LibertyCell(lookup("wg_rxinv_1"), {"Y": "(!A)"}, LOADS_TO_15FF)
     return Results(described, TT, tables, {}, {}, [])
 
 
@@ -472,22 +591,7 @@ def test_max_capacitance_refuses_a_cell_too_slow_at_the_lightest_load():
 
 def three_input_cell(logic):
     bench = Cell("wg_test_three", receivers=("A", "B", "C"), outputs=("Y",), logic=combinational(logic))
-    return LibertyCell(bench, {"Y": "(!A&!B&!C)"}, cells.LOADS_1)
-
-
-def side_runner(cell, values):
-    """Fake settled figures, each run's charges taken from `values` by its label's prefix."""
-    timed, _ = arcs.runs_of(cell)
-    finals = {f"e_{run.label}": 1.8 if run.output_rises else 0.0 for run in timed}
-
-    def run(text, run_dir, want, name):
-        figures = {}
-        for label in want:
-            kind, _, rest = label.partition("_")
-            default = {"d": 1e-10, "t": 2e-10, "leak": 0.0, "e": finals.get(label)}.get(kind, -1e-15)
-            figures[label.lower()] = values.get((kind, rest.split("_")[0]), default)
-        return figures
-    return run
+    return LibertyCell(bench, {"Y": "(!A&!B&!C)"})
 
 
 @pytest.mark.parametrize("first,second", [(-4e-15, -6e-15), (-6e-15, -4e-15)])
@@ -497,7 +601,7 @@ def test_capacitance_takes_the_larger_side_state_in_either_order(first, second, 
     netlist = tmp_path / "wg_test_three.spice"
     netlist.write_text(".subckt wg_test_three A B C VGND VNB VPB VPWR Y\n.ends\n")
     values = {("qi", "a0r"): first, ("qi", "a1r"): second}
-    results = arcs.characterise(xor, TT, "* header", netlist, tmp_path / "run", side_runner(xor, values))
+    results = arcs.characterise(xor, TT, "* header", netlist, tmp_path / "run", FakeSession(values=values))
     assert results.capacitance[("A", "rise")] == pytest.approx(6e-15 / 1.2 * 1e12)
 
 
@@ -509,5 +613,5 @@ def test_quiet_energy_takes_the_larger_side_state_in_either_order(first, second,
     netlist = tmp_path / "wg_test_three.spice"
     netlist.write_text(".subckt wg_test_three A B C VGND VNB VPB VPWR Y\n.ends\n")
     values = {("q", "q0r"): first, ("q", "q1r"): second, ("q", "q2r"): -1e-15}
-    results = arcs.characterise(nor, TT, "* header", netlist, tmp_path / "run", side_runner(nor, values))
+    results = arcs.characterise(nor, TT, "* header", netlist, tmp_path / "run", FakeSession(values=values, leak=0.0))
     assert results.quiet[("A", "rise")] == pytest.approx(np.full(7, 3e-15 * 1.8e12))

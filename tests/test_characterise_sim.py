@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wadegate.characterise import arcs, cells, corners
+from wadegate.characterise import arcs, cells, corners, liberty, load_index
 from wadegate.characterise.cells import SLEWS
-from wadegate.characterise.ngspice import run_deck
+from wadegate.characterise.ngspice import Session, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"
@@ -19,6 +19,8 @@ TT = corners.corner_named("tt_025C_1v80", ROOT / "signoff" / "wg.limits.toml")
 ARC_PERCENT = 5
 ARC_PS = 2
 STEP_PERCENT = 1
+# A probed load off by a factor of 2 moves the transition by about 70%.
+PROBE_PERCENT = 3
 
 pytestmark = pytest.mark.sim
 
@@ -75,7 +77,7 @@ def direct(points, step, folder):
 
 def test_delay_between_grid_points_at_the_bend(results, tmp_path):
     """Every slew midpoint at light load, which takes in both sides of the sharpest bend."""
-    loads = np.array(cells.LOADS_1)
+    loads = np.array(results.loads)
     slews = np.array(SLEWS)
     rise = results.arcs[0].delay["rise"]
     slopes = np.diff(rise[:, 0]) / np.diff(slews)
@@ -102,7 +104,7 @@ def test_delay_between_grid_points_at_the_bend(results, tmp_path):
 
 
 def test_ten_picosecond_step_against_one_picosecond(results, tmp_path):
-    points = [(True, SLEWS[3], cells.LOADS_1[3]), (False, SLEWS[3], cells.LOADS_1[3])]
+    points = [(True, SLEWS[3], results.loads[3]), (False, SLEWS[3], results.loads[3])]
     simulated = direct(points, 1e-12, tmp_path)
     for (rises, _, _), (delay, transition) in zip(points, simulated):
         edge = "fall" if rises else "rise"
@@ -115,8 +117,9 @@ def test_ten_picosecond_step_against_one_picosecond(results, tmp_path):
 
 
 def test_energy_leaves_out_the_load_only_on_the_rising_output(results):
-    """Hand figure: 19.5 fF more load costs VDDH C V^2 = 63 fJ more on each rising edge."""
-    loads = cells.LOADS_1
+    """Hand figure: the load range of the index, about 16 fF, costs VDDH C V^2 of about 52 fJ more
+    on each rising edge."""
+    loads = results.loads
     swing_energy = (loads[-1] - loads[0]) * TT.vdd ** 2
     for edge in ("rise", "fall"):
         table = results.arcs[0].energy[edge]
@@ -126,6 +129,35 @@ def test_energy_leaves_out_the_load_only_on_the_rising_output(results):
         assert abs(change) < 0.1 * swing_energy
     total_rise = results.arcs[0].energy["rise"][3, -1] + loads[-1] * TT.vdd ** 2
     assert total_rise > 0.9 * loads[-1] * TT.vdd ** 2
+
+
+def test_probed_load_against_a_direct_simulation(tmp_path):
+    """The slowest transition at the slowest slew is 1.5 ns at the probed load, under it 10% below
+    and over it 10% above."""
+    header = corners.header(TT)
+    described = cells.describe("wg_rxinv_1")
+    ports = arcs.subckt_ports(NETLIST.read_text(), "wg_rxinv_1")
+    with Session(arcs.circuit(described, TT, header, str(NETLIST), ports), tmp_path / "probe",
+                 name="wg_rxinv_1") as session:
+        found = arcs.probe(described, TT, session)
+    print(f"probe: 1.5 ns at {found.load * 1e3:.3f} fF after {len(found.runs)} steps; runs {found.runs}")
+
+    loads = (found.load / 1.1, found.load, found.load * 1.1)
+    points = [(rises, SLEWS[-1], load) for load in loads for rises in (True, False)]
+    simulated = direct(points, 1e-12, tmp_path)
+    slowest = [max(simulated[2 * number][1], simulated[2 * number + 1][1]) for number in range(3)]
+    for load, value in zip(loads, slowest):
+        print(f"direct run at {load * 1e3:.3f} fF: slowest transition {value:.4f} ns")
+    assert abs(slowest[1] - 1.5) <= PROBE_PERCENT / 100 * 1.5
+    assert slowest[0] < 1.5 < slowest[2]
+
+
+def test_index_ends_past_the_max_capacitance(results):
+    maximum = liberty.max_capacitance(arcs.worst_per_pin(results, "Y"), results.loads, "wg_rxinv_1 Y")
+    ratios = np.diff(np.log(results.loads))
+    print(f"loads {results.loads} pF; max_capacitance {maximum * 1e3:.3f} fF")
+    assert results.loads[0] == load_index.LIGHTEST and np.allclose(ratios, ratios[0], rtol=1e-4)
+    assert results.loads[-2] < maximum < results.loads[-1] < maximum * (load_index.MARGIN + load_index.TOLERANCE)
 
 
 def test_leakage_state_against_the_static_bench(results, tmp_path):

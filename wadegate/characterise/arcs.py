@@ -2,16 +2,17 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable
 
 import numpy as np
 
 from wadegate.benches import SUPPLY_PORTS, instance, subckt_ports
+from wadegate.characterise import load_index
 from wadegate.characterise.cells import Arc, LibertyCell, Quiet, SLEWS
 from wadegate.characterise.corners import Corner
-from wadegate.characterise.ngspice import run_deck
+from wadegate.characterise.ngspice import Session
 
 START = 0.1e-9
 STEP_CAP = 10e-12
@@ -93,6 +94,8 @@ class Run:
 
 def runs_of(cell: LibertyCell) -> tuple[list[Run], list[Run]]:
     """Transients for every arc edge and grid point, and for every quiet edge."""
+    if not cell.loads:
+        raise CharacteriseError(f"{cell.name} has no load index yet; probe its output first")
     timed = []
     for number, arc in enumerate(cell.arcs()):
         for rises in (True, False):
@@ -107,6 +110,13 @@ def runs_of(cell: LibertyCell) -> tuple[list[Run], list[Run]]:
                 quiet.append(Run(f"q{number}{'r' if rises else 'f'}_{i}", edge.pin, rises,
                                  edge.side, slew, cell.loads[MIDDLE], None, None))
     return timed, quiet
+
+
+def probe_runs(cell: LibertyCell, load: float, step: int) -> list[Run]:
+    """Every arc edge at the slowest input slew into one load."""
+    return [Run(f"p{step}_{number}{'r' if rises else 'f'}", arc.pin, rises, arc.side, SLEWS[-1], load,
+                arc.output, arc.output_edge(rises) == "rise")
+            for number, arc in enumerate(cell.arcs()) for rises in (True, False)]
 
 
 def source_name(pin: str) -> str:
@@ -141,10 +151,7 @@ def measures(run: Run, cell: LibertyCell, corner: Corner) -> tuple[list[str], li
     return lines, names
 
 
-def deck(cell: LibertyCell, corner: Corner, header: str, netlist: str,
-         ports: list[str]) -> tuple[str, list[str], list[Run], list[Run], list[dict]]:
-    timed, quiet = runs_of(cell)
-    vectors = cell.vectors()
+def circuit(cell: LibertyCell, corner: Corner, header: str, netlist: str, ports: list[str]) -> str:
     lines = [f"* characterisation of {cell.name} at {corner.name}", header.rstrip(),
              f".include {netlist}", f"vh vpwr 0 {corner.vdd:.6g}"]
     nets = {port: ("vpwr" if net == "supply" else net) for port, net in SUPPLY_PORTS.items()}
@@ -152,41 +159,41 @@ def deck(cell: LibertyCell, corner: Corner, header: str, netlist: str,
         lines.append(f"{source_name(pin)} {pin.lower()} 0 pulse(0 0 {START:.6g} 1n 1n 1 2)")
         nets[pin] = pin.lower()
     for output in cell.cell.outputs:
-        lines.append(f"c{output.lower()} {output.lower()} 0 {cell.loads[MIDDLE]:.6g}p")
+        lines.append(f"c{output.lower()} {output.lower()} 0 {load_index.LIGHTEST:.6g}p")
         nets[output] = output.lower()
-    lines.append(instance("dut", cell.cell, ports, nets))
+    lines += [instance("dut", cell.cell, ports, nets), ".end", ""]
+    return "\n".join(lines)
 
-    # transients
-    want = []
-    lines += [".control", "set num_threads=1"]
-    for run in timed + quiet:
-        for pin in cell.cell.all_inputs:
-            swing = cell.swing(pin, corner.vdd, corner.vddl)
-            if pin == run.pin:
-                shape = pulse(0.0, swing, run.rises, run.ramp)
-            else:
-                level = dict(run.side)[pin] * swing
-                shape = pulse(level, level, True, 1e-9)
-            lines.append(f"alter @{source_name(pin)}[pulse] = {shape}")
-        for output in cell.cell.outputs:
-            load = run.load if output == run.output else cell.loads[MIDDLE]
-            lines.append(f"alter c{output.lower()} {load * 1e-12:.6g}")
-        lines.append(f"tran {STEP_CAP:.6g} {run.stop:.6g} 0 {STEP_CAP:.6g}")
-        text, names = measures(run, cell, corner)
-        lines += text
-        want += names
-        lines.append("destroy all")
 
-    # leakage, one operating point per input vector
-    lines.append(LEAKAGE_OPTIONS)
+def run_commands(run: Run, cell: LibertyCell, corner: Corner, others: float) -> tuple[list[str], list[str]]:
+    """One transient with `others` pF on every output but the observed one."""
+    lines = []
+    for pin in cell.cell.all_inputs:
+        swing = cell.swing(pin, corner.vdd, corner.vddl)
+        if pin == run.pin:
+            shape = pulse(0.0, swing, run.rises, run.ramp)
+        else:
+            level = dict(run.side)[pin] * swing
+            shape = pulse(level, level, True, 1e-9)
+        lines.append(f"alter @{source_name(pin)}[pulse] = {shape}")
+    for output in cell.cell.outputs:
+        load = run.load if output == run.output else others
+        lines.append(f"alter c{output.lower()} {load * 1e-12:.6g}")
+    lines.append(f"tran {STEP_CAP:.6g} {run.stop:.6g} 0 {STEP_CAP:.6g}")
+    text, names = measures(run, cell, corner)
+    return lines + text + ["destroy all"], names
+
+
+def leakage_commands(cell: LibertyCell, corner: Corner, vectors: list[dict]) -> tuple[list[str], list[str]]:
+    """One operating point per input vector."""
+    lines, want = [LEAKAGE_OPTIONS], []
     for number, vector in enumerate(vectors):
         for pin, bit in vector.items():
             level = bit * cell.swing(pin, corner.vdd, corner.vddl)
             lines.append(f"alter @{source_name(pin)}[pulse] = {pulse(level, level, True, 1e-9)}")
         lines += ["op", "let leakage = -i(vh)", f"echo \"leak_{number} = $&leakage\""]
         want.append(f"leak_{number}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), want, timed, quiet, vectors
+    return lines, want
 
 
 def figure(name: str, printed: dict, run: Run) -> float:
@@ -298,12 +305,72 @@ def worst_per_pin(results: Results, output: str) -> list:
     return [merged[pin] for pin in sorted(merged)]
 
 
+def probe(cell: LibertyCell, corner: Corner, session) -> load_index.LoadSearch:
+    """The load at which the slowest output transition, at the slowest input slew, reaches the limit."""
+    steps = 0
+
+    def slowest(load: float) -> float:
+        nonlocal steps
+        steps += 1
+        runs = probe_runs(cell, load, steps)
+        commands, want = [], []
+        for run in runs:
+            lines, names = run_commands(run, cell, corner, load)
+            commands += lines
+            want += [name for name in names if name.startswith(("t_", "e_"))]
+        printed = session.ask(commands, want)
+        for run in runs:
+            check_settled(run, printed, corner)
+        return max(figure("t", printed, run) * 1e9 for run in runs)
+
+    try:
+        return load_index.find_load(slowest)
+    except load_index.LoadError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+
+
+def check_index(name: str, corner: Corner, outputs: dict, loads) -> None:
+    """Each output's slowest transition, over every table that ends on it, must reach the limit
+    inside the index."""
+    for output, tables in outputs.items():
+        try:
+            load_index.max_capacitance(tables, loads, f"{name} {output}")
+        except load_index.LoadError as error:
+            raise CharacteriseError(f"{name} at {corner.name}: {error}") from None
+
+
 def characterise(cell: LibertyCell, corner: Corner, header: str, netlist, run_dir,
-                 runner: Callable = run_deck) -> Results:
+                 session_factory: Callable = Session) -> Results:
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{cell.name}: netlist {netlist} is missing; run `make extract` first")
     ports = subckt_ports(netlist.read_text(), cell.name)
-    deck_text, want, timed, quiet, vectors = deck(cell, corner, header, str(netlist), ports)
-    printed = runner(deck_text, run_dir, want, name=f"{cell.name}")
-    return collect(cell, corner, printed, timed, quiet, vectors)
+    with session_factory(circuit(cell, corner, header, str(netlist), ports), run_dir, name=cell.name) as session:
+        found = probe(cell, corner, session)
+        cell = replace(cell, loads=load_index.index_past(found.load))
+        print(f"{cell.name} at {corner.name}: slowest transition reaches {load_index.MAX_TRANSITION} ns at "
+              f"{found.load * 1e3:.2f} fF after {len(found.runs)} probe steps; loads to "
+              f"{cell.loads[-1] * 1e3:.2f} fF", flush=True)
+
+        # run the grid, one batch per arc edge and per quiet edge
+        timed, quiet = runs_of(cell)
+        batches: dict = {}
+        for run in timed + quiet:
+            batches.setdefault(run.label.split("_")[0], []).append(run)
+        printed: dict = {}
+        for runs in batches.values():
+            commands, want = [], []
+            for run in runs:
+                lines, names = run_commands(run, cell, corner, cell.loads[MIDDLE])
+                commands += lines
+                want += names
+            printed.update(session.ask(commands, want))
+
+        # measure leakage
+        vectors = cell.vectors()
+        commands, want = leakage_commands(cell, corner, vectors)
+        printed.update(session.ask(commands, want))
+    results = collect(cell, corner, printed, timed, quiet, vectors)
+    check_index(cell.name, corner, {output: [tables for tables in results.arcs if tables.arc.output == output]
+                                    for output in cell.cell.outputs}, cell.loads)
+    return results

@@ -16,7 +16,7 @@ FUNCTIONS = {
 # kit grid of input slews (ns), 20% to 80%
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 
-# output loads (pF) of the single-drive receivers, 0.5 fF to 20 fF in equal ratios
+# output loads (pF) of the latch, 0.5 fF to 20 fF in equal ratios
 LOADS_1 = tuple(round(0.0005 * 40 ** (index / 6), 7) for index in range(7))
 
 # clock slews (ns) of the constraint and pulse-width tables, as the kit's
@@ -53,9 +53,11 @@ class Quiet:
 
 @dataclass(frozen=True)
 class LibertyCell:
+    """A gate, with the load index (pF) of its tables at one corner once it is probed."""
+
     cell: Cell
     functions: dict
-    loads: tuple[float, ...]
+    loads: tuple[float, ...] = ()
 
     @property
     def name(self) -> str:
@@ -146,4 +148,4 @@ def describe(name: str) -> LibertyCell | LatchCell:
     cell = lookup(name)
     if cell.sequential:
         raise NotCharacterised(f"{name} is sequential, which the characteriser does not handle yet")
-    return LibertyCell(cell, FUNCTIONS[name], LOADS_1)
+    return LibertyCell(cell, FUNCTIONS[name])
