@@ -167,7 +167,7 @@ def test_unknown_cell_fails():
 
 
 def test_descriptions_have_no_load_index_until_probed():
-    assert cells.describe("wg_rxinv_1").loads == ()
+    assert cells.describe("wg_rxinv_1").loads == () and cells.describe("wg_dlrx2_1").loads == ()
     with pytest.raises(CharacteriseError, match="wg_rxinv_1 has no load index"):
         arcs.runs_of(cells.describe("wg_rxinv_1"))
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from wadegate.characterise import cells, corners, latch, liberty, liberty_read, load_index
-from wadegate.characterise.arcs import ArcTables, CharacteriseError
+from wadegate.characterise.arcs import ArcTables, CharacteriseError, check_index
 from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
 from wadegate.characterise.ngspice import NgspiceRunError, Session
@@ -261,33 +261,100 @@ def data_case():
 
 
 def test_case_runs_every_point_in_one_batch():
-    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))))
-    grid = [((i, j), slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LATCH.loads)]
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))))
+    grid = [((i, j), slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(PROBED.loads)]
     found = work.run_case(data_case(), grid)
     assert found.delay.shape == (7, 7) and np.all(found.delay == pytest.approx(0.1))
     assert work.figures.transients == 49 and len(work.figures.session.batches) == 1
     assert found.rising == 1
+    assert f"alter cq0 {PROBED.loads[-1] * 1e-12:.6g}" in work.figures.session.batches[0]
 
 
 def test_missing_figure_fails():
     session = FakeSession(settled_answer({"Q0": 1, "Q1": 0}), drop="t_ad0r0_3_4_q0")
-    work = latch.Characteriser(LATCH, TT, latch.Figures(session))
+    work = latch.Characteriser(PROBED, TT, latch.Figures(session))
     with pytest.raises(CharacteriseError, match="t_ad0r0_3_4_q0"):
-        work.run_case(data_case(), [((3, 4), SLEWS[3], LATCH.loads[4])])
+        work.run_case(data_case(), [((3, 4), SLEWS[3], PROBED.loads[4])])
 
 
 def test_unsettled_output_fails():
-    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0.98, "Q1": 0}))))
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0.98, "Q1": 0}))))
     with pytest.raises(CharacteriseError, match="not settled"):
-        work.run_case(data_case(), [((0, 0), SLEWS[0], LATCH.loads[0])])
+        work.run_case(data_case(), [((0, 0), SLEWS[0], PROBED.loads[0])])
+
+
+class ProbeSession:
+    """Answers the probe's runs: each output's transition is `transition(load, output rises)` in ns, and
+    every output ends at the level of its case, less `short` volts."""
+
+    def __init__(self, transition, short=0.0):
+        self.transition, self.short, self.batches = transition, short, []
+        self.after = {case.label: dict(case.after) for case in latch.Characteriser(LATCH, TT, None).cases()}
+
+    def ask(self, commands, want=()):
+        self.batches.append(list(commands))
+        load = None
+        for line in commands:
+            if line.startswith("alter cq0 "):
+                load = float(line.split()[2]) * 1e12
+        figures = {}
+        for name in want:
+            kind, step, label, output = name.lower().split("_")
+            level = self.after[label][output.upper()]
+            figures[name.lower()] = {"d": 1e-10, "t": self.transition(load, level == 1) * 1e-9,
+                                     "e": level * 1.8 - self.short * level}[kind]
+        return figures
+
+
+def test_probe_runs_every_data_edge_with_gate_high_at_the_slowest_slew():
+    session = ProbeSession(lambda load, rises: 0.2 + load * 8)
+    found = latch.probe(latch.Characteriser(LATCH, TT, latch.Figures(session)))
+    print(found)
+    assert found.load == pytest.approx(0.1625, rel=1e-6)
+    assert len(session.batches) == len(found.runs) <= load_index.MOST_RUNS
+    first = session.batches[0]
+    assert sum(line.startswith("tran ") for line in first) == 8
+    assert all(re.fullmatch(r"alter @vgate\[pwl\] = \[ 0 1\.8 \S+ 1\.8 \]", line)
+               for line in first if "@vgate" in line)
+    ramp = SLEWS[-1] * 1e-9 / 0.6
+    assert any(f"{latch.START + ramp:.12g} 1.2" in line for line in first if line.startswith("alter @vd0"))
+
+
+@pytest.mark.parametrize("rise,fall", [(8, 4), (4, 8)])
+def test_probe_follows_the_slower_output_edge_in_either_order(rise, fall):
+    session = ProbeSession(lambda load, rises: 0.2 + load * (rise if rises else fall))
+    found = latch.probe(latch.Characteriser(LATCH, TT, latch.Figures(session)))
+    assert found.load == pytest.approx(0.1625, rel=1e-6)
+
+
+def test_probe_of_a_latch_that_never_reaches_the_limit_says_so():
+    session = ProbeSession(lambda load, rises: 0.3)
+    with pytest.raises(CharacteriseError, match="wg_dlrx2_1 at tt_025C_1v80: the slowest transition does not grow"):
+        latch.probe(latch.Characteriser(LATCH, TT, latch.Figures(session)))
+
+
+def test_unsettled_probe_run_fails():
+    session = ProbeSession(lambda load, rises: 0.2 + load * 8, short=0.05)
+    with pytest.raises(CharacteriseError, match="run p1_ad0r0: Q0 is at 1.750 V .* not settled"):
+        latch.probe(latch.Characteriser(LATCH, TT, latch.Figures(session)))
+
+
+def test_index_check_names_the_latch_its_corner_and_the_output():
+    tables = latch_results(slowest=1.45).arcs
+    outputs = {bit.output: [found for found in tables if found.arc.output == bit.output] for bit in PROBED.bits}
+    with pytest.raises(CharacteriseError, match="wg_dlrx2_1 at tt_025C_1v80: wg_dlrx2_1 Q0: the slowest transition "
+                                                "is 1.450 ns at the index end 0.176 pF"):
+        check_index("wg_dlrx2_1", TT, outputs, PROBED.loads)
+    check_index("wg_dlrx2_1", TT, {name: [found for found in latch_results().arcs if found.arc.output == name]
+                                   for name in ("Q0", "Q1")}, PROBED.loads)
 
 
 @pytest.mark.parametrize("first,second", [(-3e-15, -4e-15), (-4e-15, -3e-15)])
 def test_capacitance_takes_the_larger_side_state_in_either_order(first, second):
-    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))))
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))))
     case = data_case()
     other = Case(case.arc, "rise", "D0", case.before, case.after, True, "ad0r1")
-    middle = [((3, 3), SLEWS[3], LATCH.loads[3])]
+    middle = [((3, 3), SLEWS[3], PROBED.loads[3])]
     sides = []
     for found, charge in ((case, first), (other, second)):
         work.figures.session.answer = settled_answer({"Q0": 1, "Q1": 0}, input_charge=charge)
@@ -297,7 +364,7 @@ def test_capacitance_takes_the_larger_side_state_in_either_order(first, second):
 
 @pytest.mark.parametrize("first,second", [(-2e-15, -5e-15), (-5e-15, -2e-15)])
 def test_quiet_energy_takes_the_larger_stored_level_in_either_order(first, second):
-    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0, "Q1": 0}))))
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0, "Q1": 0}))))
     quiet = []
     for own, charge in ((0, first), (1, second)):
         levels = {"GATE": 0, "D0": 0, "D1": 0, "Q0": own, "Q1": 0}
@@ -305,7 +372,7 @@ def test_quiet_energy_takes_the_larger_stored_level_in_either_order(first, secon
         after = latch.state_of(LATCH, {**levels, "D0": 1})
         work.leak_currents[before] = work.leak_currents[after] = 0.0
         work.figures.session.answer = settled_answer({"Q0": own, "Q1": 0}, charge=charge)
-        points = [((i, 3), slew, LATCH.loads[3]) for i, slew in enumerate(SLEWS)]
+        points = [((i, 3), slew, PROBED.loads[3]) for i, slew in enumerate(SLEWS)]
         quiet.append(work.run_case(Case(None, "rise", "D0", before, after, True, f"qd0r{own}"), points, False))
     _, energies = work.energies([], quiet)
     assert energies[("D0", "rise")] == pytest.approx(np.full(7, 5e-15 * 1.8e12))

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from wadegate.benches import subckt_ports
-from wadegate.characterise import cells, corners, liberty_read
+from wadegate.characterise import corners, liberty_read
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS
 from wadegate.characterise.ngspice import run_deck
 
@@ -17,7 +17,6 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "wg_dlrx2_1.spice"
 LIBERTY = ROOT / "lib" / "wg__tt_025C_1v80.lib"
 TT = corners.corner_named("tt_025C_1v80", ROOT / "signoff" / "wg.limits.toml")
-LATCH = cells.describe("wg_dlrx2_1")
 
 # a factor of 2 or a swapped D edge lies far outside these
 SETUP_PERCENT = 5
@@ -51,11 +50,13 @@ def constraint(cell, pin: str, kind: str, edge: str) -> np.ndarray:
     pytest.fail(f"pin {pin} has no {kind} timing")
 
 
-def delay(cell, output: str, related: str, edge: str) -> np.ndarray:
-    """A delay table in ns, slews by loads."""
+def delay(cell, output: str, related: str, edge: str) -> liberty_read.Table:
+    """A delay table in ns, slews by loads (pF)."""
     for timing in cell.child("pin", output).children("timing"):
         if timing.attributes.get("related_pin", "").strip('"') == related:
-            return np.array(liberty_read.table(timing.children(f"cell_{edge}")[0]).values)
+            table = liberty_read.table(timing.children(f"cell_{edge}")[0])
+            assert table.index_1 == list(SLEWS) and len(table.index_2) == 7
+            return table
     pytest.fail(f"pin {output} has no timing from {related}")
 
 
@@ -128,9 +129,9 @@ def test_hold_mirrors_setup(cell):
         assert np.all(total >= 1) and np.all(total <= 25)
 
 
-def gate_delay(data1: int, stored1: int, folder: Path) -> float:
-    """GATE rising to Q0 rising at the middle grid slew and load, with bit 1 at the given levels."""
-    slew, load = SLEWS[3], LATCH.loads[3]
+def gate_delay(data1: int, stored1: int, load: float, folder: Path) -> float:
+    """GATE rising to Q0 rising at the middle grid slew and the given load (pF), with bit 1 at the given levels."""
+    slew = SLEWS[3]
     lines = [f"vd0 d0 0 {ramp(0.6e-9, 0.0, 1.2, 0.05)}",
              f"vd1 d1 0 {ramp(0.6e-9, 1.2 * stored1, 1.2 * data1, 0.05)}",
              f"vg g 0 pwl(0 1.8 0.1n 1.8 0.2n 0 3n 0 {3e-9 + slew * 1e-9 / 0.6:.6g} 1.8 100n 1.8)",
@@ -141,9 +142,10 @@ def gate_delay(data1: int, stored1: int, folder: Path) -> float:
 
 
 def test_gate_to_q_delay_at_a_grid_point_is_the_slowest_side_state(cell, tmp_path):
-    stated = delay(cell, "Q0", "GATE", "rise")[3, 3]
-    delays = {(data1, stored1): gate_delay(data1, stored1, tmp_path) for data1 in (0, 1) for stored1 in (0, 1)}
-    print(f"GATE to Q0 rise at {SLEWS[3]} ns, {LATCH.loads[3] * 1e3:.2f} fF: {stated * 1e3:.2f} ps in the table; "
+    table = delay(cell, "Q0", "GATE", "rise")
+    stated, load = table.values[3][3], table.index_2[3]
+    delays = {(data1, stored1): gate_delay(data1, stored1, load, tmp_path) for data1 in (0, 1) for stored1 in (0, 1)}
+    print(f"GATE to Q0 rise at {SLEWS[3]} ns, {load * 1e3:.2f} fF: {stated * 1e3:.2f} ps in the table; "
           + ", ".join(f"D1={d} Q1={q}: {value * 1e3:.2f} ps" for (d, q), value in delays.items()))
     slowest = max(delays.values())
     assert abs(stated - slowest) <= max(DELAY_PERCENT / 100 * slowest, DELAY_PS * 1e-3)

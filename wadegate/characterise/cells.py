@@ -16,9 +16,6 @@ FUNCTIONS = {
 # kit grid of input slews (ns), 20% to 80%
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 
-# output loads (pF) of the latch, 0.5 fF to 20 fF in equal ratios
-LOADS_1 = tuple(round(0.0005 * 40 ** (index / 6), 7) for index in range(7))
-
 # clock slews (ns) of the constraint and pulse-width tables, as the kit's
 CLOCK_SLEWS = (0.01, 0.5, 1.5)
 
@@ -110,7 +107,7 @@ class LatchCell:
     name: str
     bits: tuple[Bit, ...]
     enable: str
-    loads: tuple[float, ...]
+    loads: tuple[float, ...] = ()
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -134,7 +131,7 @@ class LatchCell:
 
 LATCHES = {
     "wg_dlrx2_1": LatchCell("wg_dlrx2_1", (Bit("D0", "Q0", "IQ0"), Bit("D1", "Q1", "IQ1")),
-                            "GATE", LOADS_1),
+                            "GATE"),
 }
 
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 from typing import Callable
@@ -12,8 +12,9 @@ from typing import Callable
 import numpy as np
 
 from wadegate.benches import SUPPLY_PORTS, BenchError, subckt_ports
+from wadegate.characterise import load_index
 from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, MIDDLE, SETTLED, SLEW_SPAN, START, STEP_CAP,
-                                        ArcTables, CharacteriseError)
+                                        ArcTables, CharacteriseError, check_index)
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, Bit, LatchCell
 from wadegate.characterise.corners import Corner
 from wadegate.characterise.ngspice import Session
@@ -22,10 +23,11 @@ from wadegate.characterise.ngspice import Session
 QUICK = 0.05           # ns, 20% to 80%
 STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
 
-# Delay runs end 1 ns plus 0.03 ns per fF after the measured edge, and must
-# end settled.
+# Delay runs end 1 ns plus 0.06 ns per fF after the measured edge, and must
+# end settled. The output stage at ss charges with a time constant of about
+# 0.011 ns per fF, and a 1% settle takes about four of them after half swing.
 TAIL_BASE = 1e-9
-TAIL_PER_FARAD = 0.03e-9 / 1e-15
+TAIL_PER_FARAD = 0.06e-9 / 1e-15
 
 # setup, hold and pulse-width searches
 RESOLUTION = 1.0       # ps
@@ -122,7 +124,7 @@ def deck(cell: LatchCell, corner: Corner, header: str, netlist: str, ports: list
         lines.append(f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)")
         nets[pin] = pin.lower()
     for output in cell.outputs:
-        lines.append(f"c{output.lower()} {output.lower()} 0 {cell.loads[MIDDLE]:.6g}p")
+        lines.append(f"c{output.lower()} {output.lower()} 0 {load_index.LIGHTEST:.6g}p")
         nets[output] = output.lower()
     missing = [port for port in ports if port not in nets]
     extra = sorted(set(nets) - set(ports))
@@ -388,6 +390,40 @@ def worst(sides: list[Side]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 def spread_at(delays: list[float]) -> float:
     """Difference between the slowest and the fastest side state, as a share of the slowest."""
     return float((max(delays) - min(delays)) / max(delays))
+
+
+def probe(work: "Characteriser") -> load_index.LoadSearch:
+    """The load at which the slowest D-to-Q transition with GATE high, at the slowest D slew,
+    reaches the limit, over every bit, edge and level of the other bits."""
+    cell, corner = work.cell, work.corner
+    cases = [case for case in work.cases() if case.arc.kind == "combinational"]
+    steps = 0
+
+    def slowest(load: float) -> float:
+        nonlocal steps
+        steps += 1
+        trials = []
+        for case in cases:
+            start, edges, ready = work.start_of(case)
+            moved = Edge(case.pin, ready + SLEWS[-1] * 1e-9 / SLEW_SPAN / 2, SLEWS[-1])
+            trial = Trial(f"p{steps}_{case.label}", start, (*edges, moved), load,
+                          ready + moved.ramp + tail(load))
+            measured = Measured()
+            timing_measures(measured, trial, moved, bool(dict(case.after)[case.pin]), case.arc.output,
+                            case.edge == "rise", cell, corner)
+            for output in cell.outputs:
+                measured.add(f"e_{trial.label}_{output.lower()}", f"find v({output.lower()}) at={trial.end:.6g}")
+            trials.append((trial, measured))
+        work.run_trials(trials)
+        for (trial, _), case in zip(trials, cases):
+            work.check_end(trial, {bit.output: dict(case.after)[bit.output] for bit in cell.bits})
+        return max(work.figures[f"t_{trial.label}_{case.arc.output.lower()}"] * 1e9
+                   for (trial, _), case in zip(trials, cases))
+
+    try:
+        return load_index.find_load(slowest)
+    except load_index.LoadError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
 
 
 class Characteriser:
@@ -830,13 +866,20 @@ def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
     started = time.monotonic()
     with session_factory(text, run_dir, name=cell.name) as session:
         figures = Figures(session)
+        found = probe(Characteriser(cell, corner, figures))
+        cell = replace(cell, loads=load_index.index_past(found.load))
         work = Characteriser(cell, corner, figures)
+        work.say(f"slowest transition reaches {load_index.MAX_TRANSITION} ns at {found.load * 1e3:.2f} fF after "
+                 f"{len(found.runs)} probe steps, {time.monotonic() - started:.1f} s; loads to "
+                 f"{cell.loads[-1] * 1e3:.2f} fF")
         sides, quiet, side_spread = work.timing()
         timed = time.monotonic()
         setup, hold, pulse, search_runs, constraint_spread = work.constraints(sides, work.settle_time(sides))
         searched = time.monotonic()
         leakage = work.leakage(session, run_dir, header, str(netlist), ports)
     arcs, energies = work.energies(sides, quiet)
+    check_index(cell.name, corner, {bit.output: [tables for tables in arcs if tables.arc.output == bit.output]
+                                    for bit in cell.bits}, cell.loads)
     work.say(f"{figures.transients} transients ({search_runs} in searches): tables {timed - started:.1f} s, "
              f"searches {searched - timed:.1f} s, leakage {time.monotonic() - searched:.1f} s")
     return LatchResults(cell, corner, arcs, energies, work.capacitance(sides, quiet), leakage, setup, hold,
