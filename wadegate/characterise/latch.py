@@ -309,7 +309,7 @@ State = tuple[tuple[str, int], ...]
 
 
 def state_of(cell: LatchCell, levels: dict) -> State:
-    return tuple((pin, int(levels[pin])) for pin in (cell.enable, *cell.receivers, *cell.outputs))
+    return tuple((pin, int(levels[pin])) for pin in (cell.enable, *(bit.data for bit in cell.bits), *cell.outputs))
 
 
 def leakage_states(cell: LatchCell) -> list[State]:
