@@ -10,7 +10,7 @@ BLOCK = build/block
 BLOCK_RESULTS = $(BLOCK)/flow/results/sky130hd/wg_latch_array/base
 KIT_LIB = $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv layout views extract lib verilog block route vddl-nets test test-sim signoff check tools flow-tools clean
+.PHONY: all venv layout views extract lib verilog block route vddl-nets test test-sim signoff check tools flow-tools kit-latch clean
 
 all: layout extract lib verilog block
 
@@ -73,6 +73,12 @@ flow-tools:
 vddl-nets: $(VENV)
 	$(PYTHON) -m wadegate.block.vddl_nets --odb $(BLOCK)/6_final.odb --ports block/vddl_ports \
 	  --liberty lib/wg__tt_025C_1v80.lib --liberty $(KIT_LIB)
+
+# The kit's dlxtp_1 under the project's setup and hold search, beside the kit
+# Liberty's tables. It is a measurement and stays out of check.
+kit-latch: $(VENV) tools
+	$(SIGNOFF) extract signoff/kit_latch.toml sky130_fd_sc_hd__dlxtp_1
+	$(PYTHON) -m wadegate.characterise.kit_latch --jobs $(JOBS)
 
 # tests
 test: $(VENV)
