@@ -22,10 +22,11 @@ from wadegate.characterise.ngspice import Session
 QUICK = 0.05           # ns, 20% to 80%
 STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
 
-# Delay runs end 1 ns plus 0.03 ns per fF after the measured edge, and must
-# end settled.
+# Delay runs end 1 ns plus 0.06 ns per fF after the measured edge, and must
+# end settled. The kit's dlxtp_1 needs about 0.05 ns per fF at ss with the
+# kit's heaviest loads (0.16 pF and 0.34 pF).
 TAIL_BASE = 1e-9
-TAIL_PER_FARAD = 0.03e-9 / 1e-15
+TAIL_PER_FARAD = 0.06e-9 / 1e-15
 
 # setup, hold and pulse-width searches
 RESOLUTION = 1.0       # ps
