@@ -40,6 +40,7 @@ Run the tests and the whole sign-off:
 | `test-sim` | the cross-checks that simulate the extracted netlists |
 | `signoff` | `signoff run signoff/wg.toml` |
 | `check` | `test`, `test-sim`, `block`, `vddl-nets` and `signoff` |
+| `kit-latch` | extracts the kit's sky130_fd_sc_hd__dlxtp_1 and runs the project's setup and hold search on it beside the kit Liberty's tables (a measurement outside `check`, described on the page The kit's latch under the project's search) |
 
 ## Layout
 
@@ -52,6 +53,6 @@ Run the tests and the whole sign-off:
 | `block/` | the latch array's RTL, constraints, flow configuration and VDDL port list |
 | `cells/FAMILY/` | hand-written netlists and Verilog models |
 | `lef/` | committed LEF of the cells and of the site `wgdbl`, compared with the rebuilt ones on every sign-off run |
-| `signoff/` | `wg.toml`, the locked `wg.limits.toml` and `pending` |
+| `signoff/` | `wg.toml`, the locked `wg.limits.toml`, `pending`, and `kit_latch.toml`, which only extracts the kit's dlxtp_1 |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | user guide, block page, device-bin table, review table and run times |
+| `doc/` | user guide, block page, device-bin table, review table, run times and the kit latch under the project's search |
