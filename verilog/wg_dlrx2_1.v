@@ -24,10 +24,10 @@ module wg_dlrx2_1 (
     assign Q1 = IQ1;
 
     specify
-        (D0 => Q0) = (0.4624673, 0.5978101);
-        (posedge GATE => (Q0 +: D0)) = (0.4087978, 0.4995411);
-        (D1 => Q1) = (0.4671976, 0.6008708);
-        (posedge GATE => (Q1 +: D1)) = (0.4037502, 0.5048685);
+        (D0 => Q0) = (0.5058073, 0.6283213);
+        (posedge GATE => (Q0 +: D0)) = (0.4522814, 0.5303065);
+        (D1 => Q1) = (0.5106196, 0.6315119);
+        (posedge GATE => (Q1 +: D1)) = (0.4471468, 0.5357794);
 
         $setuphold(negedge GATE, posedge D0, 0.142, -0.102);
         $setuphold(negedge GATE, negedge D0, 0.01, 0);

@@ -14,7 +14,7 @@ module wg_rxinv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.4172841, 0.114555);
+        (A => Y) = (0.3971209, 0.1120075);
     endspecify
 
 endmodule
