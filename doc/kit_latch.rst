@@ -10,24 +10,21 @@ How the figures were made
 
 The netlist is the kit's own layout (its ``.mag``), extracted by ``signoff extract`` against the kit's CDL as schematic, with the configuration ``signoff/kit_latch.toml``. That configuration is only for this extraction. Its ports come out in the CDL's order: D, GATE, VGND, VNB, VPB, VPWR, Q. The characteriser sees the cell as one latch bit (D to Q) with a full-swing D and no receiver, so D and GATE both swing from 0 V to VDDH.
 
-Every run includes the kit's device models from ``libs.tech/combined``, the section of the corner's process, as every project characterisation does. The edges are straight ramps, delays run from 50% to 50% and slews from 20% to 80%, which is also what the kit Liberty states. The search steps in 1 ps at a load of 0.5 fF, the first load of the kit's index. The tables span GATE slews of 0.01, 0.5 and 1.5 ns (rows) by D slews of 0.01, 0.5 and 1.5 ns (columns). The characteriser also runs its delay and energy tables, at the load index of the corner's kit Liberty, but those are not compared here.
+Every run includes the kit's device models from ``libs.tech/combined``, the section of the corner's process, as every project characterisation does. The edges are straight ramps, delays run from 50% to 50% and slews from 20% to 80%, which is also what the kit Liberty states. The search steps in 1 ps at a load of 0.5 fF, the first load of the kit's index. The tables span GATE slews of 0.01, 0.5 and 1.5 ns (rows) by D slews of 0.01, 0.5 and 1.5 ns (columns). The characteriser also runs its delay and energy tables, on the load index that its probe finds for the cell at each corner, but those are not compared here. The probe puts the load at which Q's slowest transition reaches 1.5 ns at 141.6 fF at tt and 103.1 fF at ss, where the kit's tt Liberty gives a max_capacitance of 160.2 fF. wg_dlrx2_1, whose output stage is the same size, reaches 1.5 ns at 141.5 fF and 103.1 fF on the same models.
 
-The figures below are commit f74c041, ``taskset -c 6,7 make kit-latch`` with the default ``JOBS=2``, so both corners ran side by side, one ngspice process each.
+The figures below are commit a480207, ``taskset -c 2,3 make kit-latch`` with the default ``JOBS=2``, so both corners ran side by side, one ngspice process each. The constraint tables are the same as in the first run of the page at commit f74c041, which used the kit Liberty's loads instead of the probed ones, because every search runs at the first load of 0.5 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - transients (in searches)
      - characteriser (s)
    * - tt_025C_1v80
-     - 590 (308)
-     - 46.9
+     - 36.0
    * - ss_100C_1v60
-     - 620 (338)
-     - 51.9
+     - 36.8
 
-The whole target, extraction included, took 60.2 s.
+The whole target, extraction included, took 42.6 s.
 
 Running it yourself
 -------------------

@@ -850,8 +850,8 @@ class Characteriser:
                                                  data_slews)
                 runs += used
                 setup[(bit.data, edge)], spread[("setup", bit.data, edge)] = table / 1000, levels
-                self.say(f"setup of {bit.data} {edge} done, {runs} runs in all; with the other D at 0 and 1 "
-                         f"at the fastest D: {levels} ps")
+                self.say(f"setup of {bit.data} {edge} done, {runs} runs in all; at the first D slew, with the other D "
+                         f"at {self.other_levels()}: {levels} ps")
 
                 # Setup and hold sit either side of the capture boundary, so a
                 # hold search starts from minus the setup, moved by the window
@@ -861,8 +861,8 @@ class Characteriser:
                                                  settle, data_slews)
                 runs += used
                 hold[(bit.data, edge)], spread[("hold", bit.data, edge)] = table / 1000, levels
-                self.say(f"hold of {bit.data} {edge} done, {runs} runs in all; with the other D at 0 and 1 "
-                         f"at the fastest D: {levels} ps")
+                self.say(f"hold of {bit.data} {edge} done, {runs} runs in all; at the first D slew, with the other D "
+                         f"at {self.other_levels()}: {levels} ps")
 
         pulse = np.zeros(len(CLOCK_SLEWS))
         previous = None
