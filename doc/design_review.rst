@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2) and every finding of the review of the first cell (codes F1 to F5), with the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
+These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and the findings of the third review of the plan that have been taken up so far (codes M1 and M2), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open. The other findings of the third review (D1 to D5 and M3 to M6) get their rows with the work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,64 @@ This table follows every finding of the review of the architecture plan (codes R
      - serious
      - Setup, hold and clock-gating tables of receiver pins get the seven data slews of the delay tables, with a direct simulation between grid slews.
      - Every setup and hold table of wg_dlrx2_1's D0 and D1 takes the seven data slews of the delay tables by three GATE slews, in both committed Liberty files. ``tests/test_characterise_latch_sim.py`` searches the setup of D0 directly on the extracted netlist at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews and across the receiver's bend, and holds the table's interpolation to 5% or 10 ps. The table gave 259.5 ps against 264 ps simulated for a rising D, and 147.5 ps against 147 ps for a falling one (commit 98e5a44, ``pytest -s -m sim tests/test_characterise_latch_sim.py``). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners: the cell works at each value and is disturbed 30% short of it (sign-off run of the CI at commit 5d7c8d2). ``tests/test_review_cases.py`` keeps the ramp sweep.
+
+Review of the first cell
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - code
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The .mag view used the device types nmos and pmoshvt, from which Magic writes no areaid.standardc (81/4).
+     - minor
+     - The writer uses the kit's standard-cell types scnmos, scpmos and scpmoshvt.
+     - ``tests/test_magic_gds.py`` compares 81/4 between the GDS that Magic writes from the .mag and the gdstk GDS, for both cells. With the old types it fails with 5.0048 um\ :sup:`2` of areaid.standardc missing on wg_rxinv_1.
+   * - F2
+     - The comment on the benches' gmin gave 9.6 pA for wg_rxinv_1 at tt, where the cell draws about 25 pA.
+     - minor
+     - The comment gives the figures of a run of the static bench on the extracted netlist at tt. The default gmin adds 1.8 pA to 25.4 pA.
+     - The comment itself, with the numbers of that run. No test reads it.
+   * - F3
+     - The VDDLLIMIT bench's 2.3 fF load could be doubled with no test failing.
+     - minor
+     - The load is held to the kit's inv_1 input capacitance.
+     - ``tests/test_vddl_limit.py`` reads 2.302 fF from the kit's tt Liberty and holds the load within 5% of it. The doubled load fails it.
+   * - F4
+     - ``Case.describe()``, which names the worst state in the static bench's output, could return None or drop the other inputs with no test failing.
+     - minor
+     - Tests of its exact text.
+     - ``tests/test_static.py`` checks the text for a case with a full-swing input and one without, and the worst-case lines that the bench prints. Each mutant fails them.
+   * - F5
+     - The rxinv generator refused every pull-up length from 0.35 to 0.55 um, inside the range of the device-bin table.
+     - serious
+     - The input contact takes the position nearest the gate whose li1 landing still covers a track when no track fits under the gate.
+     - ``tests/test_template.py`` draws both receiver families at every length from 0.35 to 1.0 um in 5 nm steps and at seven lengths with the full geometry checks. The old rule fails the sweep. A one-off DRC run of 128 generated variants between kit tap cells, with a script that is not in the repository, found no error in KLayout or Magic. signoff's DRC judges the two cells of the library.
+
+Third review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - code
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Setup and hold were one capture boundary. At every grid point hold was minus setup, a window of 2 to 5 ps (tt, D0 rising, fastest D: setup 208, 51 and -162 ps and hold -207, -50 and 163 ps at the three GATE slews), where the kit's dlxtp_1, characterised with a 10% push-out, has 9 to 39 ps.
+     - serious
+     - The kit's criterion, which the Liberty now states as ``violation_delay_degrade_pct : 10`` on every setup, hold and minimum-pulse group. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D (GATE held high), and hold the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. The minimum GATE pulse is the narrowest one whose GATE-to-Q delay grows by at most 10% over that of a GATE that stays open.
+     - ``tests/test_characterise_latch.py`` reads both committed Liberty files and holds setup plus hold to at least 5 ps at every grid point of D0 and D1. The windows are 6 to 151 ps at tt and 15 to 174 ps at ss (commit a480207). The same file tries each criterion just inside and just past its 10% limit, and a window check with a point 0.1 ps short. ``tests/test_characterise_latch_sim.py`` searches setup and hold of D0 directly on the extracted netlist, with decks of its own, at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews. The tables gave 281.0 ps against 284 ps simulated for the setup of a rising D, 153.0 against 153 ps for a falling one, and -251.5 against -260 ps and -144.5 against -146 ps for the holds (``pytest -s -m sim tests/test_characterise_latch_sim.py`` on the views of commit a1e4baf, the same constraint tables as a480207). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners (sign-off run of the CI at commit a480207). The page The kit's latch under the project's search runs the same search on the kit's dlxtp_1. At tt its windows come within 4 ps of the kit Liberty's for a falling D and within 8 ps for a rising D up to a GATE slew of 0.5 ns, and are 34 to 43 ps wider for a rising D at 1.5 ns.
+   * - M2
+     - One load index for the whole library, 0.5 fF to 20 fF, held Q0 and Q1 of wg_dlrx2_1 to a max_capacitance of 20 fF, the end of that index, although their output stage is the kit dlxtp_1's, which states 160 fF.
+     - serious
+     - Each cell gets its own load index at each corner, 7 loads in equal ratios from 0.5 fF to 1.1 times the load at which its slowest output transition reaches 1.5 ns. A probe at the slowest input slew finds that load to 2% before the grid is run. max_capacitance is read off the tables and must lie inside the index, and the characteriser and the Liberty writer both stop with an error that names the cell when it does not.
+     - ``tests/test_load_index.py`` tests the probe's search (a transition just under and just past 1.5 ns, one that never grows or levels off, a failed run, a garbled answer, the run count) and the refusal of an output whose index ends before its max_capacitance. ``tests/test_characterise.py`` and ``tests/test_characterise_latch.py`` run the probe through stand-in sessions, with the slower output edge in both orders, and hold the writer to each table's own index. ``tests/test_characterise_sim.py`` sets the probe's 15.17 fF for wg_rxinv_1 at tt against a direct simulation at a 1 ps step, which gave 1.4999 ns there. In the committed Liberty (commit a480207) max_capacitance is 141.5 fF on Q0 and Q1 at tt and 103.1 fF at ss, 15.1 and 9.2 fF on wg_rxinv_1's Y and 6.0 and 3.1 fF on wg_rxnor2_1's Y. The kit's dlxtp_1, run through the same probe on the same models (``make kit-latch``), reaches 1.5 ns at 141.6 fF at tt, so the 160 fF of the kit's Liberty comes from its own models and tools, not from a weaker output stage here.

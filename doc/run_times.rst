@@ -149,3 +149,30 @@ A latch transient costs about 140 ms in the delay tables and 160 to 210 ms in th
      - about 830
 
 That is about 2,550 s of ngspice, or about 21 minutes on two workers, just over the plan's 20 minutes. The clock gates are not drawn, so their share is an estimate. The searches, which take more than half of a latch's time, must get cheaper before the next sequential cells are added.
+
+The kit's setup and hold criterion and a load index per cell
+------------------------------------------------------------
+
+This row is the code of commit a480207, ``taskset -c 0,1 make verilog`` with ``JOBS=2`` in the working copy, timed with ``/usr/bin/time`` while two other characterisations ran on other cores. ``make verilog`` redraws, extracts and characterises every cell before it writes the models. The whole target took 245.7 s and the characteriser 243.5 s by its own clock. Each process now first probes the load at which its slowest output transition reaches 1.5 ns, in 6 to 8 runs, and the latch's searches also run one early-edge reference for each D edge, D slew and level of the other D, and one open-GATE reference for each pulse-width search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients at tt, ss (in searches)
+     - tt_025C_1v80 (s)
+     - ss_100C_1v60 (s)
+   * - wg_rxinv_1
+     - --
+     - 4.2
+     - 3.2
+   * - wg_rxnor2_1
+     - --
+     - 7.5
+     - 7.9
+   * - wg_dlrx2_1
+     - 1,950 (1,074), 2,030 (1,162)
+     - 202.6
+     - 243.4
+
+The gate characteriser does not count its transients. The latch's searches took 113 s at tt and 162 s at ss. The gates now run in one ngspice session each, as the latch does. In the projection above, the latch now stands at about 446 s of ngspice for both corners instead of 552 s.
