@@ -72,9 +72,11 @@ Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a mini
 Timing views
 ------------
 
-The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` carry the kit's corner names, so you pair each with the kit's file of the same name in a block flow. Their units and thresholds are the kit's. A delay runs from 50% of the input's own swing to 50% of VDDH, so a receiver's delay starts at VDDL/2, and transitions run from 20% to 80%. Each receiver pin carries ``input_signal_level : "VDDL"`` and ``input_voltage : "wg_receiver"``, and the library gives VDDL in a ``voltage_map``. Delay and transition tables have 7 input slews by 7 loads. Energy tables leave out C VDDH\ :sup:`2` of the load, which VDDH supplies on each rising output, and nothing on a falling one. Each cell has its own ``cell_footprint``, so a flow never swaps one for a kit cell of the same function.
+The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` carry the kit's corner names, so you pair each with the kit's file of the same name in a block flow. Their units and thresholds are the kit's. A delay runs from 50% of the input's own swing to 50% of VDDH, so a receiver's delay starts at VDDL/2, and transitions run from 20% to 80%. Each receiver pin carries ``input_signal_level : "VDDL"`` and ``input_voltage : "wg_receiver"``, and the library gives VDDL in a ``voltage_map``. Delay and transition tables have 7 input slews by 7 loads, and each cell's tables have a load index of their own at each corner, from 0.5 fF to 10% past the load at which the cell's slowest output transition reaches 1.5 ns. The files name the device models they were made with, the kit's ``libs.tech/combined`` set, and hold for that set only. Energy tables leave out C VDDH\ :sup:`2` of the load, which VDDH supplies on each rising output, and nothing on a falling one. Each cell has its own ``cell_footprint``, so a flow never swaps one for a kit cell of the same function.
 
-The receivers' long pull-ups make the rising output slow. Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner, which is 15.0 fF for wg_rxinv_1 and 6.0 fF for wg_rxnor2_1 at tt. Let a receiver drive one or two nearby gates.
+The receivers' long pull-ups make the rising output slow. Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner, which is 15.1 fF for wg_rxinv_1 and 6.0 fF for wg_rxnor2_1 at tt. Let a receiver drive one or two nearby gates. wg_dlrx2_1's outputs have the kit's _1 output stage and reach 141.5 fF at tt.
+
+Setup, hold and minimum pulse width follow the kit's criterion, which each constraint group states as ``violation_delay_degrade_pct : 10``. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D, and hold is the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. A D edge between the two is taken late or disturbs the stored level, so a timer that meets both leaves the latch's output within the Liberty's delays.
 
 The Verilog models in ``verilog/`` are written from the tt Liberty. Each has the cell's function and a specify block whose delays are the middle entries of its tables (``iverilog -gspecify`` takes them).
 
