@@ -76,7 +76,7 @@ The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` 
 
 The receivers' long pull-ups make the rising output slow. Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner, which is 15.1 fF for wg_rxinv_1 and 6.0 fF for wg_rxnor2_1 at tt. Let a receiver drive one or two nearby gates. wg_dlrx2_1's outputs have the kit's _1 output stage and reach 141.5 fF at tt.
 
-Setup, hold and minimum pulse width follow the kit's criterion, which each constraint group states as ``violation_delay_degrade_pct : 10``. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D, and hold is the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. A D edge between the two is taken late or disturbs the stored level, so a timer that meets both leaves the latch's output within the Liberty's delays.
+Setup, hold and minimum pulse width follow the kit's criterion, which each constraint group states as ``violation_delay_degrade_pct : 10``. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D, and hold is the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. A D edge between the two is taken late or disturbs the stored level. A D edge that meets setup reaches Q at most 10% later than the D-to-Q table gives.
 
 The Verilog models in ``verilog/`` are written from the tt Liberty. Each has the cell's function and a specify block whose delays are the middle entries of its tables (``iverilog -gspecify`` takes them).
 
