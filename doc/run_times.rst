@@ -51,6 +51,11 @@ The CI budget rests on these measured times. Each was taken on an 8-core machine
      - --
      - 973
      - 60 min
+   * - whole CI with the kit's constraint criterion and a load index per cell, empty HOME
+     - ``bash .ci/run``
+     - --
+     - 805
+     - 60 min
    * - block, flow alone
      - ``make route`` (after ``make block``)
      - --
@@ -176,3 +181,5 @@ This row is the code of commit a480207, ``taskset -c 0,1 make verilog`` with ``J
      - 243.4
 
 The gate characteriser does not count its transients. The latch's searches took 113 s at tt and 162 s at ss. The gates now run in one ngspice session each, as the latch does. In the projection above, the latch now stands at about 446 s of ngspice for both corners instead of 552 s.
+
+The CI row with the kit's criterion is commit a480207 in a fresh clone with a read-only copy of shared/ beside it, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time`` while other simulations ran on other cores. It took 805 s and ended in ``SIGNOFF OPEN``, with only the specification rows of the undrawn cells and the four failing fs rows open. In it the unit tests took 20.6 s, the simulation tests 244 s and the characterisation 272.0 s. In the sign-off run the arcs check took 120 s, the spec check, now with benches at three corners, 134 s and the faults check 67 s.
