@@ -682,9 +682,9 @@ class Characteriser:
                                           f"{edge_word(output_rises)}=last")
 
     def ask(self, trial: Trial, measured: Measured, want: list[str], optional: list[str]) -> dict:
-        found = self.figures.run(self.cell, self.corner, [(trial, measured.lines)], want,
-                                 [pattern for name in optional for pattern in failed_measure(name)])
-        return found
+        """Run one trial; the measures in `optional` may find no crossing."""
+        return self.figures.run(self.cell, self.corner, [(trial, measured.lines)], want,
+                                [pattern for name in optional for pattern in failed_measure(name)])
 
     def reference(self, bit: Bit, rises: bool, data_slew: float, settle: float, others: int) -> float:
         """D-to-Q delay, in s, of an early D: GATE stays high."""
