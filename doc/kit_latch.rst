@@ -421,5 +421,5 @@ What differs between the two
 
 - The kit Liberty's constraint groups carry ``sim_opt : "runlvl=5 accurate=1"``, which are HSPICE options, not ngspice's. The file does not say which simulator, device models or netlist made it, so whether those match the ones used here cannot be shown.
 - The project's netlist is Magic's extraction of the kit's layout with wiring capacitance, as ``signoff extract`` writes it.
-- At ss, ngspice's model check reports ``Eta0 = -0.0286127 is negative`` for the four nfet_01v8 of W 0.42 um and L 0.15 um in this cell (x4, x9, x13 and x17). This was seen in an operating point of the extracted netlist at ss, run by hand with the model check on. The characteriser runs with the model check off, as every project characterisation does, so these figures come from that bin without a complaint. The page Receiver device bins lists the same bin.
+- At ss, ngspice's model check reports ``Eta0 = -0.0286127 is negative`` for the four nfet_01v8 of W 0.42 um and L 0.15 um in this cell (x4, x9, x13 and x17). This was seen in a one-off operating point of the extracted netlist at ss with the model check on, which ``make kit-latch`` does not run. The characteriser runs with the model check off, as every project characterisation does, so these figures come from that bin without a complaint. The page Receiver device bins lists the same bin.
 - The kit's ss delay tables reach 5 ns of input slew and 0.341807 pF of load, while its D and GATE pins give a ``max_transition`` of 1.5 ns.
