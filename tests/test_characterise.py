@@ -537,56 +537,6 @@ def test_liberty_tables_keep_slew_rows():
     assert values.splitlines()[1].strip().startswith('"0.0700000000, 0.0800000000')
 
 
-# max_capacitance
-
-def transition_tables(rise_row, fall_row):
-    tables = ArcTables(Arc("A", "Y", (), True))
-    tables.transition["rise"] = np.tile(rise_row, (7, 1)).astype(float)
-    tables.transition["fall"] = np.tile(fall_row, (7, 1)).astype(float)
-    return tables
-
-
-LOADS = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0)
-SLOW = (0.5, 1.0, 1.4, 1.6, 2.0, 2.5, 3.0)
-FAST = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
-
-
-@pytest.mark.parametrize("rise,fall", [(SLOW, FAST), (FAST, SLOW)])
-def test_max_capacitance_follows_the_slower_edge_in_either_order(rise, fall):
-    value = liberty.max_capacitance([transition_tables(rise, fall)], LOADS, "wg_test Y", limit=1.5)
-    assert value == pytest.approx(3.5)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_max_capacitance_follows_the_slower_arc_in_either_order(order):
-    value = liberty.max_capacitance([transition_tables(FAST, FAST), transition_tables(SLOW, FAST)][::order],
-                                    LOADS, "wg_test Y", limit=1.5)
-    assert value == pytest.approx(3.5)
-
-
-def test_max_capacitance_takes_the_slowest_input_slew():
-    tables = transition_tables(FAST, FAST)
-    tables.transition["rise"][6] = SLOW
-    assert liberty.max_capacitance([tables], LOADS, "wg_test Y", limit=1.5) == pytest.approx(3.5)
-
-
-def test_max_capacitance_just_inside_and_past_the_limit():
-    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=1.4) == 3.0
-    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=1.399) < 3.0
-
-
-def test_max_capacitance_refuses_an_index_that_ends_before_it():
-    with pytest.raises(ValueError, match="wg_test Y: the slowest transition is 0.800 ns at the index end 7 pF, "
-                                         "so it never reaches the 1.5 ns limit inside its index"):
-        liberty.max_capacitance([transition_tables(FAST, FAST)], LOADS, "wg_test Y", limit=1.5)
-
-
-def test_max_capacitance_refuses_a_cell_too_slow_at_the_lightest_load():
-    with pytest.raises(ValueError, match="wg_test Y: the output transition is 0.500 ns at the lightest load"):
-        liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=0.4)
-    assert liberty.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=0.5) == 1.0
-
-
 # worst side state of capacitance and quiet energy
 
 def three_input_cell(logic):

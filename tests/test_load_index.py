@@ -174,6 +174,42 @@ SLOW = (0.5, 1.0, 1.4, 1.6, 2.0, 2.5, 3.0)
 FAST = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 
 
+@pytest.mark.parametrize("rise,fall", [(SLOW, FAST), (FAST, SLOW)])
+def test_max_capacitance_follows_the_slower_edge_in_either_order(rise, fall):
+    value = load_index.max_capacitance([transition_tables(rise, fall)], LOADS, "wg_test Y", limit=1.5)
+    assert value == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_follows_the_slower_arc_in_either_order(order):
+    value = load_index.max_capacitance([transition_tables(FAST, FAST), transition_tables(SLOW, FAST)][::order],
+                                       LOADS, "wg_test Y", limit=1.5)
+    assert value == pytest.approx(3.5)
+
+
+def test_max_capacitance_takes_the_slowest_input_slew():
+    tables = transition_tables(FAST, FAST)
+    tables.transition["rise"][6] = SLOW
+    assert load_index.max_capacitance([tables], LOADS, "wg_test Y", limit=1.5) == pytest.approx(3.5)
+
+
+def test_max_capacitance_just_inside_and_past_the_limit():
+    assert load_index.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=1.4) == 3.0
+    assert load_index.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=1.399) < 3.0
+
+
+def test_max_capacitance_refuses_an_index_that_ends_before_it():
+    with pytest.raises(ValueError, match="wg_test Y: the slowest transition is 0.800 ns at the index end 7 pF, "
+                                         "so it never reaches the 1.5 ns limit inside its index"):
+        load_index.max_capacitance([transition_tables(FAST, FAST)], LOADS, "wg_test Y", limit=1.5)
+
+
+def test_max_capacitance_refuses_a_cell_too_slow_at_the_lightest_load():
+    with pytest.raises(ValueError, match="wg_test Y: the output transition is 0.500 ns at the lightest load"):
+        load_index.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=0.4)
+    assert load_index.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=0.5) == 1.0
+
+
 def test_max_capacitance_at_the_index_end_is_taken():
     assert load_index.max_capacitance([transition_tables(SLOW, FAST)], LOADS, "wg_test Y", limit=3.0) == 7.0
 

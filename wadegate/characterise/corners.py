@@ -27,14 +27,18 @@ class Corner:
     temp: float
 
 
-def read_corners(path: Path = LIMITS) -> list[Corner]:
-    """The corners of the locked limits file, in its order."""
+def read_toml(path: Path, what: str) -> dict:
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise CornerError(f"corner file {path} is missing") from None
+        raise CornerError(f"{what} {path} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
+
+
+def read_corners(path: Path = LIMITS) -> list[Corner]:
+    """The corners of the locked limits file, in its order."""
+    data = read_toml(path, "corner file")
 
     corners = []
     for entry in data.get("corner", []):
@@ -54,12 +58,7 @@ def liberty_corners(config: Path = CONFIG, limits: Path = LIMITS) -> list[Corner
 
     The fs corner is a bench corner with no Liberty, so it is left out here.
     """
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except FileNotFoundError:
-        raise CornerError(f"configuration {config} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{config}: {error}") from None
+    data = read_toml(config, "configuration")
     named = [entry.get("name") for entry in data.get("corner", []) if entry.get("lib")]
     known = {corner.name: corner for corner in read_corners(limits)}
     unknown = [name for name in named if name not in known]

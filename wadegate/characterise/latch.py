@@ -686,27 +686,33 @@ class Characteriser:
         return self.figures.run(self.cell, self.corner, [(trial, measured.lines)], want,
                                 [pattern for name in optional for pattern in failed_measure(name)])
 
+    def settled_delay(self, key: tuple, trial: Trial, measured: Measured, final: str, delay: str, rises: bool,
+                      failure: str) -> float:
+        """Run a reference trial, whose output must reach the new level, and keep its delay under `key`."""
+        found = self.ask(trial, measured, [final, delay], [])
+        if abs(found[final] - self.rail(int(rises))) > RAIL_SHARE * self.corner.vdd:
+            raise CharacteriseError(f"{self.cell.name}: {failure} (ended at {found[final]:.3f} V)")
+        self.references[key] = found[delay]
+        return found[delay]
+
     def reference(self, bit: Bit, rises: bool, data_slew: float, settle: float, others: int) -> float:
         """D-to-Q delay, in s, of an early D: GATE stays high."""
         key = (bit, rises, data_slew, others)
-        if key not in self.references:
-            cell = self.cell
-            self.races += 1
-            label = f"c{self.races}"
-            start = {cell.enable: 1, **{other.data: others for other in cell.bits}, bit.data: int(not rises)}
-            data_ramp = data_slew * 1e-9 / SLEW_SPAN
-            data_time = START + data_ramp / 2
-            trial = Trial(label, tuple(start.items()), (Edge(bit.data, data_time, data_slew),),
-                          cell.loads[0], data_time + data_ramp / 2 + settle)
-            measured = Measured()
-            final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
-            delay = self.crossing(measured, label, bit.data, rises, bit.output, rises)
-            found = self.ask(trial, measured, [final, delay], [])
-            if abs(found[final] - self.rail(int(rises))) > RAIL_SHARE * self.corner.vdd:
-                raise CharacteriseError(f"{cell.name}: {bit.output} did not follow an early {bit.data} "
-                                        f"{edge_word(rises)} (ended at {found[final]:.3f} V)")
-            self.references[key] = found[delay]
-        return self.references[key]
+        if key in self.references:
+            return self.references[key]
+        cell = self.cell
+        self.races += 1
+        label = f"c{self.races}"
+        start = {cell.enable: 1, **{other.data: others for other in cell.bits}, bit.data: int(not rises)}
+        data_ramp = data_slew * 1e-9 / SLEW_SPAN
+        data_time = START + data_ramp / 2
+        trial = Trial(label, tuple(start.items()), (Edge(bit.data, data_time, data_slew),),
+                      cell.loads[0], data_time + data_ramp / 2 + settle)
+        measured = Measured()
+        final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
+        delay = self.crossing(measured, label, bit.data, rises, bit.output, rises)
+        return self.settled_delay(key, trial, measured, final, delay, rises,
+                                  f"{bit.output} did not follow an early {bit.data} {edge_word(rises)}")
 
     def race(self, bit: Bit, rises: bool, kind: str, gate_slew: float, data_slew: float,
              gap: float, settle: float, others: int = 0) -> bool:
@@ -778,14 +784,11 @@ class Characteriser:
     def pulse_reference(self, bit: Bit, rises: bool, slew: float, settle: float) -> float:
         """GATE-to-Q delay, in s, of an opening GATE that stays open."""
         key = ("pulse", bit, rises, slew)
-        if key not in self.references:
-            trial, measured, final, delay = self.pulse_trial(bit, rises, slew, None, settle)
-            found = self.ask(trial, measured, [final, delay], [])
-            if abs(found[final] - self.rail(int(rises))) > RAIL_SHARE * self.corner.vdd:
-                raise CharacteriseError(f"{self.cell.name}: {bit.output} did not take {bit.data} through an "
-                                        f"open GATE (ended at {found[final]:.3f} V)")
-            self.references[key] = found[delay]
-        return self.references[key]
+        if key in self.references:
+            return self.references[key]
+        trial, measured, final, delay = self.pulse_trial(bit, rises, slew, None, settle)
+        return self.settled_delay(key, trial, measured, final, delay, rises,
+                                  f"{bit.output} did not take {bit.data} through an open GATE")
 
     def pulse_passes(self, bit: Bit, rises: bool, slew: float, width: float, settle: float) -> bool:
         """Whether a GATE pulse `width` ps wide stores a D set long before, with a GATE-to-Q delay at
