@@ -11,7 +11,6 @@ from wadegate.characterise.kit_latch import KitLatchError
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "liberty" / "kit_latch.lib"
 LIMITS = ROOT / "signoff" / "wg.limits.toml"
-KIT_LOADS = (0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227)
 
 
 def kit_folder(tmp_path, liberty_text=None):
@@ -35,16 +34,16 @@ def edited(tmp_path, old, new):
 # description
 
 def test_kit_latch_is_one_full_swing_bit_without_a_receiver():
-    cell = kit_latch.describe(KIT_LOADS)
+    cell = kit_latch.describe()
     assert cell.name == "sky130_fd_sc_hd__dlxtp_1"
     assert cell.inputs == ("D", "GATE") and cell.outputs == ("Q",)
     assert cell.receivers == ()
     assert cell.swing("D", 1.8, 1.2) == 1.8 and cell.swing("GATE", 1.6, 1.0) == 1.6
-    assert cell.loads == KIT_LOADS
+    assert cell.loads == ()
 
 
 def test_state_of_a_latch_without_receivers_keeps_its_data_level():
-    cell = kit_latch.describe(KIT_LOADS)
+    cell = kit_latch.describe()
     state = latch.state_of(cell, {"GATE": 0, "D": 1, "Q": 0})
     print(state)
     assert state == (("GATE", 0), ("D", 1), ("Q", 0))
@@ -62,7 +61,6 @@ def test_kit_tables_are_three_by_three_for_both_edges():
                                               ("hold", "rise"), ("hold", "fall")])
     assert all(table.shape == (3, 3) for table in kit.constraints.values())
     assert kit.gate_slews == kit.data_slews == cells.CLOCK_SLEWS
-    assert kit.loads == KIT_LOADS
 
 
 def test_kit_tables_keep_kind_edge_and_axes_apart():
@@ -87,15 +85,10 @@ FIRST_ROWS = ('"-0.1310000000, 0.0240000000, 0.1850000000", \\\n'
     ('"setup_falling"', '"hold_falling"', "0 timing groups with timing_type setup_falling"),
     ('rise_constraint ("vio_3_3_1")', 'rise_power ("vio_3_3_1")', "0 rise_constraint tables"),
     ('related_pin : "GATE"', 'related_pin : "CLK"', "related to CLK, not GATE"),
-    ('related_pin : "D"', 'related_pin : "E"', "0 timing groups with related_pin D"),
     ('0.2020000000', '0.20x', "not a number"),
     ('index_2("0.0100000000, 0.5000000000, 1.5000000000");\n                    values("0.0410000000',
      'index_2("0.0100000000, 0.6000000000, 1.5000000000");\n                    values("0.0410000000',
      "2 different grids"),
-    ('index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, '
-     '0.1602270000")',
-     'index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, '
-     '0.0012000000")', "not 4 or more rising positive values"),
 ])
 def test_kit_liberty_without_a_part_fails(tmp_path, old, new, message):
     with pytest.raises(liberty_read.LibertyError, match=message):
@@ -179,7 +172,7 @@ def test_comparison_is_ours_less_the_kits_in_either_order():
 
 def test_comparison_on_another_grid_leaves_the_other_points_open():
     kit = kit_latch.read_kit(CASE)
-    other = kit_latch.KitTables((0.01, 2.5, 5.0), (0.01, 2.5, 5.0), kit.loads, kit.constraints)
+    other = kit_latch.KitTables((0.01, 2.5, 5.0), (0.01, 2.5, 5.0), kit.constraints)
     found = kit_latch.compare("ss_100C_1v60", cells.CLOCK_SLEWS, cells.CLOCK_SLEWS, *tables(100.0), other)
     difference = found.difference[("setup", "rise")]
     assert difference[0, 0] == pytest.approx(100.0 - 190.0)
@@ -211,7 +204,7 @@ def test_largest_difference_in_either_order(rise, fall, expected):
 
 def test_largest_difference_without_a_common_point_is_none():
     kit = kit_latch.read_kit(CASE)
-    other = kit_latch.KitTables((0.02, 2.5, 5.0), (0.02, 2.5, 5.0), kit.loads, kit.constraints)
+    other = kit_latch.KitTables((0.02, 2.5, 5.0), (0.02, 2.5, 5.0), kit.constraints)
     found = kit_latch.compare("ss_100C_1v60", cells.CLOCK_SLEWS, cells.CLOCK_SLEWS, *tables(), other)
     assert kit_latch.largest_difference(found, "window") is None
     assert "largest window difference: no common grid point" in kit_latch.report(found)
@@ -284,14 +277,13 @@ def test_main_fails_on_a_kit_liberty_without_the_cell(tmp_path, monkeypatch, cap
 # the kit's own Liberty files
 
 @pytest.mark.sim
-@pytest.mark.parametrize("corner, slews, heaviest", [
-    ("tt_025C_1v80", (0.01, 0.5, 1.5), 0.160227),
-    ("ss_100C_1v60", (0.01, 2.5, 5.0), 0.341807),
+@pytest.mark.parametrize("corner, slews", [
+    ("tt_025C_1v80", (0.01, 0.5, 1.5)),
+    ("ss_100C_1v60", (0.01, 2.5, 5.0)),
 ])
-def test_kit_liberty_tables_of_dlxtp_1(corner, slews, heaviest):
+def test_kit_liberty_tables_of_dlxtp_1(corner, slews):
     path = kit_latch.liberty_path(corner)
     print(f"reading {path}")
     kit = kit_latch.read_kit(path)
     assert kit.gate_slews == kit.data_slews == slews
-    assert kit.loads[0] == 0.0005 and kit.loads[-1] == heaviest
     assert all(table.shape == (3, 3) for table in kit.constraints.values())

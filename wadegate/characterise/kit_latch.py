@@ -37,9 +37,9 @@ class KitLatchError(ValueError):
     """The kit, its Liberty or the extracted kit cell cannot be used."""
 
 
-def describe(loads: Sequence[float]) -> cells.LatchCell:
-    """dlxtp_1 as the characteriser sees it: one full-swing bit with no receiver."""
-    return cells.LatchCell(CELL, (cells.Bit("D", "Q", "IQ"),), "GATE", tuple(loads), receiving=False)
+def describe() -> cells.LatchCell:
+    """dlxtp_1 as the characteriser sees it: one full-swing bit with no receiver, its load index probed."""
+    return cells.LatchCell(CELL, (cells.Bit("D", "Q", "IQ"),), "GATE", receiving=False)
 
 
 def liberty_path(corner: str, pdk_root: str | None = None) -> Path:
@@ -60,7 +60,6 @@ def liberty_path(corner: str, pdk_root: str | None = None) -> Path:
 class KitTables:
     gate_slews: tuple[float, ...]    # ns, rows
     data_slews: tuple[float, ...]    # ns, columns
-    loads: tuple[float, ...]         # pF, the delay tables' second index
     constraints: dict                # (kind, edge) -> ps, GATE slews by D slews
 
 
@@ -81,7 +80,7 @@ def one_table(timing: liberty_read.Group, name: str, library: liberty_read.Group
 
 
 def read_kit(path: Path, cell_name: str = CELL) -> KitTables:
-    """The setup_falling and hold_falling tables of D against GATE, in ps, and the delay tables' loads."""
+    """The setup_falling and hold_falling tables of D against GATE, in ps."""
     library = liberty_read.read(path)
     cell = library.child("cell", cell_name)
 
@@ -101,14 +100,7 @@ def read_kit(path: Path, cell_name: str = CELL) -> KitTables:
     if len(grids) != 1:
         raise cell.error(f"{cell_name} constraint tables use {len(grids)} different grids")
     gate_slews, data_slews = grids.pop()
-
-    # loads of the D-to-Q delays
-    timing = timing_of(cell, "Q", "related_pin", "D")
-    loads = tuple(one_table(timing, "cell_rise", library).index_2)
-    if len(loads) <= latch.MIDDLE or any(load <= 0 for load in loads) or list(loads) != sorted(set(loads)):
-        raise timing.error(f"{cell_name} D-to-Q loads {list(loads)} are not {latch.MIDDLE + 1} or more "
-                           f"rising positive values")
-    return KitTables(gate_slews, data_slews, loads, constraints)
+    return KitTables(gate_slews, data_slews, constraints)
 
 
 # comparison
@@ -235,7 +227,7 @@ def run_corner(name: str, netlist: Path, run: Path, pdk_root: str | None = None,
     if not netlist.is_file():
         raise KitLatchError(f"extracted netlist {netlist} is missing; run `make kit-latch`, which extracts "
                             f"{CELL} first")
-    cell = describe(kit.loads)
+    cell = describe()
     header = corners.header(corner, pdk_root)
     folder = Path(run) / name
     print(f"characterise {CELL} at {name} in {folder}", flush=True)
