@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from wadegate.characterise import devbin
-from wadegate.characterise.ngspice import model_lib_line, run_deck
+from wadegate.ngspice import model_lib_line, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"

@@ -12,7 +12,7 @@ from wadegate.benches.cells import Cell, combinational, lookup
 from wadegate.characterise import arcs, cells, corners, liberty, load_index
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, Results, Run
 from wadegate.characterise.cells import Arc, LibertyCell
-from wadegate.characterise.ngspice import NgspiceError, PdkError
+from wadegate.ngspice import NgspiceError, PdkError
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)

@@ -12,7 +12,7 @@ from wadegate.characterise import cells, corners, latch, liberty, liberty_read, 
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, check_index
 from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
-from wadegate.characterise.ngspice import NgspiceRunError, Session
+from wadegate.ngspice import NgspiceRunError, Session
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
@@ -239,7 +239,7 @@ def test_hold_needs_the_output_back_at_its_old_level():
 
 
 def test_failed_measure_lines_of_that_measure_alone_are_expected():
-    from wadegate.characterise.ngspice import parse_output
+    from wadegate.ngspice import parse_output
     text = (ROOT / "tests" / "cases" / "ngspice" / "meas_last_failed.txt").read_text()
     with pytest.raises(NgspiceRunError, match="measure  de"):
         parse_output(text, "race.sp", ["dd"])

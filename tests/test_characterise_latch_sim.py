@@ -11,7 +11,7 @@ import pytest
 from wadegate.benches import subckt_ports
 from wadegate.characterise import corners, liberty_read
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS
-from wadegate.characterise.ngspice import run_deck
+from wadegate.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "wg_dlrx2_1.spice"

@@ -10,7 +10,7 @@ import pytest
 
 from wadegate.characterise import arcs, cells, corners, liberty, load_index
 from wadegate.characterise.cells import SLEWS
-from wadegate.characterise.ngspice import Session, run_deck
+from wadegate.ngspice import Session, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"

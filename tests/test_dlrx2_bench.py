@@ -10,7 +10,7 @@ from wadegate.benches import Corner, subckt_ports
 from wadegate.benches import static, vddl_limit
 from wadegate.benches.cells import latches, lookup
 from wadegate.characterise import corners
-from wadegate.characterise.ngspice import run_deck
+from wadegate.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "cells" / "dlrx2" / "wg_dlrx2_1.spice"

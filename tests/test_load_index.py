@@ -9,7 +9,7 @@ from wadegate.characterise import load_index
 from wadegate.characterise.arcs import ArcTables
 from wadegate.characterise.cells import Arc
 from wadegate.characterise.load_index import LoadError, find_load, index_past, loads_to
-from wadegate.characterise.ngspice import NgspiceRunError
+from wadegate.ngspice import NgspiceRunError
 
 
 def straight(crossing, light=0.3):

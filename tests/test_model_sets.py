@@ -7,7 +7,7 @@ import pytest
 
 from wadegate.benches import subckt_ports
 from wadegate.characterise import corners
-from wadegate.characterise.ngspice import run_deck
+from wadegate.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-from wadegate.characterise.ngspice import (  # noqa: E402
+from wadegate.ngspice import (  # noqa: E402
     SPICEINIT, FigureError, NgspiceNotFound, NgspiceRunError, PdkError,
     model_lib_line, parse_output, run_deck)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wadegate.characterise.ngspice import model_lib_line, run_deck
+from wadegate.ngspice import model_lib_line, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "review"

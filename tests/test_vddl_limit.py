@@ -9,7 +9,7 @@ from wadegate.benches.cells import lookup
 from wadegate.benches.vddl_limit import (LOAD, FailsAtStated, find_limit, judge, measure,
                                          within_rail)
 from wadegate.characterise import liberty_read
-from wadegate.characterise.ngspice import FigureError, NgspiceRunError, parse_output
+from wadegate.ngspice import FigureError, NgspiceRunError, parse_output
 
 INVERTER = lookup("wg_rxinv_1")
 RXNOR = lookup("wg_rxnor2_1")

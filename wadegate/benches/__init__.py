@@ -9,7 +9,7 @@ from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
 from wadegate.benches.cells import Cell, UnknownCell, lookup
-from wadegate.characterise.ngspice import NgspiceError
+from wadegate.ngspice import NgspiceError
 
 # ngspice's default gmin of 1 pS across the junctions adds 1.8 pA to the 25.4 pA
 # that wg_rxinv_1 draws at tt (static bench on the extracted netlist, default gmin

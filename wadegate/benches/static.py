@@ -10,7 +10,7 @@ from typing import Optional, Sequence
 from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance,
                               main, progress, pwl, subckt_ports, within_rail)
 from wadegate.benches.cells import Cell
-from wadegate.characterise.ngspice import run_deck
+from wadegate.ngspice import run_deck
 
 # Receiver level as a fraction of VDDL, with the figure it feeds
 LEVELS = {"": 1.0, "_low": 0.95}

@@ -10,7 +10,7 @@ from typing import Callable, Mapping, Optional, Sequence
 from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance, main,
                               progress, pwl, subckt_ports, within_rail)
 from wadegate.benches.cells import Cell
-from wadegate.characterise.ngspice import run_deck
+from wadegate.ngspice import run_deck
 
 FLOOR_MV = 300
 GRID_MV = 10

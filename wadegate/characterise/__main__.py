@@ -11,7 +11,7 @@ from typing import Sequence
 
 from wadegate.characterise import arcs, cells, corners, latch, liberty
 from wadegate.benches import BenchError
-from wadegate.characterise.ngspice import NgspiceError
+from wadegate.ngspice import NgspiceError
 from wadegate.output import write_text
 
 

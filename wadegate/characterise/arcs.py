@@ -12,7 +12,7 @@ from wadegate.benches import SUPPLY_PORTS, instance, subckt_ports
 from wadegate.characterise import load_index
 from wadegate.characterise.cells import Arc, LibertyCell, Quiet, SLEWS
 from wadegate.characterise.corners import Corner
-from wadegate.characterise.ngspice import Session
+from wadegate.ngspice import Session
 
 START = 0.1e-9
 STEP_CAP = 10e-12

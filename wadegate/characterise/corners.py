@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .ngspice import COMBINED_LIB, PdkError
+from wadegate.ngspice import COMBINED_LIB, PdkError
 
 LIMITS = Path("signoff/wg.limits.toml")
 CONFIG = Path("signoff/wg.toml")

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-from .ngspice import (FigureError, NgspiceError, NgspiceRunError, find_ngspice,
+from wadegate.ngspice import (FigureError, NgspiceError, NgspiceRunError, find_ngspice,
                       model_lib_line, run_deck)
 
 HVT = "sky130_fd_pr__pfet_01v8_hvt"

@@ -16,7 +16,7 @@ import numpy as np
 from wadegate.benches import BenchError
 from wadegate.characterise import cells, corners, latch, liberty_read
 from wadegate.characterise.arcs import CharacteriseError
-from wadegate.characterise.ngspice import NgspiceError
+from wadegate.ngspice import NgspiceError
 from wadegate.output import write_text
 
 CELL = "sky130_fd_sc_hd__dlxtp_1"

@@ -17,7 +17,7 @@ from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, MIDDLE, SETTLED, SLEW_S
                                         ArcTables, CharacteriseError, check_index)
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, Bit, LatchCell
 from wadegate.characterise.corners import Corner
-from wadegate.characterise.ngspice import Session
+from wadegate.ngspice import Session
 
 # edges that only set up a state
 QUICK = 0.05           # ns, 20% to 80%

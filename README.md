@@ -46,9 +46,9 @@ Run the tests and the whole sign-off:
 
 | path | contents |
 |---|---|
-| `wadegate/` | geometry core, row template, writers and cell generators |
+| `wadegate/` | geometry core, row template, writers, cell generators and the ngspice runner |
 | `wadegate/benches/` | the specification benches that signoff runs |
-| `wadegate/characterise/` | the ngspice runner, the characteriser and the device-bin sweep |
+| `wadegate/characterise/` | the characteriser and the device-bin sweep |
 | `wadegate/block/` | the VDDL-net check of the routed block |
 | `block/` | the latch array's RTL, constraints, flow configuration and VDDL port list |
 | `cells/FAMILY/` | hand-written netlists and Verilog models |
