@@ -537,6 +537,33 @@ def test_liberty_tables_keep_slew_rows():
     assert values.splitlines()[1].strip().startswith('"0.0700000000, 0.0800000000')
 
 
+NESTED = r"""cell ("wg_test") {
+    area : 2.5000000000;
+    pin ("Y") {
+        cell_rise ("wg_delay") {
+            index_1("0.0100000000, 0.5000000000");
+            index_2("0.0010000000, 0.0020000000");
+            values("1.0000000000, 2.0000000000", \
+                "3.0000000000, 4.0000000000");
+        }
+    }
+    dont_use : true;
+}"""
+
+
+def test_writer_indents_each_nested_group_one_step():
+    out = liberty.Writer()
+    out.open('cell ("wg_test")')
+    out.attribute("area", 2.5)
+    out.open('pin ("Y")')
+    out.table("cell_rise", "wg_delay", [[1.0, 2.0], [3.0, 4.0]], (0.01, 0.5), (0.001, 0.002))
+    out.close()
+    out.attribute("dont_use", "true")
+    out.close()
+    print("\n".join(out.lines))
+    assert "\n".join(out.lines) == NESTED and out.depth == 0
+
+
 # worst side state of capacitance and quiet energy
 
 def three_input_cell(logic):

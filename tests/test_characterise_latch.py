@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wadegate.benches import subckt_ports
 from wadegate.characterise import cells, corners, latch, liberty, liberty_read, load_index
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, check_index
 from wadegate.characterise.cells import SLEWS
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TT = corners.Corner("tt_025C_1v80", "tt", 1.8, 1.2, 25.0)
 LATCH = cells.describe("wg_dlrx2_1")
 PROBED = replace(LATCH, loads=load_index.loads_to(0.176))
+NETLIST = ROOT / "tests" / "cases" / "latch" / "wg_dlrx2_1.spice"
+PORTS = ["D0", "D1", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q0", "Q1"]
 
 
 # description
@@ -38,6 +41,92 @@ def test_leakage_states_cover_open_and_closed_latches():
     assert "GATE&D0&!D1&Q0&!Q1" in whens
     assert "!GATE&D0&!D1&Q0&Q1" in whens
     assert all(dict(state)["Q0"] == dict(state)["D0"] for state in states if dict(state)["GATE"])
+
+
+# side states
+
+PINS = ("GATE", "D0", "D1", "Q0", "Q1")
+
+# label, pin, output, edge, state before, state after (GATE D0 D1 Q0 Q1), no other output moving
+ARC_CASES = """
+ad0r0 D0 Q0 rise 10000 11010 1
+ad0r1 D0 Q0 rise 10101 11111 1
+ad0f0 D0 Q0 fall 11010 10000 1
+ad0f1 D0 Q0 fall 11111 10101 1
+ad1r0 D1 Q1 rise 10000 10101 1
+ad1r1 D1 Q1 rise 11010 11111 1
+ad1f0 D1 Q1 fall 10101 10000 1
+ad1f1 D1 Q1 fall 11111 11010 1
+gq00100 GATE Q0 fall 00010 10000 1
+gq00101 GATE Q0 fall 00011 10000 0
+gq00110 GATE Q0 fall 00110 10101 0
+gq00111 GATE Q0 fall 00111 10101 1
+gq01000 GATE Q0 rise 01000 11010 1
+gq01001 GATE Q0 rise 01001 11010 0
+gq01010 GATE Q0 rise 01100 11111 0
+gq01011 GATE Q0 rise 01101 11111 1
+gq10001 GATE Q1 fall 00001 10000 1
+gq10010 GATE Q1 rise 00100 10101 1
+gq10101 GATE Q1 fall 00011 10000 0
+gq10110 GATE Q1 rise 00110 10101 0
+gq11001 GATE Q1 fall 01001 11010 0
+gq11010 GATE Q1 rise 01100 11111 0
+gq11101 GATE Q1 fall 01011 11010 1
+gq11110 GATE Q1 rise 01110 11111 1
+"""
+
+# edges that move no output
+QUIET_CASES = """
+qd0r0 D0 - rise 00000 01000 1
+qd0r1 D0 - rise 00010 01010 1
+qd0f0 D0 - fall 01000 00000 1
+qd0f1 D0 - fall 01010 00010 1
+qd1r0 D1 - rise 00000 00100 1
+qd1r1 D1 - rise 00001 00101 1
+qd1f0 D1 - fall 00100 00000 1
+qd1f1 D1 - fall 00101 00001 1
+qgr00 GATE - rise 00000 10000 1
+qgf00 GATE - fall 10000 00000 1
+qgr01 GATE - rise 00101 10101 1
+qgf01 GATE - fall 10101 00101 1
+qgr10 GATE - rise 01010 11010 1
+qgf10 GATE - fall 11010 01010 1
+qgr11 GATE - rise 01111 11111 1
+qgf11 GATE - fall 11111 01111 1
+"""
+
+
+def state(levels, pins=PINS):
+    return tuple((pin, int(level)) for pin, level in zip(pins, levels))
+
+
+def listed_cases(table):
+    found = []
+    for row in table.split("\n"):
+        if row:
+            label, pin, output, edge, before, after, alone = row.split()
+            kind = "rising_edge" if pin == "GATE" else "combinational"
+            arc = None if output == "-" else LatchArc(pin, output, kind)
+            found.append(Case(arc, edge, pin, state(before), state(after), alone == "1", label))
+    return found
+
+
+def test_latch_cases_cover_every_data_edge_and_every_gate_edge_that_moves_its_output():
+    found = latch.Characteriser(LATCH, TT, None).cases()
+    print([case.label for case in found])
+    assert len(found) == 8 + 16
+    assert found == listed_cases(ARC_CASES)
+
+
+def test_one_bit_latch_cases_cover_both_edges_of_d_and_gate():
+    one = cells.LatchCell("nokit_dlatch_1", (cells.Bit("D", "Q", "IQ"),), "GATE", LATCH.loads, False)
+    found = latch.Characteriser(one, TT, None).cases()
+    pins = ("GATE", "D", "Q")
+    expected = {("D", "rise", state("100", pins), state("111", pins), True),
+                ("D", "fall", state("111", pins), state("100", pins), True),
+                ("GATE", "fall", state("001", pins), state("100", pins), True),
+                ("GATE", "rise", state("010", pins), state("111", pins), True)}
+    assert {(case.pin, case.edge, case.before, case.after, case.alone) for case in found} == expected
 
 
 # search
@@ -187,10 +276,65 @@ def test_deck_refuses_a_netlist_with_other_ports():
                    ["D0", "D1", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q0", "Q1"])
 
 
+def test_deck_wires_every_port_of_the_netlist():
+    ports = subckt_ports(NETLIST.read_text(), "wg_dlrx2_1")
+    assert ports == PORTS
+    lines = latch.deck(LATCH, TT, "* header", str(NETLIST), ports).splitlines()
+    assert "xdut d0 d1 gate 0 0 vpwr vpwr q0 q1 wg_dlrx2_1" in lines
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("ports,message", [(PORTS[:-1], r"no net for \[\], no port for \['Q1'\]"),
+                                           (PORTS + ["CLK"], r"no net for \['CLK'\], no port for \[\]")])
+def test_deck_refuses_a_netlist_with_a_port_missing_or_extra(ports, message):
+    with pytest.raises(Exception, match=message):
+        latch.deck(LATCH, TT, "* header", str(NETLIST), ports)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="missing"):
         latch.characterise(LATCH, TT, "* header", tmp_path / "wg_dlrx2_1.spice", tmp_path,
                            lambda *args, **keys: pytest.fail("no session without a netlist"))
+
+
+class SessionStandIn:
+    opened = []
+
+    def __init__(self, text, run_dir, name=None):
+        self.text, self.run_dir, self.name = text, run_dir, name
+        self.opened.append(self)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        return False
+
+
+def test_characterise_runs_every_step_in_one_session(tmp_path, monkeypatch):
+    leakage_calls = []
+
+    def leakage(work, *args):
+        leakage_calls.append(args)
+        return [(latch.leakage_states(LATCH)[0], 0.5)]
+
+    # stub every step that runs ngspice
+    monkeypatch.setattr(SessionStandIn, "opened", [])
+    monkeypatch.setattr(latch, "probe", lambda work: load_index.LoadSearch(0.16, [(0.0005, 0.2), (0.16, 1.5)]))
+    monkeypatch.setattr(latch, "check_index", lambda *args: None)
+    steps = latch.Characteriser
+    monkeypatch.setattr(steps, "timing", lambda work: ([], [], {}))
+    monkeypatch.setattr(steps, "settle_time", lambda work, sides: 1e-9)
+    monkeypatch.setattr(steps, "constraints", lambda work, sides, settle, slews: ({}, {}, np.zeros(3), 0, {}))
+    monkeypatch.setattr(steps, "leakage", leakage)
+    monkeypatch.setattr(steps, "energies", lambda work, sides, quiet: ([], {}))
+    monkeypatch.setattr(steps, "capacitance", lambda work, sides, quiet: {})
+
+    results = latch.characterise(LATCH, TT, "* header", NETLIST, tmp_path, SessionStandIn)
+    session, = SessionStandIn.opened
+    assert session.name == "wg_dlrx2_1" and "xdut d0 d1 gate 0 0 vpwr vpwr q0 q1 wg_dlrx2_1" in session.text
+    assert leakage_calls == [(session, tmp_path.resolve(), "* header", str(NETLIST.resolve()), PORTS)]
+    assert results.loads == load_index.index_past(0.16) and results.leakage[0][1] == 0.5
 
 
 # the kit's criterion
@@ -443,6 +587,40 @@ def test_pulse_holds_the_gate_delay_to_an_open_gate(delay, passes):
     assert len(gate.split()) < len([line for line in pulse if line.startswith("alter @vgate[pwl]")][0].split())
 
 
+def pwl(commands, pin):
+    """Points of one input's source, in s and V to the nearest mV.
+
+    The waveform rounds its ramp ends to 1 fs, so a level after a ramp can
+    miss its rail by a few ppm of the swing.
+    """
+    line = [line for line in commands if line.startswith(f"alter @v{pin}[pwl]")][0]
+    values = [float(word) for word in line[line.index("[ ") + 2:line.rindex(" ]")].split()]
+    return [(time, round(value, 3)) for time, value in zip(values[::2], values[1::2])]
+
+
+def levels(points):
+    return [value for number, (_, value) in enumerate(points) if number == 0 or value != points[number - 1][1]]
+
+
+@pytest.mark.parametrize("rises", [True, False])
+def test_pulse_stores_the_old_level_before_the_gate_opens(rises):
+    old, new = (0, 1) if rises else (1, 0)
+    work, session = racer({"e_c1": new * 1.8, "d_c1": 300e-12, "e_c2": new * 1.8, "d_c2": 330e-12,
+                           "e_c3": new * 1.8, "d_c3": 331e-12})
+    assert work.pulse_passes(BIT0, rises, 0.01, 200.0, 1e-9) is True
+    assert work.pulse_passes(BIT0, rises, 0.01, 180.0, 1e-9) is False
+
+    # GATE closes, D0 moves to the new level, then the pulse
+    gate, data = pwl(session.batches[1], "gate"), pwl(session.batches[1], "d0")
+    print(gate, data)
+    assert levels(gate) == [1.8, 0.0, 1.8, 0.0]
+    assert levels(data) == [old * 1.2, new * 1.2] and levels(pwl(session.batches[1], "d1")) == [0.0]
+    closed = min(time for time, value in gate if value == 0.0)
+    rising = next(number for number, (time, value) in enumerate(gate) if time > closed and value > 0.0)
+    assert closed <= max(time for time, value in data if value == old * 1.2)
+    assert min(time for time, value in data if value == new * 1.2) <= gate[rising - 1][0]
+
+
 @pytest.mark.parametrize("limits", [(120.0, 135.0), (135.0, 120.0)])
 def test_worst_level_of_the_other_bits_takes_the_larger_boundary_in_either_order(limits):
     work, _ = racer({})
@@ -463,6 +641,24 @@ def test_constraint_table_runs_every_data_slew_at_the_worse_level():
     table, runs, levels = work.table("hold", BIT0, False, lambda table, j, i: (90.0, 4.0), 1e-9, (0.01, 0.5, 1.5))
     assert table.shape == (3, 3) and np.allclose(table, [[111.0, 135.0, 185.0]] * 3)
     assert {others for gate, data, others in tried if data != 0.01} == {1}
+
+
+def test_pulse_width_search_starts_at_100_ps_with_a_16_ps_step(monkeypatch):
+    work, _ = racer({})
+    work.table = lambda kind, bit, rises, seed_of, settle, slews: (np.zeros((3, len(slews))), 0, [])
+    searches = []
+
+    def search(passes, seed, step, window, *rest):
+        searches.append((seed, step, window))
+        return Boundary(120.0 + len(searches), [(seed, True)])
+
+    monkeypatch.setattr(latch, "find_boundary", search)
+    sides = [side(Case(LatchArc(bit.data, bit.output, "combinational"), edge, bit.data, (), (), True, "a"),
+                  0.3, 0.05, 0.0) for bit in PROBED.bits for edge in ("rise", "fall")]
+    _, _, pulse, runs, _ = work.constraints(sides, 1e-9)
+    print(searches)
+    assert searches[0] == (100.0, 16.0, latch.PULSE_WINDOW)
+    assert runs == len(searches) == 12 and np.allclose(pulse, [0.124, 0.128, 0.132])
 
 
 def test_one_bit_latch_tries_one_level_of_the_other_bits():
@@ -510,6 +706,51 @@ def test_unsettled_output_fails():
     work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0.98, "Q1": 0}))))
     with pytest.raises(CharacteriseError, match="not settled"):
         work.run_case(data_case(), [((0, 0), SLEWS[0], PROBED.loads[0])])
+
+
+class ChargeFigures:
+    """Answers the supply charge of a case at the middle point, -1 fC unless `charges` names it."""
+
+    transients = 0
+
+    def __init__(self, charges):
+        self.charges, self.asked = charges, []
+
+    def __getitem__(self, name):
+        self.asked.append(name)
+        kind, label = name.split("_", 1)
+        assert kind == "q" and label.endswith("_3_3"), name
+        return self.charges.get(label[:-4], -1e-15)
+
+
+def test_timing_takes_the_slowest_side_states_and_the_costliest_lone_one():
+    slow = {("ad0r1", (0, 0)): 0.4, ("ad0r0", (3, 3)): 0.4, ("gq01001", (0, 0)): 0.5, ("gq01001", (3, 3)): 0.5,
+            ("gq11101", (0, 0)): 0.5, ("gq10101", (3, 3)): 0.5}
+    figures = ChargeFigures({"gq01011": -9e-15, "gq10001": -5e-15, "gq11001": -20e-15})
+    work = latch.Characteriser(PROBED, TT, figures)
+    runs = []
+
+    def run_case(case, points, measure_output=True):
+        runs.append((case.label, len(points), measure_output))
+        found = Side(case)
+        found.delay = np.full((7, 7), np.nan)
+        for index, _, _ in points:
+            found.trials.append((index, latch.Trial(f"{case.label}_{index[0]}_{index[1]}", (), (), 0.0, 0.0)))
+            found.delay[index] = slow.get((case.label, index), 0.2)
+        return found
+
+    work.run_case = run_case
+    sides, quiet, _ = work.timing()
+
+    # Equal delays and charges go to the first case of a group.
+    chosen = ["ad0r0", "ad0r1", "ad0f0", "ad1r0", "ad1f0", "gq00100", "gq01001", "gq01011",
+              "gq10001", "gq10101", "gq11101", "gq10010"]
+    print([found.case.label for found in sides])
+    assert runs[:24] == [(case.label, 2, True) for case in listed_cases(ARC_CASES)]
+    assert [found.case.label for found in sides] == chosen
+    assert runs[24:36] == [(label, 49, True) for label in chosen]
+    assert [found.case for found in quiet] == listed_cases(QUIET_CASES)
+    assert runs[36:] == [(case.label, 7, False) for case in listed_cases(QUIET_CASES)]
 
 
 class ProbeSession:
