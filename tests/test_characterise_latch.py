@@ -215,21 +215,50 @@ def test_setup_seeds_follow_the_data_delay_and_the_row_before():
     delay = np.array([0.30, 0.31, 0.33, 0.36, 0.42, 0.55, 0.80])
     table = np.zeros((3, 7))
     assert latch.predict(table, 0, 0, delay, None) == (150.0, 8.0)
-    table[0, :2] = [160.0, 171.0]
-    assert latch.predict(table, 0, 2, delay, None) == pytest.approx((191.0, 2.0))
-    table[1, 1] = 60.0
-    table[0, 2] = 190.0
-    assert latch.predict(table, 1, 2, delay, None)[0] == pytest.approx(60.0 + 190.0 - 171.0)
-    first = np.full((3, 7), 0.123)
-    assert latch.predict(table, 2, 5, delay, first) == pytest.approx((123.0, 1.0))
+    table[0, :3] = [160.0, 171.0, 190.0]
+    assert latch.predict(table, 0, 2, delay, None) == pytest.approx((191.0, 1.0))
+    assert latch.predict(table, 1, 0, delay, None) == (160.0, 8.0)
+    table[1, :2] = [48.0, 60.0]
+    assert latch.predict(table, 1, 1, delay, None) == pytest.approx((48.0 + 11.0, 1.0))
+
+    # the row above's step of 19 ps, scaled by 12 over 11 from the step before
+    assert latch.predict(table, 1, 2, delay, None) == pytest.approx((60.0 + 19.0 * 12.0 / 11.0, 1.0))
 
 
-def test_hold_seed_keeps_the_sum_of_setup_and_hold_at_the_point_before():
+@pytest.mark.parametrize("found,ratio", [(100.0, 2.0), (53.0, 0.5)])
+def test_setup_seed_scales_the_row_above_by_at_most_two_either_way(found, ratio):
+    table = np.zeros((2, 7))
+    table[0, :3] = [160.0, 171.0, 190.0]
+    table[1, :2] = [48.0, found]
+    assert latch.predict(table, 1, 2, np.zeros(7), None)[0] == pytest.approx(found + 19.0 * ratio)
+
+
+def test_setup_seed_takes_the_row_above_as_it_is_where_that_row_is_flat():
+    table = np.zeros((2, 7))
+    table[0, :3] = [160.0, 161.0, 190.0]
+    table[1, :2] = [48.0, 80.0]
+    assert latch.predict(table, 1, 2, np.zeros(7), None)[0] == pytest.approx(80.0 + 29.0)
+
+
+def test_later_bit_follows_the_first_bit_moved_by_their_last_difference():
+    first = 100.0 + np.arange(21.0).reshape(3, 7)
+    table = np.full((3, 7), np.nan)
+    assert latch.predict(table, 0, 0, np.zeros(7), first) == (100.0, 1.0)
+    table[2, 4] = first[2, 4] + 3.0
+    assert latch.predict(table, 2, 5, np.zeros(7), first) == (first[2, 5] + 3.0, 1.0)
+    table[1, 0] = first[1, 0] - 2.0
+    assert latch.mirror(table, np.zeros((3, 7)), 2, 0, first) == (first[2, 0] - 2.0, 1.0)
+
+
+def test_hold_seed_follows_the_trend_of_the_window():
     setups = np.array([[137.0, 143.0, 160.0], [26.0, 32.0, 48.0]])
     holds = np.full((2, 3), np.nan)
-    holds[0, :2] = [-134.0, -140.0]
-    assert latch.mirror(holds, setups, 0, 2) == (3.0 - 160.0, 1.0)
-    holds[0, 2] = -157.0
+    holds[0, :2] = [-134.0, -139.0]
+    assert latch.mirror(holds, setups, 0, 1) == (3.0 - 143.0, 1.0)
+
+    # windows of 3 and 4 ps suggest 5
+    assert latch.mirror(holds, setups, 0, 2) == (5.0 - 160.0, 1.0)
+    holds[0, 2] = -155.0
     assert latch.mirror(holds, setups, 1, 0) == (3.0 - 26.0, 1.0)
     assert latch.mirror(holds, setups, 0, 0) == (-137.0, 8.0)
 
@@ -239,7 +268,16 @@ def test_hold_seed_keeps_the_sum_of_setup_and_hold_at_the_point_before():
 def test_edge_is_centred_on_its_half_swing_time():
     edge = Edge("D0", 1e-9, 0.6)
     points = latch.waveform(0, [edge], 1.2, 5e-9)
-    assert np.allclose(points, [(0.0, 0.0), (0.5e-9, 0.0), (1.5e-9, 1.2), (5e-9, 1.2)], rtol=1e-9, atol=1e-15)
+    assert latch.RAMP_PIECES == 4
+    assert np.allclose(points, [(0.0, 0.0), (0.5e-9, 0.0), (0.75e-9, 0.3), (1e-9, 0.6), (1.25e-9, 0.9),
+                                (1.5e-9, 1.2), (5e-9, 1.2)], rtol=1e-9, atol=1e-15)
+
+
+def test_ramps_that_touch_share_their_breakpoint():
+    """A ramp that ends where the next one starts gives one point there, not two."""
+    rise, fall = Edge("GATE", 1e-9, 0.6), Edge("GATE", 2e-9, 0.6)
+    times = [moment for moment, _ in latch.waveform(0, [rise, fall], 1.8, 5e-9)]
+    assert times == sorted(set(times)) and len(times) == 2 + 2 * 5 - 1
 
 
 def test_pulse_narrower_than_its_ramps_does_not_reach_the_rail():
@@ -566,14 +604,14 @@ def test_early_edge_that_is_not_taken_is_an_error():
 
 @pytest.mark.parametrize("highest,passes", [(0.179, True), (0.181, False)])
 def test_hold_race_lets_a_rising_d_lift_the_stored_low_by_ten_percent(highest, passes):
-    work, session = racer({"e_c1": 0.0, "h_c1": highest, "l_c1": -0.02})
+    work, session = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 0.0, "h_c2": highest, "l_c2": -0.02})
     assert work.race(BIT0, True, "hold", 0.5, 0.1, 20.0, 1e-9) is passes
-    assert len(session.batches) == 1
+    assert len(session.batches) == 2
 
 
 @pytest.mark.parametrize("lowest,passes", [(1.621, True), (1.619, False)])
 def test_hold_race_lets_a_falling_d_pull_the_stored_high_by_ten_percent(lowest, passes):
-    work, _ = racer({"e_c1": 1.8, "h_c1": 1.82, "l_c1": lowest})
+    work, _ = racer({"e_c1": 0.0, "d_c1": 400e-12, "e_c2": 1.8, "h_c2": 1.82, "l_c2": lowest})
     assert work.race(BIT0, False, "hold", 0.5, 0.1, 20.0, 1e-9) is passes
 
 
@@ -599,7 +637,10 @@ def pwl(commands, pin):
 
 
 def levels(points):
-    return [value for number, (_, value) in enumerate(points) if number == 0 or value != points[number - 1][1]]
+    """The rail levels that a source visits in turn; points part way along a ramp are left out."""
+    rails = {0.0, max(value for _, value in points)}
+    visited = [value for _, value in points if value in rails]
+    return [value for number, value in enumerate(visited) if number == 0 or value != visited[number - 1]]
 
 
 @pytest.mark.parametrize("rises", [True, False])
@@ -659,6 +700,27 @@ def test_pulse_width_search_starts_at_100_ps_with_a_16_ps_step(monkeypatch):
     print(searches)
     assert searches[0] == (100.0, 16.0, latch.PULSE_WINDOW)
     assert runs == len(searches) == 12 and np.allclose(pulse, [0.124, 0.128, 0.132])
+
+
+def test_second_bit_searches_start_from_the_first_bits_answers(monkeypatch):
+    work, _ = racer({})
+    seeds = []
+
+    def table(kind, bit, rises, seed_of, settle, slews):
+        seeds.append((kind, bit.data, rises, seed_of(np.zeros((3, len(slews))), 0, 0)))
+        found = np.full((3, len(slews)), {"D0": 100.0, "D1": 200.0}[bit.data] * (1 if rises else 2))
+        return found * (1 if kind == "setup" else -1), 0, []
+
+    work.table = table
+    monkeypatch.setattr(latch, "find_boundary", lambda passes, seed, step, window, *rest: Boundary(120.0, []))
+    sides = [side(Case(LatchArc(bit.data, bit.output, "combinational"), edge, bit.data, (), (), True, "a"),
+                  0.3, 0.05, 0.0) for bit in PROBED.bits for edge in ("rise", "fall")]
+    work.constraints(sides, 1e-9)
+    print(seeds)
+    assert seeds == [("setup", "D0", True, (150.0, 8.0)), ("hold", "D0", True, (-100.0, 8.0)),
+                     ("setup", "D1", True, (100.0, 1.0)), ("hold", "D1", True, (-100.0, 1.0)),
+                     ("setup", "D0", False, (150.0, 8.0)), ("hold", "D0", False, (-200.0, 8.0)),
+                     ("setup", "D1", False, (200.0, 1.0)), ("hold", "D1", False, (-200.0, 1.0))]
 
 
 def test_one_bit_latch_tries_one_level_of_the_other_bits():
@@ -730,27 +792,49 @@ def test_timing_takes_the_slowest_side_states_and_the_costliest_lone_one():
     work = latch.Characteriser(PROBED, TT, figures)
     runs = []
 
-    def run_case(case, points, measure_output=True):
-        runs.append((case.label, len(points), measure_output))
-        found = Side(case)
-        found.delay = np.full((7, 7), np.nan)
-        for index, _, _ in points:
-            found.trials.append((index, latch.Trial(f"{case.label}_{index[0]}_{index[1]}", (), (), 0.0, 0.0)))
-            found.delay[index] = slow.get((case.label, index), 0.2)
+    def run_cases(cases, points, measure_output=True):
+        runs.append(([case.label for case in cases], len(points), measure_output))
+        found = []
+        for case in cases:
+            side = Side(case)
+            side.delay = np.full((7, 7), np.nan)
+            for index, _, _ in points:
+                side.trials.append((index, latch.Trial(f"{cases[0].label}_{index[0]}_{index[1]}", (), (), 0.0, 0.0)))
+                side.delay[index] = slow.get((case.label, index), 0.2)
+            found.append(side)
         return found
 
-    work.run_case = run_case
+    work.run_cases = run_cases
     sides, quiet, _ = work.timing()
 
     # Equal delays and charges go to the first case of a group.
     chosen = ["ad0r0", "ad0r1", "ad0f0", "ad1r0", "ad1f0", "gq00100", "gq01001", "gq01011",
               "gq10001", "gq10101", "gq11101", "gq10010"]
-    print([found.case.label for found in sides])
-    assert runs[:24] == [(case.label, 2, True) for case in listed_cases(ARC_CASES)]
+    print([found.case.label for found in sides], runs)
+    surveyed = [[case.label for case in group] for group in latch.unique_runs(listed_cases(ARC_CASES)).values()]
+    assert len(surveyed) == 20 and sum(len(group) for group in surveyed) == 24
+    assert runs[:20] == [(group, 2, True) for group in surveyed]
     assert [found.case.label for found in sides] == chosen
-    assert runs[24:36] == [(label, 49, True) for label in chosen]
+    grouped = [[case.label for case in group] for group in
+               latch.unique_runs([found.case for found in sides]).values()]
+    assert runs[20:20 + len(grouped)] == [(group, 49, True) for group in grouped]
     assert [found.case for found in quiet] == listed_cases(QUIET_CASES)
-    assert runs[36:] == [(case.label, 7, False) for case in listed_cases(QUIET_CASES)]
+    assert runs[20 + len(grouped):] == [([case.label], 7, False) for case in listed_cases(QUIET_CASES)]
+
+
+def test_cases_that_need_one_transient_share_it():
+    """A GATE rise that moves both outputs is a case of each output's arc; both are measured in one run."""
+    both = [case for case in latch.Characteriser(LATCH, TT, None).cases() if case.label in ("gq01010", "gq11010")]
+    assert len(both) == 2 and latch.physics(both[0]) == latch.physics(both[1])
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 1}))))
+    first, second = work.run_cases(both, [((0, 0), SLEWS[0], PROBED.loads[0])])
+    assert work.figures.transients == 1
+    assert first.trials == second.trials and first.rising == second.rising == 2
+    asked = work.figures.session.batches[0]
+    assert any(line.startswith("meas tran d_gq01010_0_0_q0 ") for line in asked)
+    assert any(line.startswith("meas tran d_gq01010_0_0_q1 ") for line in asked)
+    with pytest.raises(CharacteriseError, match="different runs"):
+        work.run_cases([both[0], data_case()], [((0, 0), SLEWS[0], PROBED.loads[0])])
 
 
 class ProbeSession:
@@ -1055,3 +1139,55 @@ def test_session_that_cannot_load_its_deck_fails_and_ends(pipe_ngspice, tmp_path
     executable.write_text(f"#!{sys.executable}\nprint('Error: unknown subckt wg_dlrx2_1', flush=True)\n")
     with pytest.raises(NgspiceRunError, match="unknown subckt"):
         Session("* deck\n", pipe_ngspice)
+
+
+@pytest.mark.parametrize("transition_ps,step_ps", [(99.0, 10.0), (101.0, 10.1), (150.0, 15.0), (199.0, 19.9),
+                                                   (201.0, 20.0)])
+def test_table_step_is_a_tenth_of_the_expected_transition_within_its_limits(transition_ps, step_ps):
+    load = 0.01
+    slope = transition_ps * 1e-3 / load
+    assert latch.table_step(slope, load) * 1e12 == pytest.approx(step_ps, rel=1e-9)
+
+
+def test_table_step_before_the_probe_is_the_short_one():
+    assert latch.table_step(None, 0.2) == latch.STEP_CAP == 10e-12
+
+
+@pytest.mark.parametrize("slope", [0.0, -5.0, float("nan"), float("inf")])
+def test_table_step_refuses_a_slope_that_is_no_growth(slope):
+    with pytest.raises(CharacteriseError, match="not a positive number"):
+        latch.table_step(slope, 0.01)
+
+
+def tran_steps(commands):
+    return [float(line.split()[1]) for line in commands if line.startswith("tran ")]
+
+
+def test_table_runs_take_their_step_from_the_load_and_searches_their_own():
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))), 10.0)
+    work.run_case(data_case(), [((0, 0), SLEWS[0], 0.0005), ((0, 6), SLEWS[0], 0.15)])
+    assert tran_steps(work.figures.session.batches[0]) == [10e-12, 20e-12]
+    racing, session = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 0.0, "h_c2": 0.01, "l_c2": -0.01})
+    racing.race(BIT0, True, "hold", 0.5, 0.1, 20.0, 1e-9)
+    assert [tran_steps(batch) for batch in session.batches] == [[latch.SEARCH_STEP]] * 2
+
+
+def test_probe_steps_grow_with_the_transition_it_has_seen():
+    session = ProbeSession(lambda load, rises: 0.02 + load * 10)
+    latch.probe(latch.Characteriser(LATCH, TT, latch.Figures(session)))
+    first, second, *rest = [set(tran_steps(batch)) for batch in session.batches]
+    assert first == {latch.STEP_CAP} and second == {latch.STEP_CAP}
+    assert rest[-1] == {latch.LONGEST_STEP}
+
+
+@pytest.mark.parametrize("kind,gap", [("setup", 150.0), ("setup", -50.0), ("hold", 20.0), ("hold", 300.0)])
+def test_race_ends_half_a_settle_after_the_later_of_the_gate_edge_and_the_latest_allowed_crossing(kind, gap):
+    """Hand figures: D at 0.1 ns slew, GATE at 0.5 ns, a 400 ps early-D delay and a 1 ns settle."""
+    work, session = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 1.8, "d_c2": 400e-12, "h_c2": 1.8, "l_c2": 1.7})
+    work.race(BIT0, True, kind, 0.5, 0.1, gap, 1e-9)
+    data_ramp, gate_ramp = 0.1e-9 / 0.6, 0.5e-9 / 0.6
+    offset = gap * 1e-12 if kind == "setup" else -gap * 1e-12
+    data_time = latch.START + max(data_ramp / 2, gate_ramp / 2 - offset)
+    latest = max(data_time + data_ramp / 2 + 440e-12, data_time + offset + gate_ramp / 2)
+    assert float(session.batches[1][[line.startswith("tran ") for line in session.batches[1]].index(True)]
+                 .split()[2]) == pytest.approx(latest + 0.5e-9, rel=1e-9)

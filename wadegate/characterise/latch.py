@@ -29,6 +29,18 @@ STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
 TAIL_BASE = 1e-9
 TAIL_PER_FARAD = 0.06e-9 / 1e-15
 
+# Step control. Each input ramp is cut into RAMP_PIECES breakpoints, so the
+# step never exceeds a quarter of a ramp while it runs. Table runs take a
+# tenth of the output transition that the probe predicts at their load,
+# within STEP_CAP and LONGEST_STEP: heavy loads settle for nanoseconds, and a
+# 10 ps cap there spends most of the run on a slow exponential. Search runs
+# only decide pass or fail, and take SEARCH_STEP (their boundaries stayed
+# within 2 ps of a 2 ps run at both corners).
+RAMP_PIECES = 4
+TRANSITION_SHARE = 0.1
+LONGEST_STEP = 20e-12  # s
+SEARCH_STEP = 20e-12   # s
+
 # setup, hold and pulse-width searches
 RESOLUTION = 1.0       # ps
 MOST_PROBES = 40
@@ -72,6 +84,7 @@ class Trial:
     edges: tuple[Edge, ...]
     load: float     # pF on every output
     stop: float     # s
+    step: float = STEP_CAP   # s, longest time step
 
     @property
     def end(self) -> float:
@@ -82,16 +95,18 @@ class Trial:
 
 
 def waveform(level: int, edges: list[Edge], swing: float, stop: float) -> list[tuple[float, float]]:
-    """Straight ramps centred on their 50% times, summed and clipped to the rails."""
+    """Straight ramps centred on their 50% times, summed and clipped to the rails, with a
+    breakpoint at every RAMP_PIECES-th of each ramp."""
     edges = sorted(edges, key=lambda edge: edge.time)
     times = {0.0, stop}
     for edge in edges:
         if edge.time - edge.ramp / 2 < 0 or edge.time + edge.ramp / 2 > stop:
             raise CharacteriseError(f"an edge of {edge.pin} at {edge.time * 1e9:.3f} ns does not fit "
                                     f"between 0 and {stop * 1e9:.3f} ns")
-        times.update((edge.time - edge.ramp / 2, edge.time + edge.ramp / 2))
+        times.update(edge.time - edge.ramp / 2 + piece * edge.ramp / RAMP_PIECES
+                     for piece in range(RAMP_PIECES + 1))
     points = []
-    for moment in sorted(round(value, 15) for value in times):
+    for moment in sorted({round(value, 15) for value in times}):
         share = float(level)
         for number, edge in enumerate(edges):
             rising = (level + number) % 2 == 0
@@ -115,7 +130,7 @@ def trial_commands(cell: LatchCell, corner: Corner, trial: Trial, measures: list
         lines.append(f"alter @{source_name(pin)}[pwl] = [ {text} ]")
     for output in cell.outputs:
         lines.append(f"alter c{output.lower()} {trial.load * 1e-12:.6g}")
-    lines.append(f"tran {STEP_CAP:.6g} {trial.stop:.6g} 0 {STEP_CAP:.6g}")
+    lines.append(f"tran {trial.step:.6g} {trial.stop:.6g} 0 {trial.step:.6g}")
     lines += measures
     lines.append("destroy all")
     return lines
@@ -428,22 +443,51 @@ def spread_at(delays: list[float]) -> float:
     return float((max(delays) - min(delays)) / max(delays))
 
 
+def table_step(slope: float | None, load: float) -> float:
+    """Longest step (s) of a table run: a share of the output transition that `slope` (ns per pF)
+    predicts at `load` (pF), within STEP_CAP and LONGEST_STEP."""
+    if slope is None:
+        return STEP_CAP
+    if not (np.isfinite(slope) and slope > 0):
+        raise CharacteriseError(f"transition slope {slope!r} ns/pF is not a positive number")
+    return min(max(TRANSITION_SHARE * slope * load * 1e-9, STEP_CAP), LONGEST_STEP)
+
+
+def physics(case: Case) -> tuple:
+    return case.pin, case.before, case.after
+
+
+def unique_runs(cases: list[Case]) -> dict[tuple, list[Case]]:
+    """Cases grouped by the transient that they need: the same input edge between the same states.
+
+    A GATE edge that moves both outputs is a case of each output's arc, and a
+    one-bit latch lists each D edge once per level of other bits that it does
+    not have, so such cases share one run.
+    """
+    groups: dict[tuple, list[Case]] = {}
+    for case in cases:
+        groups.setdefault(physics(case), []).append(case)
+    return groups
+
+
 def probe(work: "Characteriser") -> load_index.LoadSearch:
     """The load at which the slowest D-to-Q transition with GATE high, at the slowest D slew,
     reaches the limit, over every bit, edge and level of the other bits."""
     cell, corner = work.cell, work.corner
-    cases = [case for case in work.cases() if case.arc.kind == "combinational"]
+    cases = [group[0] for group in unique_runs([case for case in work.cases()
+                                                 if case.arc.kind == "combinational"]).values()]
     steps = 0
+    slope = None
 
     def slowest(load: float) -> float:
-        nonlocal steps
+        nonlocal steps, slope
         steps += 1
         trials = []
         for case in cases:
             start, edges, ready = work.start_of(case)
             moved = Edge(case.pin, ready + SLEWS[-1] * 1e-9 / SLEW_SPAN / 2, SLEWS[-1])
             trial = Trial(f"p{steps}_{case.label}", start, (*edges, moved), load,
-                          ready + moved.ramp + tail(load))
+                          ready + moved.ramp + tail(load), table_step(slope, load))
             measured = Measured()
             timing_measures(measured, trial, moved, bool(dict(case.after)[case.pin]), case.arc.output,
                             case.edge == "rise", cell, corner)
@@ -453,8 +497,10 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
         work.run_trials(trials)
         for (trial, _), case in zip(trials, cases):
             work.check_end(trial, {bit.output: dict(case.after)[bit.output] for bit in cell.bits})
-        return max(work.figures[f"t_{trial.label}_{case.arc.output.lower()}"] * 1e9
-                   for (trial, _), case in zip(trials, cases))
+        worst = max(work.figures[f"t_{trial.label}_{case.arc.output.lower()}"] * 1e9
+                    for (trial, _), case in zip(trials, cases))
+        slope = worst / load
+        return worst
 
     try:
         return load_index.find_load(slowest)
@@ -463,8 +509,9 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
 
 
 class Characteriser:
-    def __init__(self, cell: LatchCell, corner: Corner, figures: Figures) -> None:
+    def __init__(self, cell: LatchCell, corner: Corner, figures: Figures, slope: float | None = None) -> None:
         self.cell, self.corner, self.figures = cell, corner, figures
+        self.slope = slope     # ns per pF, the output transition's growth with load
         self.leak_currents: dict[State, float] = {}
         self.references: dict = {}
         self.races = 0
@@ -498,33 +545,52 @@ class Characteriser:
 
     def run_case(self, case: Case, points: list, measure_output: bool = True) -> Side:
         """Run one arc edge in one side state at the given (index, slew, load) points."""
-        cell, record = self.cell, Side(case)
+        return self.run_cases([case], points, measure_output)[0]
+
+    def run_cases(self, cases: list[Case], points: list, measure_output: bool = True) -> list[Side]:
+        """Run cases that share one transient at the given (index, slew, load) points, measuring
+        the output of each."""
+        cell, first = self.cell, cases[0]
+        if any(physics(case) != physics(first) for case in cases):
+            raise CharacteriseError(f"cases {[case.label for case in cases]} need different runs")
         shape = (len(SLEWS), len(cell.loads))
-        record.delay, record.transition = np.full(shape, np.nan), np.full(shape, np.nan)
-        before, after = dict(case.before), dict(case.after)
-        runs = []
+        records = [Side(case) for case in cases]
+        for record in records:
+            record.delay, record.transition = np.full(shape, np.nan), np.full(shape, np.nan)
+        before, after = dict(first.before), dict(first.after)
+        outputs = list(dict.fromkeys(case.arc.output for case in cases)) if measure_output else []
+        runs, trials = [], []
         for index, slew, load in points:
             ramp = slew * 1e-9 / SLEW_SPAN
-            start, edges, ready = self.start_of(case)
-            moved = Edge(case.pin, ready + ramp / 2, slew)
-            trial = Trial(f"{case.label}_{'_'.join(map(str, index))}", start, (*edges, moved), load,
-                          ready + ramp + tail(load))
+            start, edges, ready = self.start_of(first)
+            moved = Edge(first.pin, ready + ramp / 2, slew)
+            trial = Trial(f"{first.label}_{'_'.join(map(str, index))}", start, (*edges, moved), load,
+                          ready + ramp + tail(load), table_step(self.slope, load))
             measured = Measured()
-            if measure_output:
-                timing_measures(measured, trial, moved, bool(after[case.pin]), case.arc.output,
-                                case.edge == "rise", cell, self.corner)
+            for output in outputs:
+                timing_measures(measured, trial, moved, bool(after[first.pin]), output,
+                                after[output] > before[output], cell, self.corner)
             charge_measures(measured, trial, moved, cell)
             runs.append((trial, measured))
-            record.trials.append((index, trial))
+            trials.append((index, trial))
         self.run_trials(runs)
-        for index, trial in record.trials:
+        rising = sum(1 for bit in cell.bits if after[bit.output] > before[bit.output])
+        for record in records:
+            record.trials, record.rising = list(trials), rising
+        for index, trial in trials:
             self.check_end(trial, {bit.output: after[bit.output] for bit in cell.bits})
-            if measure_output:
-                name = f"{trial.label}_{case.arc.output.lower()}"
+            for record in records if measure_output else []:
+                name = f"{trial.label}_{record.case.arc.output.lower()}"
                 record.delay[index] = self.figures[f"d_{name}"] * 1e9
                 record.transition[index] = self.figures[f"t_{name}"] * 1e9
-        record.rising = sum(1 for bit in cell.bits if after[bit.output] > before[bit.output])
-        return record
+        return records
+
+    def run_groups(self, cases: list[Case], points: list, measure_output: bool = True) -> list[Side]:
+        """Sides of every case, in order, each shared transient run once."""
+        found = {}
+        for group in unique_runs(cases).values():
+            found.update(zip(group, self.run_cases(group, points, measure_output)))
+        return [found[case] for case in cases]
 
     def cases(self) -> list[Case]:
         """Every arc edge in every side state that its (empty) `when` allows."""
@@ -566,21 +632,22 @@ class Characteriser:
         grid = [((i, j), slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(cell.loads)]
         survey = [point for point in grid if point[0] in SURVEY]
         cases = self.cases()
-        surveyed = [self.run_case(case, survey) for case in cases]
+        surveyed = self.run_groups(cases, survey)
         self.say(f"side states surveyed, {self.figures.transients} transients so far")
 
-        sides, spread = [], {}
+        chosen, spread = [], {}
         for key in dict.fromkeys((case.arc, case.edge) for case in cases):
             group = [side for side in surveyed if (side.case.arc, side.case.edge) == key]
-            chosen = {group[int(np.argmax([side.delay[index] for side in group]))].case for index in SURVEY}
+            picked = {group[int(np.argmax([side.delay[index] for side in group]))].case for index in SURVEY}
             alone = [side for side in group if side.case.alone]
             costliest = max(alone, key=lambda side: -self.figures[f"q_{dict(side.trials)[(MIDDLE, MIDDLE)].label}"])
-            chosen.add(costliest.case)
+            picked.add(costliest.case)
             spread[key] = {index: spread_at([side.delay[index] for side in group]) for index in SURVEY}
-            for case in sorted(chosen, key=cases.index):
-                sides.append(self.run_case(case, grid))
-            self.say(f"{key[0].pin} to {key[0].output} {key[1]} done, {len(chosen)} of {len(group)} side states, "
-                     f"{self.figures.transients} transients so far")
+            chosen += sorted(picked, key=cases.index)
+            self.say(f"{key[0].pin} to {key[0].output} {key[1]}: {len(picked)} of {len(group)} side states")
+        sides = self.run_groups(chosen, grid)
+        self.say(f"{len(chosen)} side states over the grid in {len(unique_runs(chosen))} runs each, "
+                 f"{self.figures.transients} transients so far")
 
         # D moving while GATE is low, at each stored level of its own bit
         quiet = []
@@ -707,7 +774,7 @@ class Characteriser:
         data_ramp = data_slew * 1e-9 / SLEW_SPAN
         data_time = START + data_ramp / 2
         trial = Trial(label, tuple(start.items()), (Edge(bit.data, data_time, data_slew),),
-                      cell.loads[0], data_time + data_ramp / 2 + settle)
+                      cell.loads[0], data_time + data_ramp / 2 + settle, SEARCH_STEP)
         measured = Measured()
         final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
         delay = self.crossing(measured, label, bit.data, rises, bit.output, rises)
@@ -724,7 +791,7 @@ class Characteriser:
         moves more than HOLD_MOVE_SHARE of VDDH and ends where it was.
         """
         cell = self.cell
-        reference = self.reference(bit, rises, data_slew, settle, others) if kind == "setup" else None
+        reference = self.reference(bit, rises, data_slew, settle, others)
         self.races += 1
         label = f"c{self.races}"
         old, new = (0, 1) if rises else (1, 0)
@@ -733,10 +800,14 @@ class Characteriser:
         offset = gap * 1e-12 if kind == "setup" else -gap * 1e-12   # D before GATE
         data_time = START + max(data_ramp / 2, gate_ramp / 2 - offset)
         gate_time = data_time + offset
-        stop = max(data_time + data_ramp / 2, gate_time + gate_ramp / 2) + settle
+
+        # Q must have crossed half swing by the allowed delay after D, and a
+        # stored level shows well within half the settle after that.
+        deadline = data_time + data_ramp / 2 + reference * (1 + DEGRADE_PCT / 100)
+        stop = max(deadline, gate_time + gate_ramp / 2) + settle / 2
         trial = Trial(label, tuple(start.items()), (Edge(bit.data, data_time, data_slew),
                                                      Edge(cell.enable, gate_time, gate_slew)),
-                      cell.loads[0], stop)
+                      cell.loads[0], stop, SEARCH_STEP)
         measured = Measured()
         out = bit.output.lower()
         final = measured.add(f"e_{label}", f"find v({out}) at={trial.end:.6g}")
@@ -772,7 +843,7 @@ class Characteriser:
             closing = opening + width * 1e-12
             edges.append(Edge(cell.enable, closing, slew))
             stop = closing + ramp / 2 + settle
-        trial = Trial(label, start, tuple(edges), cell.loads[0], stop)
+        trial = Trial(label, start, tuple(edges), cell.loads[0], stop, SEARCH_STEP)
         measured = Measured()
         final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
         delay = measured.add(f"d_{label}", f"trig v({cell.enable.lower()}) val={self.corner.vdd / 2:.6g} "
@@ -843,14 +914,14 @@ class Characteriser:
         runs = 0
         for rises in (True, False):
             edge = edge_word(rises)
+            first_setup = first_hold = None
             for bit in cell.bits:
-                first = setup.get((cell.bits[0].data, edge))
                 delay = np.interp(data_slews, SLEWS, np.max([side.delay[:, 0] for side in sides
                                                              if side.case.pin == bit.data and side.case.edge == edge],
                                                             axis=0))
                 table, used, levels = self.table("setup", bit, rises,
-                                                 lambda table, j, i: predict(table, j, i, delay, first), settle,
-                                                 data_slews)
+                                                 lambda table, j, i: predict(table, j, i, delay, first_setup),
+                                                 settle, data_slews)
                 runs += used
                 setup[(bit.data, edge)], spread[("setup", bit.data, edge)] = table / 1000, levels
                 self.say(f"setup of {bit.data} {edge} done, {runs} runs in all; at the first D slew, with the other D "
@@ -858,14 +929,17 @@ class Characteriser:
 
                 # Setup and hold sit either side of the capture boundary, so a
                 # hold search starts from minus the setup, moved by the window
-                # found at the grid point before.
+                # that the points before it found.
+                setups = table
                 table, used, levels = self.table("hold", bit, rises,
-                                                 lambda holds, j, i, setups=table: mirror(holds, setups, j, i),
+                                                 lambda holds, j, i: mirror(holds, setups, j, i, first_hold),
                                                  settle, data_slews)
                 runs += used
                 hold[(bit.data, edge)], spread[("hold", bit.data, edge)] = table / 1000, levels
                 self.say(f"hold of {bit.data} {edge} done, {runs} runs in all; at the first D slew, with the other D "
                          f"at {self.other_levels()}: {levels} ps")
+                if first_setup is None:
+                    first_setup, first_hold = setups, table
 
         pulse = np.zeros(len(CLOCK_SLEWS))
         previous = None
@@ -900,7 +974,7 @@ class Characteriser:
                 start, edges, ready = tuple({cell.enable: 1, **data}.items()), [], START
             else:
                 start, edges, ready = storing(cell, stored, data)
-            trial = Trial(f"l{number}", start, tuple(edges), cell.loads[0], ready + STATE_SETTLE)
+            trial = Trial(f"l{number}", start, tuple(edges), cell.loads[0], ready + STATE_SETTLE, SEARCH_STEP)
             nodes = run_dir / f"state{number}.nodes"
             commands = trial_commands(cell, self.corner, trial, [f"wrnodev {nodes.name}"])
             session.ask(commands)
@@ -948,30 +1022,54 @@ class Characteriser:
         return results
 
 
+def earlier(j: int, i: int) -> tuple[int, int]:
+    """The grid point searched just before (j, i): the one to its left, or a row start above."""
+    return (j, i - 1) if i else (j - 1, 0)
+
+
+def follow(table: np.ndarray, j: int, i: int, first: np.ndarray) -> tuple[float, float]:
+    """A later bit's seed: the first bit's answer, moved by the difference between the bits at the
+    point searched before."""
+    if (j, i) == (0, 0):
+        return float(first[0, 0]), RESOLUTION
+    before = earlier(j, i)
+    return float(first[j, i] + table[before] - first[before]), RESOLUTION
+
+
 def predict(table: np.ndarray, j: int, i: int, delay: np.ndarray, first: np.ndarray | None) -> tuple[float, float]:
     """Seed and first step (ps) of one setup search from the answers already found.
 
-    A later bit starts from the first bit's answer. Along the D slews the
-    setup moves with the D-to-Q delay, and across GATE slews the new row
-    keeps the shape of the one before.
+    A later bit follows the first bit's table. Along the D slews of the first
+    row the setup moves with the D-to-Q delay. Later rows keep the shape of
+    the row above, with its steps scaled to the ones already found in this row.
     """
     if first is not None:
-        return float(first[j, i] * 1000), RESOLUTION
+        return follow(table, j, i, first)
     if i == 0 and j == 0:
         return float(delay[0] * 1000 / 2), 8 * RESOLUTION
     if j == 0:
-        return float(table[0, i - 1] + (delay[i] - delay[i - 1]) * 1000), 2 * RESOLUTION
+        return float(table[0, i - 1] + (delay[i] - delay[i - 1]) * 1000), RESOLUTION
     if i == 0:
         return float(table[j - 1, 0]), 8 * RESOLUTION
-    return float(table[j, i - 1] + table[j - 1, i] - table[j - 1, i - 1]), 2 * RESOLUTION
+    rise = table[j - 1, i] - table[j - 1, i - 1]
+    if i >= 2 and abs(table[j - 1, i - 1] - table[j - 1, i - 2]) >= 2 * RESOLUTION:
+        ratio = (table[j, i - 1] - table[j, i - 2]) / (table[j - 1, i - 1] - table[j - 1, i - 2])
+        rise *= min(max(ratio, 0.5), 2.0)
+    return float(table[j, i - 1] + rise), RESOLUTION
 
 
-def mirror(holds: np.ndarray, setups: np.ndarray, j: int, i: int) -> tuple[float, float]:
-    """Seed and first step (ps) of one hold search: minus the setup, moved by the sum of
-    hold and setup at the grid point before."""
+def mirror(holds: np.ndarray, setups: np.ndarray, j: int, i: int,
+           first: np.ndarray | None = None) -> tuple[float, float]:
+    """Seed and first step (ps) of one hold search: minus the setup, moved by the window
+    (hold plus setup) that the points before it found, or the first bit's answer for a later bit."""
+    if first is not None:
+        return follow(holds, j, i, first)
     if (j, i) == (0, 0):
         return float(-setups[0, 0]), 8 * RESOLUTION
-    before = (j, i - 1) if i else (j - 1, 0)
+    if i >= 2:
+        window = 2 * (holds[j, i - 1] + setups[j, i - 1]) - (holds[j, i - 2] + setups[j, i - 2])
+        return float(window - setups[j, i]), RESOLUTION
+    before = earlier(j, i)
     return float(holds[before] + setups[before] - setups[j, i]), RESOLUTION
 
 
@@ -988,7 +1086,7 @@ def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
         figures = Figures(session)
         found = probe(Characteriser(cell, corner, figures))
         cell = replace(cell, loads=load_index.index_past(found.load))
-        work = Characteriser(cell, corner, figures)
+        work = Characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load)
         work.say(f"slowest transition reaches {load_index.MAX_TRANSITION} ns at {found.load * 1e3:.2f} fF after "
                  f"{len(found.runs)} probe steps, {time.monotonic() - started:.1f} s; loads to "
                  f"{cell.loads[-1] * 1e3:.2f} fF")

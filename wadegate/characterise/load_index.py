@@ -14,6 +14,8 @@ POINTS = 7
 
 # probe search over the load
 GROWTH = 4.0
+LEAST_GROWTH = 1.25
+OVERSHOOT = 1.04
 TOLERANCE = 0.02
 MOST_RUNS = 24
 
@@ -38,7 +40,9 @@ def find_load(transition: Callable[[float], float], limit: float = MAX_TRANSITIO
     """The load (pF) at which `transition(load)` (ns) reaches `limit`, within `tolerance`.
 
     The load grows by `growth` from `lightest` until the transition passes
-    the limit. The bracket is then closed by secant steps that aim a little
+    the limit, or by less where a straight line through the last two runs
+    reaches the limit sooner: the next run then aims just past that crossing
+    (heavy loads cost the longest runs). The bracket is then closed by secant steps that aim a little
     past the estimate, so that a good estimate closes it in one more run, and
     by a geometric bisection whenever one end has moved twice running. More
     than `most` runs is a failure.
@@ -65,8 +69,10 @@ def find_load(transition: Callable[[float], float], limit: float = MAX_TRANSITIO
         if at_high <= at_low:
             raise LoadError(f"the slowest transition does not grow with the load: {at_low:.3f} ns at "
                             f"{low:.6g} pF, {at_high:.3f} ns at {high:.6g} pF, never reaching {limit} ns")
+        estimate = high + (limit - at_high) * (high - low) / (at_high - at_low)
         low, at_low = high, at_high
-        high, at_high = low * growth, measure(low * growth)
+        high = min(low * growth, max(estimate * OVERSHOOT, low * LEAST_GROWTH))
+        at_high = measure(high)
 
     # close the bracket
     nudges = {"low": 1 + tolerance / 2, "high": 1 / (1 + tolerance / 2)}
