@@ -281,6 +281,20 @@ def test_lef_accepts_polygon_given_as_list(tmp_path):
     assert "PIN A" in path.read_text()
 
 
+# OpenROAD warns on this LEF 5.5 statement once for every file that carries it.
+@pytest.mark.parametrize("view", ["cell", "site"])
+def test_lef_has_no_wire_extension_statement(view, inverter, tmp_path):
+    path = tmp_path / f"{view}.lef"
+    if view == "cell":
+        lef.write([inverter], path)
+    else:
+        lef.write_sites(build.OWN_SITES, path)
+    lines = path.read_text().splitlines()
+    print(f"{view} LEF header: {lines[1:4]}")
+    assert lines[1] == "VERSION 5.7 ;"
+    assert not [line for line in lines if "NOWIREEXTENSIONATPIN" in line.upper()]
+
+
 # site LEF
 
 def parse_sites(text):
