@@ -1,6 +1,6 @@
 # wade-gate
 
-wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each cell's first stage is a receiver that takes an input from a block on a lower supply, VDDL = VDDH - 0.6 V, through a long-channel pfet_01v8_hvt pull-up. A 1.8 V block can therefore drive a 1.2 V block's gates, latches and clock gates without a level shifter in front of them.
+wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each cell's first stage is a receiver that takes an input from a block on a lower supply, VDDL = VDDH - 0.6 V, through a long-channel pfet_01v8_hvt pull-up. A 1.2 V block can therefore drive the gates, latches and clock gates of a 1.8 V block directly, with no level shifter in front of them.
 
 ## Cells
 
