@@ -1,7 +1,7 @@
 wade-gate user guide
 ====================
 
-wade-gate cells sit in sky130_fd_sc_hd rows and take inputs from a block on a lower supply. The first stage of every cell is a receiver whose pull-up is a long-channel pfet_01v8_hvt. When the input sits at VDDL = VDDH - 0.6 V, that pull-up sees only 0.6 V of gate drive and passes a few tens of picoamperes, so the VDDL block can drive the cell directly and you need no level shifter in front of it.
+wade-gate cells sit in sky130_fd_sc_hd rows and take inputs from a block on a lower supply. The first stage of every cell is a receiver whose pull-up is a long-channel pfet_01v8_hvt. When the input sits at VDDL = VDDH - 0.6 V, that pull-up sees only 0.6 V of gate drive. It passes a few tens of picoamperes at tt and a few hundred at ss (section Static current), so the VDDL block can drive the cell directly and you need no level shifter in front of it.
 
 Cells
 -----
@@ -57,8 +57,79 @@ Operating conditions
      - 1.60
      - 1.00
      - 100
+   * - fs_100C_1v80
+     - fs
+     - 1.80
+     - 1.20
+     - 100
 
-A receiver input must swing from 0 V to VDDL. Every other pin swings from 0 V to VDDH. The static current of a cell is held to 1 nA per receiver input at tt and 10 nA at ss, with the input at VDDL and also at 0.95 VDDL, so that a normal supply tolerance on VDDL does not break the bound.
+A receiver input must swing from 0 V to VDDL. Every other pin swings from 0 V to VDDH. The static current of a cell is held to 1 nA per receiver input at tt and 10 nA at ss, with the input at VDDL and also at 0.95 VDDL, so that a normal supply tolerance on VDDL does not break the bound. The fast-pFET corner fs_100C_1v80, where the receiver pull-up leaks most, is held to the same 10 nA hot bound. It has no Liberty, so only the specification's benches and the logic check run there.
+
+Static current
+--------------
+
+The table gives the static VDDH current, in nA, on the extracted netlists. Each figure is the worst over every stored state and every full-swing input. A per-input figure is the worst, over every set of receiver inputs held at the level with the rest at 0, of the current divided by the inputs held. For wg_rxnor2_1 that worst case is one input at the level and the other at 0, which draws nearly four times the per-input current of both inputs held. At fs_100C_1v80 every figure at 0.95 VDDL except wg_rxnor2_1's whole-cell one is over the specification's hot bound. Those rows stand in ``signoff/pending`` until the receivers' pull-ups are re-sized for that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - fs_100C_1v80
+     - bound (tt, ss and fs)
+   * - wg_rxinv_1, A at VDDL
+     - 0.025
+     - 0.433
+     - 3.61
+     - 1, 10
+   * - wg_rxnor2_1 per input, at VDDL
+     - 0.025
+     - 0.433
+     - 3.60
+     - 1, 10
+   * - wg_rxnor2_1, A and B at VDDL
+     - 0.013
+     - 0.239
+     - 1.99
+     - 2, 20
+   * - wg_dlrx2_1 per input, at VDDL
+     - 0.036
+     - 0.461
+     - 4.13
+     - 1, 10
+   * - wg_dlrx2_1, D0 and D1 at VDDL
+     - 0.061
+     - 0.890
+     - 7.80
+     - 2, 20
+   * - wg_rxinv_1, A at 0.95 VDDL
+     - 0.116
+     - 1.105
+     - 10.30, over
+     - 1, 10
+   * - wg_rxnor2_1 per input, at 0.95 VDDL
+     - 0.116
+     - 1.104
+     - 10.23, over
+     - 1, 10
+   * - wg_rxnor2_1, A and B at 0.95 VDDL
+     - 0.061
+     - 0.613
+     - 5.67
+     - 2, 20
+   * - wg_dlrx2_1 per input, at 0.95 VDDL
+     - 0.126
+     - 1.133
+     - 10.82, over
+     - 1, 10
+   * - wg_dlrx2_1, D0 and D1 at 0.95 VDDL
+     - 0.242
+     - 2.234
+     - 21.18, over
+     - 2, 20
+
+These figures come from the sign-off run at commit 68b80fd (``signoff run signoff/wg.toml --only spec``, which runs ``python3 -m wadegate.benches.static CELL`` at each corner), with the kit's ``libs.tech/combined`` device models. They hold for that model set only (datasheet wg_rxinv_1, section Device models).
 
 Placing the cells
 -----------------
