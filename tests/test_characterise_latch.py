@@ -273,6 +273,13 @@ def test_edge_is_centred_on_its_half_swing_time():
                                 (1.5e-9, 1.2), (5e-9, 1.2)], rtol=1e-9, atol=1e-15)
 
 
+@pytest.mark.parametrize("step,points", [(0.26e-9, 7), (0.25e-9, 4)])
+def test_ramp_is_cut_only_where_the_step_could_cross_it_in_fewer_than_four(step, points):
+    """A 1 ns ramp takes its quarter breakpoints under a step just over a quarter of it, and none
+    under a step of exactly a quarter."""
+    assert len(latch.waveform(0, [Edge("D0", 1e-9, 0.6)], 1.2, 5e-9, step)) == points
+
+
 def test_ramps_that_touch_share_their_breakpoint():
     """A ramp that ends where the next one starts gives one point there, not two."""
     rise, fall = Edge("GATE", 1e-9, 0.6), Edge("GATE", 2e-9, 0.6)
@@ -1191,3 +1198,27 @@ def test_race_ends_half_a_settle_after_the_later_of_the_gate_edge_and_the_latest
     latest = max(data_time + data_ramp / 2 + 440e-12, data_time + offset + gate_ramp / 2)
     assert float(session.batches[1][[line.startswith("tran ") for line in session.batches[1]].index(True)]
                  .split()[2]) == pytest.approx(latest + 0.5e-9, rel=1e-9)
+
+
+def test_pulse_seeds_follow_the_first_bit_and_half_the_gate_ramp():
+    widths = {}
+    assert latch.pulse_seed(widths, 0, 0, True) == (100.0, 16.0)
+    widths[(0, 0, True)] = 190.0
+    assert latch.pulse_seed(widths, 0, 0, False) == (190.0, 4.0)
+    widths[(0, 0, False)] = 185.0
+    assert latch.pulse_seed(widths, 0, 1, False) == (185.0, 1.0)
+    ramps = [slew * 1000 / 0.6 for slew in cells.CLOCK_SLEWS]
+    assert latch.pulse_seed(widths, 1, 0, True) == pytest.approx((190.0 + (ramps[1] - ramps[0]) / 2, 8.0))
+
+
+def test_pulse_run_ends_half_a_settle_after_its_closing_edge_or_the_latest_crossing():
+    """Hand figures: a 0.01 ns GATE slew, a 300 ps open-GATE delay and a 1 ns settle."""
+    work, _ = racer({})
+    ramp = 0.01e-9 / 0.6
+    for width, latest in ((200.0, 330e-12), (600.0, 600e-12 + ramp / 2)):
+        trial, _, _, _ = work.pulse_trial(BIT0, True, 0.01, width, 1e-9, 300e-12)
+        opening = trial.edges[-2].time
+        assert trial.edges[-1].time == pytest.approx(opening + width * 1e-12, rel=1e-12)
+        assert trial.stop == pytest.approx(opening + latest + 0.5e-9, rel=1e-12)
+    with pytest.raises(CharacteriseError, match="open GATE's delay"):
+        work.pulse_trial(BIT0, True, 0.01, 200.0, 1e-9)

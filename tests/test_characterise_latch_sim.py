@@ -23,6 +23,7 @@ SETUP_PERCENT = 5
 SETUP_PS = 10
 DELAY_PERCENT = 2
 DELAY_PS = 1
+ENERGY_PERCENT = 2
 
 pytestmark = pytest.mark.sim
 
@@ -185,6 +186,52 @@ def test_gate_to_q_delay_at_a_grid_point_is_the_slowest_side_state(cell, tmp_pat
           + ", ".join(f"D1={d} Q1={q}: {value * 1e3:.2f} ps" for (d, q), value in delays.items()))
     slowest = max(delays.values())
     assert abs(stated - slowest) <= max(DELAY_PERCENT / 100 * slowest, DELAY_PS * 1e-3)
+
+
+def energy_table(cell, output: str, related: str, edge: str) -> liberty_read.Table:
+    for power in cell.child("pin", output).children("internal_power"):
+        if power.attributes.get("related_pin", "").strip('"') == related:
+            return liberty_read.table(power.children(f"{edge}_power")[0])
+    pytest.fail(f"pin {output} has no internal power from {related}")
+
+
+def data_edge_at_heavy_load(level: int, load: float, folder: Path) -> dict:
+    """D0 rising at the fastest grid slew into `load` (pF) with GATE high and bit 1 at `level`, at 1 ps steps."""
+    start, stop = 0.2e-9, 14e-9
+    ramp_time = SLEWS[0] * 1e-9 / 0.6
+    lines = [f"vd0 d0 0 {ramp(start, 0.0, 1.2, SLEWS[0])}", f"vd1 d1 0 {1.2 * level}", "vg g 0 1.8",
+             f"cq0 q0 0 {load * 1e-12:.6g}", f"cq1 q1 0 {load * 1e-12:.6g}",
+             ".control", "set num_threads=1", f"tran 1p {stop:.6g} 0 1p",
+             "meas tran d trig v(d0) val=0.6 rise=1 targ v(q0) val=0.9 rise=1",
+             "meas tran t trig v(q0) val=0.36 rise=1 targ v(q0) val=1.44 rise=1",
+             f"meas tran q integ i(vdd) from={start - ramp_time / 2:.6g} to={stop - 1e-12:.6g}",
+             f"meas tran qend find v(q0) at={stop - 1e-12:.6g}", ".endc"]
+    return run_deck(direct_deck(lines), folder, ["d", "t", "q", "qend"], name=f"heavy_{level}")
+
+
+def test_data_edge_at_the_heaviest_load_against_one_picosecond_steps(cell, tmp_path):
+    """At the fastest D slew and the heaviest load the characteriser steps 20 ps between the ramp's
+    breakpoints, so its delay, transition and energy there are checked against 1 ps steps. The energy
+    leaves out the load's C VDDH^2, as the Liberty does; leakage over the run is under 1 aJ at tt."""
+    delays = delay(cell, "Q0", "D0", "rise")
+    transitions = liberty_read.table([timing for timing in cell.child("pin", "Q0").children("timing")
+                                      if timing.attributes.get("related_pin", "").strip('"') == "D0"][0]
+                                     .children("rise_transition")[0])
+    energies = energy_table(cell, "Q0", "D0", "rise")
+    load = delays.index_2[-1]
+    runs = [data_edge_at_heavy_load(level, load, tmp_path) for level in (0, 1)]
+    for found in runs:
+        assert abs(found["qend"] - 1.8) < 0.018
+    simulated_delay = max(found["d"] for found in runs) * 1e9
+    simulated_transition = max(found["t"] for found in runs) * 1e9
+    simulated_energy = max(-found["q"] * 1.8 - load * 1e-12 * 1.8 ** 2 for found in runs) * 1e12
+    stated = delays.values[0][-1], transitions.values[0][-1], energies.values[0][-1]
+    print(f"D0 to Q0 rise at {SLEWS[0]} ns, {load * 1e3:.2f} fF: delay {stated[0] * 1e3:.2f} against "
+          f"{simulated_delay * 1e3:.2f} ps, transition {stated[1] * 1e3:.2f} against {simulated_transition * 1e3:.2f} ps, "
+          f"energy {stated[2] * 1e3:.3f} against {simulated_energy * 1e3:.3f} fJ")
+    assert abs(stated[0] - simulated_delay) <= DELAY_PERCENT / 100 * simulated_delay
+    assert abs(stated[1] - simulated_transition) <= DELAY_PERCENT / 100 * simulated_transition
+    assert abs(stated[2] - simulated_energy) <= ENERGY_PERCENT / 100 * abs(simulated_energy)
 
 
 def test_opensta_and_yosys_read_the_library(tmp_path):

@@ -54,7 +54,6 @@ RAIL_SHARE = 0.1       # a stored level within 10% of its rail
 DEGRADE_PCT = 10.0
 HOLD_MOVE_SHARE = 0.1
 CONSTRAINT_SETTLE = 1e-9          # s, least time after the last edge
-DATA_LEAD = 2e-9       # s from a new D to the GATE pulse that takes it
 
 # grid points at which every side state is run
 SURVEY = ((0, 0), (MIDDLE, MIDDLE))
@@ -94,17 +93,19 @@ class Trial:
         return [edge for edge in self.edges if edge.pin == pin][-1]
 
 
-def waveform(level: int, edges: list[Edge], swing: float, stop: float) -> list[tuple[float, float]]:
+def waveform(level: int, edges: list[Edge], swing: float, stop: float,
+             step: float = 0.0) -> list[tuple[float, float]]:
     """Straight ramps centred on their 50% times, summed and clipped to the rails, with a
-    breakpoint at every RAMP_PIECES-th of each ramp."""
+    breakpoint at every RAMP_PIECES-th of each ramp that the longest `step` (s) would cross
+    in fewer than RAMP_PIECES steps."""
     edges = sorted(edges, key=lambda edge: edge.time)
     times = {0.0, stop}
     for edge in edges:
         if edge.time - edge.ramp / 2 < 0 or edge.time + edge.ramp / 2 > stop:
             raise CharacteriseError(f"an edge of {edge.pin} at {edge.time * 1e9:.3f} ns does not fit "
                                     f"between 0 and {stop * 1e9:.3f} ns")
-        times.update(edge.time - edge.ramp / 2 + piece * edge.ramp / RAMP_PIECES
-                     for piece in range(RAMP_PIECES + 1))
+        pieces = RAMP_PIECES if edge.ramp < RAMP_PIECES * step or not step else 1
+        times.update(edge.time - edge.ramp / 2 + piece * edge.ramp / pieces for piece in range(pieces + 1))
     points = []
     for moment in sorted({round(value, 15) for value in times}):
         share = float(level)
@@ -125,7 +126,8 @@ def trial_commands(cell: LatchCell, corner: Corner, trial: Trial, measures: list
     lines = []
     for pin in cell.inputs:
         swing = cell.swing(pin, corner.vdd, corner.vddl)
-        points = waveform(start[pin], [edge for edge in trial.edges if edge.pin == pin], swing, trial.stop)
+        points = waveform(start[pin], [edge for edge in trial.edges if edge.pin == pin], swing, trial.stop,
+                          trial.step)
         text = " ".join(f"{moment:.12g} {value:.6g}" for moment, value in points)
         lines.append(f"alter @{source_name(pin)}[pwl] = [ {text} ]")
     for output in cell.outputs:
@@ -822,10 +824,11 @@ class Characteriser:
         moved = found[highest] - self.rail(old) if old == 0 else self.rail(old) - found[lowest]
         return kept(found[final], moved, self.rail(old), vdd)
 
-    def pulse_trial(self, bit: Bit, rises: bool, slew: float, width: float | None,
-                    settle: float) -> tuple[Trial, Measured, str, str]:
-        """A GATE pulse `width` ps wide between 50% points, or GATE left open when None, taking a D set
-        long before."""
+    def pulse_trial(self, bit: Bit, rises: bool, slew: float, width: float | None, settle: float,
+                    reference: float | None = None) -> tuple[Trial, Measured, str, str]:
+        """A GATE pulse `width` ps wide between 50% points, or GATE left open when None, taking a D that
+        moved while GATE was low. A pulse run ends half a settle after the later of its closing edge
+        and the latest crossing that the open GATE's delay `reference` allows."""
         cell = self.cell
         self.races += 1
         label = f"c{self.races}"
@@ -836,13 +839,16 @@ class Characteriser:
         data[bit.data] = new
         start, edges, ready = storing(cell, stored, data)
         ramp = slew * 1e-9 / SLEW_SPAN
-        opening = ready + DATA_LEAD + ramp / 2
+        opening = ready + ramp / 2
         edges = [*edges, Edge(cell.enable, opening, slew)]
         stop = opening + ramp / 2 + settle
         if width is not None:
+            if reference is None:
+                raise CharacteriseError("a GATE pulse run needs the open GATE's delay")
             closing = opening + width * 1e-12
             edges.append(Edge(cell.enable, closing, slew))
-            stop = closing + ramp / 2 + settle
+            deadline = opening + reference * (1 + DEGRADE_PCT / 100)
+            stop = max(closing + ramp / 2, deadline) + settle / 2
         trial = Trial(label, start, tuple(edges), cell.loads[0], stop, SEARCH_STEP)
         measured = Measured()
         final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
@@ -865,7 +871,7 @@ class Characteriser:
         """Whether a GATE pulse `width` ps wide stores a D set long before, with a GATE-to-Q delay at
         most DEGRADE_PCT over an open GATE's."""
         reference = self.pulse_reference(bit, rises, slew, settle)
-        trial, measured, final, delay = self.pulse_trial(bit, rises, slew, width, settle)
+        trial, measured, final, delay = self.pulse_trial(bit, rises, slew, width, settle, reference)
         found = self.ask(trial, measured, [final], [delay])
         return taken(found[final], found.get(delay), reference, self.rail(int(rises)), self.corner.vdd)
 
@@ -942,20 +948,16 @@ class Characteriser:
                     first_setup, first_hold = setups, table
 
         pulse = np.zeros(len(CLOCK_SLEWS))
-        previous = None
+        widths: dict = {}
         for j, slew in enumerate(CLOCK_SLEWS):
-            widths = []
-            for bit in cell.bits:
+            for number, bit in enumerate(cell.bits):
                 for rises in (True, False):
-                    seed, step = (previous, 4 * RESOLUTION) if not widths else (widths[0], RESOLUTION)
-                    if seed is None:
-                        seed, step = 100.0, 16 * RESOLUTION
+                    seed, step = pulse_seed(widths, j, number, rises)
                     found = find_boundary(lambda width: self.pulse_passes(bit, rises, slew, width, settle),
                                           seed, step, PULSE_WINDOW)
                     runs += len(found.runs)
-                    widths.append(found.value)
-            pulse[j] = max(widths)
-            previous = widths[0]
+                    widths[(j, number, rises)] = found.value
+            pulse[j] = max(value for (row, _, _), value in widths.items() if row == j)
         self.say(f"pulse width done, {runs} search runs in all")
         return setup, hold, pulse / 1000, runs, spread
 
@@ -1071,6 +1073,24 @@ def mirror(holds: np.ndarray, setups: np.ndarray, j: int, i: int,
         return float(window - setups[j, i]), RESOLUTION
     before = earlier(j, i)
     return float(holds[before] + setups[before] - setups[j, i]), RESOLUTION
+
+
+def pulse_seed(widths: dict, j: int, number: int, rises: bool) -> tuple[float, float]:
+    """Seed and first step (ps) of one GATE pulse-width search from the widths found, keyed by
+    (GATE slew, bit, D rising).
+
+    A later bit follows the first bit. The first bit's falling D follows its
+    rising D, and each GATE slew after the first moves the width by half the
+    change in GATE ramp.
+    """
+    if number:
+        return widths[(j, 0, rises)], RESOLUTION
+    if not rises:
+        return widths[(j, 0, True)], 4 * RESOLUTION
+    if j == 0:
+        return 100.0, 16 * RESOLUTION
+    ramps = np.array(CLOCK_SLEWS) * 1000 / SLEW_SPAN
+    return widths[(j - 1, 0, True)] + (ramps[j] - ramps[j - 1]) / 2, 8 * RESOLUTION
 
 
 def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
