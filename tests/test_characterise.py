@@ -176,13 +176,16 @@ def test_descriptions_have_no_load_index_until_probed():
 
 def test_ramp_spans_the_slew_over_sixty_percent():
     run = Run("x", "A", True, (), 0.6, 0.001, "Y", False)
-    assert run.ramp == pytest.approx(1e-9)
+    assert run.ramp * 1e9 == pytest.approx(1.0)
+    assert run.ramp * 1e9 != pytest.approx(1e-3)
 
 
 def test_run_stops_later_for_a_larger_load():
     light = Run("x", "A", True, (), 0.01, 0.0005, "Y", False)
     heavy = Run("x", "A", True, (), 0.01, 0.02, "Y", False)
-    assert heavy.stop - light.stop == pytest.approx(arcs.TAIL_PER_FARAD * 0.0195e-12)
+    later = (heavy.stop - light.stop) * 1e9
+    assert later == pytest.approx(arcs.TAIL_PER_FARAD * 0.0195e-12 * 1e9)
+    assert later != pytest.approx(arcs.TAIL_PER_FARAD * 0.0195e-12 * 1e6)
 
 
 def test_runs_cap_the_step_and_measure_each_point():

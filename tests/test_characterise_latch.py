@@ -161,7 +161,9 @@ def test_pulse_narrower_than_its_ramps_does_not_reach_the_rail():
     print(points)
     assert peak == pytest.approx(1.8 * 0.5e-9 / ramp)
     times = sorted(points)
-    assert times[1] == pytest.approx(3e-9 - ramp / 2) and times[-2] == pytest.approx(3.5e-9 + ramp / 2)
+    assert times[1] * 1e9 == pytest.approx((3e-9 - ramp / 2) * 1e9)
+    assert times[-2] * 1e9 == pytest.approx((3.5e-9 + ramp / 2) * 1e9)
+    assert times[1] * 1e9 != pytest.approx((3e-9 - ramp / 2) * 1e6)
     assert points[times[1]] == pytest.approx(0.0, abs=1e-12) and points[times[-2]] == pytest.approx(0.0, abs=1e-12)
 
 
@@ -246,7 +248,9 @@ def test_failed_measure_lines_of_that_measure_alone_are_expected():
     with pytest.raises(NgspiceRunError, match="measure  de"):
         parse_output(text, "race.sp", ["dd"], ignore=latch.failed_measure("d"))
     found = parse_output(text, "race.sp", ["dd"], ignore=latch.failed_measure("de"))
-    assert found == {"dd": pytest.approx(6.935673e-10)}
+    assert list(found) == ["dd"]
+    assert found["dd"] * 1e9 == pytest.approx(0.6935673)
+    assert found["dd"] * 1e9 != pytest.approx(0.6935673e-3)
 
 
 WINDOW_PS = 5

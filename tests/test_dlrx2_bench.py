@@ -160,7 +160,8 @@ def test_static_waveforms_close_the_gate_before_the_hold(tmp_path):
     traces = static.waveforms(CELL, case, corner)
     print(traces)
     times = {name: [round(time * 1e12) for time, _ in trace] for name, trace in traces.items()}
-    assert traces["GATE"][-1] == (pytest.approx(10.1e-9), 0.0)
+    last, level = traces["GATE"][-1]
+    assert last * 1e9 == pytest.approx(10.1) and last * 1e9 != pytest.approx(10.1e-3) and level == 0.0
     assert times["D0"] == [0, 20000, 20100] and traces["D0"][-1][1] == 0.0
     assert times["D1"] == [0, 20000, 20100] and traces["D1"][-1][1] == pytest.approx(1.2)
 

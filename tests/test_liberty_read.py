@@ -222,9 +222,13 @@ CAPACITANCE_SAMPLE = """library (sample) {
 
 def test_pin_capacitance_in_the_library_unit():
     library = liberty_read.parse(CAPACITANCE_SAMPLE)
-    assert liberty_read.pin_capacitance(library, "wg_test_inv", "A") == pytest.approx(2.302e-15)
+    femtofarads = liberty_read.pin_capacitance(library, "wg_test_inv", "A") * 1e15
+    assert femtofarads == pytest.approx(2.302)
+    assert femtofarads != pytest.approx(0.002302)
     library = liberty_read.parse(CAPACITANCE_SAMPLE.replace('1.0000000000, "pf"', '1, "ff"'))
-    assert liberty_read.pin_capacitance(library, "wg_test_inv", "A") == pytest.approx(0.002302e-15)
+    femtofarads = liberty_read.pin_capacitance(library, "wg_test_inv", "A") * 1e15
+    assert femtofarads == pytest.approx(0.002302)
+    assert femtofarads != pytest.approx(2.302)
 
 
 @pytest.mark.parametrize("old, new, message", [

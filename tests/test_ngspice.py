@@ -20,10 +20,12 @@ def case(name):
 
 def test_parse_good_output():
     figs = parse_output(case("good.txt"), "good.sp", ["t50", "VMAX", "v(b)[0]", "qsum"])
-    assert figs["t50"] == pytest.approx(1.69811e-09)
+    assert figs["t50"] * 1e9 == pytest.approx(1.69811)
+    assert figs["t50"] * 1e9 != pytest.approx(1.69811e-3)
     assert figs["vmax"] == pytest.approx(0.9932962)  # trailing "at= ..." ignored
     assert figs["v(b)[0]"] == 0.0
-    assert figs["qsum"] == pytest.approx(1.5e-15)
+    assert figs["qsum"] * 1e15 == pytest.approx(1.5)
+    assert figs["qsum"] * 1e15 != pytest.approx(1.5e-3)
 
 
 def test_missing_figure_fails():
@@ -37,7 +39,8 @@ def test_missing_figure_fails():
                                         ("tdel", "1.2e-9x")])
 def test_value_that_is_not_a_number_fails(name, token):
     text = case("value_garbled.txt")
-    assert parse_output(text, "g.sp", ["ileak"])["ileak"] == pytest.approx(1.25e-10)
+    picoamperes = parse_output(text, "g.sp", ["ileak"])["ileak"] * 1e12
+    assert picoamperes == pytest.approx(125.0) and picoamperes != pytest.approx(0.125)
     with pytest.raises(FigureError) as err:
         parse_output(text, "g.sp", ["ileak", name])
     assert err.value.kind == "value"

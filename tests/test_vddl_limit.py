@@ -277,7 +277,8 @@ def matches_load(load, reference):
 def test_load_is_one_kit_inverter_input(kit_liberty):
     reference = kit_inverter_input(kit_liberty)
     print(f"LOAD {LOAD * 1e15:.4g} fF against inv_1 pin A {reference * 1e15:.4g} fF in {kit_liberty}")
-    assert reference == pytest.approx(2.302e-15)
+    assert reference * 1e15 == pytest.approx(2.302)
+    assert reference * 1e15 != pytest.approx(2.302e-3)
     assert matches_load(LOAD, reference)
 
 
