@@ -1,5 +1,6 @@
 """Static current bench tests"""
 
+import re
 from dataclasses import replace
 
 import pytest
@@ -250,6 +251,47 @@ def test_histories_end_together_before_the_hold(corner):
     traces = waveforms(LATCH, stored, corner)
     assert picoseconds(traces["D"]) == [(0, 0.0), (10000, 0.0), (10100, 1.2)]
     assert picoseconds(traces["GATE"])[-2:] == [(20000, 1.8), (20100, 0.0)]
+
+
+# settling windows
+
+WINDOW_LINE = re.compile(r"\.meas tran (early|late)(\d+) avg i\(vh(\d+)\) from=(\S+) to=(\S+)")
+
+
+def microseconds(text):
+    return round(float(text) * 1e6, 4)
+
+
+def settling_windows(text):
+    """Each case's two averaging windows and the run's stop, in microseconds, from the deck."""
+    found = {}
+    for line in text.splitlines():
+        match = WINDOW_LINE.fullmatch(line)
+        if match:
+            window, index, supply, start, end = match.groups()
+            assert index == supply and (window, int(index)) not in found
+            found[(window, int(index))] = (microseconds(start), microseconds(end))
+    runs = [line.split() for line in text.splitlines() if line.startswith(".tran ")]
+    assert len(runs) == 1
+    return found, microseconds(runs[0][2])
+
+
+def test_settling_windows_are_the_last_two_100_us_of_a_1_ms_hold(corner):
+    text, _ = deck(INVERTER, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], cases(INVERTER), corner)
+    found, stop = settling_windows(text)
+    print(found, stop)
+    assert stop == 1000.0
+    assert found == {("early", 0): (800.0, 900.0), ("late", 0): (900.0, 1000.0),
+                     ("early", 1): (800.0, 900.0), ("late", 1): (900.0, 1000.0)}
+
+
+def test_settling_windows_follow_the_history(corner):
+    text, _ = deck(LATCH, ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"], cases(LATCH), corner)
+    found, stop = settling_windows(text)
+    assert stop == 1000.03
+    assert len(found) == 2 * len(cases(LATCH))
+    for (window, _), placed in found.items():
+        assert placed == ((800.03, 900.03) if window == "early" else (900.03, 1000.03))
 
 
 # worst state as printed
