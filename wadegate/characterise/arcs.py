@@ -15,8 +15,13 @@ from wadegate.characterise.corners import Corner
 from wadegate.ngspice import Session
 
 START = 0.1e-9
-STEP_CAP = 10e-12
 SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
+
+# The step of each run is also held to a fifth of its input ramp. With 10 ps
+# alone over the 16.7 ps ramp of the fastest slew, an edge that started 0.1 ns
+# later moved that slew's energy by up to 12%.
+STEP_CAP = 10e-12
+RAMP_STEPS = 5
 
 # wg_rxnor2_1's two series pull-ups at ss take about 0.9 ns to reach half
 # swing with no load and 6 ns with 20 fF, so each run goes on for 5 ns plus
@@ -77,6 +82,10 @@ class Run:
     @property
     def ramp(self) -> float:
         return self.slew * 1e-9 / SLEW_SPAN
+
+    @property
+    def step(self) -> float:
+        return min(STEP_CAP, self.ramp / RAMP_STEPS)
 
     @property
     def stop(self) -> float:
@@ -179,7 +188,7 @@ def run_commands(run: Run, cell: LibertyCell, corner: Corner, others: float) -> 
     for output in cell.cell.outputs:
         load = run.load if output == run.output else others
         lines.append(f"alter c{output.lower()} {load * 1e-12:.6g}")
-    lines.append(f"tran {STEP_CAP:.6g} {run.stop:.6g} 0 {STEP_CAP:.6g}")
+    lines.append(f"tran {run.step:.6g} {run.stop:.6g} 0 {run.step:.6g}")
     text, names = measures(run, cell, corner)
     return lines + text + ["destroy all"], names
 
@@ -281,6 +290,49 @@ def collect(cell: LibertyCell, corner: Corner, printed: dict, timed: list[Run],
 
     leakage = [(vector, current * corner.vdd * 1e9) for vector, current in currents]
     return Results(cell, corner, arcs, quiet_energy, capacitance, leakage)
+
+
+def energy_entries(results: Results) -> dict[str, float]:
+    """Every entry of every energy table and quiet edge, in pJ, by where it lies."""
+    entries = {}
+    for tables in results.arcs:
+        arc = tables.arc
+        side = "".join(f" {pin}={bit}" for pin, bit in arc.side)
+        for edge, table in tables.energy.items():
+            for (i, j), value in np.ndenumerate(table):
+                entries[f"{arc.pin}{side} to {arc.output} {edge}, slew {i} load {j}"] = float(value)
+    for (pin, edge), values in results.quiet.items():
+        for i, value in enumerate(values):
+            entries[f"quiet {pin} {edge}, slew {i}"] = float(value)
+    return entries
+
+
+def largest_energy_move(before: Results, after: Results, limit: float) -> tuple[float, str]:
+    """The largest change of an energy entry from `before` to `after`, in percent of its value
+    before, and where it lies. A change past `limit` percent is refused."""
+    first, second = energy_entries(before), energy_entries(after)
+    if not first:
+        raise CharacteriseError(f"{before.cell.name} at {before.corner.name} has no energy entries")
+    unmatched = sorted(first.keys() ^ second.keys())
+    if unmatched:
+        raise CharacteriseError(f"{before.cell.name} at {before.corner.name}: {len(unmatched)} energy entries "
+                                f"are in only one of the two results, first {unmatched[0]}")
+    worst, where = -1.0, ""
+    for key, value in first.items():
+        other = second[key]
+        if not (np.isfinite(value) and np.isfinite(other)):
+            raise CharacteriseError(f"energy {key} is {value} then {other}, not two numbers")
+        if value == other:
+            percent = 0.0
+        else:
+            percent = abs(other - value) / abs(value) * 100 if value else np.inf
+        if percent > worst:
+            worst, where = percent, key
+    if worst > limit:
+        raise CharacteriseError(f"{before.cell.name} at {before.corner.name}: energy {where} moves "
+                                f"{worst:.2f}%, {first[where] * 1e3:.4f} fJ to {second[where] * 1e3:.4f} fJ, "
+                                f"past the {limit}% limit")
+    return worst, where
 
 
 def worst_per_pin(results: Results, output: str) -> list:
