@@ -1192,7 +1192,7 @@ def test_probe_steps_grow_with_the_transition_it_has_seen():
 
 
 @pytest.mark.parametrize("kind,gap", [("setup", 150.0), ("setup", -50.0), ("hold", 20.0), ("hold", 300.0)])
-def test_race_ends_half_a_settle_after_the_later_of_the_gate_edge_and_the_latest_allowed_crossing(kind, gap):
+def test_race_ends_a_quarter_settle_after_the_later_of_the_gate_edge_and_the_latest_allowed_crossing(kind, gap):
     """Hand figures: D at 0.1 ns slew, GATE at 0.5 ns, a 400 ps early-D delay and a 1 ns settle."""
     work, session = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 1.8, "d_c2": 400e-12, "h_c2": 1.8, "l_c2": 1.7})
     work.race(BIT0, True, kind, 0.5, 0.1, gap, 1e-9)
@@ -1201,7 +1201,7 @@ def test_race_ends_half_a_settle_after_the_later_of_the_gate_edge_and_the_latest
     data_time = latch.START + max(data_ramp / 2, gate_ramp / 2 - offset)
     latest = max(data_time + data_ramp / 2 + 440e-12, data_time + offset + gate_ramp / 2)
     assert float(session.batches[1][[line.startswith("tran ") for line in session.batches[1]].index(True)]
-                 .split()[2]) == pytest.approx(latest + 0.5e-9, rel=1e-9)
+                 .split()[2]) == pytest.approx(latest + 0.25e-9, rel=1e-9)
 
 
 def test_pulse_seeds_follow_the_first_bit_and_half_the_gate_ramp():
@@ -1215,7 +1215,7 @@ def test_pulse_seeds_follow_the_first_bit_and_half_the_gate_ramp():
     assert latch.pulse_seed(widths, 1, 0, True) == pytest.approx((190.0 + (ramps[1] - ramps[0]) / 2, 8.0))
 
 
-def test_pulse_run_ends_half_a_settle_after_its_closing_edge_or_the_latest_crossing():
+def test_pulse_run_ends_a_quarter_settle_after_its_closing_edge_or_the_latest_crossing():
     """Hand figures: a 0.01 ns GATE slew, a 300 ps open-GATE delay and a 1 ns settle."""
     work, _ = racer({})
     ramp = 0.01e-9 / 0.6
@@ -1223,6 +1223,41 @@ def test_pulse_run_ends_half_a_settle_after_its_closing_edge_or_the_latest_cross
         trial, _, _, _ = work.pulse_trial(BIT0, True, 0.01, width, 1e-9, 300e-12)
         opening = trial.edges[-2].time
         assert trial.edges[-1].time == pytest.approx(opening + width * 1e-12, rel=1e-12)
-        assert trial.stop == pytest.approx(opening + latest + 0.5e-9, rel=1e-12)
+        assert trial.stop == pytest.approx(opening + latest + 0.25e-9, rel=1e-12)
     with pytest.raises(CharacteriseError, match="open GATE's delay"):
         work.pulse_trial(BIT0, True, 0.01, 200.0, 1e-9)
+
+
+def test_tail_is_four_output_transitions_past_a_nanosecond():
+    """Hand figures: 14.5 ps per fF into 100 fF is a 1.45 ns transition, and 4.1 of them are 5.945 ns."""
+    assert latch.tail(0.1, 14.5) == pytest.approx(1e-9 + 5.945e-9, rel=1e-12)
+    assert latch.tail(0.1, 14.5) == pytest.approx(latch.tail(0.1), rel=0.01)
+    assert latch.tail(0.1, 10.6) < 0.8 * latch.tail(0.1)
+    assert latch.tail(0.1) == pytest.approx(7e-9, rel=1e-12)
+
+
+def test_table_runs_end_by_the_probed_slope():
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))), 10.0)
+    found = work.run_case(data_case(), [((0, 6), SLEWS[0], 0.15)])
+    trial = found.trials[0][1]
+    ramp = SLEWS[0] * 1e-9 / 0.6
+    assert trial.stop == pytest.approx(latch.START + ramp + 1e-9 + 4.1 * 10.0 * 0.15 * 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_probe_keeps_the_slower_level_of_each_output_edge_after_its_first_run(slower):
+    """The other bit's level adds 1 ps to the transition at level `slower` only."""
+    class LevelSession(ProbeSession):
+        def ask(self, commands, want=(), ignore=()):
+            figures = super().ask(commands, want, ignore)
+            for name in figures:
+                if name.startswith("t_") and name.split("_")[2].endswith(str(slower)):
+                    figures[name] += 1e-12
+            return figures
+
+    session = LevelSession(lambda load, rises: 0.2 + load * 8)
+    latch.probe(latch.Characteriser(LATCH, TT, latch.Figures(session)))
+    labels = [{line.split()[2].split("_")[2] for line in batch if line.startswith("meas tran t_")}
+              for batch in session.batches]
+    assert labels[0] == {f"ad{bit}{edge}{level}" for bit in (0, 1) for edge in "rf" for level in (0, 1)}
+    assert all(found == {f"ad{bit}{edge}{slower}" for bit in (0, 1) for edge in "rf"} for found in labels[1:])

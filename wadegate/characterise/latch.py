@@ -23,10 +23,14 @@ from wadegate.ngspice import Session
 QUICK = 0.05           # ns, 20% to 80%
 STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
 
-# Delay runs end 1 ns plus 0.06 ns per fF after the measured edge, and must
-# end settled. The output stage at ss charges with a time constant of about
-# 0.011 ns per fF, and a 1% settle takes about four of them after half swing.
+# Delay runs end 1 ns plus four output transitions after the measured edge,
+# and must end settled. The transition is the one that the probe's slope
+# predicts at the run's load. At ss, 14.5 ps per fF, that is the 0.06 ns per fF
+# under which heavy-load energies stopped moving (a quarter shorter moved
+# them by 3%).
+# Before the probe has a slope, runs take 0.06 ns per fF.
 TAIL_BASE = 1e-9
+TAIL_TRANSITIONS = 4.1
 TAIL_PER_FARAD = 0.06e-9 / 1e-15
 
 # Step control. Each input ramp is cut into RAMP_PIECES breakpoints, so the
@@ -54,6 +58,11 @@ RAIL_SHARE = 0.1       # a stored level within 10% of its rail
 DEGRADE_PCT = 10.0
 HOLD_MOVE_SHARE = 0.1
 CONSTRAINT_SETTLE = 1e-9          # s, least time after the last edge
+# A race ends a quarter of the settle time (about one GATE-to-Q delay) after
+# the latest crossing that its criterion allows. Half and a quarter found the
+# same setup, hold and pulse boundaries at 42 points at tt and ss; a sixth
+# moved one by 1 ps.
+RACE_MARGIN = 0.25
 
 # grid points at which every side state is run
 SURVEY = ((0, 0), (MIDDLE, MIDDLE))
@@ -422,8 +431,12 @@ class Side:
     rising: int = 0
 
 
-def tail(load: float) -> float:
-    return TAIL_BASE + TAIL_PER_FARAD * load * 1e-12
+def tail(load: float, slope: float | None = None) -> float:
+    """Time (s) from the end of the measured edge to the end of a run into `load` (pF), with the output
+    transition growing by `slope` ns per pF."""
+    if slope is None:
+        return TAIL_BASE + TAIL_PER_FARAD * load * 1e-12
+    return TAIL_BASE + TAIL_TRANSITIONS * slope * load * 1e-9
 
 
 def worst(sides: list[Side]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -474,7 +487,12 @@ def unique_runs(cases: list[Case]) -> dict[tuple, list[Case]]:
 
 def probe(work: "Characteriser") -> load_index.LoadSearch:
     """The load at which the slowest D-to-Q transition with GATE high, at the slowest D slew,
-    reaches the limit, over every bit, edge and level of the other bits."""
+    reaches the limit, over every bit and edge.
+
+    The first run tries every level of the other bits. The bits share only
+    the clock inverters, which stay still while GATE is high, so later runs
+    keep the slower level of each bit and output edge.
+    """
     cell, corner = work.cell, work.corner
     cases = [group[0] for group in unique_runs([case for case in work.cases()
                                                  if case.arc.kind == "combinational"]).values()]
@@ -482,14 +500,14 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
     slope = None
 
     def slowest(load: float) -> float:
-        nonlocal steps, slope
+        nonlocal steps, slope, cases
         steps += 1
         trials = []
         for case in cases:
             start, edges, ready = work.start_of(case)
             moved = Edge(case.pin, ready + SLEWS[-1] * 1e-9 / SLEW_SPAN / 2, SLEWS[-1])
             trial = Trial(f"p{steps}_{case.label}", start, (*edges, moved), load,
-                          ready + moved.ramp + tail(load), table_step(slope, load))
+                          ready + moved.ramp + tail(load, slope), table_step(slope, load))
             measured = Measured()
             timing_measures(measured, trial, moved, bool(dict(case.after)[case.pin]), case.arc.output,
                             case.edge == "rise", cell, corner)
@@ -499,8 +517,15 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
         work.run_trials(trials)
         for (trial, _), case in zip(trials, cases):
             work.check_end(trial, {bit.output: dict(case.after)[bit.output] for bit in cell.bits})
-        worst = max(work.figures[f"t_{trial.label}_{case.arc.output.lower()}"] * 1e9
-                    for (trial, _), case in zip(trials, cases))
+        transitions = {case: work.figures[f"t_{trial.label}_{case.arc.output.lower()}"] * 1e9
+                       for (trial, _), case in zip(trials, cases)}
+        kept: dict = {}
+        for case, value in transitions.items():
+            key = (case.arc.output, case.edge)
+            if key not in kept or value > transitions[kept[key]]:
+                kept[key] = case
+        cases = list(kept.values())
+        worst = max(transitions.values())
         slope = worst / load
         return worst
 
@@ -567,7 +592,7 @@ class Characteriser:
             start, edges, ready = self.start_of(first)
             moved = Edge(first.pin, ready + ramp / 2, slew)
             trial = Trial(f"{first.label}_{'_'.join(map(str, index))}", start, (*edges, moved), load,
-                          ready + ramp + tail(load), table_step(self.slope, load))
+                          ready + ramp + tail(load, self.slope), table_step(self.slope, load))
             measured = Measured()
             for output in outputs:
                 timing_measures(measured, trial, moved, bool(after[first.pin]), output,
@@ -804,9 +829,9 @@ class Characteriser:
         gate_time = data_time + offset
 
         # Q must have crossed half swing by the allowed delay after D, and a
-        # stored level shows well within half the settle after that.
+        # stored level shows within RACE_MARGIN of the settle after that.
         deadline = data_time + data_ramp / 2 + reference * (1 + DEGRADE_PCT / 100)
-        stop = max(deadline, gate_time + gate_ramp / 2) + settle / 2
+        stop = max(deadline, gate_time + gate_ramp / 2) + settle * RACE_MARGIN
         trial = Trial(label, tuple(start.items()), (Edge(bit.data, data_time, data_slew),
                                                      Edge(cell.enable, gate_time, gate_slew)),
                       cell.loads[0], stop, SEARCH_STEP)
@@ -827,8 +852,8 @@ class Characteriser:
     def pulse_trial(self, bit: Bit, rises: bool, slew: float, width: float | None, settle: float,
                     reference: float | None = None) -> tuple[Trial, Measured, str, str]:
         """A GATE pulse `width` ps wide between 50% points, or GATE left open when None, taking a D that
-        moved while GATE was low. A pulse run ends half a settle after the later of its closing edge
-        and the latest crossing that the open GATE's delay `reference` allows."""
+        moved while GATE was low. A pulse run ends RACE_MARGIN of the settle after the later of its
+        closing edge and the latest crossing that the open GATE's delay `reference` allows."""
         cell = self.cell
         self.races += 1
         label = f"c{self.races}"
@@ -848,7 +873,7 @@ class Characteriser:
             closing = opening + width * 1e-12
             edges.append(Edge(cell.enable, closing, slew))
             deadline = opening + reference * (1 + DEGRADE_PCT / 100)
-            stop = max(closing + ramp / 2, deadline) + settle / 2
+            stop = max(closing + ramp / 2, deadline) + settle * RACE_MARGIN
         trial = Trial(label, start, tuple(edges), cell.loads[0], stop, SEARCH_STEP)
         measured = Measured()
         final = measured.add(f"e_{label}", f"find v({bit.output.lower()}) at={trial.end:.6g}")
