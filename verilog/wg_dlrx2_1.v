@@ -24,16 +24,16 @@ module wg_dlrx2_1 (
     assign Q1 = IQ1;
 
     specify
-        (D0 => Q0) = (0.5058073, 0.6283213);
-        (posedge GATE => (Q0 +: D0)) = (0.4522814, 0.5303065);
-        (D1 => Q1) = (0.5106196, 0.6315119);
-        (posedge GATE => (Q1 +: D1)) = (0.4471468, 0.5357794);
+        (D0 => Q0) = (0.5058071, 0.6283211);
+        (posedge GATE => (Q0 +: D0)) = (0.4522811, 0.5303063);
+        (D1 => Q1) = (0.5106193, 0.6315117);
+        (posedge GATE => (Q1 +: D1)) = (0.4471466, 0.5357793);
 
-        $setuphold(negedge GATE, posedge D0, 0.142, -0.102);
+        $setuphold(negedge GATE, posedge D0, 0.142, -0.103);
         $setuphold(negedge GATE, negedge D0, 0.01, 0);
-        $setuphold(negedge GATE, posedge D1, 0.146, -0.106);
+        $setuphold(negedge GATE, posedge D1, 0.146, -0.107);
         $setuphold(negedge GATE, negedge D1, 0.012, -0.002);
-        $width(posedge GATE, 0.519);
+        $width(posedge GATE, 0.518);
     endspecify
 
 endmodule
