@@ -799,7 +799,8 @@ class ChargeFigures:
 def test_timing_takes_the_slowest_side_states_and_the_costliest_lone_one():
     slow = {("ad0r1", (0, 0)): 0.4, ("ad0r0", (3, 3)): 0.4, ("gq01001", (0, 0)): 0.5, ("gq01001", (3, 3)): 0.5,
             ("gq11101", (0, 0)): 0.5, ("gq10101", (3, 3)): 0.5}
-    figures = ChargeFigures({"gq01011": -9e-15, "gq10001": -5e-15, "gq11001": -20e-15})
+    figures = ChargeFigures({"gq01011": -9e-15, "gq10001": -5e-15, "gq11001": -20e-15,
+                             "qd0r1": -4e-15, "qd1f1": -3e-15, "qgr11": -6e-15, "qgf01": -2e-15})
     work = latch.Characteriser(PROBED, TT, figures)
     runs = []
 
@@ -830,7 +831,12 @@ def test_timing_takes_the_slowest_side_states_and_the_costliest_lone_one():
                latch.unique_runs([found.case for found in sides]).values()]
     assert runs[20:20 + len(grouped)] == [(group, 49, True) for group in grouped]
     assert [found.case for found in quiet] == listed_cases(QUIET_CASES)
-    assert runs[20 + len(grouped):] == [([case.label], 7, False) for case in listed_cases(QUIET_CASES)]
+    surveyed_quiet = runs[20 + len(grouped):36 + len(grouped)]
+    assert surveyed_quiet == [([case.label], 1, False) for case in listed_cases(QUIET_CASES)]
+    costliest = ["qd0r1", "qd0f0", "qd1r0", "qd1f1", "qgr11", "qgf01"]
+    assert runs[36 + len(grouped):] == [([label], 6, False) for label in costliest]
+    for found in quiet:
+        assert len(found.trials) == (7 if found.case.label in costliest else 1)
 
 
 def test_cases_that_need_one_transient_share_it():
@@ -1152,8 +1158,8 @@ def test_session_that_cannot_load_its_deck_fails_and_ends(pipe_ngspice, tmp_path
         Session("* deck\n", pipe_ngspice)
 
 
-@pytest.mark.parametrize("transition_ps,step_ps", [(99.0, 10.0), (101.0, 10.1), (150.0, 15.0), (199.0, 19.9),
-                                                   (201.0, 20.0)])
+@pytest.mark.parametrize("transition_ps,step_ps", [(99.0, 10.0), (101.0, 10.1), (150.0, 15.0), (249.0, 24.9),
+                                                   (251.0, 25.0)])
 def test_table_step_is_a_tenth_of_the_expected_transition_within_its_limits(transition_ps, step_ps):
     load = 0.01
     slope = transition_ps * 1e-3 / load
@@ -1177,7 +1183,7 @@ def tran_steps(commands):
 def test_table_runs_take_their_step_from_the_load_and_searches_their_own():
     work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))), 10.0)
     work.run_case(data_case(), [((0, 0), SLEWS[0], 0.0005), ((0, 6), SLEWS[0], 0.15)])
-    assert tran_steps(work.figures.session.batches[0]) == [10e-12, 20e-12]
+    assert tran_steps(work.figures.session.batches[0]) == [10e-12, 25e-12]
     racing, session = racer({"e_c1": 1.8, "d_c1": 400e-12, "e_c2": 0.0, "h_c2": 0.01, "l_c2": -0.01})
     racing.race(BIT0, True, "hold", 0.5, 0.1, 20.0, 1e-9)
     assert [tran_steps(batch) for batch in session.batches] == [[latch.SEARCH_STEP]] * 2
@@ -1261,3 +1267,29 @@ def test_probe_keeps_the_slower_level_of_each_output_edge_after_its_first_run(sl
               for batch in session.batches]
     assert labels[0] == {f"ad{bit}{edge}{level}" for bit in (0, 1) for edge in "rf" for level in (0, 1)}
     assert all(found == {f"ad{bit}{edge}{slower}" for bit in (0, 1) for edge in "rf"} for found in labels[1:])
+
+
+def quiet_side(label, points):
+    found = Side(Case(None, "rise", "D0", (), (), True, label))
+    found.delay = np.full((7, 7), np.nan)
+    found.trials = [((i, 3), latch.Trial(f"{label}_{i}_3", (), (), 0.0, 0.0)) for i in points]
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_quiet_energy_is_the_larger_side_where_both_ran_and_the_costliest_elsewhere(order):
+    sides = [quiet_side("qd0r0", [3]), quiet_side("qd0r1", range(7))]
+    sides = [sides[k] for k in order]
+    work = latch.Characteriser(PROBED, TT, None)
+    work.energy = lambda trial, *rest: {"qd0r0_3_3": 0.5}.get(trial.label, 0.1 + int(trial.label.split("_")[1]))
+    _, energies = work.energies([], sides)
+    assert np.allclose(energies[("D0", "rise")], [0.1, 1.1, 2.1, 3.1, 4.1, 5.1, 6.1])
+    work.energy = lambda trial, *rest: 9.0 if trial.label == "qd0r0_3_3" else 0.2
+    assert work.energies([], sides)[1][("D0", "rise")][3] == 9.0
+
+
+def test_quiet_slews_that_no_run_covered_fail():
+    work = latch.Characteriser(PROBED, TT, None)
+    work.energy = lambda trial, *rest: 1.0
+    with pytest.raises(CharacteriseError, match="no run covered"):
+        work.energies([], [quiet_side("qd0r0", [3]), quiet_side("qd0r1", [0, 1, 2, 3, 4, 5])])

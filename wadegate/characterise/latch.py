@@ -37,12 +37,14 @@ TAIL_PER_FARAD = 0.06e-9 / 1e-15
 # step never exceeds a quarter of a ramp while it runs. Table runs take a
 # tenth of the output transition that the probe predicts at their load,
 # within STEP_CAP and LONGEST_STEP: heavy loads settle for nanoseconds, and a
-# 10 ps cap there spends most of the run on a slow exponential. Search runs
-# only decide pass or fail, and take SEARCH_STEP (their boundaries stayed
-# within 2 ps of a 2 ps run at both corners).
+# 10 ps cap there spends most of the run on a slow exponential. At 25 ps the
+# heavy-load energies stayed within 1.6% of a 2 ps run and moved under 0.8%
+# with the edge start. Search runs only decide pass or fail, and take
+# SEARCH_STEP (their boundaries stayed within 2 ps of a 2 ps run at both
+# corners).
 RAMP_PIECES = 4
 TRANSITION_SHARE = 0.1
-LONGEST_STEP = 20e-12  # s
+LONGEST_STEP = 25e-12  # s
 SEARCH_STEP = 20e-12   # s
 
 # setup, hold and pulse-width searches
@@ -676,9 +678,21 @@ class Characteriser:
         self.say(f"{len(chosen)} side states over the grid in {len(unique_runs(chosen))} runs each, "
                  f"{self.figures.transients} transients so far")
 
-        # D moving while GATE is low, at each stored level of its own bit
-        quiet = []
-        middle_load = [((i, MIDDLE), slew, cell.loads[MIDDLE]) for i, slew in enumerate(SLEWS)]
+        # quiet edges: every side state at the middle slew, every slew for the costliest
+        quiet = [self.run_case(case, [((MIDDLE, MIDDLE), SLEWS[MIDDLE], cell.loads[MIDDLE])], False)
+                 for case in self.quiet_cases()]
+        others = [((i, MIDDLE), slew, cell.loads[MIDDLE]) for i, slew in enumerate(SLEWS) if i != MIDDLE]
+        for key in dict.fromkeys((side.case.pin, side.case.edge) for side in quiet):
+            group = [side for side in quiet if (side.case.pin, side.case.edge) == key]
+            costliest = max(group, key=lambda side: -self.figures[f"q_{side.trials[0][1].label}"])
+            costliest.trials += self.run_case(costliest.case, others, False).trials
+        self.say(f"quiet edges done, {self.figures.transients} transients so far")
+        return sides, quiet, spread
+
+    def quiet_cases(self) -> list[Case]:
+        """D moving while GATE is low at each stored level of its own bit, and GATE moving with every D
+        at its stored level."""
+        cell, found = self.cell, []
         for bit in cell.bits:
             for rises in (True, False):
                 for own in (0, 1):
@@ -687,23 +701,17 @@ class Characteriser:
                     before = {cell.enable: 0, **{other.data: 0 for other in cell.bits}, bit.data: 1 - rises,
                               **stored}
                     after = {**before, bit.data: int(rises)}
-                    quiet.append(self.run_case(Case(None, edge_word(rises), bit.data, state_of(cell, before),
-                                                    state_of(cell, after), True,
-                                                    f"q{bit.data.lower()}{edge_word(rises)[0]}{own}"),
-                                               middle_load, False))
-
-        # GATE moving with every D at its stored level
+                    found.append(Case(None, edge_word(rises), bit.data, state_of(cell, before),
+                                      state_of(cell, after), True, f"q{bit.data.lower()}{edge_word(rises)[0]}{own}"))
         for values in product((0, 1), repeat=len(cell.bits)):
             opened = {cell.enable: 1, **{bit.data: value for bit, value in zip(cell.bits, values)},
                       **{bit.output: value for bit, value in zip(cell.bits, values)}}
             closed = {**opened, cell.enable: 0}
             word = "".join(map(str, values))
             for rises, before, after in ((True, closed, opened), (False, opened, closed)):
-                quiet.append(self.run_case(Case(None, edge_word(rises), cell.enable, state_of(cell, before),
-                                                state_of(cell, after), True, f"qg{edge_word(rises)[0]}{word}"),
-                                           middle_load, False))
-        self.say(f"quiet edges done, {self.figures.transients} transients so far")
-        return sides, quiet, spread
+                found.append(Case(None, edge_word(rises), cell.enable, state_of(cell, before),
+                                  state_of(cell, after), True, f"qg{edge_word(rises)[0]}{word}"))
+        return found
 
     def energy(self, trial: Trial, pin: str, before: State, after: State, rising_outputs: int) -> float:
         """VDDH energy from the edge's ramp on, less leakage, less C VDDH^2 for each rising output, in pJ."""
@@ -750,12 +758,15 @@ class Characteriser:
                     [side for side in sides if (side.case.arc, side.case.edge) == (arc, edge)])
             arcs.append(merged)
 
-        # quiet energies, the largest over the stored levels
+        # quiet energies, the largest side state at each slew that was run
         energies: dict = {}
         for side in quiet:
             key = (side.case.pin, side.case.edge)
             values = side.energy[:, MIDDLE]
-            energies[key] = values if key not in energies else np.maximum(energies[key], values)
+            energies[key] = values if key not in energies else np.fmax(energies[key], values)
+        for (pin, edge), values in energies.items():
+            if np.isnan(values).any():
+                raise CharacteriseError(f"{self.cell.name}: quiet {pin} {edge} has slews that no run covered")
         return arcs, energies
 
     # setup, hold and pulse width
