@@ -24,10 +24,10 @@ module wg_dlrx2_1 (
     assign Q1 = IQ1;
 
     specify
-        (D0 => Q0) = (0.5058071, 0.6283211);
-        (posedge GATE => (Q0 +: D0)) = (0.4522811, 0.5303063);
-        (D1 => Q1) = (0.5106193, 0.6315117);
-        (posedge GATE => (Q1 +: D1)) = (0.4471466, 0.5357793);
+        (D0 => Q0) = (0.5058078, 0.6283216);
+        (posedge GATE => (Q0 +: D0)) = (0.4522819, 0.5303068);
+        (D1 => Q1) = (0.5106201, 0.6315122);
+        (posedge GATE => (Q1 +: D1)) = (0.4471474, 0.5357798);
 
         $setuphold(negedge GATE, posedge D0, 0.142, -0.103);
         $setuphold(negedge GATE, negedge D0, 0.01, 0);
