@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and the findings of the third review of the plan that have been taken up so far (codes M1 and M2), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open. The other findings of the third review (D1 to D5 and M3 to M6) get their rows with the work that covers them.
+These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and the findings of the third review of the plan that have been taken up so far (codes M1, M2, M3, M5 and D4), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open. The other findings of the third review (D1 to D3, D5, M4 and M6) get their rows with the work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +118,8 @@ Third review of the plan
      - serious
      - Each cell gets its own load index at each corner, 7 loads in equal ratios from 0.5 fF to 1.1 times the load at which its slowest output transition reaches 1.5 ns. A probe at the slowest input slew finds that load to 2% before the grid is run. max_capacitance is read off the tables and must lie inside the index, and the characteriser and the Liberty writer both stop with an error that names the cell when it does not.
      - ``tests/test_load_index.py`` tests the probe's search (a transition just under and just past 1.5 ns, one that never grows or levels off, a failed run, a garbled answer, the run count) and the refusal of an output whose index ends before its max_capacitance. ``tests/test_characterise.py`` and ``tests/test_characterise_latch.py`` run the probe through stand-in sessions, with the slower output edge in both orders, and hold the writer to each table's own index. ``tests/test_characterise_sim.py`` sets the probe's 15.17 fF for wg_rxinv_1 at tt against a direct simulation at a 1 ps step, which gave 1.4999 ns there. In the committed Liberty (commit a480207) max_capacitance is 141.5 fF on Q0 and Q1 at tt and 103.1 fF at ss, 15.1 and 9.2 fF on wg_rxinv_1's Y and 6.0 and 3.1 fF on wg_rxnor2_1's Y. The kit's dlxtp_1, run through the same probe on the same models (``make kit-latch``), reaches 1.5 ns at 141.6 fF at tt, so the 160 fF of the kit's Liberty comes from its own models and tools, not from a weaker output stage here.
+   * - M5
+     - Eight of 30 mutants of the characteriser and the VDDL-net check (a draw of seed 20261220 at commit dcd20c6) were caught only because ``make lib`` crashed after up to 200 s: ``deck()`` with its port check negated, ``characterise()`` without its start time or with the leakage step's session and run folder swapped, ``pulse_passes()`` without its label or its stored-state set-up, ``timing()`` without its case list, the pulse-width loop without its first seed, and ``cases()`` without the state before each case. A ninth, the Liberty writer without its indentation step, passed everything, because the rebuilt check compares entries and not whitespace.
+     - minor
+     - Unit tests of the latch characteriser's own sequence, with stand-in ngspice sessions and figures, and an exact test of the writer's indentation.
+     - ``tests/test_characterise_latch.py``: the instance line that ``deck()`` builds for a netlist it accepts and its refusal of a missing or extra port, the 24 cases of wg_dlrx2_1 and the distinct cases of a one-bit latch, the side states that ``timing()`` surveys and picks and its quiet edges, a pulse trial that stores the old level before GATE opens and passes just inside 10% and fails just past it, the first pulse search at 100 ps with a 16 ps step, and a whole ``characterise()`` that hands the leakage step its session and run folder. ``tests/test_characterise.py`` compares a small nested Liberty text exactly. Each of the nine mutants, applied to a copy of commit 8bb38d6 (m21 and m26 as the same one-line change where their lines now stand), fails at least one of these tests with ``pytest -m "not sim" tests/test_characterise_latch.py tests/test_characterise.py`` (1 to 12 failures each). A second draw, of 25 value mutants of the benches and the gate characteriser (seed 20261221), left three finds, each now covered: femto-scale ``pytest.approx`` comparisons that passed a value 1000 times off (now in the figure's own unit, each with a case 1000 times off that must fail), an 11% move of wg_rxinv_1's fastest-slew fall energy when the edge started 0.1 ns later (the gate characteriser now steps at most a fifth of the input ramp, and ``tests/test_step_cap_sim.py`` holds every energy entry to 2% when the edge start moves), and the static bench's settling windows (``tests/test_static.py`` pins both windows and the run's end).
