@@ -118,8 +118,18 @@ Third review of the plan
      - serious
      - Each cell gets its own load index at each corner, 7 loads in equal ratios from 0.5 fF to 1.1 times the load at which its slowest output transition reaches 1.5 ns. A probe at the slowest input slew finds that load to 2% before the grid is run. max_capacitance is read off the tables and must lie inside the index, and the characteriser and the Liberty writer both stop with an error that names the cell when it does not.
      - ``tests/test_load_index.py`` tests the probe's search (a transition just under and just past 1.5 ns, one that never grows or levels off, a failed run, a garbled answer, the run count) and the refusal of an output whose index ends before its max_capacitance. ``tests/test_characterise.py`` and ``tests/test_characterise_latch.py`` run the probe through stand-in sessions, with the slower output edge in both orders, and hold the writer to each table's own index. ``tests/test_characterise_sim.py`` sets the probe's 15.17 fF for wg_rxinv_1 at tt against a direct simulation at a 1 ps step, which gave 1.4999 ns there. In the committed Liberty (commit a480207) max_capacitance is 141.5 fF on Q0 and Q1 at tt and 103.1 fF at ss, 15.1 and 9.2 fF on wg_rxinv_1's Y and 6.0 and 3.1 fF on wg_rxnor2_1's Y. The kit's dlxtp_1, run through the same probe on the same models (``make kit-latch``), reaches 1.5 ns at 141.6 fF at tt, so the 160 fF of the kit's Liberty comes from its own models and tools, not from a weaker output stage here.
+   * - M3
+     - wg_dlrx2_1 cost 210 s at tt and 269 s at ss on one worker (CI of dcd20c6), and six more sequential cells at that cost would have brought the CI on two cores to about 55 of its 60 minutes.
+     - serious
+     - Cases that need the same transient share it. Table runs step at a tenth of the output transition that the probe predicts at their load, between 10 and 25 ps, with each input ramp cut into quarters where the step could cross it in fewer steps, and end four predicted output transitions past 1 ns. Quiet edges run every side state at the middle slew and every slew only in the costliest. The probe aims just past its crossing and keeps the slower level of the other bit after its first run. A later bit's searches start from the first bit's answers, setup rows scale the row above, and hold follows the trend of the window. Search runs step at 20 ps and end a quarter of the settle time after the latest crossing that the criterion allows.
+     - Page Run times, section Half the cost per latch: at commit 8bb38d6 the latch takes 935,077 ngspice iterations at tt and 1,026,140 at ss against 2,275,110 and 2,651,023 at 4092041 (41% and 39%). On one core (``taskset -c 0``, one run at a time, interleaved with the old code) the wall times were 97.8, 116.6 and 112.8 s at tt and 105.6, 113.1 and 134.5 s at ss, against 247.6 and 273.9 s for the old code in the same series, so the medians are 46% and 41% of the old code's and 54% and 42% of the third review's 210 and 269 s. The half-cost line of 105 s at tt was met in one run of three. The machine ran the old code up to 18% slower than the 210 s of dcd20c6. The figures stayed within 0.52% (delays), 3.3% (transitions), 1.65% (energies) and 2 ps (setup, hold, pulse width) of 4092041's Liberty, and ``tests/test_characterise_latch_sim.py`` holds the heaviest-load point and the setups and holds between grid slews to direct runs at a 1 ps step. ``tests/test_characterise_latch.py`` tests each rule: the step just inside and past its limits, the ramp cut, the tail, shared transients, the quiet survey with the costlier side in both orders, the seeds, the race and pulse ends and the probe's level kept in both orders.
    * - M5
      - Eight of 30 mutants of the characteriser and the VDDL-net check (a draw of seed 20261220 at commit dcd20c6) were caught only because ``make lib`` crashed after up to 200 s: ``deck()`` with its port check negated, ``characterise()`` without its start time or with the leakage step's session and run folder swapped, ``pulse_passes()`` without its label or its stored-state set-up, ``timing()`` without its case list, the pulse-width loop without its first seed, and ``cases()`` without the state before each case. A ninth, the Liberty writer without its indentation step, passed everything, because the rebuilt check compares entries and not whitespace.
      - minor
      - Unit tests of the latch characteriser's own sequence, with stand-in ngspice sessions and figures, and an exact test of the writer's indentation.
      - ``tests/test_characterise_latch.py``: the instance line that ``deck()`` builds for a netlist it accepts and its refusal of a missing or extra port, the 24 cases of wg_dlrx2_1 and the distinct cases of a one-bit latch, the side states that ``timing()`` surveys and picks and its quiet edges, a pulse trial that stores the old level before GATE opens and passes just inside 10% and fails just past it, the first pulse search at 100 ps with a 16 ps step, and a whole ``characterise()`` that hands the leakage step its session and run folder. ``tests/test_characterise.py`` compares a small nested Liberty text exactly. Each of the nine mutants, applied to a copy of commit 8bb38d6 (m21 and m26 as the same one-line change where their lines now stand), fails at least one of these tests with ``pytest -m "not sim" tests/test_characterise_latch.py tests/test_characterise.py`` (1 to 12 failures each). A second draw, of 25 value mutants of the benches and the gate characteriser (seed 20261221), left three finds, each now covered: femto-scale ``pytest.approx`` comparisons that passed a value 1000 times off (now in the figure's own unit, each with a case 1000 times off that must fail), an 11% move of wg_rxinv_1's fastest-slew fall energy when the edge started 0.1 ns later (the gate characteriser now steps at most a fifth of the input ramp, and ``tests/test_step_cap_sim.py`` holds every energy entry to 2% when the edge start moves), and the static bench's settling windows (``tests/test_static.py`` pins both windows and the run's end).
+   * - D4
+     - The plan's budget table summed to 58 minutes without the simulation tests (207 s at three cells), while a third bench corner, signoff's arcs check (142 s at three cells, mostly the latch) and the clock gates' 7 by 3 constraint tables all grow with each cell.
+     - serious
+     - The page Run times lists every step of the CI with its measured cost at three cells and projects the whole ``.ci/run`` at nine cells from the cost per cell, and each issue that adds a cell brings it up to date. No new sequential cell lands while the projection is above 45 minutes.
+     - Page Run times, section The whole CI at nine cells: the CI of commit 1967644 took 681 s on two cores (installs 12 s, unit tests 25 s, simulation tests 240 s, characterisation 145 s, block and VDDL-net check 63 s, sign-off 194 s for 329 s of check time). The projection at nine cells is about 2,590 s (43 minutes) with the sign-off's checks counted one after another and about 37 minutes side by side as they run. The simulation tests, 700 s at nine cells, are the largest share and exceed the plan's 6 minutes for that step.

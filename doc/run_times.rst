@@ -183,3 +183,111 @@ This row is the code of commit a480207, ``taskset -c 0,1 make verilog`` with ``J
 The gate characteriser does not count its transients. The latch's searches took 113 s at tt and 162 s at ss. The gates now run in one ngspice session each, as the latch does. In the projection above, the latch now stands at about 446 s of ngspice for both corners instead of 552 s.
 
 The CI row with the kit's criterion is commit a480207 in a fresh clone with a read-only copy of shared/ beside it, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time`` while other simulations ran on other cores. It took 805 s and ended in ``SIGNOFF OPEN``, with only the specification rows of the undrawn cells and the four failing fs rows open. In it the unit tests took 20.6 s, the simulation tests 244 s and the characterisation 272.0 s. In the sign-off run the arcs check took 120 s, the spec check, now with benches at three corners, 134 s and the faults check 67 s.
+
+Half the cost per latch
+-----------------------
+
+The latch characteriser now does the same work in about 40% of the ngspice iterations that it took at commit 4092041, which is the third review's dcd20c6 with the kit's setup and hold criterion and the per-cell load index added. The Liberty it writes moved little (see below). These changes make the difference:
+
+- Cases that need the same transient share it, so a GATE rise that moves both outputs is measured once for both arcs.
+- Table runs step at a tenth of the output transition that the probe predicts at their load, between 10 and 25 ps, and each input ramp is cut into four pieces where the step could cross it in fewer. Runs end four predicted output transitions past 1 ns instead of 0.06 ns per fF, which is the same at ss and a quarter shorter at tt.
+- Quiet edges are run for every side state at the middle slew and for every slew only in the costliest side state.
+- The probe aims just past the load at which the transition crosses 1.5 ns instead of growing fourfold, and after its first run keeps the slower level of the other bit for each output edge.
+- A later bit's setup, hold and pulse searches start from the first bit's answers, moved by the difference at the point before. Setup rows scale the row above, and hold follows the trend of the window.
+- Search runs step at 20 ps and end a quarter of the settle time after the latest crossing that the criterion allows. Pulse runs no longer wait 2 ns more after D moves.
+
+The timing runs below are ``taskset -c 0 python one.py wg_dlrx2_1 CORNER`` (a script outside the project that calls the characteriser's own ``job`` for one cell and corner and asks ngspice for ``rusage traniter`` before the leakage step), one run at a time on an otherwise idle machine. The code of commit 8bb38d6 and that of 4092041 ran in one interleaved series: new tt, new ss, old tt, old ss, then new tt and new ss twice more. The ngspice iterations are the same in every run of one code, while the wall time of identical runs varied by up to 27%, so compare both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ngspice iterations, 4092041
+     - ngspice iterations, 8bb38d6
+     - transients (in searches), 4092041
+     - transients (in searches), 8bb38d6
+     - wall time, 4092041 (s)
+     - wall time, 8bb38d6 (s)
+   * - tt_025C_1v80
+     - 2,275,110
+     - 935,077
+     - 1,950 (1,074)
+     - 1,508 (802)
+     - 247.6
+     - 97.8, 116.6, 112.8
+   * - ss_100C_1v60
+     - 2,651,023
+     - 1,026,140
+     - 2,030 (1,162)
+     - 1,554 (852)
+     - 273.9
+     - 105.6, 113.1, 134.5
+
+Against the third review's 210 s and 269 s, the medians of 112.8 s at tt and 113.1 s at ss are 54% and 42%. Against the old code in the same series they are 46% and 41%, and by ngspice iterations 41% and 39%. The old code took 210.7 to 247.6 s at tt and 240.8 to 278.8 s at ss in four runs on this machine that day, so the machine ran up to 18% slower than when the 210 s was taken. At tt the half-cost line of 105 s was met in one run of three. Of a tt run's 935,077 iterations, the probe took 31,926, the survey 30,414, the grid 412,880, the quiet edges 48,353, the setup and hold searches 358,789 and the pulse-width searches 63,715 (step counts of commit 8bb38d6 from ngspice's ``rusage`` between the characteriser's steps).
+
+``make views`` on two cores (``taskset -c 0,1``) then took 128.9 s, and the characteriser 125.8 s by its own clock, of which the latch took 104.8 s at tt and 114.6 s at ss on the two workers at once (commit 698b4f8). At commit a480207 ``make verilog``, which also characterises every cell, took 245.7 s and the characteriser 243.5 s.
+
+The Liberty of commit 698b4f8 against that of 4092041, wg_dlrx2_1 at both corners: delays moved by at most 0.52%, transitions by at most 3.3% (the fastest outputs at the lightest load, toward a 2 ps run), energies by at most 1.65%, and setup, hold and pulse widths by at most 2 ps. The two small D rise energies with GATE low at the fastest slew moved from 0.57 to 0.47 fJ at tt and from 0.67 to 0.60 fJ at ss. A 1 ps run gave 0.42 fJ for the first (the set-up leaves about 0.2 fJ of such a figure unsettled). The narrowest setup-plus-hold window stays 6 ps at tt and 15 ps at ss. ``tests/test_characterise_latch_sim.py`` holds D0 to Q0 rise at the fastest slew and the heaviest load (155.68 fF), where the step is 25 ps between the ramp's breakpoints, to a run at a 1 ps step. It gave 1532.77 ps against 1530.93 ps for the delay, 1648.31 against 1648.24 ps for the transition and 20.925 against 21.017 fJ for the energy. The setups and holds between grid slews gave 281.0 against 284 ps, 153.0 against 153 ps, -252.0 against -260 ps and -144.5 against -146 ps (``pytest -s -m sim tests/test_characterise_latch_sim.py`` on the views of commit 698b4f8). signoff's arcs check passed all 132 items.
+
+The whole CI at nine cells
+--------------------------
+
+The CI run of commit 1967644 in a fresh clone with a read-only copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) took 681 s and ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows and the four fs rows open. A simulation-test run with per-test durations shared the machine for its first four minutes. The projection takes each step's cost per cell from that run. The nine cells are three receivers (wg_rxinv_1, wg_rxnor2_1, wg_rxnand2_1), three latches (wg_dlrx2_1, wg_dlrx2_2, wg_dlrx2n_1) and three clock gates. A latch costs what wg_dlrx2_1 costs, wg_rxnand2_1 what wg_rxnor2_1 costs, and a clock gate, which has one receiver pin, one output and half the constraint tables, half a latch in characterisation and signoff's arcs check. Each sequential cell is counted with the latch's simulation cross-checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 3 cells, measured (s)
+     - 9 cells, projected (s)
+     - how it grows
+   * - installs
+     - 12
+     - 12
+     - fixed
+   * - unit tests
+     - 25
+     - 75
+     - in proportion to the cells
+   * - simulation tests
+     - 240
+     - 700
+     - 83 s for each sequential cell (setup and hold between grid slews, the heavy-load check, the latch bench), 22 s for each receiver, 135 s of one-off cross-checks
+   * - layout and extraction
+     - 2
+     - 6
+     - in proportion to the cells
+   * - characterisation, two workers
+     - 145
+     - 600
+     - 256 s of ngspice for a latch at both corners, 128 s for a clock gate, 10 to 18 s for a receiver, halved by the two workers
+   * - block with word 0's latches, VDDL-net check
+     - 63
+     - 200
+     - three times the flow for four words, the clock gates and the read multiplexer, with its timing run
+   * - sign-off, arcs
+     - 46
+     - 190
+     - 40 s for a latch, 20 s for a clock gate, 3 s for a receiver
+   * - sign-off, logic
+     - 32
+     - 96
+     - in proportion to the cells
+   * - sign-off, spec (benches at three corners)
+     - 129
+     - 390
+     - in proportion to the cells
+   * - sign-off, faults
+     - 64
+     - 150
+     - five faults, the block fault on a block three times as large
+   * - sign-off, other checks
+     - 58
+     - 174
+     - in proportion to the cells
+   * - whole CI
+     - 681
+     - about 2,590
+     -
+
+The sign-off rows give each check's own time. signoff runs its checks side by side, with faults last, so here the sign-off took 194 s for 329 s of check time. Counted one after another, the projection is about 2,590 s, or 43 minutes, under the plan's 45. Side by side as in this run, the sign-off at nine cells would take about 600 s and the whole CI about 37 minutes. The simulation tests are the largest share at nine cells, 700 s against the plan's 6 minutes, and are the next step to cut if a sequential cell costs more than projected.
