@@ -27,14 +27,15 @@ STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
 # and must end settled. The transition is the one that the probe's slope
 # predicts at the run's load. At ss, 14.5 ps per fF, that is the 0.06 ns per fF
 # under which heavy-load energies stopped moving (a quarter shorter moved
-# them by 3%).
-# Before the probe has a slope, runs take 0.06 ns per fF.
+# them by 3%), and the probe's own runs take 0.06 ns per fF until it has a
+# slope.
 TAIL_BASE = 1e-9
 TAIL_TRANSITIONS = 4.1
 TAIL_PER_FARAD = 0.06e-9 / 1e-15
 
-# Step control. Each input ramp is cut into RAMP_PIECES breakpoints, so the
-# step never exceeds a quarter of a ramp while it runs. Table runs take a
+# Step control. An input ramp that the step could cross in fewer than
+# RAMP_PIECES steps is cut into that many pieces by breakpoints, so no step
+# exceeds a quarter of a ramp while it runs. Table runs take a
 # tenth of the output transition that the probe predicts at their load,
 # within STEP_CAP and LONGEST_STEP: heavy loads settle for nanoseconds, and a
 # 10 ps cap there spends most of the run on a slow exponential. At 25 ps the
