@@ -222,3 +222,31 @@ def test_max_capacitance_just_past_the_index_end_is_refused():
 def test_max_capacitance_of_tables_that_do_not_fit_the_index_is_refused():
     with pytest.raises(LoadError, match="7 load columns but the index has 6"):
         load_index.max_capacitance([transition_tables(SLOW, FAST)], LOADS[:6], "wg_test Y")
+
+
+# growth toward the crossing
+
+def growth_runs(transition):
+    search = find_load(transition)
+    return [load for load, _ in search.runs]
+
+
+def test_growth_aims_just_past_a_crossing_that_a_straight_line_puts_inside_the_next_step():
+    """0.3 ns at no load and 1.5 ns at 30 fF: from the runs at 0.5 and 2 fF the line crosses past the
+    fourfold step to 8 fF, so the load grows fourfold. From 2 and 8 fF it crosses inside the step to
+    32 fF, so the next run aims 4% past the crossing."""
+    loads = growth_runs(straight(0.03))
+    print([round(load * 1e3, 4) for load in loads])
+    assert loads[:3] == pytest.approx([0.0005, 0.002, 0.008], rel=1e-12)
+    assert loads[3] == pytest.approx(0.03 * load_index.OVERSHOOT, rel=1e-9)
+
+
+@pytest.mark.parametrize("crossing,expected", [(0.0024, 0.0025), (0.0025, 0.0025 * 1.04),
+                                               (0.005, 0.005 * 1.04), (0.0076, 0.0076 * 1.04),
+                                               (0.0078, 0.008)])
+def test_growth_step_lies_between_a_quarter_more_and_fourfold(crossing, expected):
+    """From runs at 0.5 and 2 fF the next load is 4% past the line's crossing, but at least 1.25
+    times and at most 4 times the last load."""
+    loads = growth_runs(straight(crossing))
+    print([round(load * 1e3, 5) for load in loads])
+    assert loads[2] == pytest.approx(expected, rel=1e-9)

@@ -507,10 +507,7 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
         steps += 1
         trials = []
         for case in cases:
-            start, edges, ready = work.start_of(case)
-            moved = Edge(case.pin, ready + SLEWS[-1] * 1e-9 / SLEW_SPAN / 2, SLEWS[-1])
-            trial = Trial(f"p{steps}_{case.label}", start, (*edges, moved), load,
-                          ready + moved.ramp + tail(load, slope), table_step(slope, load))
+            trial, moved = work.trial_of(case, f"p{steps}_{case.label}", SLEWS[-1], load, slope)
             measured = Measured()
             timing_measures(measured, trial, moved, bool(dict(case.after)[case.pin]), case.arc.output,
                             case.edge == "rise", cell, corner)
@@ -573,6 +570,15 @@ class Characteriser:
         return storing(cell, {bit.output: before[bit.output] for bit in cell.bits},
                        {bit.data: before[bit.data] for bit in cell.bits})
 
+    def trial_of(self, case: Case, label: str, slew: float, load: float,
+                 slope: float | None) -> tuple[Trial, Edge]:
+        """The run of one case's input edge at `slew` (ns) into `load` (pF), with its step and tail
+        from the transition `slope` (ns per pF), and the measured edge."""
+        start, edges, ready = self.start_of(case)
+        moved = Edge(case.pin, ready + slew * 1e-9 / SLEW_SPAN / 2, slew)
+        return Trial(label, start, (*edges, moved), load, ready + moved.ramp + tail(load, slope),
+                     table_step(slope, load)), moved
+
     def run_case(self, case: Case, points: list, measure_output: bool = True) -> Side:
         """Run one arc edge in one side state at the given (index, slew, load) points."""
         return self.run_cases([case], points, measure_output)[0]
@@ -591,11 +597,8 @@ class Characteriser:
         outputs = list(dict.fromkeys(case.arc.output for case in cases)) if measure_output else []
         runs, trials = [], []
         for index, slew, load in points:
-            ramp = slew * 1e-9 / SLEW_SPAN
-            start, edges, ready = self.start_of(first)
-            moved = Edge(first.pin, ready + ramp / 2, slew)
-            trial = Trial(f"{first.label}_{'_'.join(map(str, index))}", start, (*edges, moved), load,
-                          ready + ramp + tail(load, self.slope), table_step(self.slope, load))
+            trial, moved = self.trial_of(first, f"{first.label}_{'_'.join(map(str, index))}", slew, load,
+                                         self.slope)
             measured = Measured()
             for output in outputs:
                 timing_measures(measured, trial, moved, bool(after[first.pin]), output,
