@@ -30,7 +30,7 @@ LIBRARY = {"wg_rxinv_1": rxinv, "wg_rxnor2_1": rxnor2}
 SIGNAL_PINS = {rxinv: ["A", "Y"], rxnor2: ["A", "B", "Y"]}
 
 # pull-up lengths of the device-bin table and between them, at the narrowest width and two wider ones
-SWEEP_LENGTHS = (0.35, 0.4, 0.45, 0.5, 0.55, 0.75, 1.0)
+SWEEP_LENGTHS = (0.35, 0.4, 0.45, 0.5, 0.55, 0.75, 1.0, 1.25, 1.5, 2.0)
 SWEEP_WIDTHS = (0.42, 0.64, 1.0)
 
 
@@ -254,19 +254,21 @@ def test_receiver_keeps_template_row(receiver):
 @pytest.mark.parametrize("family", [rxinv, rxnor2], ids=["rxinv", "rxnor2"])
 @pytest.mark.parametrize("width", [0.42, 1.0])
 def test_every_pullup_length_draws(family, width):
-    lengths = range(350, 1001, 5)
+    lengths = range(350, 2001, 5)
     for length in lengths:
         sizes = Sizes(nmos_width=0.65, pmos_width=width, pmos_length=length / 1000)
         cell = family.build(f"wg_sweep_l{length}", sizes)
         assert geometry_faults(cell) == [], f"W {width} um, L {length / 1000} um"
-    print(f"{family.__name__} W {width} um: {len(lengths)} lengths from 0.35 to 1.0 um drawn and checked")
+    print(f"{family.__name__} W {width} um: {len(lengths)} lengths from 0.35 to 2.0 um drawn and checked")
 
 
-def test_nor_is_as_narrow_as_its_pullup_allows():
-    cell = rxnor2.cells()["wg_rxnor2_1"]
-    pullup = max(cell.layer_shapes("diff"), key=lambda shape: shape.y0)
-    print(f"wg_rxnor2_1: {cell.width / 1000} um wide, pull-up diffusion {pullup.width / 1000} um")
-    assert pullup.width + 2 * EDGE_MARGIN > cell.width - SITES["unithd"][0]
+@pytest.mark.parametrize("name", sorted(LIBRARY))
+def test_receiver_is_as_narrow_as_its_devices_allow(name):
+    cell = LIBRARY[name].cells()[name]
+    diffusion = cell.layer_shapes("diff")
+    span = max(shape.x1 for shape in diffusion) - min(shape.x0 for shape in diffusion)
+    print(f"{name}: {cell.width / 1000} um wide, diffusion {span / 1000} um")
+    assert span + 2 * EDGE_MARGIN > cell.width - SITES["unithd"][0]
 
 
 # hand netlists against the drawn devices
@@ -285,8 +287,12 @@ def test_drawn_devices_match_hand_netlist(name):
 def test_device_check_sees_plain_pullup():
     cell = rxinv.cells()["wg_rxinv_1"]
     cell.shapes = [shape for shape in cell.shapes if shape.layer != "hvtp"]
-    assert drawn_devices(cell) == [("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
-                                   ("sky130_fd_pr__pfet_01v8", 0.42, 0.75)]
+    assert drawn_devices(cell) == [("sky130_fd_pr__nfet_01v8", 0.42, 0.15),
+                                   ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+                                   ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+                                   ("sky130_fd_pr__pfet_01v8", 0.42, 0.15),
+                                   ("sky130_fd_pr__pfet_01v8", 0.42, 1.25),
+                                   ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)]
 
 
 def test_every_check_fails_a_bad_cell():

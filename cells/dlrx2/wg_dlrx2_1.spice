@@ -8,7 +8,7 @@ XMCN2 gate_p gate_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMCP2 gate_p gate_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * bit 0 receiver
 XMRN0 db0 D0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMRP0 db0 D0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.75
+XMRP0 db0 D0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.25
 * bit 0 input stage, on while GATE is high
 XMIN0 in0 db0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMIN0C m0 gate_p in0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -27,7 +27,7 @@ XMON0 Q0 mb0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMOP0 Q0 mb0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 * bit 1 receiver
 XMRN1 db1 D1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMRP1 db1 D1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.75
+XMRP1 db1 D1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.25
 * bit 1 input stage, on while GATE is high
 XMIN1 in1 db1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMIN1C m1 gate_p in1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -244,7 +244,7 @@ def build(name, pmos_length):
     return cell
 
 
-LENGTHS = {"wg_dlrx2_1": 0.75}
+LENGTHS = {"wg_dlrx2_1": 1.25}
 
 
 def cells():

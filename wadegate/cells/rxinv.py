@@ -1,6 +1,7 @@
 """Receiver inverter generator"""
 
 from .. import devices
+from . import stage
 from ..devices import COLUMN_TO_EDGE, GATE_REACH, LANDING_HALF, Sizes
 from ..tech import RULES, TRACK_PITCH_X, TRACK_X0
 from ..template import EDGE_MARGIN, LI_EDGE, POLY_BAR, POLYCONT_Y, npc_band, shifts, single_height
@@ -21,33 +22,36 @@ def output_shift(name, output_x, slack):
 
 
 def build(name, sizes):
-    """Draw the receiver inverter."""
+    """Draw the receiver inverter and its output stage."""
     gate = RULES["poly_width"]
     nmos_width, pmos_width, pmos_length = devices.drawn_sizes(name, sizes)
 
     # pull-up columns from the left edge
     vpwr_x = EDGE_MARGIN + COLUMN_TO_EDGE
     pgate_left = vpwr_x + GATE_REACH
-    output_x = pgate_left + pmos_length + GATE_REACH
+    rx_x = pgate_left + pmos_length + GATE_REACH
     pgate = (pgate_left, pgate_left + pmos_length)
 
     # pull-down columns, drain under the pull-up's drain
-    vgnd_x = output_x - 2 * GATE_REACH - gate
+    vgnd_x = rx_x - 2 * GATE_REACH - gate
     ngate = (vgnd_x + GATE_REACH, vgnd_x + GATE_REACH + gate)
 
+    # output stage after a diffusion break
+    x = stage.columns(rx_x + COLUMN_TO_EDGE)
+
     # cell width and centring
-    right = output_x + COLUMN_TO_EDGE + EDGE_MARGIN
+    right = x["right"] + EDGE_MARGIN
     sites = -(-right // TRACK_PITCH_X)
     cell = single_height(name, sites)
-    shift = output_shift(name, output_x, cell.width - right)
+    shift = output_shift(name, x["y"], cell.width - right)
 
     def at(x):
         return x + shift
 
     # diffusion
     pdiff, ndiff = devices.row_diffusions(nmos_width, pmos_width)
-    cell.rect("diff", at(vpwr_x - COLUMN_TO_EDGE), pdiff[0], at(output_x + COLUMN_TO_EDGE), pdiff[1])
-    cell.rect("diff", at(vgnd_x - COLUMN_TO_EDGE), ndiff[0], at(output_x + COLUMN_TO_EDGE), ndiff[1])
+    cell.rect("diff", at(vpwr_x - COLUMN_TO_EDGE), pdiff[0], at(rx_x + COLUMN_TO_EDGE), pdiff[1])
+    cell.rect("diff", at(vgnd_x - COLUMN_TO_EDGE), ndiff[0], at(rx_x + COLUMN_TO_EDGE), ndiff[1])
 
     # gate poly joined by a bar in the middle band
     endcap = RULES["poly_endcap"]
@@ -57,7 +61,7 @@ def build(name, sizes):
 
     # input contact left of the output
     half = RULES["li_width"] // 2
-    highest = at(output_x) - half - RULES["li_space"] - LANDING_HALF
+    highest = at(rx_x) - half - RULES["li_space"] - LANDING_HALF
     input_x = devices.gate_contact_x(at(pgate_left + pmos_length // 2), LI_EDGE + LANDING_HALF, highest)
     if input_x is None:
         raise ValueError(f"{name}: no track for the input contact")
@@ -69,17 +73,18 @@ def build(name, sizes):
     devices.supply_column(cell, at(vpwr_x), pdiff, cell.height)
     devices.supply_column(cell, at(vgnd_x), ndiff, 0)
 
-    # output contacts and strap
+    # receiver output contacts and strap
     end = RULES["li_licon_enclosure_end"]
-    top_cuts = devices.drain_column(cell, at(output_x), pdiff)
-    bottom_cuts = devices.drain_column(cell, at(output_x), ndiff)
-    output = cell.rect("li1", at(output_x) - half, bottom_cuts[0].y0 - end,
-                       at(output_x) + half, top_cuts[-1].y1 + end)
+    top_cuts = devices.drain_column(cell, at(rx_x), pdiff)
+    bottom_cuts = devices.drain_column(cell, at(rx_x), ndiff)
+    cell.rect("li1", at(rx_x) - half, bottom_cuts[0].y0 - end, at(rx_x) + half, top_cuts[-1].y1 + end)
+
+    # output stage
+    output = stage.draw(cell, {key: at(value) for key, value in x.items()}, at(rx_x))
 
     # antenna areas for the LEF, in um2
     gate_area = pmos_length * pmos_width + gate * nmos_width
-    drain_area = (GATE_REACH + COLUMN_TO_EDGE) * (pmos_width + nmos_width)
-    cell.antenna = {"A": {"gate": gate_area / 1e6}, "Y": {"diff": drain_area / 1e6}}
+    cell.antenna = {"A": {"gate": gate_area / 1e6}, "Y": {"diff": stage.drain_area() / 1e6}}
 
     # ports
     cell.port("A", "input", [landing])
@@ -87,7 +92,7 @@ def build(name, sizes):
     return cell
 
 
-SIZES = {"wg_rxinv_1": Sizes(nmos_width=0.65, pmos_width=0.42, pmos_length=0.75)}
+SIZES = {"wg_rxinv_1": Sizes(nmos_width=0.65, pmos_width=0.42, pmos_length=1.25)}
 
 
 def cells():

@@ -1,17 +1,27 @@
 """Receiver NOR generator"""
 
 from .. import devices
+from . import stage
 from ..devices import COLUMN_TO_EDGE, GATE_REACH, LANDING_HALF, Sizes
 from ..geometry import Polygon
-from ..tech import RULES, TRACK_PITCH_X
+from ..tech import RULES, TRACK_PITCH_X, TRACK_X0
 from ..template import EDGE_MARGIN, LI_EDGE, POLY_BAR, POLYCONT_Y, npc_band, shifts, single_height
+
+# a via on the track must land mostly on the output strap
+TRACK_INSET = 40
 
 # Y crosses the cell on li1 just above the input contacts
 Y_STRAP_LOW = POLYCONT_Y + RULES["licon_size"] // 2 + RULES["li_space"]
 
 
+def on_track(x):
+    """True when a li1 strap centred at x covers a track."""
+    offset = (x - TRACK_X0) % TRACK_PITCH_X
+    return min(offset, TRACK_PITCH_X - offset) <= RULES["li_width"] // 2 - TRACK_INSET
+
+
 def build(name, sizes):
-    """Draw the receiver NOR."""
+    """Draw the receiver NOR and its output stage."""
     gate = RULES["poly_width"]
     half = RULES["li_width"] // 2
     nmos_width, pmos_width, pmos_length = devices.drawn_sizes(name, sizes)
@@ -28,8 +38,11 @@ def build(name, sizes):
     ngate_b = (middle + GATE_REACH, middle + GATE_REACH + gate)
     vgnd_xs = (ngate_a[0] - GATE_REACH, ngate_b[1] + GATE_REACH)
 
+    # output stage after a diffusion break
+    x = stage.columns(output_x + COLUMN_TO_EDGE)
+
     # cell width
-    right = output_x + COLUMN_TO_EDGE + EDGE_MARGIN
+    right = x["right"] + EDGE_MARGIN
     sites = -(-right // TRACK_PITCH_X)
     cell = single_height(name, sites)
 
@@ -38,16 +51,16 @@ def build(name, sizes):
     keep_out = half + RULES["li_space"] + LANDING_HALF
     edge = max(LI_EDGE, RULES["poly_space"] // 2) + LANDING_HALF
 
-    # centring, with both input contacts on tracks
+    # centring, with both input contacts and the output on tracks
     for shift in shifts(cell.width - right):
         bounds = ((pgate_a, edge, middle + shift - keep_out),
                   (pgate_b, middle + shift + keep_out, cell.width - edge))
         inputs = [devices.gate_contact_x(sum(pgate) // 2 + shift, lowest, highest)
                   for pgate, lowest, highest in bounds]
-        if None not in inputs:
+        if None not in inputs and on_track(x["y"] + shift):
             break
     else:
-        raise ValueError(f"{name}: no placement puts both input contacts on a track")
+        raise ValueError(f"{name}: no placement puts both input contacts and the output on a track")
 
     def at(x):
         return x + shift
@@ -73,22 +86,24 @@ def build(name, sizes):
     for vgnd_x in vgnd_xs:
         devices.supply_column(cell, at(vgnd_x), ndiff, 0)
 
-    # output contacts joined by a stepped strap
+    # receiver output contacts joined by a stepped strap
     end = RULES["li_licon_enclosure_end"]
     top_cuts = devices.drain_column(cell, at(output_x), pdiff)
     bottom_cuts = devices.drain_column(cell, at(middle), ndiff)
     low, high = bottom_cuts[0].y0 - end, top_cuts[-1].y1 + end
     strap = (Y_STRAP_LOW, Y_STRAP_LOW + RULES["li_width"])
     ndrain, pdrain = at(middle), at(output_x)
-    output = Polygon("li1", ((ndrain - half, low), (ndrain + half, low), (ndrain + half, strap[0]),
+    cell.add(Polygon("li1", ((ndrain - half, low), (ndrain + half, low), (ndrain + half, strap[0]),
                              (pdrain + half, strap[0]), (pdrain + half, high), (pdrain - half, high),
-                             (pdrain - half, strap[1]), (ndrain - half, strap[1])))
+                             (pdrain - half, strap[1]), (ndrain - half, strap[1]))))
+
+    # output stage, fed above the band so that the B contact keeps its place
+    output = stage.draw(cell, {key: at(value) for key, value in x.items()}, pdrain, strap)
 
     # antenna areas for the LEF, in um2
     gate_area = pmos_length * pmos_width + gate * nmos_width
-    drain_area = (GATE_REACH + COLUMN_TO_EDGE) * pmos_width + 2 * GATE_REACH * nmos_width
     cell.antenna = {"A": {"gate": gate_area / 1e6}, "B": {"gate": gate_area / 1e6},
-                    "Y": {"diff": drain_area / 1e6}}
+                    "Y": {"diff": stage.drain_area() / 1e6}}
 
     # ports
     cell.port("A", "input", [landings[0]])
@@ -97,7 +112,7 @@ def build(name, sizes):
     return cell
 
 
-SIZES = {"wg_rxnor2_1": Sizes(nmos_width=0.65, pmos_width=0.42, pmos_length=0.75)}
+SIZES = {"wg_rxnor2_1": Sizes(nmos_width=0.65, pmos_width=0.42, pmos_length=1.25)}
 
 
 def cells():
