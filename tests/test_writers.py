@@ -215,7 +215,7 @@ def inverter_lef(inverter, tmp_path_factory):
 def test_lef_header_lines(inverter, inverter_lef):
     assert list(inverter_lef) == [inverter.name]
     lines = inverter_lef[inverter.name]["lines"]
-    assert "SIZE 1.840 BY 2.720" in lines
+    assert "SIZE 4.140 BY 2.720" in lines
     assert "SITE unithd" in lines
     assert "SYMMETRY X Y R90" in lines
     assert "CLASS CORE" in lines

@@ -24,16 +24,16 @@ module wg_dlrx2_1 (
     assign Q1 = IQ1;
 
     specify
-        (D0 => Q0) = (0.5058078, 0.6283216);
-        (posedge GATE => (Q0 +: D0)) = (0.4522819, 0.5303068);
-        (D1 => Q1) = (0.5106201, 0.6315122);
-        (posedge GATE => (Q1 +: D1)) = (0.4471474, 0.5357798);
+        (D0 => Q0) = (0.5130454, 0.871846);
+        (posedge GATE => (Q0 +: D0)) = (0.4521858, 0.5302702);
+        (D1 => Q1) = (0.5178011, 0.875313);
+        (posedge GATE => (Q1 +: D1)) = (0.4470499, 0.5357451);
 
-        $setuphold(negedge GATE, posedge D0, 0.142, -0.103);
-        $setuphold(negedge GATE, negedge D0, 0.01, 0);
-        $setuphold(negedge GATE, posedge D1, 0.146, -0.107);
-        $setuphold(negedge GATE, negedge D1, 0.012, -0.002);
-        $width(posedge GATE, 0.518);
+        $setuphold(negedge GATE, posedge D0, 0.15, -0.11);
+        $setuphold(negedge GATE, negedge D0, 0.244, -0.236);
+        $setuphold(negedge GATE, posedge D1, 0.153, -0.115);
+        $setuphold(negedge GATE, negedge D1, 0.246, -0.238);
+        $width(posedge GATE, 0.519);
     endspecify
 
 endmodule

@@ -14,7 +14,7 @@ module wg_rxinv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.3971209, 0.1120075);
+        (A => Y) = (0.6824202, 0.2543958);
     endspecify
 
 endmodule

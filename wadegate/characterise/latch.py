@@ -23,8 +23,11 @@ from wadegate.ngspice import Session
 QUICK = 0.05           # ns, 20% to 80%
 STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
 
-# Delay runs end 1 ns plus four output transitions after the measured edge,
-# and must end settled. The transition is the one that the probe's slope
+# Delay runs end 1 ns, or the probe's longest delay if that is longer, plus
+# four output transitions after the measured edge, and must end settled. The
+# probe's longest delay is D to Q at the slowest slew and its lightest load;
+# at ss the weak receiver rise makes it 1.9 ns, and 1 ns cut runs off before Q
+# crossed. The transition is the one that the probe's slope
 # predicts at the run's load. At ss, 14.5 ps per fF, that is the 0.06 ns per fF
 # under which heavy-load energies stopped moving (a quarter shorter moved
 # them by 3%), and the probe's own runs take 0.06 ns per fF until it has a
@@ -434,12 +437,13 @@ class Side:
     rising: int = 0
 
 
-def tail(load: float, slope: float | None = None) -> float:
+def tail(load: float, slope: float | None = None, lead: float = 0.0) -> float:
     """Time (s) from the end of the measured edge to the end of a run into `load` (pF), with the output
-    transition growing by `slope` ns per pF."""
+    transition growing by `slope` ns per pF and the longest light-load delay `lead` (s)."""
+    base = max(TAIL_BASE, lead)
     if slope is None:
-        return TAIL_BASE + TAIL_PER_FARAD * load * 1e-12
-    return TAIL_BASE + TAIL_TRANSITIONS * slope * load * 1e-9
+        return base + TAIL_PER_FARAD * load * 1e-12
+    return base + TAIL_TRANSITIONS * slope * load * 1e-9
 
 
 def worst(sides: list[Side]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -519,6 +523,9 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
             work.check_end(trial, {bit.output: dict(case.after)[bit.output] for bit in cell.bits})
         transitions = {case: work.figures[f"t_{trial.label}_{case.arc.output.lower()}"] * 1e9
                        for (trial, _), case in zip(trials, cases)}
+        if steps == 1:
+            work.lead = max(work.figures[f"d_{trial.label}_{case.arc.output.lower()}"]
+                            for (trial, _), case in zip(trials, cases))
         kept: dict = {}
         for case, value in transitions.items():
             key = (case.arc.output, case.edge)
@@ -536,9 +543,11 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
 
 
 class Characteriser:
-    def __init__(self, cell: LatchCell, corner: Corner, figures: Figures, slope: float | None = None) -> None:
+    def __init__(self, cell: LatchCell, corner: Corner, figures: Figures, slope: float | None = None,
+                 lead: float = 0.0) -> None:
         self.cell, self.corner, self.figures = cell, corner, figures
         self.slope = slope     # ns per pF, the output transition's growth with load
+        self.lead = lead       # s, the longest D-to-Q delay at the lightest load
         self.leak_currents: dict[State, float] = {}
         self.references: dict = {}
         self.races = 0
@@ -576,7 +585,7 @@ class Characteriser:
         from the transition `slope` (ns per pF), and the measured edge."""
         start, edges, ready = self.start_of(case)
         moved = Edge(case.pin, ready + slew * 1e-9 / SLEW_SPAN / 2, slew)
-        return Trial(label, start, (*edges, moved), load, ready + moved.ramp + tail(load, slope),
+        return Trial(label, start, (*edges, moved), load, ready + moved.ramp + tail(load, slope, self.lead),
                      table_step(slope, load)), moved
 
     def run_case(self, case: Case, points: list, measure_output: bool = True) -> Side:
@@ -1144,9 +1153,10 @@ def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
     started = time.monotonic()
     with session_factory(text, run_dir, name=cell.name) as session:
         figures = Figures(session)
-        found = probe(Characteriser(cell, corner, figures))
+        probing = Characteriser(cell, corner, figures)
+        found = probe(probing)
         cell = replace(cell, loads=load_index.index_past(found.load))
-        work = Characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load)
+        work = Characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load, probing.lead)
         work.say(f"slowest transition reaches {load_index.MAX_TRANSITION} ns at {found.load * 1e3:.2f} fF after "
                  f"{len(found.runs)} probe steps, {time.monotonic() - started:.1f} s; loads to "
                  f"{cell.loads[-1] * 1e3:.2f} fF")
