@@ -19,7 +19,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 
 MARGIN = 2.0          # leakage at 0.95 VDDL must be at most bound / MARGIN
-FS_BOUND = 10e-9      # fs limit at 0.95 VDDL
+RATIO_KNEE = 0.95     # share of the best on/leak ratio at a width that still counts
 PULLDOWN_RATIO = 3.0  # pull-down on-current at ss over the pull-up's
 DEFAULT_OUT = "doc/device_bins.rst"
 DEFAULT_BUILD = "build/devbin"
@@ -42,8 +42,8 @@ class Corner:
 CORNERS = (
     Corner("tt_025C_1v80", "tt", 25.0, 1.80, 1.20, 1e-9),
     Corner("ss_100C_1v60", "ss", 100.0, 1.60, 1.00, 10e-9),
-    Corner("fs_100C_1v60", "fs", 100.0, 1.60, 1.00, None),
-    Corner("sf_100C_1v60", "sf", 100.0, 1.60, 1.00, None),
+    Corner("fs_100C_1v80", "fs", 100.0, 1.80, 1.20, 10e-9),
+    Corner("sf_100C_1v80", "sf", 100.0, 1.80, 1.20, None),
 )
 
 
@@ -85,10 +85,11 @@ class Device:
 
 def pullups() -> list[Device]:
     devs = [Device("pullup", HVT, w, l) for w in (0.42, 0.55, 0.64, 0.84, 1.0)
-            for l in (0.35, 0.5, 0.75, 1.0)]
+            for l in (0.35, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0)]
     devs += [Device("pullup", HVT, w, l, 2) for w in (0.42, 0.55, 0.64, 0.84)
-             for l in (0.35, 0.5)]
-    devs.append(Device("pullup", PFET, 0.64, 0.35))
+             for l in (0.35, 0.5, 0.75, 1.0)]
+    # plain pfet_01v8 rows show what a pull-up of the wrong flavour leaks
+    devs += [Device("pullup", PFET, 0.64, 0.35), Device("pullup", PFET, 0.42, 1.25)]
     return devs
 
 
@@ -224,6 +225,10 @@ def run_corner(corner: Corner, devices: Sequence[Device], build: Path,
 
 # ------------------------------------------------------------ judging
 
+class ResultError(ValueError):
+    """A corner, point or figure that a rule needs is missing or garbled."""
+
+
 def meets_bound(corner: Corner, current: float) -> bool:
     """True when a static current is within the corner's bound (at most)."""
     if corner.bound is None:
@@ -259,51 +264,115 @@ def any_error(dev: Device, corners: Iterable[Corner], results: Results) -> bool:
                for p in _points_of(dev, corners, results))
 
 
-def fs_corner(corners: Sequence[Corner]) -> Corner:
+def point_of(dev: Device, corner: Corner, results: Results) -> Point:
+    """The point of one device at one corner; raises when it is missing."""
+    if corner.name not in results:
+        raise ResultError(f"there are no results for {corner.name}, so "
+                          f"{dev.label} cannot be judged there")
+    point = results[corner.name].get(dev.key)
+    if point is None:
+        raise ResultError(f"{dev.label} has no result at {corner.name}")
+    return point
+
+
+def figure_of(dev: Device, corner: Corner, results: Results, name: str) -> float:
+    """One current of an error-free point; raises unless it is a positive number."""
+    point = point_of(dev, corner, results)
+    if point.error is not None:
+        raise ResultError(f"{dev.label} has a model error at {corner.name}, so "
+                          f"it has no '{name}' figure")
+    value = point.figures.get(name)
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise ResultError(f"{dev.label} at {corner.name}: figure '{name}' is "
+                          f"{value!r}, not a positive current")
+    return float(value)
+
+
+def corner_of(corners: Sequence[Corner], section: str) -> Corner:
     for c in corners:
-        if c.section == "fs":
+        if c.section == section:
             return c
-    raise ValueError("the pull-up rule needs the fs corner, and it is not among "
-                     "the swept corners")
+    raise ResultError(f"the pull-up rule needs the {section} corner, and it is "
+                      f"not among the swept corners")
 
 
-def pullup_eligible(dev: Device, corners: Sequence[Corner], results: Results) -> bool:
-    """hvt, no model error at any corner, both bounds with the margin at the
-    specification corners, and within FS_BOUND at fs at 0.95 VDDL."""
-    fs = fs_corner(corners)
+def slow_corner(corners: Sequence[Corner]) -> Corner:
+    return corner_of(corners, "ss")
+
+
+def fs_corner(corners: Sequence[Corner]) -> Corner:
+    return corner_of(corners, "fs")
+
+
+def pullup_qualifies(dev: Device, corners: Sequence[Corner], results: Results) -> bool:
+    """hvt, no model error at any swept corner, and both leakage figures within
+    the bound with the margin at 0.95 VDDL at every specification corner."""
     if dev.role != "pullup" or dev.model != HVT:
         return False
-    if any_error(dev, corners, results):
+    points = [point_of(dev, c, results) for c in corners]
+    if any(p.error is not None for p in points):
         return False
+
+    # read every figure so that a garbled one stops the rule
+    figures = {c.name: {name: figure_of(dev, c, results, name) for name in dev.figure_names}
+               for c in corners}
     for c in corners:
         if not c.spec:
             continue
-        p = results[c.name][dev.key]
-        if pullup_mark(c, p) != "pass" or not has_margin(c, p):
+        lk, lk95 = figures[c.name]["lk"], figures[c.name]["lk95"]
+        if not (meets_bound(c, lk) and meets_bound(c, lk95)
+                and lk95 * MARGIN <= c.bound):
             return False
-    return results[fs.name][dev.key].figures["lk95"] <= FS_BOUND
+    return True
 
 
 def qualifying_pullups(devices: Sequence[Device], corners: Sequence[Corner],
                        results: Results) -> list[Device]:
-    return [d for d in devices if pullup_eligible(d, corners, results)]
+    return [d for d in devices if pullup_qualifies(d, corners, results)]
 
 
-def _spec(corners: Sequence[Corner]) -> list[Corner]:
-    spec = [c for c in corners if c.spec]
-    # slow corner first: it ranks drive
-    return sorted(spec, key=lambda c: c.bound, reverse=True)
+def drive_ratio(dev: Device, corners: Sequence[Corner], results: Results) -> float:
+    """On-current at ss over leakage at fs with the gate at VDDL."""
+    on = figure_of(dev, slow_corner(corners), results, "on")
+    return on / figure_of(dev, fs_corner(corners), results, "lk")
+
+
+def near_best(ratio: float, best: float) -> bool:
+    """True when a ratio is at least RATIO_KNEE of the best."""
+    limit = RATIO_KNEE * best
+    # Equal within 1e-9 counts as on the knee, so that a ratio that sits
+    # exactly on it on paper is not lost to the last bit of a division.
+    return ratio >= limit or math.isclose(ratio, limit, rel_tol=1e-9)
+
+
+def best_ratio(devices: Iterable[Device], corners: Sequence[Corner],
+               results: Results) -> Device:
+    """The device with the highest ratio (then the least gate area)."""
+    return max(devices, key=lambda d: (drive_ratio(d, corners, results),
+                                       -d.gate_area, d.key))
 
 
 def recommend_pullup(devices: Sequence[Device], corners: Sequence[Corner],
                      results: Results) -> Device | None:
-    """The qualifying pull-up with the least gate area (then most on-current at ss)."""
-    slow = _spec(corners)[0]
+    """At the narrowest qualifying width, the least gate area whose ratio is
+    within RATIO_KNEE of the best there; equal areas go to the higher ratio."""
+    # stop here without ss or fs
+    slow_corner(corners)
+    fs_corner(corners)
     cands = qualifying_pullups(devices, corners, results)
     if not cands:
         return None
-    return min(cands, key=lambda d: (d.gate_area,
-                                     -results[slow.name][d.key].figures["on"], d.key))
+
+    # narrowest width first
+    width = min(d.w for d in cands)
+    same = [d for d in cands if d.w == width]
+
+    # least area near the best ratio there
+    ratio = {d: drive_ratio(d, corners, results) for d in same}
+    best = max(ratio.values())
+    near = [d for d in same if near_best(ratio[d], best)]
+    return min(near, key=lambda d: (d.gate_area, -ratio[d], d.key))
 
 
 def recommend_pulldown(pullup: Device | None, devices: Sequence[Device],
@@ -312,8 +381,8 @@ def recommend_pulldown(pullup: Device | None, devices: Sequence[Device],
     at least PULLDOWN_RATIO times the pull-up's ss on-current."""
     if pullup is None:
         return None
-    slow = _spec(corners)[0]
-    need = PULLDOWN_RATIO * results[slow.name][pullup.key].figures["on"]
+    slow = slow_corner(corners)
+    need = PULLDOWN_RATIO * figure_of(pullup, slow, results, "on")
     cands = [d for d in devices if d.role == "pulldown"
              and not any_error(d, corners, results)
              and results[slow.name][d.key].figures["on"] >= need]
@@ -328,7 +397,9 @@ def sig(value: float, digits: int = 3) -> str:
     """A plain decimal with `digits` significant digits."""
     if value == 0 or not math.isfinite(value):
         return f"{value:g}"
-    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    decimals = digits - 1 - math.floor(math.log10(abs(value)))
+    if decimals < 0:
+        return f"{round(value, decimals):.0f}"
     return f"{value:.{decimals}f}"
 
 
@@ -365,9 +436,17 @@ def _cells(point: Point | None, figs: Sequence[str], fmts) -> list[str]:
     return [fmt(point.figures[f]) for f, fmt in zip(figs, fmts)]
 
 
-def skew_summary(devices: Sequence[Device], results: Results) -> list[str]:
+def skew_summary(corners: Sequence[Corner], devices: Sequence[Device],
+                 results: Results) -> list[str]:
     """Which of fs and sf gives the larger pFET leakage, from the figures."""
-    fs, sf = results.get("fs_100C_1v60"), results.get("sf_100C_1v60")
+    fs_c = next((c for c in corners if c.section == "fs"), None)
+    sf_c = next((c for c in corners if c.section == "sf"), None)
+    if fs_c is None or sf_c is None:
+        return []
+    if (fs_c.temp, fs_c.vddh, fs_c.vddl) != (sf_c.temp, sf_c.vddh, sf_c.vddl):
+        return [f"{fs_c.name} and {sf_c.name} are swept under different "
+                f"conditions, so the skew is not compared.", ""]
+    fs, sf = results.get(fs_c.name), results.get(sf_c.name)
     if not fs or not sf:
         return []
     pairs = [(d, fs[d.key], sf[d.key]) for d in devices
@@ -386,8 +465,9 @@ def skew_summary(devices: Sequence[Device], results: Results) -> list[str]:
              and d2.key in fs and d2.key in sf
              and fs[d2.key].error is None and sf[d2.key].error is None]
     lines = [
-        f"**The fast-pFET skew is the** ``{winner}`` **section.** At 100 C, VDDH "
-        f"1.60 V and the gate at VDDL = 1.00 V, the {d.label} pull-up leaks "
+        f"**The fast-pFET skew is the** ``{winner}`` **section.** At "
+        f"{fs_c.temp:g} C, VDDH {fs_c.vddh:.2f} V and the gate at VDDL = "
+        f"{fs_c.vddl:.2f} V, the {d.label} pull-up leaks "
         f"{_na(b.figures['lk'])} nA at sf and {_na(a.figures['lk'])} nA at fs, "
         f"and {count} of {len(pairs)} hvt pull-ups leak more at {winner} than "
         f"at {loser}."]
@@ -402,14 +482,53 @@ def skew_summary(devices: Sequence[Device], results: Results) -> list[str]:
     if winner == "sf":
         lines[0] += (" This matches the header comment of the kit's "
                      "``sky130.lib.spice`` (sf is \"Slow N/Fast P\"), not the "
-                     "architecture plan, which calls fs the fast-pFET corner.")
+                     "architecture plan, which calls fs the fast-pFET corner. "
+                     f"The specification corner {fs_c.name} therefore does not "
+                     f"hold the fast pFET, and its leakage bound belongs at sf.")
     else:
         lines[0] += (" This matches the architecture plan. The header comment of "
                      "the kit's ``sky130.lib.spice``, which calls fs \"Fast N/Slow "
                      "P\" and sf \"Slow N/Fast P\", has the skew the wrong way "
-                     "round: go by the numbers, not by that comment.")
-    lines[0] += f" When you add the fast-pFET corner, use ``{winner}``."
+                     "round: go by the numbers, not by that comment. The "
+                     f"specification corner {fs_c.name} is the fast-pFET corner.")
     return lines + [""]
+
+
+def width_spread(corners: Sequence[Corner], devices: Sequence[Device],
+                 results: Results) -> tuple[list[float], list[float]]:
+    """Widest over narrowest single hvt device of each swept length, without
+    a model error at ss and fs: fs leakage at VDDL and ss on-current."""
+    slow, fs = slow_corner(corners), fs_corner(corners)
+    leak, drive = [], []
+    for length in sorted({d.l for d in devices if d.role == "pullup"}):
+        same = [d for d in devices if d.role == "pullup" and d.model == HVT
+                and d.stack == 1 and d.l == length
+                and not any_error(d, (slow, fs), results)]
+        if len(same) < 2:
+            continue
+        narrow = min(same, key=lambda d: d.w)
+        wide = max(same, key=lambda d: d.w)
+        leak.append(figure_of(wide, fs, results, "lk") / figure_of(narrow, fs, results, "lk"))
+        drive.append(figure_of(wide, slow, results, "on") / figure_of(narrow, slow, results, "on"))
+    return leak, drive
+
+
+def width_reason(corners: Sequence[Corner], devices: Sequence[Device],
+                 results: Results) -> str:
+    """Why the narrowest width, with the spread that the sweep shows."""
+    slow, fs = slow_corner(corners), fs_corner(corners)
+    leak, drive = width_spread(corners, devices, results)
+    if not leak:
+        return "because on-current and gate area grow with width."
+    text = ("because leakage does not grow with width in these bins while "
+            "on-current and gate area do." if max(leak) <= 1 else
+            "because on-current and gate area grow with width.")
+    return text + (
+        f" At each of the {len(leak)} swept lengths, the widest single hvt device "
+        f"without a model error leaks {min(leak):.2f} to {max(leak):.2f} times as "
+        f"much at {fs.section} with its gate at VDDL as the narrowest one and "
+        f"carries {min(drive):.2f} to {max(drive):.2f} times its on-current at "
+        f"{slow.section}.")
 
 
 def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Results,
@@ -420,16 +539,16 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
     pds = [d for d in devices if d.role == "pulldown"]
     pu = recommend_pullup(devices, corners, results)
     pd = recommend_pulldown(pu, devices, corners, results)
-    slow = _spec(corners)[0]
+    slow = slow_corner(corners)
     fs = fs_corner(corners)
     cands = qualifying_pullups(devices, corners, results)
+    knee = f"{round(RATIO_KNEE * 100, 6):g} %"
+    gap = f"{round((1 - RATIO_KNEE) * 100, 6):g} %"
 
-    def corner_note(c: Corner) -> str:
-        if c.spec:
-            return ""
-        if c is fs:
-            return f", next library corner, limit {_na(FS_BOUND)} nA at 0.95 VDDL"
-        return ", information only"
+    def ratio_of(d: Device) -> float | None:
+        if any_error(d, (slow, fs), results):
+            return None
+        return drive_ratio(d, corners, results)
 
     out = [f".. Generated by wadegate.characterise.devbin with ``{command}``.",
            "   Do not edit by hand: run the command again.", "",
@@ -447,6 +566,9 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
            "stack is two equal devices in series with both gates driven and the "
            "n-well at VDDH.",
            "- Pull-up on-current: gate at 0 V, drain at VDDH/2.",
+           f"- Ratio: a pull-up's on-current at {slow.section} over its leakage at "
+           f"{fs.section} with the gate at VDDL, so drive at the slow corner "
+           f"against leakage at the fast-pFET corner.",
            "- Pull-down on-current: source and body at 0 V, drain at VDDH/2, gate at "
            "VDDL and at 0.7 V. Off leakage: gate at 0 V, drain at VDDH.",
            ("- ngspice's model-parameter check is on (no ``ng_nomodcheck``), so a "
@@ -458,55 +580,62 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
             "bad bin gives figures instead of a model error."),
            "- Corners: " + "; ".join(
                f"{c.name} ({c.section}, {c.temp:g} C, VDDH {c.vddh:.2f} V, VDDL "
-               f"{c.vddl:.2f} V{corner_note(c)})"
+               f"{c.vddl:.2f} V{'' if c.spec else ', information only'})"
                for c in corners) + ".",
            "- Bounds (specification, per receiver input, at VDDL and at 0.95 VDDL): "
            + ", ".join(f"{_na(c.bound)} nA at {c.section}" for c in spec) + ". "
            "``pass`` means both leakage figures are within the corner's bound.",
            f"- Pull-up rule: an hvt pull-up qualifies when it has no model error at "
-           f"any swept corner, passes at every specification corner with its "
-           f"leakage at 0.95 VDDL at most half the bound ({MARGIN:g}x margin), and "
-           f"leaks at most {_na(FS_BOUND)} nA at 0.95 VDDL at {fs.section}. "
-           f"{fs.section} is held to a limit because it is the corner the library "
-           f"is judged at next, and a pull-up sized only for the specification "
-           f"corners leaks too much there. Among the pull-ups that qualify, the one "
-           f"with the least gate area (W x L x devices in series) wins, because the "
-           f"VDDL driver charges the receiver's input capacitance, which grows "
-           f"with that area, on every transition. Ties go to the most on-current "
-           f"at {slow.section}.",
+           f"any swept corner and passes at every specification corner with its "
+           f"leakage at 0.95 VDDL at most half the bound ({MARGIN:g}x margin). The "
+           f"recommendation is taken at the narrowest width that has a qualifying "
+           f"pull-up, " + width_reason(corners, devices, results)
+           + " The VDDL driver charges the receiver's gate area on every "
+           "transition, and the cell's own output stage gives drive more cheaply. "
+           f"At that width, the qualifying pull-up with the least gate area "
+           f"(W x L x devices in series) whose ratio is at least {knee} of the "
+           f"best ratio at that width wins, and equal areas go to the higher "
+           f"ratio. The ratio rises with L by less and less, so past that point "
+           f"a longer device buys less than {gap} of ratio "
+           f"with more gate area and less drive.",
            f"- Pull-down rule: the narrowest nFET whose on-current at "
            f"{slow.section} with its gate at VDDL is at least {PULLDOWN_RATIO:g}x "
            f"the recommended pull-up's on-current at {slow.section}.", "",
            "Recommendation", "--------------", ""]
     if pu is None:
-        out += [f"No pull-up qualifies, so there is no recommendation: none meets "
-                f"both bounds with the margin at the specification corners and "
-                f"stays within {_na(FS_BOUND)} nA at 0.95 VDDL at {fs.section} "
-                f"without a model error. Widen the sweep (longer L or a deeper "
-                f"stack).", ""]
+        out += ["No pull-up qualifies, so there is no recommendation: none meets "
+                "both bounds with the margin at every specification corner "
+                "without a model error. Widen the sweep (longer L or a deeper "
+                "stack).", ""]
     else:
         figs = "; ".join(
             f"{c.section}: {_na(results[c.name][pu.key].figures['lk'])} nA at VDDL, "
             f"{_na(results[c.name][pu.key].figures['lk95'])} nA at 0.95 VDDL, "
             f"{_ua(results[c.name][pu.key].figures['on'])} uA on"
-            for c in [*spec, fs])
-        out += [f"- Pull-up: **{pu.label}** ({figs}). Its gate area of "
-                f"{sig(pu.gate_area)} um² is the least of the {len(cands)} "
-                f"pull-ups that qualify."]
-        on_slow = {d: results[slow.name][d.key].figures["on"] for d in cands}
-        tied = [d for d in cands if d != pu and d.gate_area == pu.gate_area]
+            for c in spec)
+        same = [d for d in cands if d.w == pu.w]
+        top = best_ratio(same, corners, results)
+        overall = best_ratio(cands, corners, results)
+        out += [f"- Pull-up: **{pu.label}** ({figs}), ratio "
+                f"{sig(drive_ratio(pu, corners, results))}. W {pu.w:.2f} um is the "
+                f"narrowest width among the {len(cands)} pull-ups that qualify. "
+                f"Of the {len(same)} that qualify at that width, it has the least "
+                f"gate area ({sig(pu.gate_area)} um²) with a ratio within "
+                f"{gap} of the best there"]
+        if top == pu:
+            out[-1] += ", which is its own."
+        else:
+            out[-1] += (f", {sig(drive_ratio(top, corners, results))} for "
+                        f"{top.label} with {sig(top.gate_area)} um² of gate.")
+        tied = [d for d in same if d != pu and d.gate_area == pu.gate_area]
         if tied:
             out[-1] += (" " + ", ".join(d.label for d in tied)
                         + f" {'has' if len(tied) == 1 else 'have'} the same gate "
-                        f"area and no more on-current at {slow.section}.")
-        strongest = max(cands, key=lambda d: (on_slow[d], d.key))
-        if on_slow[strongest] <= on_slow[pu]:
-            out[-1] += (f" It also has the most on-current at {slow.section} of "
-                        f"the pull-ups that qualify.")
-        else:
-            out[-1] += (f" The strongest that qualifies, {strongest.label}, "
-                        f"carries {_ua(on_slow[strongest])} uA at {slow.section} "
-                        f"with {sig(strongest.gate_area)} um² of gate.")
+                        f"area and no higher ratio.")
+        if overall not in same:
+            out[-1] += (f" For comparison, the best ratio at any width is "
+                        f"{sig(drive_ratio(overall, corners, results))} "
+                        f"({overall.label}, {sig(overall.gate_area)} um² of gate).")
         if pd is None:
             ok = [d for d in pds if not any_error(d, corners, results)]
             tail = ""
@@ -539,7 +668,8 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
     for c in spec:
         header += [f"{c.section} leak VDDL (nA)", f"{c.section} leak 0.95 VDDL (nA)",
                    f"{c.section} on (uA)", f"{c.section} mark"]
-    header += [f"{MARGIN:g}x margin", "gate area (um²)", "qualifies"]
+    header += [f"{MARGIN:g}x margin", "gate area (um²)",
+               f"ratio, {slow.section} on / {fs.section} leak", "qualifies"]
     rows = []
     for d in pus:
         row = [d.label]
@@ -550,7 +680,9 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
             row.append("--" if mark.startswith("model error") else mark)
         margin = (all(has_margin(c, results[c.name][d.key]) for c in spec)
                   if not any_error(d, spec, results) else False)
+        ratio = ratio_of(d)
         row += ["yes" if margin else "no", sig(d.gate_area),
+                "--" if ratio is None else sig(ratio),
                 "yes" if d in cands else "no"]
         if d == pu:
             row[0] = f"**{row[0]}** (recommended)"
@@ -561,20 +693,19 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
 
     if info:
         out += ["Skewed corners", "--------------", ""]
-        out += skew_summary(devices, results)
+        out += skew_summary(corners, devices, results)
         if pu is not None:
             for c in info:
                 p = results[c.name].get(pu.key)
                 if p is None or p.error is not None:
                     continue
-                limit, name = ((FS_BOUND, f"the {fs.section} limit") if c is fs
-                               else (slow.bound, f"the {slow.section} bound"))
-                over = p.figures["lk95"] > limit
+                over = p.figures["lk95"] > fs.bound
                 out += [f"At {c.section}, the recommended pull-up leaks "
                         f"{_na(p.figures['lk'])} nA at VDDL and "
                         f"{_na(p.figures['lk95'])} nA at 0.95 VDDL, "
                         + ("more than" if over else "within")
-                        + f" {name} of {_na(limit)} nA.", ""]
+                        + f" the {fs.section} bound of {_na(fs.bound)} nA.", ""]
+        names = ", ".join(c.name for c in info)
         header = ["device"]
         for c in info:
             header += [f"{c.section} leak VDDL (nA)", f"{c.section} leak 0.95 VDDL (nA)",
@@ -586,7 +717,7 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
                 row += _cells(results.get(c.name, {}).get(d.key), ("lk", "lk95", "on"),
                               (_na, _na, _ua))
             rows.append(row)
-        out += _table("Pull-ups at the skewed corners, 100 C", header, rows)
+        out += _table(f"Pull-ups at {names}", header, rows)
         header = ["pull-down"]
         for c in info:
             header += [f"{c.section} on, gate VDDL (uA)", f"{c.section} off (nA)"]
@@ -597,7 +728,7 @@ def render_doc(corners: Sequence[Corner], devices: Sequence[Device], results: Re
                 row += _cells(results.get(c.name, {}).get(d.key), ("on", "off"),
                               (_ua, _na))
             rows.append(row)
-        out += _table("Pull-downs at the skewed corners, 100 C", header, rows)
+        out += _table(f"Pull-downs at {names}", header, rows)
 
     out += ["Pull-downs", "----------", ""]
     header = ["pull-down"]
@@ -708,7 +839,8 @@ def main(argv: Sequence[str] | None = None) -> int:
                               modcheck=not args.no_modcheck))
     pu = recommend_pullup(DEVICES, CORNERS, results)
     pd = recommend_pulldown(pu, DEVICES, CORNERS, results)
-    print(f"recommended pull-up: {pu.label if pu else 'none'}; "
+    ratio = f", ratio {sig(drive_ratio(pu, CORNERS, results))}" if pu else ""
+    print(f"recommended pull-up: {pu.label if pu else 'none'}{ratio}; "
           f"pull-down: {pd.label if pd else 'none'}")
     print(f"wrote {out} ({wall:.1f} s with {args.jobs} worker(s))")
     return 0
