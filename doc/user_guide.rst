@@ -1,7 +1,7 @@
 wade-gate user guide
 ====================
 
-wade-gate cells sit in sky130_fd_sc_hd rows and take inputs from a block on a lower supply. The first stage of every cell is a receiver whose pull-up is a long-channel pfet_01v8_hvt. When the input sits at VDDL = VDDH - 0.6 V, that pull-up sees only 0.6 V of gate drive. It passes a few tens of picoamperes at tt and a few hundred at ss (section Static current), so the VDDL block can drive the cell directly and you need no level shifter in front of it.
+wade-gate cells sit in sky130_fd_sc_hd rows and take inputs from a block on a lower supply. The first stage of every cell is a receiver whose pull-up is a long-channel pfet_01v8_hvt. When the input sits at VDDL = VDDH - 0.6 V, that pull-up sees only 0.6 V of gate drive. It passes at most a few tens of picoamperes at tt and a few hundred at ss (section Static current), so the VDDL block can drive the cell directly and you need no level shifter in front of it.
 
 Cells
 -----
@@ -17,22 +17,24 @@ Cells
    * - wg_rxinv_1
      - Y = !A
      - A
-     - 1.84 x 2.72
+     - 4.14 x 2.72
      - cells/rxinv
    * - wg_rxnor2_1
      - Y = !(A | B)
      - A, B
-     - 2.76 x 2.72
+     - 5.52 x 2.72
      - cells/rxnor2
    * - wg_dlrx2_1
      - two latches, transparent while GATE is high
      - D0, D1
-     - 6.90 x 5.44
+     - 7.82 x 5.44
      - cells/dlrx2
+
+wg_rxinv_1 and wg_rxnor2_1 follow the receiver with two inverters, the last of the kit's inv_1 size, so their output drives like a kit _1 cell.
 
 In wg_rxnor2_1 the pull-up is two pfet_01v8_hvt in series, each of the size of wg_rxinv_1's, with A's device on the VPWR side. With A at VDDL and B at 0, A's device alone holds the static current, so each device is sized to meet the bound on its own.
 
-wg_dlrx2_1 holds two bits. Each D input goes through a receiver of wg_rxinv_1's size into its own latch, and both latches share one pair of clock inverters on GATE.
+wg_dlrx2_1 holds two bits. Each D input goes through a receiver with the devices of wg_rxinv_1's receiver into its own latch, and both latches share one pair of clock inverters on GATE.
 
 The NAND, the other latches and the clock gates of the plan are not drawn yet. ``signoff/pending`` lists each of them.
 
@@ -68,7 +70,7 @@ A receiver input must swing from 0 V to VDDL. Every other pin swings from 0 V to
 Static current
 --------------
 
-The table gives the static VDDH current, in nA, on the extracted netlists. Each figure is the worst over every stored state and every full-swing input. A per-input figure is the worst, over every set of receiver inputs held at the level with the rest at 0, of the current divided by the inputs held. For wg_rxnor2_1 that worst case is one input at the level and the other at 0, which draws nearly four times the per-input current of both inputs held. At fs_100C_1v80 every figure at 0.95 VDDL except wg_rxnor2_1's whole-cell one is over the specification's hot bound. Those rows stand in ``signoff/pending`` until the receivers' pull-ups are re-sized for that corner.
+The table gives the static VDDH current, in nA, on the extracted netlists. Each figure is the worst over every stored state and every full-swing input. A per-input figure is the worst, over every set of receiver inputs held at the level with the rest at 0, of the current divided by the inputs held. For wg_rxnor2_1 that worst case is one input at the level and the other at 0, which draws 3.4 to 3.7 times the per-input current of both inputs held. Every figure is within its bound at all three corners, and at fs_100C_1v80 each is about half of it or less.
 
 .. list-table::
    :header-rows: 1
@@ -79,57 +81,57 @@ The table gives the static VDDH current, in nA, on the extracted netlists. Each 
      - fs_100C_1v80
      - bound (tt, ss and fs)
    * - wg_rxinv_1, A at VDDL
-     - 0.025
-     - 0.433
-     - 3.61
+     - 0.0126
+     - 0.249
+     - 1.67
      - 1, 10
    * - wg_rxnor2_1 per input, at VDDL
-     - 0.025
-     - 0.433
-     - 3.60
+     - 0.0126
+     - 0.249
+     - 1.67
      - 1, 10
    * - wg_rxnor2_1, A and B at VDDL
-     - 0.013
-     - 0.239
-     - 1.99
+     - 0.00734
+     - 0.139
+     - 0.959
      - 2, 20
    * - wg_dlrx2_1 per input, at VDDL
-     - 0.036
-     - 0.461
-     - 4.13
+     - 0.0213
+     - 0.273
+     - 2.10
      - 1, 10
    * - wg_dlrx2_1, D0 and D1 at VDDL
-     - 0.061
-     - 0.890
-     - 7.80
+     - 0.0323
+     - 0.514
+     - 3.75
      - 2, 20
    * - wg_rxinv_1, A at 0.95 VDDL
-     - 0.116
-     - 1.105
-     - 10.30, over
+     - 0.0538
+     - 0.635
+     - 4.78
      - 1, 10
    * - wg_rxnor2_1 per input, at 0.95 VDDL
-     - 0.116
-     - 1.104
-     - 10.23, over
+     - 0.0538
+     - 0.634
+     - 4.76
      - 1, 10
    * - wg_rxnor2_1, A and B at 0.95 VDDL
-     - 0.061
-     - 0.613
-     - 5.67
+     - 0.0291
+     - 0.355
+     - 2.68
      - 2, 20
    * - wg_dlrx2_1 per input, at 0.95 VDDL
-     - 0.126
-     - 1.133
-     - 10.82, over
+     - 0.0624
+     - 0.659
+     - 5.22
      - 1, 10
    * - wg_dlrx2_1, D0 and D1 at 0.95 VDDL
-     - 0.242
-     - 2.234
-     - 21.18, over
+     - 0.115
+     - 1.29
+     - 9.97
      - 2, 20
 
-These figures come from the sign-off run at commit 68b80fd (``signoff run signoff/wg.toml --only spec``, which runs ``python3 -m wadegate.benches.static CELL`` at each corner), with the kit's ``libs.tech/combined`` device models. They hold for that model set only (datasheet wg_rxinv_1, section Device models).
+These figures come from the sign-off run ``signoff run signoff/wg.toml --only pex,logic,spec`` at commit 75bcd6e, whose layout and netlists are those of commit eb5e0a5. Its specification step runs ``python3 -m wadegate.benches.static CELL`` at each corner, with the kit's ``libs.tech/combined`` device models. They hold for that model set only (datasheet wg_rxinv_1, section Device models).
 
 Placing the cells
 -----------------
@@ -145,7 +147,7 @@ Timing views
 
 The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` carry the kit's corner names, so you pair each with the kit's file of the same name in a block flow. Their units and thresholds are the kit's. A delay runs from 50% of the input's own swing to 50% of VDDH, so a receiver's delay starts at VDDL/2, and transitions run from 20% to 80%. Each receiver pin carries ``input_signal_level : "VDDL"`` and ``input_voltage : "wg_receiver"``, and the library gives VDDL in a ``voltage_map``. Delay and transition tables have 7 input slews by 7 loads, and each cell's tables have a load index of their own at each corner, from 0.5 fF to 10% past the load at which the cell's slowest output transition reaches 1.5 ns. The files name the device models they were made with, the kit's ``libs.tech/combined`` set, and hold for that set only. Energy tables leave out C VDDH\ :sup:`2` of the load, which VDDH supplies on each rising output, and nothing on a falling one. Each cell has its own ``cell_footprint``, so a flow never swaps one for a kit cell of the same function.
 
-The receivers' long pull-ups make the rising output slow. Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner, which is 15.1 fF for wg_rxinv_1 and 6.0 fF for wg_rxnor2_1 at tt. Let a receiver drive one or two nearby gates. wg_dlrx2_1's outputs have the kit's _1 output stage and reach 141.5 fF at tt.
+Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner. Every cell's output has the kit's _1 output stage, which reaches 141.6 fF for wg_rxinv_1 and 141.5 fF for wg_rxnor2_1 and wg_dlrx2_1 at tt (Liberty of commit eb5e0a5, ``make views``). The receivers' long pull-ups make the cells slow all the same, because a falling input must pull the receiver's output up through the long pull-up before the output stage moves. Each datasheet gives the delays.
 
 Setup, hold and minimum pulse width follow the kit's criterion, which each constraint group states as ``violation_delay_degrade_pct : 10``. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D, and hold is the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. A D edge between the two is taken late or disturbs the stored level. A D edge that meets setup reaches Q at most 10% later than the D-to-Q table gives.
 

@@ -6,9 +6,9 @@ wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each c
 
 | cell | function | receiver inputs | outputs | size (um) | status |
 |---|---|---|---|---|---|
-| wg_rxinv_1 | Y = !A | A | Y | 1.84 x 2.72 | drawn, extracted, characterised, specification rows at both corners |
-| wg_rxnor2_1 | Y = !(A \| B) | A, B | Y | 2.76 x 2.72 | drawn, extracted, characterised, specification rows at both corners |
-| wg_dlrx2_1 | two latches, transparent while GATE is high | D0, D1 | Q0, Q1 | 6.90 x 5.44 | drawn on the double-height site `wgdbl`, extracted, characterised, specification rows at both corners |
+| wg_rxinv_1 | Y = !A | A | Y | 4.14 x 2.72 | drawn, extracted, characterised at tt and ss, specification rows at tt, ss and fs |
+| wg_rxnor2_1 | Y = !(A \| B) | A, B | Y | 5.52 x 2.72 | drawn, extracted, characterised at tt and ss, specification rows at tt, ss and fs |
+| wg_dlrx2_1 | two latches, transparent while GATE is high | D0, D1 | Q0, Q1 | 7.82 x 5.44 | drawn on the double-height site `wgdbl`, extracted, characterised at tt and ss, specification rows at tt, ss and fs |
 
 The other cells of the plan (the NAND, two more latches and the clock gates) are listed in `signoff/pending` until they are drawn.
 
