@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from wadegate.cells import rxinv
 from wadegate.characterise import devbin
 from wadegate.ngspice import model_lib_line, run_deck
 
@@ -147,7 +148,8 @@ def test_vddl_limit_against_transfer_curve(header, reference, tmp_path):
 @pytest.mark.sim
 def test_device_bin_leakage_against_the_cell(reference, tmp_path):
     """The bare pull-up of the sweep against the extracted cell, which adds its junctions."""
-    pullup = devbin.Device("pullup", devbin.HVT, 0.42, 0.75)
+    sizes = rxinv.SIZES["wg_rxinv_1"]
+    pullup = devbin.Device("pullup", devbin.HVT, sizes.pmos_width, sizes.pmos_length)
     tt = next(corner for corner in devbin.CORNERS if corner.section == "tt")
     point = devbin.run_corner(tt, [pullup], tmp_path).points[pullup.key]
     assert point.error is None, point.error

@@ -194,6 +194,81 @@ def test_step_is_a_fifth_of_a_fast_ramp_and_never_over_10_ps():
     assert [round(step, 3) for step in steps] == [3.333, 7.684, 10.0, 10.0, 10.0, 10.0, 10.0]
 
 
+# steps and tails from the probe
+
+PROBED = arcs.Probed(0.7e-9, ((0.0005, 0.035), (0.002, 0.05), (0.008, 0.11), (0.032, 0.35)))
+
+
+def test_probe_prediction_follows_its_runs():
+    """Hand figures: half way from 8 to 32 fF is 230 ps, and 64 fF lies 320 ps past 32 fF's 350 ps."""
+    assert PROBED.transition(0.02) * 1e12 == pytest.approx(230.0)
+    assert PROBED.transition(0.064) * 1e12 == pytest.approx(670.0)
+    assert PROBED.transition(0.0005) * 1e12 == pytest.approx(35.0)
+    shuffled = arcs.Probed(0.7e-9, tuple(reversed(PROBED.runs)))
+    assert shuffled.transition(0.02) == PROBED.transition(0.02)
+    assert shuffled.transition(0.064) == PROBED.transition(0.064)
+
+
+def test_probe_prediction_with_one_run_goes_through_zero():
+    assert arcs.Probed(1e-9, ((0.01, 0.2),)).transition(0.02) * 1e12 == pytest.approx(400.0)
+
+
+def test_probe_prediction_without_runs_fails():
+    with pytest.raises(CharacteriseError, match="no run to predict"):
+        arcs.Probed(1e-9, ()).transition(0.01)
+
+
+def test_step_is_a_tenth_of_the_predicted_transition_under_the_other_caps():
+    light = Run("x", "A", True, (), 0.122, 0.0005, "Y", False, PROBED)
+    heavy = Run("x", "A", True, (), 0.122, 0.032, "Y", False, PROBED)
+    fast = Run("x", "A", True, (), 0.01, 0.032, "Y", False, PROBED)
+    assert light.step * 1e12 == pytest.approx(3.5)
+    assert heavy.step == arcs.STEP_CAP
+    assert fast.step * 1e12 == pytest.approx(0.01 / 0.6 / 5 * 1e3)
+    tiny = Run("x", "A", True, (), 0.122, 0.0005, "Y", False, arcs.Probed(0.7e-9, ((0.0005, 0.005),)))
+    assert tiny.step == arcs.LEAST_STEP
+
+
+def test_table_run_ends_four_transitions_past_the_lead():
+    """Hand figures: 1 ns (the lead of 0.7 ns is shorter) plus 4.1 times 350 ps is 2.435 ns past the ramp."""
+    run = Run("x", "A", True, (), 0.6, 0.032, "Y", False, PROBED)
+    assert (run.stop - arcs.START - run.ramp) * 1e9 == pytest.approx(2.435)
+    slow = Run("x", "A", True, (), 0.6, 0.032, "Y", False, arcs.Probed(2.5e-9, PROBED.runs))
+    assert (slow.stop - arcs.START - slow.ramp) * 1e9 == pytest.approx(3.935)
+    edge = Run("x", "A", True, (), 0.6, 0.032, "Y", False, arcs.Probed(1.01e-9, PROBED.runs))
+    assert (edge.stop - run.stop) * 1e12 == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("first,second", [(3e-10, 2e-10), (2e-10, 3e-10)])
+def test_probe_keeps_the_longest_delay_of_its_first_step(netlist, tmp_path, first, second):
+    described = cells.describe("wg_rxinv_1")
+
+    class Uneven(FakeSession):
+        def ask(self, commands, want=()):
+            figures = super().ask(commands, want)
+            for name in figures:
+                if name.startswith("d_p1_0r"):
+                    figures[name] = first
+                elif name.startswith("d_p1_0f"):
+                    figures[name] = second
+                elif name.startswith("d_p2"):
+                    figures[name] = 9e-9
+            return figures
+
+    found, probed = arcs.probe(described, TT, Uneven())
+    assert probed.lead == 3e-10
+    assert [load for load, _ in probed.runs] == [load for load, _ in found.runs]
+
+
+def test_table_runs_carry_the_probe(netlist, tmp_path):
+    described = replace(cells.describe("wg_rxinv_1"), loads=LOADS_TO_15FF)
+    timed, quiet = arcs.runs_of(described, PROBED)
+    assert {run.probed for run in timed} == {PROBED}
+    steps = {round(run.step * 1e12, 3) for run in timed if run.slew == cells.SLEWS[-1]}
+    print(sorted(steps))
+    assert min(steps) == pytest.approx(3.5) and max(steps) == 10.0
+
+
 def test_runs_cap_the_step_and_measure_each_point():
     described = replace(cells.describe("wg_rxinv_1"), loads=LOADS_TO_15FF)
     timed, quiet = arcs.runs_of(described)
@@ -425,7 +500,7 @@ def test_garbled_ngspice_output_fails(netlist, tmp_path, monkeypatch):
     executable.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
     monkeypatch.setenv("FAKE_PIPE_VALUE", "failed")
-    with pytest.raises(NgspiceError, match="figure 't_p1_0r' is not a number"):
+    with pytest.raises(NgspiceError, match="figure 'd_p1_0r' is not a number"):
         arcs.characterise(cells.describe("wg_rxinv_1"), TT, "* header", netlist, tmp_path / "run")
 
 

@@ -139,7 +139,7 @@ def test_probed_load_against_a_direct_simulation(tmp_path):
     ports = arcs.subckt_ports(NETLIST.read_text(), "wg_rxinv_1")
     with Session(arcs.circuit(described, TT, header, str(NETLIST), ports), tmp_path / "probe",
                  name="wg_rxinv_1") as session:
-        found = arcs.probe(described, TT, session)
+        found, _ = arcs.probe(described, TT, session)
     print(f"probe: 1.5 ns at {found.load * 1e3:.3f} fF after {len(found.runs)} steps; runs {found.runs}")
 
     loads = (found.load / 1.1, found.load, found.load * 1.1)

@@ -19,15 +19,21 @@ SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
 
 # The step of each run is also held to a fifth of its input ramp. With 10 ps
 # alone over the 16.7 ps ramp of the fastest slew, an edge that started 0.1 ns
-# later moved that slew's energy by up to 12%.
+# later moved that slew's energy by up to 12%. A table run's step is held to a
+# tenth of the output transition that the probe predicts at its load as well:
+# the output stage's 35 ps edges at light load came out 9% slow at 10 ps.
 STEP_CAP = 10e-12
 RAMP_STEPS = 5
+TRANSITION_SHARE = 0.1
+LEAST_STEP = 1e-12
 
-# wg_rxnor2_1's two series pull-ups at ss take about 0.9 ns to reach half
-# swing with no load and 6 ns with 20 fF, so each run goes on for 5 ns plus
-# 1.2 ns per fF after the ramp, and must end settled.
+# Table runs end the probe's longest light-load delay (at least 1 ns) plus four
+# predicted output transitions after the ramp. The probe's first run, which has
+# no prediction yet, takes 5 ns plus 1.2 ns per fF. Every run must end settled.
 TAIL_BASE = 5e-9
 TAIL_PER_FARAD = 1.2e-9 / 1e-15
+TAIL_FLOOR = 1e-9
+TAIL_TRANSITIONS = 4.1
 SETTLED = 0.01  # output within 1% of VDDH of its rail at the end
 
 # leakage runs need ngspice's junction gmin out of the way
@@ -67,6 +73,31 @@ class Results:
 
 
 @dataclass(frozen=True)
+class Probed:
+    """What the probe has seen so far: the longest delay of its first run, and the slowest
+    output transition at each load it ran."""
+
+    lead: float                                # s
+    runs: tuple[tuple[float, float], ...]      # (pF, ns)
+
+    def transition(self, load: float) -> float:
+        """Predicted output transition (s) at `load` (pF): a straight line between the probe's
+        runs, the last two beyond them, and through zero with one run."""
+        if not self.runs:
+            raise CharacteriseError("the probe has no run to predict a transition from")
+        points = sorted(self.runs)
+        if len(points) == 1:
+            (known, value), = points
+            return value * load / known * 1e-9
+        loads = [point[0] for point in points]
+        values = [point[1] for point in points]
+        if load <= loads[-1]:
+            return float(np.interp(load, loads, values)) * 1e-9
+        (low, at_low), (high, at_high) = points[-2], points[-1]
+        return (at_high + (load - high) * (at_high - at_low) / (high - low)) * 1e-9
+
+
+@dataclass(frozen=True)
 class Run:
     """One transient: an input edge at one slew into one load."""
 
@@ -78,6 +109,7 @@ class Run:
     load: float       # pF on the observed output
     output: str | None
     output_rises: bool | None
+    probed: Probed | None = None
 
     @property
     def ramp(self) -> float:
@@ -85,11 +117,17 @@ class Run:
 
     @property
     def step(self) -> float:
-        return min(STEP_CAP, self.ramp / RAMP_STEPS)
+        step = min(STEP_CAP, self.ramp / RAMP_STEPS)
+        if self.probed is not None:
+            step = min(step, TRANSITION_SHARE * self.probed.transition(self.load))
+        return max(step, LEAST_STEP)
 
     @property
     def stop(self) -> float:
-        return START + self.ramp + TAIL_BASE + TAIL_PER_FARAD * self.load * 1e-12
+        if self.probed is None:
+            return START + self.ramp + TAIL_BASE + TAIL_PER_FARAD * self.load * 1e-12
+        return (START + self.ramp + max(TAIL_FLOOR, self.probed.lead)
+                + TAIL_TRANSITIONS * self.probed.transition(self.load))
 
     @property
     def end(self) -> float:
@@ -101,7 +139,7 @@ class Run:
         return START + self.ramp / 2
 
 
-def runs_of(cell: LibertyCell) -> tuple[list[Run], list[Run]]:
+def runs_of(cell: LibertyCell, probed: Probed | None = None) -> tuple[list[Run], list[Run]]:
     """Transients for every arc edge and grid point, and for every quiet edge."""
     if not cell.loads:
         raise CharacteriseError(f"{cell.name} has no load index yet; probe its output first")
@@ -111,20 +149,21 @@ def runs_of(cell: LibertyCell) -> tuple[list[Run], list[Run]]:
             for i, slew in enumerate(SLEWS):
                 for j, load in enumerate(cell.loads):
                     timed.append(Run(f"a{number}{'r' if rises else 'f'}_{i}_{j}", arc.pin, rises,
-                                     arc.side, slew, load, arc.output, arc.output_edge(rises) == "rise"))
+                                     arc.side, slew, load, arc.output, arc.output_edge(rises) == "rise",
+                                     probed))
     quiet = []
     for number, edge in enumerate(cell.quiet_edges()):
         for rises in (True, False):
             for i, slew in enumerate(SLEWS):
                 quiet.append(Run(f"q{number}{'r' if rises else 'f'}_{i}", edge.pin, rises,
-                                 edge.side, slew, cell.loads[MIDDLE], None, None))
+                                 edge.side, slew, cell.loads[MIDDLE], None, None, probed))
     return timed, quiet
 
 
-def probe_runs(cell: LibertyCell, load: float, step: int) -> list[Run]:
+def probe_runs(cell: LibertyCell, load: float, step: int, probed: Probed | None = None) -> list[Run]:
     """Every arc edge at the slowest input slew into one load."""
     return [Run(f"p{step}_{number}{'r' if rises else 'f'}", arc.pin, rises, arc.side, SLEWS[-1], load,
-                arc.output, arc.output_edge(rises) == "rise")
+                arc.output, arc.output_edge(rises) == "rise", probed)
             for number, arc in enumerate(cell.arcs()) for rises in (True, False)]
 
 
@@ -357,28 +396,34 @@ def worst_per_pin(results: Results, output: str) -> list:
     return [merged[pin] for pin in sorted(merged)]
 
 
-def probe(cell: LibertyCell, corner: Corner, session) -> load_index.LoadSearch:
-    """The load at which the slowest output transition, at the slowest input slew, reaches the limit."""
+def probe(cell: LibertyCell, corner: Corner, session) -> tuple[load_index.LoadSearch, Probed]:
+    """The load at which the slowest output transition, at the slowest input slew, reaches the limit,
+    and what the probe saw on the way."""
     steps = 0
+    seen = Probed(0.0, ())
 
     def slowest(load: float) -> float:
-        nonlocal steps
+        nonlocal steps, seen
         steps += 1
-        runs = probe_runs(cell, load, steps)
+        runs = probe_runs(cell, load, steps, seen if seen.runs else None)
         commands, want = [], []
         for run in runs:
             lines, names = run_commands(run, cell, corner, load)
             commands += lines
-            want += [name for name in names if name.startswith(("t_", "e_"))]
+            want += [name for name in names if name.startswith(("d_", "t_", "e_"))]
         printed = session.ask(commands, want)
         for run in runs:
             check_settled(run, printed, corner)
-        return max(figure("t", printed, run) * 1e9 for run in runs)
+        worst = max(figure("t", printed, run) * 1e9 for run in runs)
+        lead = max(figure("d", printed, run) for run in runs) if steps == 1 else seen.lead
+        seen = Probed(lead, (*seen.runs, (load, worst)))
+        return worst
 
     try:
-        return load_index.find_load(slowest)
+        found = load_index.find_load(slowest)
     except load_index.LoadError as error:
         raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+    return found, seen
 
 
 def check_index(name: str, corner: Corner, outputs: dict, loads) -> None:
@@ -398,14 +443,14 @@ def characterise(cell: LibertyCell, corner: Corner, header: str, netlist, run_di
         raise CharacteriseError(f"{cell.name}: netlist {netlist} is missing; run `make extract` first")
     ports = subckt_ports(netlist.read_text(), cell.name)
     with session_factory(circuit(cell, corner, header, str(netlist), ports), run_dir, name=cell.name) as session:
-        found = probe(cell, corner, session)
+        found, probed = probe(cell, corner, session)
         cell = replace(cell, loads=load_index.index_past(found.load))
         print(f"{cell.name} at {corner.name}: slowest transition reaches {load_index.MAX_TRANSITION} ns at "
               f"{found.load * 1e3:.2f} fF after {len(found.runs)} probe steps; loads to "
               f"{cell.loads[-1] * 1e3:.2f} fF", flush=True)
 
         # run the grid, one batch per arc edge and per quiet edge
-        timed, quiet = runs_of(cell)
+        timed, quiet = runs_of(cell, probed)
         batches: dict = {}
         for run in timed + quiet:
             batches.setdefault(run.label.split("_")[0], []).append(run)
