@@ -196,7 +196,8 @@ def test_step_is_a_fifth_of_a_fast_ramp_and_never_over_10_ps():
 
 # steps and tails from the probe
 
-PROBED = arcs.Probed(0.7e-9, ((0.0005, 0.035), (0.002, 0.05), (0.008, 0.11), (0.032, 0.35)))
+PROBED = arcs.Probed(0.7e-9, ((0.0005, 0.035, 0.024), (0.002, 0.05, 0.03), (0.008, 0.11, 0.057),
+                               (0.032, 0.35, 0.16)))
 
 
 def test_probe_prediction_follows_its_runs():
@@ -209,8 +210,17 @@ def test_probe_prediction_follows_its_runs():
     assert shuffled.transition(0.064) == PROBED.transition(0.064)
 
 
+def test_probe_prediction_of_each_edge_and_the_slower_one():
+    """Hand figures: the fall is 108.5 ps half way from 8 to 32 fF; the slower edge is the rise."""
+    assert PROBED.transition(0.02, "fall") * 1e12 == pytest.approx(108.5)
+    assert PROBED.transition(0.02, "rise") == PROBED.transition(0.02)
+    swapped = arcs.Probed(0.7e-9, tuple((load, fall, rise) for load, rise, fall in PROBED.runs))
+    assert swapped.transition(0.02) == PROBED.transition(0.02)
+    assert swapped.transition(0.02, "rise") == PROBED.transition(0.02, "fall")
+
+
 def test_probe_prediction_with_one_run_goes_through_zero():
-    assert arcs.Probed(1e-9, ((0.01, 0.2),)).transition(0.02) * 1e12 == pytest.approx(400.0)
+    assert arcs.Probed(1e-9, ((0.01, 0.2, 0.1),)).transition(0.02) * 1e12 == pytest.approx(400.0)
 
 
 def test_probe_prediction_without_runs_fails():
@@ -219,13 +229,19 @@ def test_probe_prediction_without_runs_fails():
 
 
 def test_step_is_a_tenth_of_the_predicted_transition_under_the_other_caps():
-    light = Run("x", "A", True, (), 0.122, 0.0005, "Y", False, PROBED)
-    heavy = Run("x", "A", True, (), 0.122, 0.032, "Y", False, PROBED)
-    fast = Run("x", "A", True, (), 0.01, 0.032, "Y", False, PROBED)
+    light = Run("x", "A", True, (), 0.122, 0.0005, "Y", True, PROBED)
+    heavy = Run("x", "A", True, (), 0.122, 0.032, "Y", True, PROBED)
+    falling = Run("x", "A", True, (), 0.122, 0.008, "Y", False, PROBED)
+    rising = Run("x", "A", True, (), 0.122, 0.008, "Y", True, PROBED)
+    quiet = Run("x", "A", True, (), 0.122, 0.008, None, None, PROBED)
+    fast = Run("x", "A", True, (), 0.01, 0.032, "Y", True, PROBED)
     assert light.step * 1e12 == pytest.approx(3.5)
     assert heavy.step == arcs.STEP_CAP
+    assert falling.step * 1e12 == pytest.approx(5.7)
+    assert rising.step == arcs.STEP_CAP
+    assert quiet.step == falling.step
     assert fast.step * 1e12 == pytest.approx(0.01 / 0.6 / 5 * 1e3)
-    tiny = Run("x", "A", True, (), 0.122, 0.0005, "Y", False, arcs.Probed(0.7e-9, ((0.0005, 0.005),)))
+    tiny = Run("x", "A", True, (), 0.122, 0.0005, "Y", True, arcs.Probed(0.7e-9, ((0.0005, 0.005, 0.005),)))
     assert tiny.step == arcs.LEAST_STEP
 
 
@@ -257,7 +273,8 @@ def test_probe_keeps_the_longest_delay_of_its_first_step(netlist, tmp_path, firs
 
     found, probed = arcs.probe(described, TT, Uneven())
     assert probed.lead == 3e-10
-    assert [load for load, _ in probed.runs] == [load for load, _ in found.runs]
+    assert [run[0] for run in probed.runs] == [load for load, _ in found.runs]
+    assert [max(run[1:]) for run in probed.runs] == [value for _, value in found.runs]
 
 
 def test_table_runs_carry_the_probe(netlist, tmp_path):
@@ -266,7 +283,7 @@ def test_table_runs_carry_the_probe(netlist, tmp_path):
     assert {run.probed for run in timed} == {PROBED}
     steps = {round(run.step * 1e12, 3) for run in timed if run.slew == cells.SLEWS[-1]}
     print(sorted(steps))
-    assert min(steps) == pytest.approx(3.5) and max(steps) == 10.0
+    assert min(steps) == pytest.approx(2.4) and max(steps) == 10.0
 
 
 def test_runs_cap_the_step_and_measure_each_point():

@@ -10,7 +10,7 @@ import pytest
 
 from wadegate.benches import subckt_ports
 from wadegate.characterise import cells, corners, latch, liberty, liberty_read, load_index
-from wadegate.characterise.arcs import ArcTables, CharacteriseError, check_index
+from wadegate.characterise.arcs import ArcTables, CharacteriseError, Probed, check_index
 from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
 from wadegate.ngspice import NgspiceRunError, Session
@@ -1195,6 +1195,38 @@ def test_table_step_before_the_probe_is_the_short_one():
 def test_table_step_refuses_a_slope_that_is_no_growth(slope):
     with pytest.raises(CharacteriseError, match="not a positive number"):
         latch.table_step(slope, 0.01)
+
+
+STEPPED = Probed(1e-9, ((0.0005, 0.028, 0.020), (0.004, 0.09, 0.06), (0.032, 0.4, 0.3), (0.15, 1.6, 1.2)))
+
+
+def test_table_step_follows_the_probed_transition_of_its_edge():
+    """Hand figures: 28 ps at the lightest load gives 2.8 ps; 0.4 ns rise at 32 fF caps at 25 ps."""
+    assert latch.table_step(10.0, 0.0005, STEPPED, "rise") * 1e12 == pytest.approx(2.8)
+    assert latch.table_step(10.0, 0.0005, STEPPED, "fall") * 1e12 == pytest.approx(2.0)
+    assert latch.table_step(10.0, 0.0005, STEPPED, None) == latch.table_step(10.0, 0.0005, STEPPED, "fall")
+    assert latch.table_step(10.0, 0.032, STEPPED, "rise") == latch.LONGEST_STEP
+    assert latch.table_step(10.0, 0.004, STEPPED, "fall") * 1e12 == pytest.approx(6.0)
+    swapped = Probed(1e-9, tuple((load, fall, rise) for load, rise, fall in STEPPED.runs))
+    assert latch.table_step(10.0, 0.004, swapped, "rise") == latch.table_step(10.0, 0.004, STEPPED, "fall")
+    assert latch.table_step(10.0, 0.0005, Probed(1e-9, ((0.0005, 0.005, 0.005),)), "rise") == latch.LEAST_STEP
+
+
+def test_table_runs_take_the_probed_step_of_their_edge():
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))), 10.0,
+                               0.0, STEPPED)
+    work.run_case(data_case(), [((0, 0), SLEWS[0], 0.0005), ((0, 6), SLEWS[0], 0.15)])
+    assert tran_steps(work.figures.session.batches[0]) == pytest.approx([2.8e-12, 25e-12])
+
+
+@pytest.mark.parametrize("rise,fall", [(8, 4), (4, 8)])
+def test_probe_keeps_each_output_edge_in_its_runs(rise, fall):
+    work = latch.Characteriser(LATCH, TT, latch.Figures(ProbeSession(
+        lambda load, rises: 0.2 + load * (rise if rises else fall))))
+    found = latch.probe(work)
+    assert [run[0] for run in work.probed.runs] == [load for load, _ in found.runs]
+    for load, rising, falling in work.probed.runs:
+        assert rising == pytest.approx(0.2 + load * rise) and falling == pytest.approx(0.2 + load * fall)
 
 
 def tran_steps(commands):

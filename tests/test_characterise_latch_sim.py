@@ -24,6 +24,8 @@ SETUP_PS = 10
 DELAY_PERCENT = 2
 DELAY_PS = 1
 ENERGY_PERCENT = 2
+STEP_PERCENT = 1       # table against 1 ps steps at the lightest load
+STEP_FLOOR = 0.5e-3    # ns
 
 pytestmark = pytest.mark.sim
 
@@ -247,3 +249,20 @@ def test_opensta_and_yosys_read_the_library(tmp_path):
     yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {LIBERTY}"], capture_output=True, text=True)
     print(yosys.stdout, yosys.stderr)
     assert yosys.returncode == 0 and "Warning" not in yosys.stdout + yosys.stderr
+
+
+def test_data_edge_at_the_lightest_load_against_one_picosecond_steps(cell, tmp_path):
+    """At the lightest load Q0 rises in tens of ps, so the table's step must be fine against that edge."""
+    delays = delay(cell, "Q0", "D0", "rise")
+    transitions = liberty_read.table([timing for timing in cell.child("pin", "Q0").children("timing")
+                                      if timing.attributes.get("related_pin", "").strip('"') == "D0"][0]
+                                     .children("rise_transition")[0])
+    load = delays.index_2[0]
+    runs = [data_edge_at_heavy_load(level, load, tmp_path) for level in (0, 1)]
+    simulated_delay = max(found["d"] for found in runs) * 1e9
+    simulated_transition = max(found["t"] for found in runs) * 1e9
+    stated = delays.values[0][0], transitions.values[0][0]
+    print(f"D0 to Q0 rise at {SLEWS[0]} ns, {load * 1e3:.2f} fF: delay {stated[0] * 1e3:.2f} against "
+          f"{simulated_delay * 1e3:.2f} ps, transition {stated[1] * 1e3:.2f} against {simulated_transition * 1e3:.2f} ps")
+    assert abs(stated[0] - simulated_delay) <= max(STEP_PERCENT / 100 * simulated_delay, STEP_FLOOR)
+    assert abs(stated[1] - simulated_transition) <= max(STEP_PERCENT / 100 * simulated_transition, STEP_FLOOR)

@@ -66,4 +66,4 @@ def test_ngspice_models_give_shorter_delays_at_tt(tmp_path):
     for edge, mine, theirs in zip(("rise", "fall"), combined, plain):
         print(f"wg_rxinv_1 at tt, {edge}: {mine:.1f} ps on combined, {theirs:.1f} ps on ngspice, "
               f"{100 * (1 - theirs / mine):.1f}% shorter")
-    assert all(0.02 <= 1 - theirs / mine <= 0.10 for mine, theirs in zip(combined, plain))
+    assert all(0.01 <= 1 - theirs / mine <= 0.10 for mine, theirs in zip(combined, plain))

@@ -20,8 +20,9 @@ SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
 # The step of each run is also held to a fifth of its input ramp. With 10 ps
 # alone over the 16.7 ps ramp of the fastest slew, an edge that started 0.1 ns
 # later moved that slew's energy by up to 12%. A table run's step is held to a
-# tenth of the output transition that the probe predicts at its load as well:
-# the output stage's 35 ps edges at light load came out 9% slow at 10 ps.
+# tenth of the output transition that the probe predicts for its edge and load
+# as well: the output stage's 35 ps edges at light load came out 9% slow, and
+# its 57 ps fall at the middle load 1.2% slow, at 10 ps.
 STEP_CAP = 10e-12
 RAMP_STEPS = 5
 TRANSITION_SHARE = 0.1
@@ -75,17 +76,19 @@ class Results:
 @dataclass(frozen=True)
 class Probed:
     """What the probe has seen so far: the longest delay of its first run, and the slowest
-    output transition at each load it ran."""
+    rising and falling output transitions at each load it ran."""
 
-    lead: float                                # s
-    runs: tuple[tuple[float, float], ...]      # (pF, ns)
+    lead: float                                       # s
+    runs: tuple[tuple[float, float, float], ...]      # (pF, rise ns, fall ns)
 
-    def transition(self, load: float) -> float:
-        """Predicted output transition (s) at `load` (pF): a straight line between the probe's
-        runs, the last two beyond them, and through zero with one run."""
+    def transition(self, load: float, edge: str | None = None) -> float:
+        """Predicted output transition (s) of one output edge, or of the slower one, at `load` (pF):
+        a straight line between the probe's runs, the last two beyond them, and through zero with
+        one run."""
         if not self.runs:
             raise CharacteriseError("the probe has no run to predict a transition from")
-        points = sorted(self.runs)
+        column = {None: None, "rise": 1, "fall": 2}[edge]
+        points = sorted((run[0], max(run[1:]) if column is None else run[column]) for run in self.runs)
         if len(points) == 1:
             (known, value), = points
             return value * load / known * 1e-9
@@ -119,7 +122,8 @@ class Run:
     def step(self) -> float:
         step = min(STEP_CAP, self.ramp / RAMP_STEPS)
         if self.probed is not None:
-            step = min(step, TRANSITION_SHARE * self.probed.transition(self.load))
+            edges = ("rise", "fall") if self.output_rises is None else ("rise" if self.output_rises else "fall",)
+            step = min(step, *(TRANSITION_SHARE * self.probed.transition(self.load, edge) for edge in edges))
         return max(step, LEAST_STEP)
 
     @property
@@ -414,10 +418,11 @@ def probe(cell: LibertyCell, corner: Corner, session) -> tuple[load_index.LoadSe
         printed = session.ask(commands, want)
         for run in runs:
             check_settled(run, printed, corner)
-        worst = max(figure("t", printed, run) * 1e9 for run in runs)
+        edges = [max(figure("t", printed, run) * 1e9 for run in runs if run.output_rises == rises)
+                 for rises in (True, False)]
         lead = max(figure("d", printed, run) for run in runs) if steps == 1 else seen.lead
-        seen = Probed(lead, (*seen.runs, (load, worst)))
-        return worst
+        seen = Probed(lead, (*seen.runs, (load, *edges)))
+        return max(edges)
 
     try:
         found = load_index.find_load(slowest)

@@ -13,8 +13,8 @@ import numpy as np
 
 from wadegate.benches import SUPPLY_PORTS, BenchError, subckt_ports
 from wadegate.characterise import load_index
-from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, MIDDLE, SETTLED, SLEW_SPAN, START, STEP_CAP,
-                                        ArcTables, CharacteriseError, check_index)
+from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, LEAST_STEP, MIDDLE, SETTLED, SLEW_SPAN, START, STEP_CAP,
+                                        ArcTables, CharacteriseError, Probed, check_index)
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, Bit, LatchCell
 from wadegate.characterise.corners import Corner
 from wadegate.ngspice import Session
@@ -39,9 +39,12 @@ TAIL_PER_FARAD = 0.06e-9 / 1e-15
 # Step control. An input ramp that the step could cross in fewer than
 # RAMP_PIECES steps is cut into that many pieces by breakpoints, so no step
 # exceeds a quarter of a ramp while it runs. Table runs take a
-# tenth of the output transition that the probe predicts at their load,
-# within STEP_CAP and LONGEST_STEP: heavy loads settle for nanoseconds, and a
-# 10 ps cap there spends most of the run on a slow exponential. At 25 ps the
+# tenth of the output transition that the probe's runs predict for their
+# output edge and load, up to LONGEST_STEP: heavy loads settle for
+# nanoseconds, and a 10 ps cap there spends most of the run on a slow
+# exponential. At the lightest load Q rises in 28 ps, which 10 ps steps made
+# 5% slow. The probe's own runs take a tenth of the transition through zero
+# that its last run predicts, from STEP_CAP up. At 25 ps the
 # heavy-load energies stayed within 1.6% of a 2 ps run and moved under 0.8%
 # with the edge start. Search runs only decide pass or fail, and take
 # SEARCH_STEP (their boundaries stayed within 2 ps of a 2 ps run at both
@@ -465,9 +468,14 @@ def spread_at(delays: list[float]) -> float:
     return float((max(delays) - min(delays)) / max(delays))
 
 
-def table_step(slope: float | None, load: float) -> float:
-    """Longest step (s) of a table run: a share of the output transition that `slope` (ns per pF)
-    predicts at `load` (pF), within STEP_CAP and LONGEST_STEP."""
+def table_step(slope: float | None, load: float, probed: Probed | None = None, edge: str | None = None) -> float:
+    """Longest step (s) of a run: a share of the output transition at `load` (pF). With the probe's
+    runs that is the transition of the output `edge` (the faster one when None) that they predict,
+    within LEAST_STEP and LONGEST_STEP. Before that it is the transition that `slope` (ns per pF)
+    predicts through zero, within STEP_CAP and LONGEST_STEP."""
+    if probed is not None:
+        transition = min(probed.transition(load, edge) for edge in ((edge,) if edge else ("rise", "fall")))
+        return min(max(TRANSITION_SHARE * transition, LEAST_STEP), LONGEST_STEP)
     if slope is None:
         return STEP_CAP
     if not (np.isfinite(slope) and slope > 0):
@@ -526,6 +534,9 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
         if steps == 1:
             work.lead = max(work.figures[f"d_{trial.label}_{case.arc.output.lower()}"]
                             for (trial, _), case in zip(trials, cases))
+        edges = [max(value for case, value in transitions.items() if case.edge == edge) for edge in ("rise", "fall")]
+        runs = work.probed.runs if work.probed is not None else ()
+        work.probed = Probed(work.lead, (*runs, (load, *edges)))
         kept: dict = {}
         for case, value in transitions.items():
             key = (case.arc.output, case.edge)
@@ -544,10 +555,11 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
 
 class Characteriser:
     def __init__(self, cell: LatchCell, corner: Corner, figures: Figures, slope: float | None = None,
-                 lead: float = 0.0) -> None:
+                 lead: float = 0.0, probed: Probed | None = None) -> None:
         self.cell, self.corner, self.figures = cell, corner, figures
         self.slope = slope     # ns per pF, the output transition's growth with load
         self.lead = lead       # s, the longest D-to-Q delay at the lightest load
+        self.probed = probed   # the probe's runs, which set the table runs' steps
         self.leak_currents: dict[State, float] = {}
         self.references: dict = {}
         self.races = 0
@@ -580,13 +592,14 @@ class Characteriser:
                        {bit.data: before[bit.data] for bit in cell.bits})
 
     def trial_of(self, case: Case, label: str, slew: float, load: float,
-                 slope: float | None) -> tuple[Trial, Edge]:
-        """The run of one case's input edge at `slew` (ns) into `load` (pF), with its step and tail
-        from the transition `slope` (ns per pF), and the measured edge."""
+                 slope: float | None, probed: Probed | None = None) -> tuple[Trial, Edge]:
+        """The run of one case's input edge at `slew` (ns) into `load` (pF), with its tail from the
+        transition `slope` (ns per pF), its step from the probe's runs where given, and the measured edge."""
         start, edges, ready = self.start_of(case)
         moved = Edge(case.pin, ready + slew * 1e-9 / SLEW_SPAN / 2, slew)
+        edge = case.edge if case.arc is not None else None
         return Trial(label, start, (*edges, moved), load, ready + moved.ramp + tail(load, slope, self.lead),
-                     table_step(slope, load)), moved
+                     table_step(slope, load, probed, edge)), moved
 
     def run_case(self, case: Case, points: list, measure_output: bool = True) -> Side:
         """Run one arc edge in one side state at the given (index, slew, load) points."""
@@ -607,7 +620,7 @@ class Characteriser:
         runs, trials = [], []
         for index, slew, load in points:
             trial, moved = self.trial_of(first, f"{first.label}_{'_'.join(map(str, index))}", slew, load,
-                                         self.slope)
+                                         self.slope, self.probed)
             measured = Measured()
             for output in outputs:
                 timing_measures(measured, trial, moved, bool(after[first.pin]), output,
@@ -1156,7 +1169,8 @@ def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
         probing = Characteriser(cell, corner, figures)
         found = probe(probing)
         cell = replace(cell, loads=load_index.index_past(found.load))
-        work = Characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load, probing.lead)
+        work = Characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load, probing.lead,
+                             probing.probed)
         work.say(f"slowest transition reaches {load_index.MAX_TRANSITION} ns at {found.load * 1e3:.2f} fF after "
                  f"{len(found.runs)} probe steps, {time.monotonic() - started:.1f} s; loads to "
                  f"{cell.loads[-1] * 1e3:.2f} fF")
