@@ -1201,22 +1201,24 @@ STEPPED = Probed(1e-9, ((0.0005, 0.028, 0.020), (0.004, 0.09, 0.06), (0.032, 0.4
 
 
 def test_table_step_follows_the_probed_transition_of_its_edge():
-    """Hand figures: 28 ps at the lightest load gives 2.8 ps; 0.4 ns rise at 32 fF caps at 25 ps."""
-    assert latch.table_step(10.0, 0.0005, STEPPED, "rise") * 1e12 == pytest.approx(2.8)
-    assert latch.table_step(10.0, 0.0005, STEPPED, "fall") * 1e12 == pytest.approx(2.0)
+    """Hand figures: 15% of 28 ps at the lightest load is 4.2 ps; 0.4 ns rise at 32 fF caps at 25 ps."""
+    assert latch.table_step(10.0, 0.0005, STEPPED, "rise") * 1e12 == pytest.approx(4.2)
+    assert latch.table_step(10.0, 0.0005, STEPPED, "fall") * 1e12 == pytest.approx(3.0)
     assert latch.table_step(10.0, 0.0005, STEPPED, None) == latch.table_step(10.0, 0.0005, STEPPED, "fall")
     assert latch.table_step(10.0, 0.032, STEPPED, "rise") == latch.LONGEST_STEP
-    assert latch.table_step(10.0, 0.004, STEPPED, "fall") * 1e12 == pytest.approx(6.0)
+    assert latch.table_step(10.0, 0.004, STEPPED, "fall") * 1e12 == pytest.approx(9.0)
     swapped = Probed(1e-9, tuple((load, fall, rise) for load, rise, fall in STEPPED.runs))
     assert latch.table_step(10.0, 0.004, swapped, "rise") == latch.table_step(10.0, 0.004, STEPPED, "fall")
     assert latch.table_step(10.0, 0.0005, Probed(1e-9, ((0.0005, 0.005, 0.005),)), "rise") == latch.LEAST_STEP
+    just_capped = Probed(1e-9, ((0.0005, 0.028, 0.020), (0.1, 25e-3 / latch.TABLE_SHARE * 1.01, 0.1)))
+    assert latch.table_step(10.0, 0.1, just_capped, "rise") == latch.LONGEST_STEP
 
 
 def test_table_runs_take_the_probed_step_of_their_edge():
     work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))), 10.0,
                                0.0, STEPPED)
     work.run_case(data_case(), [((0, 0), SLEWS[0], 0.0005), ((0, 6), SLEWS[0], 0.15)])
-    assert tran_steps(work.figures.session.batches[0]) == pytest.approx([2.8e-12, 25e-12])
+    assert tran_steps(work.figures.session.batches[0]) == pytest.approx([4.2e-12, 25e-12])
 
 
 @pytest.mark.parametrize("rise,fall", [(8, 4), (4, 8)])

@@ -38,19 +38,21 @@ TAIL_PER_FARAD = 0.06e-9 / 1e-15
 
 # Step control. An input ramp that the step could cross in fewer than
 # RAMP_PIECES steps is cut into that many pieces by breakpoints, so no step
-# exceeds a quarter of a ramp while it runs. Table runs take a
-# tenth of the output transition that the probe's runs predict for their
-# output edge and load, up to LONGEST_STEP: heavy loads settle for
-# nanoseconds, and a 10 ps cap there spends most of the run on a slow
-# exponential. At the lightest load Q rises in 28 ps, which 10 ps steps made
-# 5% slow. The probe's own runs take a tenth of the transition through zero
-# that its last run predicts, from STEP_CAP up. At 25 ps the
+# exceeds a quarter of a ramp while it runs. Table runs take TABLE_SHARE of the
+# output transition that the probe's runs predict for their output edge and
+# load, up to LONGEST_STEP: heavy loads settle for nanoseconds, and a 10 ps
+# cap there spends most of the run on a slow exponential. At the lightest load
+# Q rises in 28 ps, which 10 ps steps made 5% slow and 4.2 ps steps 1% slow;
+# a tenth cost 19% more iterations for a latch. The probe's own runs take a
+# tenth of the transition through zero that its last run predicts, from
+# STEP_CAP up. At 25 ps the
 # heavy-load energies stayed within 1.6% of a 2 ps run and moved under 0.8%
 # with the edge start. Search runs only decide pass or fail, and take
 # SEARCH_STEP (their boundaries stayed within 2 ps of a 2 ps run at both
 # corners).
 RAMP_PIECES = 4
 TRANSITION_SHARE = 0.1
+TABLE_SHARE = 0.15
 LONGEST_STEP = 25e-12  # s
 SEARCH_STEP = 20e-12   # s
 
@@ -470,12 +472,12 @@ def spread_at(delays: list[float]) -> float:
 
 def table_step(slope: float | None, load: float, probed: Probed | None = None, edge: str | None = None) -> float:
     """Longest step (s) of a run: a share of the output transition at `load` (pF). With the probe's
-    runs that is the transition of the output `edge` (the faster one when None) that they predict,
-    within LEAST_STEP and LONGEST_STEP. Before that it is the transition that `slope` (ns per pF)
-    predicts through zero, within STEP_CAP and LONGEST_STEP."""
+    runs that is TABLE_SHARE of the transition of the output `edge` (the faster one when None) that
+    they predict, within LEAST_STEP and LONGEST_STEP. Before that it is TRANSITION_SHARE of the
+    transition that `slope` (ns per pF) predicts through zero, within STEP_CAP and LONGEST_STEP."""
     if probed is not None:
         transition = min(probed.transition(load, edge) for edge in ((edge,) if edge else ("rise", "fall")))
-        return min(max(TRANSITION_SHARE * transition, LEAST_STEP), LONGEST_STEP)
+        return min(max(TABLE_SHARE * transition, LEAST_STEP), LONGEST_STEP)
     if slope is None:
         return STEP_CAP
     if not (np.isfinite(slope) and slope > 0):
