@@ -24,10 +24,10 @@ module wg_dlrx2_1 (
     assign Q1 = IQ1;
 
     specify
-        (D0 => Q0) = (0.5130454, 0.871846);
-        (posedge GATE => (Q0 +: D0)) = (0.4521858, 0.5302702);
-        (D1 => Q1) = (0.5178011, 0.875313);
-        (posedge GATE => (Q1 +: D1)) = (0.4470499, 0.5357451);
+        (D0 => Q0) = (0.5139406, 0.8718582);
+        (posedge GATE => (Q0 +: D0)) = (0.4514807, 0.5302556);
+        (D1 => Q1) = (0.5187547, 0.8752903);
+        (posedge GATE => (Q1 +: D1)) = (0.4463534, 0.5356854);
 
         $setuphold(negedge GATE, posedge D0, 0.15, -0.11);
         $setuphold(negedge GATE, negedge D0, 0.244, -0.236);

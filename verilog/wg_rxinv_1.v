@@ -14,7 +14,7 @@ module wg_rxinv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.6824202, 0.2543958);
+        (A => Y) = (0.6824202, 0.2541296);
     endspecify
 
 endmodule

@@ -15,8 +15,8 @@ module wg_rxnor2_1 (
     assign Y = !A & !B;
 
     specify
-        (A => Y) = (1.65189, 0.272113);
-        (B => Y) = (1.356735, 0.2648987);
+        (A => Y) = (1.65189, 0.2720711);
+        (B => Y) = (1.356735, 0.2647885);
     endspecify
 
 endmodule
