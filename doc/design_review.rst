@@ -112,7 +112,7 @@ Third review of the plan
      - Setup and hold were one capture boundary. At every grid point hold was minus setup, a window of 2 to 5 ps (tt, D0 rising, fastest D: setup 208, 51 and -162 ps and hold -207, -50 and 163 ps at the three GATE slews), where the kit's dlxtp_1, characterised with a 10% push-out, has 9 to 39 ps.
      - serious
      - The kit's criterion, which the Liberty now states as ``violation_delay_degrade_pct : 10`` on every setup, hold and minimum-pulse group. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D (GATE held high), and hold the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. The minimum GATE pulse is the narrowest one whose GATE-to-Q delay grows by at most 10% over that of a GATE that stays open.
-     - ``tests/test_characterise_latch.py`` reads both committed Liberty files and holds setup plus hold to at least 5 ps at every grid point of D0 and D1. The windows were 6 to 151 ps at tt and 15 to 174 ps at ss (commit a480207). With the 1.25 um receiver pull-up they are 4 to 149 ps at tt and 13 to 170 ps at ss (commit eb5e0a5). The one point under 5 ps, a falling D0 at tt at the fastest GATE and slowest D slew (setup 1042 ps, hold -1038 ps), stands in the test as a listed miss: the test fails on any other point under 5 ps, and on this one once it clears. The same file tries each criterion just inside and just past its 10% limit, and a window check with a point 0.1 ps short. ``tests/test_characterise_latch_sim.py`` searches setup and hold of D0 directly on the extracted netlist, with decks of its own, at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews. The tables gave 281.0 ps against 284 ps simulated for the setup of a rising D, 153.0 against 153 ps for a falling one, and -251.5 against -260 ps and -144.5 against -146 ps for the holds (``pytest -s -m sim tests/test_characterise_latch_sim.py`` on the views of commit a1e4baf, the same constraint tables as a480207). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners (sign-off run of the CI at commit a480207). The page The kit's latch under the project's search runs the same search on the kit's dlxtp_1. At tt its windows come within 4 ps of the kit Liberty's for a falling D and within 8 ps for a rising D up to a GATE slew of 0.5 ns, and are 34 to 43 ps wider for a rising D at 1.5 ns.
+     - ``tests/test_characterise_latch.py`` reads both committed Liberty files and holds setup plus hold to at least 5 ps at every grid point of D0 and D1. The windows were 6 to 151 ps at tt and 15 to 174 ps at ss (commit a480207). With the 1.25 um receiver pull-up they are 4 to 149 ps at tt and 13 to 170 ps at ss (views of commit 31fcd26). The one point under 5 ps, a falling D0 at tt at the fastest GATE and slowest D slew (setup 1042 ps, hold -1038 ps), stands in the test as a listed miss: the test fails on any other point under 5 ps, and on this one once it clears. The same file tries each criterion just inside and just past its 10% limit, and a window check with a point 0.1 ps short. ``tests/test_characterise_latch_sim.py`` searches setup and hold of D0 directly on the extracted netlist, with decks of its own, at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews. The tables gave 281.0 ps against 284 ps simulated for the setup of a rising D, 153.0 against 153 ps for a falling one, and -251.5 against -260 ps and -144.5 against -146 ps for the holds (``pytest -s -m sim tests/test_characterise_latch_sim.py`` on the views of commit a1e4baf, the same constraint tables as a480207). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners (sign-off run of the CI at commit a480207). The page The kit's latch under the project's search runs the same search on the kit's dlxtp_1. At tt its windows come within 4 ps of the kit Liberty's for a falling D and within 8 ps for a rising D up to a GATE slew of 0.5 ns, and are 34 to 43 ps wider for a rising D at 1.5 ns.
    * - M2
      - One load index for the whole library, 0.5 fF to 20 fF, held Q0 and Q1 of wg_dlrx2_1 to a max_capacitance of 20 fF, the end of that index, although their output stage is the kit dlxtp_1's, which states 160 fF.
      - serious
@@ -142,7 +142,7 @@ Third review of the plan
      - A bare receiver could not drive a net. wg_rxnor2_1 could drive 3.14 fF at ss, and its routed word-select net carried 3.36 fF, and a pull-up cut for fs would have brought the 1.5 ns point near 2 fF, below the input of the kit's buf_2.
      - serious
      - wg_rxinv_1 and wg_rxnor2_1 have a full-swing output stage behind the receiver, a small first inverter (nFET 0.42 um, pFET 0.42 um) and a last one of the kit's inv_1 sizes (0.65 and 1.0 um). wg_dlrx2_1's receivers drive one gate inside the cell and keep no such stage. The cells grow to 9 and 12 unithd sites.
-     - ``tests/test_drive_floor.py`` reads the committed ss Liberty and the kit's and holds each receiver's max_capacitance at ss to half its counterpart's (the floor just met and 0.1 fF short, each library in its own unit, a missing cell or figure and a garbled one). At commit eb5e0a5 Y may drive 103.1 fF (wg_rxinv_1, floor 57.7 fF from inv_1's 115.4 fF) and 103.0 fF (wg_rxnor2_1, floor 25.2 fF from nor2_1's 50.4 fF) at ss, and 141.5 fF at tt. signoff's routed check passes on the block routed with the new cells (commit 515fab8). The block's timing run at ss is issue work still to come.
+     - ``tests/test_drive_floor.py`` reads the committed ss Liberty and the kit's and holds each receiver's max_capacitance at ss to half its counterpart's (the floor just met and 0.1 fF short, each library in its own unit, a missing cell or figure and a garbled one). In the views of commit 31fcd26 Y may drive 103.1 fF (wg_rxinv_1, floor 57.7 fF from inv_1's 115.4 fF) and 103.0 fF (wg_rxnor2_1, floor 25.2 fF from nor2_1's 50.4 fF) at ss, and 141.6 and 141.5 fF at tt. signoff's routed check passes on the block routed with the new cells (commit 515fab8). The block's timing run at ss is issue work still to come.
    * - D4
      - The plan's budget table summed to 58 minutes without the simulation tests (207 s at three cells), while a third bench corner, signoff's arcs check (142 s at three cells, mostly the latch) and the clock gates' 7 by 3 constraint tables all grow with each cell.
      - serious
