@@ -147,7 +147,7 @@ Timing views
 
 The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` carry the kit's corner names, so you pair each with the kit's file of the same name in a block flow. Their units and thresholds are the kit's. A delay runs from 50% of the input's own swing to 50% of VDDH, so a receiver's delay starts at VDDL/2, and transitions run from 20% to 80%. Each receiver pin carries ``input_signal_level : "VDDL"`` and ``input_voltage : "wg_receiver"``, and the library gives VDDL in a ``voltage_map``. Delay and transition tables have 7 input slews by 7 loads, and each cell's tables have a load index of their own at each corner, from 0.5 fF to 10% past the load at which the cell's slowest output transition reaches 1.5 ns. The files name the device models they were made with, the kit's ``libs.tech/combined`` set, and hold for that set only. Energy tables leave out C VDDH\ :sup:`2` of the load, which VDDH supplies on each rising output, and nothing on a falling one. Each cell has its own ``cell_footprint``, so a flow never swaps one for a kit cell of the same function.
 
-Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner. Every cell's output has the kit's _1 output stage, which reaches 141.6 fF for wg_rxinv_1 and 141.5 fF for wg_rxnor2_1 and wg_dlrx2_1 at tt (Liberty of commit eb5e0a5, ``make views``). The receivers' long pull-ups make the cells slow all the same, because a falling input must pull the receiver's output up through the long pull-up before the output stage moves. Each datasheet gives the delays.
+Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner. Every cell's output has the kit's _1 output stage, which reaches 141.6 fF for wg_rxinv_1 and 141.5 fF for wg_rxnor2_1 and wg_dlrx2_1 at tt (Liberty of commit 31fcd26, ``make views``). The receivers' long pull-ups make the cells slow all the same, because a falling input must pull the receiver's output up through the long pull-up before the output stage moves. Each datasheet gives the delays.
 
 Setup, hold and minimum pulse width follow the kit's criterion, which each constraint group states as ``violation_delay_degrade_pct : 10``. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D, and hold is the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. A D edge between the two is taken late or disturbs the stored level. A D edge that meets setup reaches Q at most 10% later than the D-to-Q table gives.
 
