@@ -47,10 +47,9 @@ def stand_in_ngspice(tmp_path):
     return folder
 
 
-@pytest.fixture(scope="session")
-def kit_liberty():
-    """The kit's tt Liberty file under PDK_ROOT, read in place."""
-    relative = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+def kit_liberty_path(corner):
+    """The kit's Liberty file of one corner under PDK_ROOT, which must be there."""
+    relative = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", f"sky130_fd_sc_hd__{corner}.lib")
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail(f"PDK_ROOT is not set, so the kit Liberty {relative} cannot be found")
@@ -58,3 +57,15 @@ def kit_liberty():
     if not path.is_file():
         pytest.fail(f"kit Liberty file missing: {path}")
     return path
+
+
+@pytest.fixture(scope="session")
+def kit_liberty():
+    """The kit's tt Liberty file under PDK_ROOT, read in place."""
+    return kit_liberty_path("tt_025C_1v80")
+
+
+@pytest.fixture(scope="session")
+def kit_liberty_ss():
+    """The kit's ss Liberty file under PDK_ROOT, read in place."""
+    return kit_liberty_path("ss_100C_1v60")

@@ -1,6 +1,5 @@
 """Receiver drive against the kit"""
 
-import os
 from pathlib import Path
 
 import pytest
@@ -9,7 +8,6 @@ from wadegate.characterise import liberty_read
 from wadegate.characterise.liberty_read import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_SS = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__ss_100C_1v60.lib")
 COUNTERPARTS = {"wg_rxinv_1": "sky130_fd_sc_hd__inv_1", "wg_rxnor2_1": "sky130_fd_sc_hd__nor2_1"}
 SHARE = 0.5
 
@@ -34,14 +32,8 @@ def small_library(cells, unit="1,pf"):
 
 
 @pytest.fixture(scope="module")
-def kit_ss():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail(f"PDK_ROOT is not set, so the kit Liberty {KIT_SS} cannot be found")
-    path = Path(root) / KIT_SS
-    if not path.is_file():
-        pytest.fail(f"kit Liberty file missing: {path}")
-    return liberty_read.read(path)
+def kit_ss(kit_liberty_ss):
+    return liberty_read.read(kit_liberty_ss)
 
 
 # committed views

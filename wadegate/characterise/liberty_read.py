@@ -300,33 +300,27 @@ def table(group: Group, library: Group | None = None) -> Table:
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 
-def pin_capacitance(library: Group, cell: str, pin: str) -> float:
-    """A pin's capacitance in farads, in the library's own capacitive_load_unit."""
+def pin_farads(library: Group, cell: str, pin: str, attribute: str) -> float:
+    """A pin's capacitive attribute in farads, in the library's own capacitive_load_unit."""
     units = library.complex("capacitive_load_unit")
     if len(units) != 1 or len(units[0]) != 2 or units[0][1].strip('"').lower() not in CAPACITANCE_UNITS:
         raise library.error("the library has no capacitive_load_unit in ff or pf")
     scale, unit = units[0]
     group = library.child("cell", cell).child("pin", pin)
-    if "capacitance" not in group.attributes:
-        raise group.error(f"{cell} pin {pin} has no capacitance")
-    text = group.attributes["capacitance"]
+    if attribute not in group.attributes:
+        raise group.error(f"{cell} pin {pin} has no {attribute}")
+    text = group.attributes[attribute]
     try:
         return float(text) * float(scale) * CAPACITANCE_UNITS[unit.strip('"').lower()]
     except ValueError:
-        raise group.error(f"{cell} pin {pin} capacitance is not a number: {text!r}") from None
+        raise group.error(f"{cell} pin {pin} {attribute} is not a number: {text!r}") from None
+
+
+def pin_capacitance(library: Group, cell: str, pin: str) -> float:
+    """A pin's capacitance in farads."""
+    return pin_farads(library, cell, pin, "capacitance")
 
 
 def max_capacitance(library: Group, cell: str, pin: str) -> float:
-    """An output pin's max_capacitance in farads, in the library's own capacitive_load_unit."""
-    units = library.complex("capacitive_load_unit")
-    if len(units) != 1 or len(units[0]) != 2 or units[0][1].strip('"').lower() not in CAPACITANCE_UNITS:
-        raise library.error("the library has no capacitive_load_unit in ff or pf")
-    scale, unit = units[0]
-    group = library.child("cell", cell).child("pin", pin)
-    if "max_capacitance" not in group.attributes:
-        raise group.error(f"{cell} pin {pin} has no max_capacitance")
-    text = group.attributes["max_capacitance"]
-    try:
-        return float(text) * float(scale) * CAPACITANCE_UNITS[unit.strip('"').lower()]
-    except ValueError:
-        raise group.error(f"{cell} pin {pin} max_capacitance is not a number: {text!r}") from None
+    """An output pin's max_capacitance in farads."""
+    return pin_farads(library, cell, pin, "max_capacitance")
