@@ -3,20 +3,14 @@
 from .. import devices
 from . import stage
 from ..devices import COLUMN_TO_EDGE, GATE_REACH, LANDING_HALF, Sizes
-from ..tech import RULES, TRACK_PITCH_X, TRACK_X0
+from ..tech import RULES, TRACK_PITCH_X
 from ..template import EDGE_MARGIN, LI_EDGE, POLY_BAR, POLYCONT_Y, npc_band, shifts, single_height
-
-# a via on the track must land mostly on the output strip
-TRACK_INSET = 40
 
 
 def output_shift(name, output_x, slack):
     """Shift nearest the centre that puts a track under the output column."""
-    half = RULES["li_width"] // 2 - TRACK_INSET
     for shift in shifts(slack):
-        low, high = output_x + shift - half, output_x + shift + half
-        track = TRACK_X0 + -(-(low - TRACK_X0) // TRACK_PITCH_X) * TRACK_PITCH_X
-        if track <= high:
+        if stage.on_track(output_x + shift):
             return shift
     raise ValueError(f"{name}: no placement puts the output on a track")
 

@@ -4,20 +4,11 @@ from .. import devices
 from . import stage
 from ..devices import COLUMN_TO_EDGE, GATE_REACH, LANDING_HALF, Sizes
 from ..geometry import Polygon
-from ..tech import RULES, TRACK_PITCH_X, TRACK_X0
+from ..tech import RULES, TRACK_PITCH_X
 from ..template import EDGE_MARGIN, LI_EDGE, POLY_BAR, POLYCONT_Y, npc_band, shifts, single_height
-
-# a via on the track must land mostly on the output strap
-TRACK_INSET = 40
 
 # Y crosses the cell on li1 just above the input contacts
 Y_STRAP_LOW = POLYCONT_Y + RULES["licon_size"] // 2 + RULES["li_space"]
-
-
-def on_track(x):
-    """True when a li1 strap centred at x covers a track."""
-    offset = (x - TRACK_X0) % TRACK_PITCH_X
-    return min(offset, TRACK_PITCH_X - offset) <= RULES["li_width"] // 2 - TRACK_INSET
 
 
 def build(name, sizes):
@@ -57,7 +48,7 @@ def build(name, sizes):
                   (pgate_b, middle + shift + keep_out, cell.width - edge))
         inputs = [devices.gate_contact_x(sum(pgate) // 2 + shift, lowest, highest)
                   for pgate, lowest, highest in bounds]
-        if None not in inputs and on_track(x["y"] + shift):
+        if None not in inputs and stage.on_track(x["y"] + shift):
             break
     else:
         raise ValueError(f"{name}: no placement puts both input contacts and the output on a track")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import devices
 from ..devices import COLUMN_TO_EDGE, GATE_REACH, LANDING_HALF
-from ..tech import RULES, nm
+from ..tech import RULES, TRACK_PITCH_X, TRACK_X0, nm
 from ..template import NDIFF, PDIFF_TOP, POLY_BAR, POLYCONT_Y
 
 GATE = RULES["poly_width"]
@@ -16,6 +16,10 @@ HALF_LI = RULES["li_width"] // 2
 PAD_OFFSET = LANDING_HALF + RULES["li_space"] + HALF_LI - GATE - GATE_REACH
 
 
+# a via on the track must land mostly on the output strap
+TRACK_INSET = 40
+
+
 @dataclass(frozen=True)
 class Inverter:
     nmos_width: float
@@ -25,6 +29,12 @@ class Inverter:
 # first inverter small, so the receiver sees little load; last of the kit's _1 drive
 FIRST = Inverter(nmos_width=0.42, pmos_width=0.42)
 LAST = Inverter(nmos_width=0.65, pmos_width=1.0)
+
+
+def on_track(x):
+    """True when a li1 strap centred at x covers a track."""
+    offset = (x - TRACK_X0) % TRACK_PITCH_X
+    return min(offset, TRACK_PITCH_X - offset) <= HALF_LI - TRACK_INSET
 
 
 def columns(left):
