@@ -173,7 +173,7 @@ Every pin in the table is a receiver, and the check passes.
 Results
 -------
 
-The figures below come from commit e99ec93, ``taskset -c 0,1 make route`` on the views that ``make lib`` had built in the working copy, followed by ``make vddl-nets`` and ``signoff run signoff/wg.toml --only routed``. Areas and counts are the flow's own report.
+The figures below come from the CI run of commit 2355502 in a fresh clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``), whose ``make check`` routes the block with ``make route`` on the views it has just built and then runs ``make vddl-nets`` and the whole sign-off. Areas and counts are the flow's own report. The cells then had their output stages and 1.25 um pull-ups.
 
 .. list-table::
    :header-rows: 1
@@ -185,24 +185,24 @@ The figures below come from commit e99ec93, ``taskset -c 0,1 make route`` on the
    * - core area
      - 1,506 um\ :sup:`2`
    * - wade-gate cells
-     - 2 wg_rxinv_1, 4 wg_rxnor2_1 and 4 wg_dlrx2_1, 190.2 um\ :sup:`2`
+     - 2 wg_rxinv_1, 4 wg_rxnor2_1 and 4 wg_dlrx2_1, 252.7 um\ :sup:`2`
    * - kit buffers added by the flow
-     - 4 buf_4 on the word selects, 30.0 um\ :sup:`2`
+     - none
    * - clock buffers added by CTS on ``GATE0``
      - 3 clkbuf_4, 22.5 um\ :sup:`2`
    * - tap cells
      - 16, 20.0 um\ :sup:`2`
    * - filler cells
-     - 179
+     - 158
    * - utilisation, fillers excluded
-     - 17.4%
+     - 19.6%
    * - setup and hold violations (the flow's own timing at tt)
      - 0
    * - antenna violations (the flow's global and detailed router)
      - 0
    * - signoff's routed check
-     - all three cells used as drawn, DRC clean in Magic and KLayout, 218 devices matched in LVS
+     - all three cells used as drawn, DRC clean in Magic and KLayout, 202 devices matched in LVS
 
-OpenROAD made a ``wgdbl`` row over each pair of unithd rows, 7 in all, alternately R0 and MX, and placed the four latches on three of them in both orientations. CTS built a two-level tree of kit clock buffers on ``GATE0``, which runs at full swing. The flow again put a kit buffer on each word select, whose NOR output sees the wire to the die edge.
+OpenROAD made a ``wgdbl`` row over each pair of unithd rows, 7 in all, alternately R0 and MX, and placed the four latches on four of them in both orientations (``6_final.def`` of that run). CTS built a tree of three kit clock buffers on ``GATE0``, which runs at full swing. The flow no longer buffers the word selects, because each wg_rxnor2_1 now drives its wire through its own output stage. With the bare receiver of commit e99ec93 it had put a buf_4 on each of them.
 
-``make route`` took 85.5 s on two cores against the plan's 5 minutes. The page Run times gives the rest of the CI budget.
+In that CI run ``make route`` and the VDDL-net check took 60 s on two cores against the plan's 5 minutes. The page Run times gives the rest of the CI budget.

@@ -291,3 +291,91 @@ The CI run of commit 1967644 in a fresh clone with a read-only copy of shared/ b
      -
 
 The sign-off rows give each check's own time. signoff runs its checks side by side, with faults last, so here the sign-off took 194 s for 329 s of check time. Counted one after another, the projection is about 2,590 s, or 43 minutes, under the plan's 45. Side by side as in this run, the sign-off at nine cells would take about 600 s and the whole CI about 37 minutes. The simulation tests are the largest share at nine cells, 700 s against the plan's 6 minutes, and are the next step to cut if a sequential cell costs more than projected.
+
+Receivers with an output stage
+------------------------------
+
+The receivers now have 1.25 um pull-ups, and wg_rxinv_1 and wg_rxnor2_1 an output stage of the kit's inv_1 drive, so their load index runs to about 156 fF at tt instead of 17 fF. The gate characteriser's old run length, 5 ns plus 1.2 ns per fF after the ramp, was set for the bare receiver and came to 192 ns at the heaviest load. Its table runs now end the probe's longest light-load delay (at least 1 ns) plus 4.1 predicted output transitions, and step at a tenth of the predicted transition of their own output edge, at most 10 ps. The latch's runs start their tail from the probe's longest light-load delay too (1.39 ns at tt, 1.94 ns at ss, where 1 ns had cut D-to-Q runs off before Q crossed), and its table runs step at 15% of the predicted transition of their output edge, from 4.2 ps at the lightest load up to 25 ps.
+
+The times below are ``taskset -c 0-3 make views JOBS=4`` in the working copy, each cell and corner by the characteriser's own clock, with the code of commit eb5e0a5 (old gate rules, latch steps from 10 ps up) and of commit 31fcd26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and corner
+     - eb5e0a5 (s)
+     - 31fcd26 (s)
+   * - wg_rxinv_1, tt and ss
+     - 25.3, 20.6
+     - 3.8, 5.1
+   * - wg_rxnor2_1, tt and ss
+     - 72.9, 63.0
+     - 14.5, 18.5
+   * - wg_dlrx2_1, tt and ss
+     - 103.4, 115.4
+     - 139.7, 142.7
+   * - whole target, ``time``
+     - 117
+     - 145
+
+The latch's tables took 53.1 s and 53.9 s at eb5e0a5 and 84.5 s and 74.6 s at 31fcd26, because its light-load runs now step at 4 to 9 ps. At a tenth of the transition instead of 15% the latch took 1,337,055 ngspice iterations at tt against 1,123,859 (``one.py``, a script outside the project that calls the characteriser for one cell and corner, one run on core 4 and one on core 5 at the same time), for a lightest-load Q rise of 28.39 against 28.57 ps, where 1 ps steps give 28.31 ps. The 0.75 um cell took 935,077 at commit 8bb38d6.
+
+The CI run of commit 2355502 in a fresh clone with a read-only copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) took 680 s and ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. The projection follows the rules of the section above, with the costs per cell of this run. The simulation tests, run alone with ``pytest -m sim --durations=0`` on cores 4 and 5, took 305 s, of which 116 s belong to the latch (the four setup and hold searches between grid slews 92 s, the GATE-to-Q side states, the heaviest and lightest loads and the latch bench), and each sequential cell is counted at that cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 3 cells, measured (s)
+     - 9 cells, projected (s)
+     - how it grows
+   * - installs
+     - 12
+     - 12
+     - fixed
+   * - unit tests
+     - 28
+     - 84
+     - in proportion to the cells
+   * - simulation tests
+     - 267
+     - 906
+     - 116 s for each sequential cell, 22 s for wg_rxnand2_1, the rest one-off
+   * - layout and extraction
+     - 2
+     - 6
+     - in proportion to the cells
+   * - characterisation, two workers
+     - 115
+     - 463
+     - 195 s of ngspice for a latch at both corners, 98 s for a clock gate, 7 s for wg_rxinv_1 and 21 s for each two-input receiver, halved by the two workers
+   * - block with word 0's latches, VDDL-net check
+     - 60
+     - 200
+     - as above
+   * - sign-off, arcs
+     - 57
+     - 235
+     - 50 s for a latch, 25 s for a clock gate, 3.5 s for a receiver
+   * - sign-off, logic
+     - 37
+     - 111
+     - in proportion to the cells
+   * - sign-off, spec (benches at three corners)
+     - 143
+     - 429
+     - in proportion to the cells
+   * - sign-off, faults
+     - 51
+     - 150
+     - as above
+   * - sign-off, other checks
+     - 73
+     - 219
+     - in proportion to the cells
+   * - whole CI
+     - 680
+     - about 2,815
+     -
+
+The sign-off took 195 s for 361 s of check time. Counted one after another, the projection is about 2,815 s, or 47 minutes, over the plan's 45, and ``signoff/pending`` holds that row. Side by side as the checks run, the sign-off at nine cells would take about 620 s and the whole CI about 38 minutes. The gates' characterisation fell from about 182 s to 42 s by the characteriser's clock, and the latch's rose by about 64 s (both corners, make views above). The simulation tests, 906 s at nine cells against the plan's 6 minutes, are the step to cut: the latch's four setup and hold searches between grid slews (92 s a cell) and the VDDLLIMIT cross-check against the transfer curve (57 s) are the longest.
