@@ -83,8 +83,8 @@ def ramp(start: float, first: float, second: float, slew_ns: float) -> str:
 # and hold lets the stored Q move 10% of VDDH.
 DEGRADE = 1.10
 MOVE = 0.1 * 1.8
-GATE_TIME = 3e-9
-STOP = 7e-9
+GATE_TIME = 2.5e-9
+STOP = 5.5e-9
 
 
 def q0_after_d0(rising: bool, gate_slew: float, data_slew: float, data_time: float | None, folder: Path,
@@ -122,9 +122,14 @@ def hold_met(rising: bool, gate_slew: float, data_slew: float, hold_ps: float, f
 
 
 def least_passing(passes, guess: float) -> float:
-    """Least whole ps at which `passes` holds, by bisection from 150 ps either side of the guess."""
-    low, high = guess - 150, guess + 150
-    assert not passes(low) and passes(high)
+    """Least whole ps at which `passes` holds, by bisection from 40 ps either side of the guess, or from
+    150 ps where the boundary lies outside the narrower bracket."""
+    for reach in (40, 150):
+        low, high = guess - reach, guess + reach
+        if not passes(low) and passes(high):
+            break
+    else:
+        pytest.fail(f"no boundary within 150 ps of {guess:.1f} ps")
     while high - low > 1:
         middle = round((low + high) / 2)
         if passes(middle):
