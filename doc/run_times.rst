@@ -320,62 +320,75 @@ The times below are ``taskset -c 0-3 make views JOBS=4`` in the working copy, ea
 
 The latch's tables took 53.1 s and 53.9 s at eb5e0a5 and 84.5 s and 74.6 s at 31fcd26, because its light-load runs now step at 4 to 9 ps. At a tenth of the transition instead of 15% the latch took 1,337,055 ngspice iterations at tt against 1,123,859 (``one.py``, a script outside the project that calls the characteriser for one cell and corner, one run on core 4 and one on core 5 at the same time), for a lightest-load Q rise of 28.39 against 28.57 ps, where 1 ps steps give 28.31 ps. The 0.75 um cell took 935,077 at commit 8bb38d6.
 
-The CI run of commit 2355502 in a fresh clone with a read-only copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) took 680 s and ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. The projection follows the rules of the section above, with the costs per cell of this run. The simulation tests, run alone with ``pytest -m sim --durations=0`` on cores 4 and 5, took 305 s, of which 116 s belong to the latch (the four setup and hold searches between grid slews 92 s, the GATE-to-Q side states, the heaviest and lightest loads and the latch bench), and each sequential cell is counted at that cost.
+Two CI runs in fresh clones with a read-only copy of shared/ beside them (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. Commit 2355502 took 680 s. Commit 12cabb4, whose only change of cost is the latch's setup and hold cross-checks (their bisections start 40 ps either side of the table and their runs last 5.5 ns instead of 7 ns, which gave the same four boundaries, 295, 382, -271 and -377 ps, in 53 s instead of 92 s), took 735 s, because the machine ran slower: the latch's characterisation took 116 and 120 s against 94 and 101 s, and the arcs check 80 s against 57 s. Identical runs on this machine have differed by up to 27%, so the table gives both. The simulation tests, run alone with ``pytest -m sim --durations=0`` on cores 4 and 5, cost 76 s for each sequential cell with the cheaper cross-checks (the four setup and hold searches 53 s, the GATE-to-Q side states, the heaviest and lightest loads, the latch bench), and each sequential cell is counted at that cost.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - 3 cells, measured (s)
-     - 9 cells, projected (s)
+     - 2355502 (s)
+     - 12cabb4 (s)
+     - 9 cells from 12cabb4 (s)
      - how it grows
    * - installs
      - 12
-     - 12
+     - 11
+     - 11
      - fixed
    * - unit tests
      - 28
-     - 84
+     - 29
+     - 87
      - in proportion to the cells
    * - simulation tests
      - 267
-     - 906
-     - 116 s for each sequential cell, 22 s for wg_rxnand2_1, the rest one-off
+     - 280
+     - 703
+     - 80 s for each sequential cell (76 s alone, scaled to this run), 23 s for wg_rxnand2_1, the rest one-off
    * - layout and extraction
      - 2
-     - 6
+     - 4
+     - 12
      - in proportion to the cells
    * - characterisation, two workers
      - 115
-     - 463
-     - 195 s of ngspice for a latch at both corners, 98 s for a clock gate, 7 s for wg_rxinv_1 and 21 s for each two-input receiver, halved by the two workers
+     - 137
+     - 560
+     - 236 s of ngspice for a latch at both corners, 118 s for a clock gate, 8 s for wg_rxinv_1 and 25 s for each two-input receiver, halved by the two workers
    * - block with word 0's latches, VDDL-net check
      - 60
+     - 58
      - 200
-     - as above
+     - three times the flow for four words, the clock gates and the read multiplexer, with its timing run
    * - sign-off, arcs
      - 57
-     - 235
-     - 50 s for a latch, 25 s for a clock gate, 3.5 s for a receiver
+     - 80
+     - 339
+     - 73 s for a latch, 37 s for a clock gate, 3.5 s for a receiver
    * - sign-off, logic
      - 37
-     - 111
+     - 30
+     - 90
      - in proportion to the cells
    * - sign-off, spec (benches at three corners)
      - 143
-     - 429
+     - 142
+     - 426
      - in proportion to the cells
    * - sign-off, faults
      - 51
-     - 150
-     - as above
+     - 72
+     - 169
+     - five faults, the block fault on a block three times as large
    * - sign-off, other checks
      - 73
-     - 219
+     - 51
+     - 153
      - in proportion to the cells
    * - whole CI
      - 680
-     - about 2,815
+     - 735
+     - about 2,750
      -
 
-The sign-off took 195 s for 361 s of check time. Counted one after another, the projection is about 2,815 s, or 47 minutes, over the plan's 45, and ``signoff/pending`` holds that row. Side by side as the checks run, the sign-off at nine cells would take about 620 s and the whole CI about 38 minutes. The gates' characterisation fell from about 182 s to 42 s by the characteriser's clock, and the latch's rose by about 64 s (both corners, make views above). The simulation tests, 906 s at nine cells against the plan's 6 minutes, are the step to cut: the latch's four setup and hold searches between grid slews (92 s a cell) and the VDDLLIMIT cross-check against the transfer curve (57 s) are the longest.
+Counted one after another, the projection from the slower run is about 2,750 s, or 46 minutes, just over the plan's 45. From the faster run, with the cheaper cross-checks, it is about 2,575 s, or 43 minutes. Side by side as the checks run (the sign-off of 12cabb4 took 214 s for 375 s of check time), the whole CI at nine cells comes to about 37 minutes. The gates' characterisation fell from about 182 s to 42 s by the characteriser's clock, and the latch's rose by about 64 s (both corners, ``make views`` above). The projection is at the 45-minute line, so the next sequential cell must bring a cut with it. The latch's static bench, 34 to 42 s of ngspice at each corner for its 48 held states in one 1 ms run, and the simulation tests are the largest steps that grow with each sequential cell.
