@@ -13,6 +13,7 @@ from wadegate.characterise import cells, corners, latch, liberty, liberty_read, 
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, Probed, check_index
 from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
+from wadegate import ngspice
 from wadegate.ngspice import NgspiceRunError, Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -621,6 +622,26 @@ def test_early_edge_that_is_not_taken_is_an_error():
     work, _ = racer({"e_c1": 0.3, "d_c1": 400e-12})
     with pytest.raises(CharacteriseError, match="did not follow an early D0"):
         work.race(BIT0, True, "setup", 0.5, 0.1, 150.0, 1e-9)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("rises", [True, False])
+@pytest.mark.parametrize("data_slew", [SLEWS[0], SLEWS[-1]])
+def test_d_ramp_starts_after_start_at_its_full_length(kind, rises, data_slew):
+    old, new = (0.0, 1.8) if rises else (1.8, 0.0)
+    work, session = racer({"e_c1": new, "d_c1": 400e-12, "e_c2": new if kind == "setup" else old,
+                           "d_c2": 400e-12, "h_c2": old, "l_c2": old})
+    work.race(BIT0, rises, kind, 0.5, data_slew, 100.0, 1e-9)
+
+    # D0 of the reference run and of the race, between its rails
+    assert len(session.batches) == 2
+    before, after = (0.0, 1.2) if rises else (1.2, 0.0)
+    for batch in session.batches:
+        points = pwl(batch, "d0")
+        ramp_start = max(time for time, value in points if value == before)
+        ramp_end = min(time for time, value in points if value == after)
+        assert ramp_start >= latch.START
+        assert ramp_end - ramp_start == pytest.approx(data_slew * 1e-9 / latch.SLEW_SPAN, abs=2e-15)
 
 
 @pytest.mark.parametrize("highest,passes", [(0.179, True), (0.181, False)])
@@ -1365,3 +1386,86 @@ def test_quiet_slews_that_no_run_covered_fail():
     work.energy = lambda trial, *rest: 1.0
     with pytest.raises(CharacteriseError, match="no run covered"):
         work.energies([], [quiet_side("qd0r0", [3]), quiet_side("qd0r1", [0, 1, 2, 3, 4, 5])])
+
+
+# leakage through a stand-in session
+
+class LeakageSession:
+    """Stands in for ngspice in the leakage step, in `run_dir`.
+
+    A transient's ``wrnodev FILE`` writes the node levels of the state that
+    the file's number names. An operating point answers each ``let`` of an
+    output level from the ``.nodeset`` lines of the sourced deck, and each
+    supply current from `currents`, by instance; the printed lines go through
+    the session's own output check, so a name it cannot answer is missing.
+    """
+
+    def __init__(self, run_dir, currents, levels=None):
+        self.run_dir, self.currents, self.batches, self.sourced = run_dir, currents, [], []
+        self.levels = levels or {}
+
+    def ask(self, commands, want=(), ignore=()):
+        commands = list(commands)
+        self.batches.append(commands)
+        for line in commands:
+            if line.startswith("wrnodev "):
+                name = line.split()[1]
+                state = dict(latch.leakage_states(LATCH)[int(re.search(r"\d+", name).group())])
+                nodes = {output.lower(): self.levels.get((name, output), 1.8 * state[output])
+                         for output in LATCH.outputs}
+                text = "".join(f".ic v({node}) = {value}\n" for node, value in {"vpwr": 1.8, **nodes,
+                                                                                 "xdut.n1": 0.4}.items())
+                (self.run_dir / name).write_text(text)
+        sourced = [line.split()[1] for line in commands if line.startswith("source ")]
+        if not sourced:
+            return {}
+        deck = (self.run_dir / sourced[0]).read_text()
+        self.sourced.append(deck)
+        nodeset = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", deck, re.MULTILINE))
+        printed = []
+        for line in commands:
+            found = re.fullmatch(r"let (\S+) = (-i\(v\.(x\d+)\.vh\)|v\((\S+)\))", line)
+            if not found:
+                continue
+            name, _, instance, node = found.groups()
+            value = self.currents.get(instance) if instance else nodeset.get(node)
+            if value is not None and f'echo "{name} = $&{name}"' in commands:
+                printed.append(f"{name} = {value}")
+        return ngspice.parse_output("\n".join(printed), "leakage.sp", want, 0, None, ignore)
+
+
+STATES = latch.leakage_states(LATCH)
+
+
+def leakage_run(tmp_path, currents, levels=None):
+    session = LeakageSession(tmp_path, currents, levels)
+    work = latch.Characteriser(PROBED, TT, latch.Figures(session))
+    return work.leakage(session, tmp_path, "* header", "/kit/wg_dlrx2_1.spice", PORTS), session
+
+
+def test_leakage_gives_one_figure_for_each_state(tmp_path):
+    currents = {f"x{number}": (number + 1) * 1e-12 for number in range(len(STATES))}
+    results, session = leakage_run(tmp_path, currents)
+    assert [state for state, _ in results] == STATES
+    assert [value for _, value in results] == pytest.approx([(n + 1) * 1e-12 * 1.8e9 for n in range(len(STATES))])
+
+    # one transient per state, then the operating point of all of them
+    assert len(session.batches) == len(STATES) + 1
+    assert sorted(path.name for path in tmp_path.glob("state*.nodes")) == sorted(
+        f"state{number}.nodes" for number in range(len(STATES)))
+    deck = (tmp_path / "leakage.sp").read_text()
+    assert session.sourced == [deck] and ".include /kit/wg_dlrx2_1.spice" in deck
+    assert deck.count(".subckt state") == len(STATES) and ".nodeset v(x19.xdut.n1)=0.4" in deck
+    assert ".nodeset v(x0.vpwr)" not in deck
+
+
+def test_leakage_answer_missing_names_it(tmp_path):
+    currents = {f"x{number}": 1e-12 for number in range(len(STATES)) if number != 7}
+    with pytest.raises(ngspice.FigureError, match="leak_7"):
+        leakage_run(tmp_path, currents)
+
+
+def test_leakage_state_lost_at_the_operating_point_fails(tmp_path):
+    currents = {f"x{number}": 1e-12 for number in range(len(STATES))}
+    with pytest.raises(CharacteriseError, match=r"lost its state \(Q1 at 0\.900 V\)"):
+        leakage_run(tmp_path, currents, {("state5.nodes", "Q1"): 0.9})
