@@ -10,9 +10,9 @@ How the figures were made
 
 The netlist is the kit's own layout (its ``.mag``), extracted by ``signoff extract`` against the kit's CDL as schematic, with the configuration ``signoff/kit_latch.toml``. That configuration is only for this extraction. Its ports come out in the CDL's order: D, GATE, VGND, VNB, VPB, VPWR, Q. The characteriser sees the cell as one latch bit (D to Q) with a full-swing D and no receiver, so D and GATE both swing from 0 V to VDDH.
 
-Every run includes the kit's device models from ``libs.tech/combined``, the section of the corner's process, as every project characterisation does. The edges are straight ramps, delays run from 50% to 50% and slews from 20% to 80%, which is also what the kit Liberty states. The search steps in 1 ps at a load of 0.5 fF, the first load of the kit's index. The tables span GATE slews of 0.01, 0.5 and 1.5 ns (rows) by D slews of 0.01, 0.5 and 1.5 ns (columns). The characteriser also runs its delay and energy tables, on the load index that its probe finds for the cell at each corner, but those are not compared here. The probe puts the load at which Q's slowest transition reaches 1.5 ns at 141.6 fF at tt and 103.1 fF at ss, where the kit's tt Liberty gives a max_capacitance of 160.2 fF. wg_dlrx2_1, whose output stage is the same size, reaches 1.5 ns at 141.5 fF and 103.1 fF on the same models.
+Every run includes the kit's device models from ``libs.tech/combined``, the section of the corner's process, as every project characterisation does. The edges are straight ramps, delays run from 50% to 50% and slews from 20% to 80%, which is also what the kit Liberty states. The search steps in 1 ps at a load of 0.5 fF, the first load of the kit's index. The tables span GATE slews of 0.01, 0.5 and 1.5 ns (rows) by D slews of 0.01, 0.5 and 1.5 ns (columns). The characteriser also runs its delay and energy tables, on the load index that its probe finds for the cell at each corner, but those are not compared here. The probe puts the load at which Q's slowest transition reaches 1.5 ns at 141.57 fF at tt and 103.13 fF at ss, so its load index ends at 155.72 fF and 113.45 fF. The kit's tt Liberty gives a max_capacitance of 160.2 fF. The committed Liberty of wg_dlrx2_1, whose output stage is the same size, ends its load index at 155.68 fF and 113.38 fF on the same models.
 
-The figures below are commit a480207, ``taskset -c 2,3 make kit-latch`` with the default ``JOBS=2``, so both corners ran side by side, one ngspice process each. The constraint tables are the same as in the first run of the page at commit f74c041, which used the kit Liberty's loads instead of the probed ones, because every search runs at the first load of 0.5 fF.
+The figures below are commit fb36914, ``taskset -c 6,7 make kit-latch`` with the default ``JOBS=2``, so both corners ran side by side, one ngspice process each. They replace the figures of commit a480207: the latch characteriser has since changed where each search starts, where a race ends and where an input ramp is cut into steps, and every setup, hold and window entry moved by at most 3 ps. The kit's columns are the same.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +20,11 @@ The figures below are commit a480207, ``taskset -c 2,3 make kit-latch`` with the
    * - corner
      - characteriser (s)
    * - tt_025C_1v80
-     - 36.0
+     - 27.2
    * - ss_100C_1v60
-     - 36.8
+     - 28.6
 
-The whole target, extraction included, took 42.6 s.
+The whole target, extraction included, took 36.4 s.
 
 Running it yourself
 -------------------
@@ -54,15 +54,15 @@ Values are in ps, the project's search first and the kit Liberty's after it, at 
      - rise
      - 0.01
      - 205
-     - 279
-     - 294
+     - 278
+     - 293
      - 195
      - 280
      - 312
    * - setup
      - rise
      - 0.5
-     - 101
+     - 104
      - 171
      - 183
      - 106
@@ -71,16 +71,16 @@ Values are in ps, the project's search first and the kit Liberty's after it, at 
    * - setup
      - rise
      - 1.5
-     - 36
-     - 98
-     - 106
+     - 39
+     - 97
+     - 105
      - 47
      - 127
      - 156
    * - setup
      - fall
      - 0.01
-     - 34
+     - 35
      - 207
      - 408
      - 37
@@ -89,16 +89,16 @@ Values are in ps, the project's search first and the kit Liberty's after it, at 
    * - setup
      - fall
      - 0.5
-     - -156
-     - 17
-     - 214
+     - -154
+     - 18
+     - 215
      - -137
      - 23
      - 188
    * - setup
      - fall
      - 1.5
-     - -376
+     - -374
      - -204
      - -10
      - -313
@@ -107,26 +107,26 @@ Values are in ps, the project's search first and the kit Liberty's after it, at 
    * - hold
      - rise
      - 0.01
-     - -195
-     - -271
-     - -286
+     - -196
+     - -270
+     - -285
      - -184
      - -270
      - -303
    * - hold
      - rise
      - 0.5
-     - -72
-     - -148
-     - -161
+     - -75
+     - -149
+     - -162
      - -85
      - -170
      - -202
    * - hold
      - rise
      - 1.5
-     - 57
-     - -19
+     - 55
+     - -20
      - -33
      - 3
      - -84
@@ -134,34 +134,34 @@ Values are in ps, the project's search first and the kit Liberty's after it, at 
    * - hold
      - fall
      - 0.01
-     - -24
+     - -26
      - -200
-     - -403
+     - -402
      - -26
      - -187
      - -357
    * - hold
      - fall
      - 0.5
-     - 166
-     - -10
-     - -209
+     - 164
+     - -11
+     - -210
      - 148
      - -13
      - -179
    * - hold
      - fall
      - 1.5
-     - 389
+     - 387
      - 213
-     - 16
+     - 15
      - 326
      - 166
      - 2
    * - window
      - rise
      - 0.01
-     - 10
+     - 9
      - 8
      - 8
      - 11
@@ -171,26 +171,26 @@ Values are in ps, the project's search first and the kit Liberty's after it, at 
      - rise
      - 0.5
      - 29
-     - 23
      - 22
+     - 21
      - 21
      - 20
      - 17
    * - window
      - rise
      - 1.5
-     - 93
-     - 79
-     - 73
+     - 94
+     - 77
+     - 72
      - 50
      - 43
      - 39
    * - window
      - fall
      - 0.01
-     - 10
+     - 9
      - 7
-     - 5
+     - 6
      - 11
      - 10
      - 9
@@ -208,12 +208,12 @@ Values are in ps, the project's search first and the kit Liberty's after it, at 
      - 1.5
      - 13
      - 9
-     - 6
+     - 5
      - 14
      - 11
      - 9
 
-At tt the two agree within 4 ps on every window of a falling D and within 8 ps on a rising D up to a GATE slew of 0.5 ns. With a GATE slew of 1.5 ns the window of a rising D is 34 to 43 ps wider here. There the hold of a rising D is 54 to 83 ps longer than the kit's, and its setup only 11 to 50 ps shorter. Setup differs by at most 63 ps, for a falling D at a GATE slew of 1.5 ns and a D slew of 0.01 ns.
+At tt the two agree within 4 ps on every window of a falling D and within 8 ps on a rising D up to a GATE slew of 0.5 ns. With a GATE slew of 1.5 ns the window of a rising D is 33 to 44 ps wider here. There the hold of a rising D is 52 to 83 ps longer than the kit's, and its setup only 8 to 51 ps shorter. Setup differs by at most 61 ps, for a falling D at a GATE slew of 1.5 ns and a D slew of 0.01 ns.
 
 Slow corner
 -----------
@@ -237,8 +237,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
      - rise
      - 0.01
      - 342
-     - 487
-     - 620
+     - 486
+     - 618
      - 0.01
      - 427
      - 928
@@ -246,7 +246,7 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - setup
      - rise
      - 0.5
-     - 210
+     - 212
      - 351
      - 479
      - 2.5
@@ -256,8 +256,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - setup
      - rise
      - 1.5
-     - 153
-     - 282
+     - 154
+     - 281
      - 398
      - 5
      - 235
@@ -266,9 +266,9 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - setup
      - fall
      - 0.01
-     - 77
+     - 78
      - 286
-     - 549
+     - 548
      - 0.01
      - 81
      - 718
@@ -276,7 +276,7 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - setup
      - fall
      - 0.5
-     - -143
+     - -142
      - 67
      - 326
      - 2.5
@@ -286,8 +286,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - setup
      - fall
      - 1.5
-     - -439
-     - -229
+     - -437
+     - -228
      - 30
      - 5
      - -906
@@ -297,8 +297,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
      - rise
      - 0.01
      - -321
-     - -469
-     - -604
+     - -467
+     - -602
      - 0.01
      - -397
      - -906
@@ -306,9 +306,9 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - hold
      - rise
      - 0.5
-     - -173
-     - -321
-     - -454
+     - -175
+     - -322
+     - -455
      - 2.5
      - -84
      - -597
@@ -316,8 +316,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - hold
      - rise
      - 1.5
-     - -30
-     - -178
+     - -32
+     - -179
      - -314
      - 5
      - 29
@@ -326,9 +326,9 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - hold
      - fall
      - 0.01
-     - -59
-     - -272
-     - -537
+     - -60
+     - -271
+     - -536
      - 0.01
      - -57
      - -699
@@ -336,8 +336,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - hold
      - fall
      - 0.5
-     - 164
-     - -51
+     - 162
+     - -52
      - -314
      - 2.5
      - 628
@@ -346,9 +346,9 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - hold
      - fall
      - 1.5
-     - 459
+     - 458
      - 245
-     - -17
+     - -18
      - 5
      - 941
      - 308
@@ -357,7 +357,7 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
      - rise
      - 0.01
      - 21
-     - 18
+     - 19
      - 16
      - 0.01
      - 30
@@ -367,8 +367,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
      - rise
      - 0.5
      - 37
-     - 30
-     - 25
+     - 29
+     - 24
      - 2.5
      - 125
      - 86
@@ -376,8 +376,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - window
      - rise
      - 1.5
-     - 123
-     - 104
+     - 122
+     - 102
      - 84
      - 5
      - 264
@@ -387,7 +387,7 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
      - fall
      - 0.01
      - 18
-     - 14
+     - 15
      - 12
      - 0.01
      - 24
@@ -396,8 +396,8 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - window
      - fall
      - 0.5
-     - 21
-     - 16
+     - 20
+     - 15
      - 12
      - 2.5
      - 28
@@ -406,15 +406,15 @@ The kit's ss_100C_1v60 Liberty uses a different grid from its tt file. Its const
    * - window
      - fall
      - 1.5
-     - 20
-     - 16
-     - 13
+     - 21
+     - 17
+     - 12
      - 5
      - 35
      - 24
      - 19
 
-At the common point, both edges of the window of a rising D lie later than the kit's. Setup is 85 ps shorter and hold 76 ps longer, so the window is 21 ps here and 30 ps in the kit. For a falling D, setup differs by 4 ps and hold by 2 ps, and the window is 18 ps against 24 ps.
+At the common point, both edges of the window of a rising D lie later than the kit's. Setup is 85 ps shorter and hold 76 ps longer, so the window is 21 ps here and 30 ps in the kit. For a falling D, setup and hold each lie 3 ps earlier than the kit's, and the window is 18 ps against 24 ps.
 
 What differs between the two
 ----------------------------
