@@ -11,6 +11,28 @@ BLOCK_RESULTS = $(BLOCK)/flow/results/sky130hd/wg_latch_array/base
 VDDL_PORTS ?= block/vddl_ports
 KIT_LIB = $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_LIB_SS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+LIB_CORNERS = tt_025C_1v80 ss_100C_1v60
+
+# built views
+GDS = $(CELLS:%=build/gds/%.gds)
+MAG = $(CELLS:%=build/mag/%.mag)
+LEF = $(CELLS:%=build/lef/%.lef) build/lef/wg_site.lef
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIBS = $(LIB_CORNERS:%=build/lib/wg__%.lib)
+MODELS = $(CELLS:%=build/verilog/%.v)
+COMMITTED = $(LEF:build/%=%) $(LIBS:build/%=%) $(MODELS:build/%=%)
+
+# Python sources of each step, as far as its imports reach; the
+# characteriser takes cell areas from the layout generators, which the
+# GDS already depends on.
+LAYOUT_SRC = $(addprefix wadegate/,__init__.py build.py devices.py gds.py geometry.py lef.py magic.py \
+  output.py tech.py template.py) $(wildcard wadegate/cells/*.py)
+CHAR_SRC = $(addprefix wadegate/,__init__.py ngspice.py output.py benches/__init__.py benches/cells.py) \
+  $(addprefix wadegate/characterise/,__init__.py __main__.py arcs.py cells.py corners.py latch.py \
+  liberty.py load_index.py)
+MODEL_SRC = $(addprefix wadegate/,__init__.py output.py characterise/__init__.py \
+  characterise/liberty_read.py characterise/verilog.py)
+SCHEMATICS = $(foreach cell,$(CELLS),cells/$(word 2,$(subst _, ,$(cell)))/$(cell).spice)
 
 .PHONY: all venv layout views extract lib verilog block route vddl-nets timing test test-sim signoff check tools flow-tools kit-latch clean
 
@@ -30,23 +52,38 @@ tools:
 	done
 
 # drawn views
-layout: $(VENV)
+layout: $(GDS)
+
+$(GDS) $(MAG) $(LEF) &: $(LAYOUT_SRC) | $(VENV)
 	$(PYTHON) -m wadegate.build --out build $(CELLS)
 
-views: layout lib verilog
-	cp build/lef/*.lef lef/
-	cp build/lib/*.lib lib/
-	cp build/verilog/*.v verilog/
+extract: $(EXTRACTED)
 
-extract: layout tools
+$(EXTRACTED) &: $(GDS) $(SCHEMATICS) $(CONFIG) signoff/wg.limits.toml | tools
 	$(SIGNOFF) extract $(CONFIG)
 
 # timing and power views
-lib: extract
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(CHAR_SRC) $(CONFIG) signoff/wg.limits.toml | $(VENV)
 	$(PYTHON) -m wadegate.characterise --jobs $(JOBS) $(CELLS)
 
-verilog: lib
+verilog: $(MODELS)
+
+$(MODELS) &: build/lib/wg__tt_025C_1v80.lib $(MODEL_SRC) | $(VENV)
 	$(PYTHON) -m wadegate.characterise.verilog build/lib/wg__tt_025C_1v80.lib build/verilog $(CELLS)
+
+# committed copies
+views: $(COMMITTED)
+
+lef/%: build/lef/%
+	cp $< $@
+
+lib/%: build/lib/%
+	cp $< $@
+
+verilog/%: build/verilog/%
+	cp $< $@
 
 # routed block
 block: layout lib

@@ -240,7 +240,31 @@ None of these attributes is written into the Liberty. No tool of this flow chang
 Building and signing off
 ------------------------
 
-``make`` draws every cell into ``build/gds``, ``build/mag`` and ``build/lef``, extracts it with ``signoff extract``, characterises the extracted netlists into ``build/lib`` and writes the Verilog models into ``build/verilog``. ``make views`` copies the LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, which you commit, because the sign-off run compares them with the rebuilt ones. ``make block`` then places and routes the latch array block into ``build/block``. ``make check`` runs the unit tests, the simulation cross-checks, the block, its VDDL-net check and the whole sign-off run. Only a run that ends in ``SIGNOFF PASS`` is signed off. While cells of the plan are still missing, the run ends in ``SIGNOFF OPEN``, which means that every failing item is on the pending list.
+``make`` draws every cell into ``build/gds``, ``build/mag`` and ``build/lef``, extracts it with ``signoff extract``, characterises the extracted netlists into ``build/lib`` and writes the Verilog models into ``build/verilog``. ``make views`` copies the LEF, Liberty and Verilog into ``lef/``, ``lib/`` and ``verilog/``, which you commit, because the sign-off run compares them with the rebuilt ones. Each of these steps runs only when its inputs changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - writes
+     - runs again after a change to
+   * - ``make layout``
+     - ``build/gds``, ``build/mag``, ``build/lef``
+     - the layout generators (``wadegate/build.py``, ``wadegate/cells/`` and the modules they import)
+   * - ``make extract``
+     - ``build/extracted``
+     - the layout, a cell's schematic in ``cells/``, ``signoff/wg.toml`` or ``signoff/wg.limits.toml``
+   * - ``make lib``
+     - ``build/lib``
+     - the extracted netlists, the characteriser (``wadegate/characterise/`` and the modules it imports) or the two configuration files
+   * - ``make verilog``
+     - ``build/verilog``
+     - the typical-corner Liberty or the model writer
+   * - ``make views``
+     - ``lef/``, ``lib/``, ``verilog/``
+     - the built view that each file copies
+
+So ``make verilog`` after ``make lib`` only writes the models, and starts no ngspice. ``make block`` then places and routes the latch array block into ``build/block``. ``make check`` runs the unit tests, the simulation cross-checks, the block, its VDDL-net check and the whole sign-off run. Only a run that ends in ``SIGNOFF PASS`` is signed off. While cells of the plan are still missing, the run ends in ``SIGNOFF OPEN``, which means that every failing item is on the pending list.
 
 If you change a cell's devices, sweep the new width and length in the device-bin table first (``python -m wadegate.characterise.devbin``), because some pfet_01v8_hvt bins stop ngspice or give wrong figures at ss.
 
