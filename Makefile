@@ -34,6 +34,9 @@ MODEL_SRC = $(addprefix wadegate/,__init__.py output.py characterise/__init__.py
   characterise/liberty_read.py characterise/verilog.py)
 SCHEMATICS = $(foreach cell,$(CELLS),cells/$(word 2,$(subst _, ,$(cell)))/$(cell).spice)
 
+# A step that fails leaves none of its views behind newer than its inputs.
+.DELETE_ON_ERROR:
+
 .PHONY: all venv layout views extract lib verilog block route vddl-nets timing test test-sim signoff check tools flow-tools kit-latch clean
 
 all: layout extract lib verilog block

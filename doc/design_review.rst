@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and every finding of the third review of the plan (codes M1 to M6 and D1 to D5), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
+These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and every finding of the third review of the plan (codes M1 to M6 and D1 to D5) and of the review repairs that followed it (codes M7 and M8), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ Third review of the plan
      - Setup and hold were one capture boundary. At every grid point hold was minus setup, a window of 2 to 5 ps (tt, D0 rising, fastest D: setup 208, 51 and -162 ps and hold -207, -50 and 163 ps at the three GATE slews), where the kit's dlxtp_1, characterised with a 10% push-out, has 9 to 39 ps.
      - serious
      - The kit's criterion, which the Liberty now states as ``violation_delay_degrade_pct : 10`` on every setup, hold and minimum-pulse group. Setup is the latest D edge before GATE falls at which the D-to-Q delay grows by at most 10% over that of an early D (GATE held high), and hold the earliest D edge after GATE falls at which the stored Q moves by at most 10% of VDDH. The minimum GATE pulse is the narrowest one whose GATE-to-Q delay grows by at most 10% over that of a GATE that stays open.
-     - ``tests/test_characterise_latch.py`` reads both committed Liberty files and holds setup plus hold to at least 5 ps at every grid point of D0 and D1. The windows were 6 to 151 ps at tt and 15 to 174 ps at ss (commit a480207). With the 1.25 um receiver pull-up they are 4 to 149 ps at tt and 13 to 170 ps at ss (views of commit 31fcd26). The one point under 5 ps, a falling D0 at tt at the fastest GATE and slowest D slew (setup 1042 ps, hold -1038 ps), stands in the test as a listed miss: the test fails on any other point under 5 ps, and on this one once it clears. The same file tries each criterion just inside and just past its 10% limit, and a window check with a point 0.1 ps short. ``tests/test_characterise_latch_sim.py`` searches setup and hold of D0 directly on the extracted netlist, with decks of its own, at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews. The tables gave 281.0 ps against 284 ps simulated for the setup of a rising D, 153.0 against 153 ps for a falling one, and -251.5 against -260 ps and -144.5 against -146 ps for the holds (``pytest -s -m sim tests/test_characterise_latch_sim.py`` on the views of commit a1e4baf, the same constraint tables as a480207). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners (sign-off run of the CI at commit a480207). The page The kit's latch under the project's search runs the same search on the kit's dlxtp_1. At tt its windows come within 4 ps of the kit Liberty's for a falling D and within 8 ps for a rising D up to a GATE slew of 0.5 ns, and are 34 to 43 ps wider for a rising D at 1.5 ns.
+     - ``tests/test_characterise_latch.py`` reads both committed Liberty files and holds setup plus hold to at least 5 ps at every grid point of D0 and D1. The windows were 6 to 151 ps at tt and 15 to 174 ps at ss (commit a480207). With the 1.25 um receiver pull-up they are 4 to 149 ps at tt and 13 to 170 ps at ss (views of commit 31fcd26). The one point under 5 ps, a falling D0 at tt at the fastest GATE and slowest D slew (setup 1042 ps, hold -1038 ps), stands in the test as a listed miss: the test fails on any other point under 5 ps, and on this one once it clears. The same file tries each criterion just inside and just past its 10% limit, and a window check with a point 0.1 ps short. ``tests/test_characterise_latch_sim.py`` searches setup and hold of D0 directly on the extracted netlist, with decks of its own, at a GATE slew of 0.5 ns and a D slew of 0.4665 ns, half way between two grid slews. The tables gave 281.0 ps against 284 ps simulated for the setup of a rising D, 153.0 against 153 ps for a falling one, and -251.5 against -260 ps and -144.5 against -146 ps for the holds (``pytest -s -m sim tests/test_characterise_latch_sim.py`` on the views of commit a1e4baf, the same constraint tables as a480207). signoff's arcs check passes every setup, hold and pulse-width item of the cell at both corners (sign-off run of the CI at commit a480207). The page The kit's latch under the project's search runs the same search on the kit's dlxtp_1. At tt its windows come within 4 ps of the kit Liberty's for a falling D and within 8 ps for a rising D up to a GATE slew of 0.5 ns, and are 33 to 44 ps wider for a rising D at 1.5 ns (``make kit-latch`` at commit fb36914).
    * - M2
      - One load index for the whole library, 0.5 fF to 20 fF, held Q0 and Q1 of wg_dlrx2_1 to a max_capacitance of 20 fF, the end of that index, although their output stage is the kit dlxtp_1's, which states 160 fF.
      - serious
@@ -158,6 +158,16 @@ Third review of the plan
      - serious
      - The declaration stays ``input_signal_level`` and ``input_voltage``, with ``related_power_pin`` on VPWR. Seven attributes from the Liberty Reference Manual's level-shifter and swing sections were each tried on both committed Liberty files (``is_level_shifter``, ``level_shifter_type``, ``input_voltage_range`` with ``output_voltage_range``, ``level_shifter_data_pin``, ``std_cell_main_rail``, ``input_signal_level_high`` with ``_low``, and the kit shifters' set together). Every one passed signoff's liberty check, OpenSTA, Yosys, OpenROAD, a routed block and the VDDL-net check, and none changed what any of them produced. None was kept, because a shifter's input side still comes from the data pin's related_power_pin, and the voltage ranges cannot state VDDL = VDDH - 0.6 V. The user guide says what a pg_pin-based flow sees on a receiver pin.
      - User guide, section Receiver pins in a multi-supply flow, with the table of every attribute tried and each tool's result (Liberty of commit 04b1719, the commands given there). signoff's liberty check and ``make vddl-nets`` pass on the committed declaration in CI. A trial of the user guide on a design of its own found that yosys-abc stopped on the library's delay and power templates, which gave no load index, whenever a wade-gate cell was not don't-use. The templates now carry a 7-point load index that every table overrides, ``tests/test_liberty_abc.py`` reads both committed files with yosys-abc, and the flow fragment makes every library cell don't-use.
+   * - M7
+     - A draw of 30 mutants of ``wadegate/characterise/latch.py``, ``arcs.py``, ``load_index.py`` and ``wadegate/cells/stage.py`` (seed 20261222, commit 04b1719) left four alive under the unit tests. Three were caught only by ``make lib`` crashing after minutes: m03, the leakage step's ``commands +=`` turned into ``-=``; m29, the leakage step without the assignment of its deck path; and m09, the early-edge reference with its D ramp multiplied by the 20-to-80% share instead of divided, which the unit tests only raced at a 0.1 ns data slew. The fourth, m25, drops the output stage's li1 lines in the band.
+     - minor
+     - ``Characteriser.leakage`` runs under a stand-in session that answers from the files that the step itself writes, and the D ramps of the reference run and of the race are tested at the fastest and the slowest data slew of the constraint index. m25 needs no test of the project's own, because ``signoff extract`` refuses it.
+     - ``tests/test_characterise_latch.py``: the leakage step through a stand-in session that writes each state's node file on ``wrnodev`` and answers each output level from the ``.nodeset`` lines of the deck that the step sources from its run folder, gives one figure for each of the 20 states of wg_dlrx2_1 in order, and fails with an error that names ``leak_7`` when that answer is missing and with the state and level when an operating point loses its state. The setup and hold races, at data slews of 0.01 and 1.5 ns with D rising and falling, hold the D ramp of both runs to start at or after START and to last the full 0-to-100% time of its slew. Applied to a copy of the ``wadegate`` and ``tests`` folders of commit 5e7e469, m03 and m29 each fail the three leakage tests and m09 fails all eight ramp tests (``pytest tests/test_characterise_latch.py``). The copy had no ``lib/``, so the two window tests that read the committed Liberty failed there with or without a mutant. The review's diff of m25 was not in its folder; deleting the ``cell.rect`` line of ``band_line()`` in a scratch worktree, as its table describes, made ``make extract`` stop in ``signoff extract``, which found 10 nets for 8 in wg_rxinv_1 and 11 for 10 in wg_rxnor2_1.
+   * - M8
+     - ``make verilog`` characterised the whole library again, because layout, extract, lib and verilog were phony targets chained on each other (245.7 s at commit a480207, page Run times). The page The kit's latch under the project's search gave the figures of commit a480207 after the latch characteriser had changed.
+     - minor
+     - Layout, extraction, Liberty, Verilog and the committed views are file targets. Each depends on the files that its step reads: the Python modules that its command imports, the schematics and the two configuration files, and the view before it. ``make verilog`` after ``make lib`` only writes the models. A step that fails deletes the views it had already rewritten, so the next run repeats it. ``make kit-latch`` was run again and the page rewritten from that run.
+     - ``tests/test_make_views.py`` runs make in a scratch copy whose steps are stand-ins that touch what the real step writes. A built tree runs nothing. With the models removed, ``make verilog`` writes only them. After a build, ``make views`` only copies. An edited schematic, configuration file, characteriser or layout source reruns its step and every step after it, and so does each module that the characteriser, the layout generator or the model writer imports, listed from Python's own import record. A block or kit-latch source rebuilds no view. A missing characteriser source or schematic stops make with an error that names it. An extraction that writes one netlist and fails leaves that netlist deleted, and the next ``make lib`` extracts again. In the working copy, ``make verilog`` with the built models removed took 0.11 s. The page The kit's latch under the project's search gives ``taskset -c 6,7 make kit-latch`` at commit fb36914: 36.4 s, and every setup, hold and window entry within 3 ps of commit a480207's.
    * - D4
      - The plan's budget table summed to 58 minutes without the simulation tests (207 s at three cells), while a third bench corner, signoff's arcs check (142 s at three cells, mostly the latch) and the clock gates' 7 by 3 constraint tables all grow with each cell.
      - serious

@@ -90,6 +90,7 @@ def scratch(tmp_path):
 # make sees real timestamps.
 STAND_IN = """#!/bin/sh
 case " $* " in
+  *" $STAND_IN_FAILS "*) touch ${STAND_IN_WRITES%% *}; exit 1 ;;
   *" -m wadegate.build "*) touch $STAND_IN_LAYOUT ;;
   *" extract signoff/wg.toml "*) touch $STAND_IN_EXTRACT ;;
   *" -m wadegate.characterise --jobs "*) touch $STAND_IN_LIB ;;
@@ -99,9 +100,10 @@ esac
 """
 
 
-def steps(folder, target, changed=(), missing=(), stale=()) -> set[str]:
+def steps(folder, target, changed=(), missing=(), stale=(), fails="no step") -> set[str]:
     """The steps that make runs for `target` on a built tree after `changed` were edited, `missing`
-    removed and `stale` left older than their sources."""
+    removed and `stale` left older than their sources; the step whose command holds `fails` writes
+    its first view and stops."""
     stamp(folder)
     for name in changed:
         os.utime(folder / name, (EDITED, EDITED))
@@ -112,12 +114,18 @@ def steps(folder, target, changed=(), missing=(), stale=()) -> set[str]:
     lists = built_lists(folder)
     outputs = {"LAYOUT": lists["GDS"] + lists["MAG"] + lists["LEF"], "EXTRACT": lists["EXTRACTED"],
                "LIB": lists["LIBS"], "VERILOG": lists["MODELS"]}
-    env = {**os.environ, **{f"STAND_IN_{step}": " ".join(paths) for step, paths in outputs.items()}}
+    env = {**os.environ, **{f"STAND_IN_{step}": " ".join(paths) for step, paths in outputs.items()},
+           "STAND_IN_FAILS": fails, "STAND_IN_WRITES": " ".join(outputs["EXTRACT"])}
     stand_in = folder / "stand_in"
     found = subprocess.run(["make", "--no-print-directory", "-C", str(folder), f"PYTHON={stand_in}",
                             f"SIGNOFF={stand_in}", target], capture_output=True, text=True, env=env)
-    assert found.returncode == 0, found.stderr
+    if found.returncode:
+        raise StepError(found.stderr)
     return {step for step, line in STEPS.items() if line in found.stdout}
+
+
+class StepError(Exception):
+    pass
 
 
 def test_built_tree_is_up_to_date(scratch):
@@ -175,6 +183,14 @@ def test_missing_source_fails(scratch, source, target):
     (scratch / source).unlink()
     found = make(scratch, "-n", target)
     assert found.returncode != 0 and f"No rule to make target '{source}'" in found.stderr
+
+
+def test_failed_extraction_leaves_no_view_newer_than_its_layout(scratch):
+    first = scratch / built_lists(scratch)["EXTRACTED"][0]
+    with pytest.raises(StepError, match="Deleting file"):
+        steps(scratch, "lib", ["cells/rxinv/wg_rxinv_1.spice"], fails=STEPS["extract"])
+    assert not first.exists()
+    assert steps(scratch, "lib", missing=[first.relative_to(scratch)]) == {"extract", "lib"}
 
 
 def test_views_cover_every_cell_and_liberty_corner():
