@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wadegate import ngspice
 from wadegate.benches import subckt_ports
 from wadegate.characterise import cells, corners, latch, liberty, liberty_read, load_index
 from wadegate.characterise.arcs import ArcTables, CharacteriseError, Probed, check_index
 from wadegate.characterise.cells import SLEWS
 from wadegate.characterise.latch import Boundary, Case, Edge, LatchArc, SearchError, Side, find_boundary
-from wadegate import ngspice
 from wadegate.ngspice import NgspiceRunError, Session
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -16,7 +16,7 @@ COPIED = ["Makefile", "requirements.txt", "wadegate", "cells", "signoff/wg.toml"
           "lef", "lib", "verilog"]
 LISTS = ["GDS", "MAG", "LEF", "EXTRACTED", "LIBS", "MODELS", "COMMITTED"]
 
-# one recipe line of each step, as make -n prints it
+# a piece of each step's recipe line
 STEPS = {"layout": "-m wadegate.build ", "extract": "extract signoff/wg.toml", "lib": "-m wadegate.characterise --jobs",
          "verilog": "-m wadegate.characterise.verilog ", "copy": "cp build/"}
 
@@ -71,6 +71,20 @@ def stamp(folder):
             os.utime(path, (START + 10 * number, START + 10 * number))
 
 
+# Stands in for Python and signoff: touches what its step writes, so
+# make sees real timestamps.
+STAND_IN = """#!/bin/sh
+case " $* " in
+  *" $STAND_IN_FAILS "*) touch ${STAND_IN_WRITES%% *}; exit 1 ;;
+  *" -m wadegate.build "*) touch $STAND_IN_LAYOUT ;;
+  *" extract signoff/wg.toml "*) touch $STAND_IN_EXTRACT ;;
+  *" -m wadegate.characterise --jobs "*) touch $STAND_IN_LIB ;;
+  *" -m wadegate.characterise.verilog "*) touch $STAND_IN_VERILOG ;;
+  *) echo "stand-in: unknown step: $*" >&2; exit 1 ;;
+esac
+"""
+
+
 @pytest.fixture
 def scratch(tmp_path):
     for name in COPIED:
@@ -86,24 +100,14 @@ def scratch(tmp_path):
     return tmp_path
 
 
-# Stands in for Python and signoff: touches what its step writes, so
-# make sees real timestamps.
-STAND_IN = """#!/bin/sh
-case " $* " in
-  *" $STAND_IN_FAILS "*) touch ${STAND_IN_WRITES%% *}; exit 1 ;;
-  *" -m wadegate.build "*) touch $STAND_IN_LAYOUT ;;
-  *" extract signoff/wg.toml "*) touch $STAND_IN_EXTRACT ;;
-  *" -m wadegate.characterise --jobs "*) touch $STAND_IN_LIB ;;
-  *" -m wadegate.characterise.verilog "*) touch $STAND_IN_VERILOG ;;
-  *) echo "stand-in: unknown step: $*" >&2; exit 1 ;;
-esac
-"""
+class StepError(Exception):
+    pass
 
 
 def steps(folder, target, changed=(), missing=(), stale=(), fails="no step") -> set[str]:
     """The steps that make runs for `target` on a built tree after `changed` were edited, `missing`
     removed and `stale` left older than their sources; the step whose command holds `fails` writes
-    its first view and stops."""
+    the first extracted netlist and stops."""
     stamp(folder)
     for name in changed:
         os.utime(folder / name, (EDITED, EDITED))
@@ -123,9 +127,6 @@ def steps(folder, target, changed=(), missing=(), stale=(), fails="no step") -> 
         raise StepError(found.stderr)
     return {step for step, line in STEPS.items() if line in found.stdout}
 
-
-class StepError(Exception):
-    pass
 
 
 def test_built_tree_is_up_to_date(scratch):
