@@ -250,16 +250,16 @@ Building and signing off
      - runs again after a change to
    * - ``make layout``
      - ``build/gds``, ``build/mag``, ``build/lef``
-     - the layout generators (``wadegate/build.py``, ``wadegate/cells/`` and the modules they import)
+     - a module that the layout generator (``wadegate/build.py``) imports, or any file in ``wadegate/cells/``
    * - ``make extract``
      - ``build/extracted``
      - the layout, a cell's schematic in ``cells/``, ``signoff/wg.toml`` or ``signoff/wg.limits.toml``
    * - ``make lib``
      - ``build/lib``
-     - the extracted netlists, the characteriser (``wadegate/characterise/`` and the modules it imports) or the two configuration files
+     - the extracted netlists, a module that ``python -m wadegate.characterise`` imports, or one of the two configuration files
    * - ``make verilog``
      - ``build/verilog``
-     - the typical-corner Liberty or the model writer
+     - the typical-corner Liberty in ``build/lib``, or a module that the model writer (``wadegate/characterise/verilog.py``) imports
    * - ``make views``
      - ``lef/``, ``lib/``, ``verilog/``
      - the built view that each file copies
