@@ -201,7 +201,7 @@ def test_unknown_cell_fails(capsys, fake_signoff):
     fake_signoff("")
     assert main("static", measure, ["wg_nosuch_1"]) == 2
     assert "no bench description for cell 'wg_nosuch_1'" in capsys.readouterr().err
-    with pytest.raises(UnknownCell, match="known cells: wg_dlrx2_1, wg_rxinv_1, wg_rxnor2_1"):
+    with pytest.raises(UnknownCell, match="known cells: wg_dlrx2_1, wg_icgrx_1, wg_rxinv_1, wg_rxnor2_1"):
         lookup("wg_nosuch_1")
 
 

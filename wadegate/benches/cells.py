@@ -39,6 +39,24 @@ def latches(data: Mapping[str, str], enable: str) -> Logic:
     return logic
 
 
+def clock_gate(enable: str, clock: str, output: str) -> Logic:
+    """A clock gate whose latch follows `enable` while `clock` is 0.
+
+    The state is the stored enable as a 1-tuple, None until the clock has
+    first been 0.
+    The output is the clock and the stored enable, so it is 0 while the
+    clock is 0 and unknown only while the clock is 1 with nothing stored.
+    """
+    def logic(vector: Vector, state: State) -> "tuple[Outputs, State]":
+        if not vector[clock]:
+            return {output: 0}, (vector[enable],)
+        if state is None:
+            return {output: None}, None
+        return {output: state[0]}, state
+
+    return logic
+
+
 @dataclass(frozen=True)
 class Cell:
     """What the benches need to know of a cell beyond its netlist.
@@ -49,6 +67,8 @@ class Cell:
     the VDDLLIMIT bench applies, and its `histories` the sequences that leave
     each internal state before the static bench holds the inputs. A
     combinational cell leaves both empty and gets every input vector instead.
+    A cell whose state is not its outputs names the bits of its state tuple
+    in `state_names`, so that the static bench can say what was stored.
     """
 
     name: str
@@ -58,6 +78,7 @@ class Cell:
     inputs: tuple[str, ...] = ()
     sequences: tuple[tuple[Vector, ...], ...] = ()
     histories: tuple[tuple[Vector, ...], ...] = ()
+    state_names: tuple[str, ...] = ()
 
     def __post_init__(self) -> None:
         pins = self.receivers + self.inputs + self.outputs
@@ -80,6 +101,9 @@ class Cell:
             _, state = self.replay(history)
             if state is None:
                 raise ValueError(f"{self.name}: history {index} stores nothing")
+            if self.state_names and len(state) != len(self.state_names):
+                raise ValueError(f"{self.name}: history {index} leaves state {state}, "
+                                 f"not one bit for each of {self.state_names}")
 
     @property
     def all_inputs(self) -> tuple[str, ...]:
@@ -183,6 +207,27 @@ DLRX2_HISTORIES = tuple(
     for q0, q1 in product((0, 1), repeat=2))
 
 
+def icg_vector(gate: int, clock: int) -> dict[str, int]:
+    return {"GATE": gate, "CLK": clock}
+
+
+# The latch takes a 1 and a 0 while CLK is low and keeps each while GATE
+# moves to the other value with CLK high, then follows GATE both ways while
+# CLK is low. One input moves per step.
+ICGRX_SEQUENCE = tuple(icg_vector(*bits) for bits in (
+    (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (1, 1),
+    (1, 0), (0, 0), (1, 0), (1, 1), (1, 0), (0, 0), (0, 1)))
+
+# The static bench holds GATE at the receiver level, so each history ends with
+# GATE at 1 and the held vector moves CLK alone. A stored 0 with CLK low would
+# need GATE at 0, which the hold does not keep.
+ICGRX_HISTORIES = (
+    (icg_vector(0, 0), icg_vector(0, 1), icg_vector(1, 1)),
+    (icg_vector(1, 0), icg_vector(1, 1)),
+    (icg_vector(0, 0), icg_vector(1, 0)),
+)
+
+
 CELLS = {cell.name: cell for cell in (
     Cell(name="wg_rxinv_1", receivers=("A",), outputs=("Y",),
          logic=combinational(lambda vector: {"Y": 1 - vector["A"]})),
@@ -191,6 +236,9 @@ CELLS = {cell.name: cell for cell in (
     Cell(name="wg_dlrx2_1", receivers=("D0", "D1"), inputs=("GATE",),
          outputs=("Q0", "Q1"), logic=latches({"Q0": "D0", "Q1": "D1"}, "GATE"),
          sequences=(DLRX2_SEQUENCE,), histories=DLRX2_HISTORIES),
+    Cell(name="wg_icgrx_1", receivers=("GATE",), inputs=("CLK",), outputs=("GCLK",),
+         logic=clock_gate("GATE", "CLK", "GCLK"),
+         sequences=(ICGRX_SEQUENCE,), histories=ICGRX_HISTORIES, state_names=("en",)),
 )}
 
 

@@ -85,7 +85,10 @@ def cases(cell: Cell) -> list[Case]:
                 outputs, state = cell.replay(history)
             except ValueError as error:
                 raise BenchError(f"history {index}: {error}") from None
-            stored = tuple(outputs[-1].items()) if history else ()
+            if cell.state_names:
+                stored = tuple(zip(cell.state_names, state))
+            else:
+                stored = tuple(outputs[-1].items()) if history else ()
             last = history[-1] if history else None
             for inputs in cell.input_states():
                 for subset in cell.receiver_subsets():
