@@ -37,7 +37,7 @@ SCHEMATICS = $(foreach cell,$(CELLS),cells/$(word 2,$(subst _, ,$(cell)))/$(cell
 # A step that fails leaves none of its views behind newer than its inputs.
 .DELETE_ON_ERROR:
 
-.PHONY: all venv layout views extract lib verilog block route vddl-nets timing test test-sim signoff check tools flow-tools kit-latch clean
+.PHONY: all venv layout views extract lib verilog block route vddl-nets timing test test-sim signoff check tools flow-tools kit-latch kit-clock-gate clean
 
 all: layout extract lib verilog block
 
@@ -130,6 +130,10 @@ timing: $(VENV)
 kit-latch: $(VENV) tools
 	$(SIGNOFF) extract signoff/kit_latch.toml sky130_fd_sc_hd__dlxtp_1
 	$(PYTHON) -m wadegate.characterise.kit_latch --jobs $(JOBS)
+
+kit-clock-gate: $(VENV) tools
+	$(SIGNOFF) extract signoff/kit_clock_gate.toml sky130_fd_sc_hd__dlclkp_1
+	$(PYTHON) -m wadegate.characterise.kit_clock_gate $(if $(ICG_NETLIST),--netlist $(ICG_NETLIST))
 
 # tests
 test: $(VENV)
