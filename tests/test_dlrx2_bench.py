@@ -178,8 +178,9 @@ def fake_corner(tmp_path):
 
 
 def test_static_bench_prints_the_state_of_the_worst_case(tmp_path, capsys):
-    all_cases = static.cases(CELL)
-    worst = 13
+    all_cases = static.merged(static.cases(CELL))
+    worst = next(index for index, case in enumerate(all_cases) if case.describe().startswith(
+        "D0 at 1.00 VDDL, D1 at 0, GATE 0, history 2"))
 
     def runner(text, run_dir, want, name):
         figures = {}

@@ -7,7 +7,7 @@ import pytest
 
 from wadegate.benches import BenchError, Corner, instance, main, subckt_ports
 from wadegate.benches.cells import Cell, UnknownCell, combinational, lookup
-from wadegate.benches.static import (Case, cases, check_states, deck, figures, measure,
+from wadegate.benches.static import (Case, cases, check_states, deck, figures, measure, merged,
                                      supply_currents, waveforms, worst)
 
 INVERTER = lookup("wg_rxinv_1")
@@ -318,7 +318,7 @@ def latch_runner(currents, held=None):
     def runner(text, run_dir, want, name):
         figures = {f"{window}{index}": -current for index, current in enumerate(currents)
                    for window in ("early", "late")}
-        for index, case in enumerate(cases(LATCH)):
+        for index, case in enumerate(merged(cases(LATCH))):
             figures[f"q_held{index}"] = 1.8 * dict(case.expects)["Q"]
         figures.update(held or {})
         return figures
@@ -333,11 +333,12 @@ def latch_corner(corner):
 
 
 @pytest.mark.parametrize("worst_index, text", [
-    (1, "D at 1.00 VDDL, GATE 1, history 0 stored Q 0, expects Q 1"),
+    (1, "D at 1.00 VDDL, GATE 1, history 0 stored Q 0, held state also reached by history 1, "
+        "expects Q 1"),
     (2, "D at 1.00 VDDL, GATE 0, history 1 stored Q 1, expects Q 1"),
 ])
 def test_worst_case_line_names_its_state(latch_corner, capsys, worst_index, text):
-    currents = [0.2e-9] * len(cases(LATCH))
+    currents = [0.2e-9] * len(merged(cases(LATCH)))
     currents[worst_index] = 0.5e-9
     currents[3 - worst_index] = 0.3e-9
     measure(LATCH, latch_corner, runner=latch_runner(currents))
@@ -351,7 +352,7 @@ def test_worst_case_line_names_its_state(latch_corner, capsys, worst_index, text
 
 @pytest.mark.parametrize("value, good", [(1.621, True), (1.619, False)])
 def test_output_just_inside_and_past_its_rail(latch_corner, value, good):
-    runner = latch_runner([0.2e-9] * 8, {"q_held1": value})
+    runner = latch_runner([0.2e-9] * 6, {"q_held1": value})
     if good:
         measure(LATCH, latch_corner, runner=runner)
         return
@@ -361,7 +362,7 @@ def test_output_just_inside_and_past_its_rail(latch_corner, value, good):
 
 @pytest.mark.parametrize("value, good", [(0.179, True), (0.181, False)])
 def test_stored_zero_just_inside_and_past_its_rail(latch_corner, value, good):
-    runner = latch_runner([0.2e-9] * 8, {"q_held0": value})
+    runner = latch_runner([0.2e-9] * 6, {"q_held0": value})
     if good:
         measure(LATCH, latch_corner, runner=runner)
         return
@@ -410,3 +411,50 @@ def test_cell_description_is_checked():
     with pytest.raises(ValueError, match="history 0 stores nothing"):
         Cell(name="wg_bad", receivers=("D",), inputs=("GATE",), outputs=("Q",), logic=latch,
              sequences=(({"D": 1, "GATE": 1},),), histories=(({"D": 1, "GATE": 0},),))
+
+
+# one instance of each held state
+
+def test_open_latch_merges_every_history():
+    kept = merged(cases(LATCH))
+    for case in kept:
+        print(case.describe())
+    assert len(cases(LATCH)) == 8 and len(kept) == 6
+    open_cases = [case for case in kept if dict(case.inputs)["GATE"] == 1]
+    assert [(case.history, case.same_as) for case in open_cases] == [(0, (1,)), (0, (1,))]
+    assert {case.level for case in open_cases} == {1.0, 0.95}
+
+
+def grouped(*states):
+    return merged([Case(history=index, inputs=(("GATE", 0),), at_level=("D",), level=1.0,
+                        held_state=state) for index, state in enumerate(states)])
+
+
+@pytest.mark.parametrize("states", [(0, 1), (1, 0)])
+def test_unequal_states_stay_apart_in_either_order(states):
+    kept = grouped(*states)
+    assert [(case.history, case.held_state, case.same_as) for case in kept] == [
+        (0, states[0], ()), (1, states[1], ())]
+
+
+@pytest.mark.parametrize("states, expected", [
+    ((1, 1, 0), [(0, 1, (1,)), (2, 0, ())]),
+    ((0, 1, 1), [(0, 0, ()), (1, 1, (2,))]),
+])
+def test_equal_states_merge_in_either_order(states, expected):
+    kept = grouped(*states)
+    assert [(case.history, case.held_state, case.same_as) for case in kept] == expected
+
+
+def test_equal_states_under_another_vector_stay_apart():
+    other_level = replace(grouped(1)[0], history=1, level=0.95)
+    other_input = replace(grouped(1)[0], history=2, inputs=(("GATE", 1),))
+    kept = merged(grouped(1) + [other_level, other_input])
+    assert [case.history for case in kept] == [0, 1, 2]
+    assert all(case.same_as == () for case in kept)
+
+
+def test_merged_deck_has_one_instance_per_held_state(latch_corner):
+    text, _ = deck(LATCH, ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
+                   merged(cases(LATCH)), latch_corner)
+    assert len([line for line in text.splitlines() if line.startswith("xdut")]) == 6

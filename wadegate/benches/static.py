@@ -4,8 +4,8 @@ from __future__ import annotations
 
 import sys
 import time
-from dataclasses import dataclass
-from typing import Optional, Sequence
+from dataclasses import dataclass, replace
+from typing import Hashable, Optional, Sequence
 
 from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance,
                               main, progress, pwl, subckt_ports, within_rail)
@@ -51,6 +51,8 @@ class Case:
     grounded: tuple[str, ...] = ()
     stored: Bits = ()
     expects: Bits = ()
+    held_state: Optional[Hashable] = None
+    same_as: tuple[int, ...] = ()
 
     def describe(self) -> str:
         parts = [f"{', '.join(self.at_level)} at {self.level:.2f} VDDL"]
@@ -59,6 +61,9 @@ class Case:
         parts += [f"{name} {bit}" for name, bit in self.inputs]
         if self.stored:
             parts.append(f"history {self.history} stored {bits(self.stored)}")
+        if self.same_as:
+            parts.append(f"held state also reached by history "
+                         f"{', '.join(str(index) for index in self.same_as)}")
         if self.expects:
             parts.append(f"expects {bits(self.expects)}")
         return ", ".join(parts)
@@ -94,7 +99,7 @@ def cases(cell: Cell) -> list[Case]:
                 for subset in cell.receiver_subsets():
                     vector = held_vector(cell, inputs, subset)
                     try:
-                        expects, _ = cell.step(last, vector, state)
+                        expects, held_state = cell.step(last, vector, state)
                     except ValueError as error:
                         raise BenchError(f"history {index} into the held vector: "
                                          f"{error}") from None
@@ -104,8 +109,26 @@ def cases(cell: Cell) -> list[Case]:
                                          f"held leaves {', '.join(unknown)} unknown")
                     grounded = tuple(name for name in cell.receivers if name not in subset)
                     found.append(Case(index, tuple(inputs.items()), subset, level,
-                                      grounded, stored, tuple(expects.items())))
+                                      grounded, stored, tuple(expects.items()), held_state))
     return found
+
+
+def merged(all_cases: Sequence[Case]) -> list[Case]:
+    """One case of each held vector and model state after the held step.
+
+    Cases that differ only in their history but end in the same state hold
+    the cell in the same place (every history into a transparent latch, say),
+    so the first of them stands for the rest.
+    """
+    kept: dict[tuple, Case] = {}
+    for case in all_cases:
+        key = (case.level, case.inputs, case.at_level, case.grounded, case.held_state)
+        first = kept.get(key)
+        if first is None:
+            kept[key] = case
+        else:
+            kept[key] = replace(first, same_as=first.same_as + (case.history,))
+    return list(kept.values())
 
 
 def hold_start(cell: Cell) -> float:
@@ -236,9 +259,11 @@ def figures(cell: Cell, results: Sequence[tuple[Case, float]]) -> dict[str, floa
 
 def measure(cell: Cell, corner: Corner, runner=run_deck) -> dict[str, float]:
     ports = subckt_ports(corner.netlist.read_text(), cell.name)
-    all_cases = cases(cell)
+    every = cases(cell)
+    all_cases = merged(every)
     text, want = deck(cell, ports, all_cases, corner)
-    progress(f"static {cell.name} at {corner.name}: {len(all_cases)} cases in one run")
+    progress(f"static {cell.name} at {corner.name}: {len(all_cases)} held states of "
+             f"{len(every)} cases in one run")
     started = time.monotonic()
     figures_printed = runner(text, corner.run_dir, want, name="static")
     progress(f"ngspice took {time.monotonic() - started:.1f} s")
