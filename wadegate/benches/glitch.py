@@ -90,19 +90,21 @@ def plan(cell: Cell, corner: Corner, phases: Sequence[tuple[int, int]] = PHASES,
 
     edges = events(phases, half_period)
     stop = len(phases) * half_period
+
+    # keep toggles clear of CLK
+    clocks = [0.0, stop] + [when for when, moving in edges if moving == "clock"]
+    for when, moving in edges:
+        clearance = min(abs(when - edge) for edge in clocks)
+        if moving == "enable" and clearance < MIN_CLEARANCE * (1 - 1e-9):
+            raise BenchError(f"GATE toggles {clearance * 1e9:.2f} ns from a CLK edge, "
+                             f"closer than {MIN_CLEARANCE * 1e9:.1f} ns")
+
+    # walk the edges through the logic model
     windows = []
     opened, level, after = 0.0, expected[output], "the start"
     for when, moving in edges:
-        if when - opened <= 0:
-            raise BenchError(f"{cell.name}: two edges at {when * 1e9:.2f} ns")
         windows.append(Window(opened, when, level, after))
         pin = enable if moving == "enable" else clock
-        if moving == "enable":
-            clearance = min(abs(when - edge) for edge, kind in edges + [(0.0, "clock"), (stop, "clock")]
-                            if kind == "clock")
-            if clearance < MIN_CLEARANCE * (1 - 1e-9):
-                raise BenchError(f"GATE toggles {clearance * 1e9:.2f} ns from a CLK edge, "
-                                 f"closer than {MIN_CLEARANCE * 1e9:.1f} ns")
         before = dict(vector)
         vector[pin] = 1 - vector[pin]
         traces[pin] += [(when, before[pin] * swing[pin]), (when + EDGE, vector[pin] * swing[pin])]
@@ -152,6 +154,9 @@ def excursion(window: Window, high: float, low: float, vdd: float) -> float:
 def count(windows: Sequence[Window], figures: Mapping[str, float],
           vdd: float) -> tuple[list[tuple[int, float]], Optional[tuple[int, float]]]:
     """The windows with an excursion past 10% of VDDH, and the largest excursion.
+
+    Each window follows one edge, so a window counts once however many
+    pulses it holds.
 
     The first window runs from the operating point to the first edge, so an
     excursion there means the cell did not start settled in the state the
