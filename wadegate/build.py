@@ -5,9 +5,9 @@ import os
 import sys
 
 from . import gds, lef, magic
-from .cells import dlrx2, rxinv, rxnor2
+from .cells import dlrx2, icgrx, rxinv, rxnor2
 
-FAMILIES = (rxinv, rxnor2, dlrx2)
+FAMILIES = (rxinv, rxnor2, dlrx2, icgrx)
 
 # The kit declares unithd, so only the project's own sites go in its site LEF.
 OWN_SITES = ("wgdbl",)
