@@ -48,7 +48,13 @@ GATE_PIN_TOP = 1955
 # band heights of the upper half, in its own frame
 OUT_PAD_Y = 1160
 TAP_PAD_Y = 885
-UPPER_LINES = {"gn": 715, "CLK": 1195, "gclk_n": 1565}
+UPPER_LINES = {"gn": 715, "CLK": 1190, "gclk_n": 1565}
+
+# the CLK pin's via spot on the track at x = 1.15 um stays clear of the CLK line's end
+CLK_MCON_X = 1580
+
+# GCLK widens to the left around the track at x = 0.23 um
+GCLK_TAB = (145, 1020, 1360)
 
 # Phase of each latch clock column: the line its upper pad taps. The gclk_n
 # column gates the keeper pull-up XMKP and the input pull-down XMINC, the CLK
@@ -263,7 +269,8 @@ def upper_half(x):
     # GCLK straight across the band
     top = devices.drain_column(canvas, x["q"], PDIFF_OUT)
     bottom = devices.drain_column(canvas, x["q"], NDIFF_OUT)
-    nets["GCLK"] = strap(canvas, x["q"], bottom[0].y0 - end, top[-1].y1 + end)
+    nets["GCLK"] = [strap(canvas, x["q"], bottom[0].y0 - end, top[-1].y1 + end),
+                    canvas.rect("li1", GCLK_TAB[0], GCLK_TAB[1], x["q"] + HALF_LI, GCLK_TAB[2])]
 
     # gclk_n: NAND drains and the output inverter's pad on li1, joined on met1
     high = UPPER_LINES["gclk_n"]
@@ -287,10 +294,9 @@ def upper_half(x):
 
     # CLK on met1 from the NAND's CLK leg to the latch columns
     clk = nets["CLK"]
-    clk_mcon = clk.x1 + MCON_HALF
-    canvas.rect("li1", clk.x1 - 10, clk.y0, clk_mcon + MCON_HALF, clk.y1)
-    mcon(canvas, clk_mcon, UPPER_LINES["CLK"])
-    line(canvas, UPPER_LINES["CLK"], clk_mcon, x["ipc_tap"])
+    canvas.rect("li1", clk.x1 - 10, clk.y0, CLK_MCON_X + MCON_HALF, clk.y1)
+    mcon(canvas, CLK_MCON_X, UPPER_LINES["CLK"])
+    line(canvas, UPPER_LINES["CLK"], CLK_MCON_X, x["ipc_tap"])
 
     # each latch clock column taps the line of its phase
     for column, landing in taps.items():
@@ -326,7 +332,7 @@ def build(name, pmos_length):
     # ports
     cell.port("CLK", "input", [upper_nets["CLK"].transformed(flip)])
     cell.port("GATE", "input", [lower_nets["GATE"]])
-    cell.port("GCLK", "output", [upper_nets["GCLK"].transformed(flip)])
+    cell.port("GCLK", "output", [shape.transformed(flip) for shape in upper_nets["GCLK"]])
     return cell
 
 
