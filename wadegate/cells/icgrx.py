@@ -21,6 +21,8 @@ HALF_LI = RULES["li_width"] // 2
 LI_SPACE = RULES["li_space"]
 POLY_SPACE = RULES["poly_space"]
 MCON_HALF = RULES["mcon_size"] // 2
+PAD_HALF_HEIGHT = LICON // 2 + RULES["licon_poly_enclosure"]
+NPC_WIDTH = 270
 ROW_TOP = SITES["unithd"][1]
 
 # met1 around an mcon: long sides in x
@@ -30,15 +32,19 @@ LINE_END = MCON_HALF + RULES["met1_mcon_enclosure_end"]
 # device rows, in nm
 NDIFF = (235, 655)
 NDIFF_WIDE = (235, 885)
-NDIFF_OUT = (235, 885)
 PDIFF = (2065, 2485)
 PDIFF_NAND = (1845, 2485)
 PDIFF_OUT = (1485, 2485)
 
-# band heights of the lower half; a poly contact keeps 0.235 um from p diffusion
+# Magic keeps a poly contact 0.235 um from p diffusion, and wide diffusion
+# runs 0.25 um past a gate before it narrows
+POLYCONT_PDIFF = 235
+DIFF_PAST_GATE = 250
+
+# band heights of the lower half
 LOW = 930
 EN_LINE = 1270
-TOP_PAD_Y = PDIFF[0] - 235 - LICON // 2
+TOP_PAD_Y = PDIFF[0] - POLYCONT_PDIFF - LICON // 2
 KN_PAD_Y = 1170
 CLK_LINE, EN_N_LINE, GATE_N_LINE = 740, 1120, 1490
 
@@ -56,11 +62,11 @@ CLK_MCON_X = 1580
 # GCLK widens to the left around the track at x = 0.23 um
 GCLK_TAB = (145, 1020, 1360)
 
-# Phase of each latch clock column: the line its upper pad taps. The gclk_n
-# column gates the keeper pull-up XMKP and the input pull-down XMINC, the CLK
-# column the input pull-up XMIPC and, through a met1 line, the keeper
+# Clock phase of each latch clock column: the line its upper pad taps. One
+# column gates the keeper pull-up XMKP and the input pull-down XMINC, the
+# other the input pull-up XMIPC and, through a met1 line, the keeper
 # pull-down XMKN.
-PHASE_TAPS = {"gclk_n": "gclk_n", "clk": "CLK"}
+PHASE_TAPS = {"kp_inc": "gclk_n", "ipc_kn": "CLK"}
 
 
 def pad(canvas, x, y):
@@ -114,6 +120,7 @@ def columns(pmos_length):
     # low keeper: its pad clear of the receiver gate, the next gate clear of that pad
     x["kn_pad"] = x["r"] + GATE + POLY_SPACE + LANDING_HALF
     x["kn"] = x["g0"] + COLUMN_TO_EDGE + RULES["poly_diff_space"]
+    x["kn_mcon"] = x["kn_pad"] + 105
     x["knc"] = x["kn_pad"] + LANDING_HALF + POLY_SPACE
     x["knc_pad"] = x["knc"] + LANDING_HALF
 
@@ -145,8 +152,8 @@ def columns(pmos_length):
     x["gn1"] = x["b"] - GATE_REACH
     x["vg"] = x["b"] + GATE + GATE_REACH
 
-    # upper pads of the two latch clock columns
-    x["a_pad"] = x["a"] + LANDING_HALF - 155
+    # upper pads of the two latch clock columns, side by side
+    x["a_pad"] = x["a"] + 10
     x["ipc_tap"] = x["a_pad"] + 2 * LANDING_HALF + POLY_SPACE
     return x
 
@@ -164,8 +171,8 @@ def lower_half(x, pmos_length):
     canvas.rect("diff", x["g0"] - COLUMN_TO_EDGE, NDIFF[0], right, NDIFF[1])
 
     # receiver: long pull-up over a short pull-down, its contact in the band
-    canvas.rect("poly", x["r"], TOP_PAD_Y - 135, x["r"] + pmos_length, PDIFF[1] + ENDCAP)
-    poly(canvas, x["r"], NDIFF_WIDE[0] - ENDCAP, TOP_PAD_Y - 135)
+    canvas.rect("poly", x["r"], TOP_PAD_Y - PAD_HALF_HEIGHT, x["r"] + pmos_length, PDIFF[1] + ENDCAP)
+    poly(canvas, x["r"], NDIFF_WIDE[0] - ENDCAP, TOP_PAD_Y - PAD_HALF_HEIGHT)
     landing = pad(canvas, x["r_pad"], TOP_PAD_Y)
     nets["GATE"] = canvas.rect("li1", landing.x0, landing.y0, landing.x1, GATE_PIN_TOP)
 
@@ -205,11 +212,11 @@ def lower_half(x, pmos_length):
     strap(canvas, x["b_pad"], b_pad.y0, EN_LINE)
 
     # CLK: input pull-up stub to the low keeper, on met1 below the band
-    canvas.rect("li1", x["kn_pad"] + 105 - MCON_HALF, CLK_LINE - MCON_HALF, x["kn_pad"] + 105 + MCON_HALF, kn.y1)
-    mcon(canvas, x["kn_pad"] + 105, CLK_LINE)
+    canvas.rect("li1", x["kn_mcon"] - MCON_HALF, CLK_LINE - MCON_HALF, x["kn_mcon"] + MCON_HALF, kn.y1)
+    mcon(canvas, x["kn_mcon"], CLK_LINE)
     canvas.rect("li1", x["ipc_pad"] - MCON_HALF, CLK_LINE - MCON_HALF, x["ipc_pad"] + MCON_HALF, ipc.y0 + 10)
     mcon(canvas, x["ipc_pad"], CLK_LINE)
-    line(canvas, CLK_LINE, x["kn_pad"] + 105, x["ipc_pad"])
+    line(canvas, CLK_LINE, x["kn_mcon"], x["ipc_pad"])
 
     # en_n: keeper inverter output back to the low keeper's stacked gate
     canvas.rect("li1", x["knc_pad"] - MCON_HALF, knc.y1 - 10, x["knc_pad"] + MCON_HALF, EN_N_LINE + MCON_HALF)
@@ -230,7 +237,7 @@ def lower_half(x, pmos_length):
     kn_box = licon_box(x["kn_pad"], KN_PAD_Y)
     knc_box = licon_box(x["knc_pad"], LOW)
     npc(canvas, (gate_box[0], kn_box[1], kn_box[2], gate_box[3]), knc_box,
-        (kn_box[2], kn_box[1], knc_box[2], kn_box[1] + 270))
+        (kn_box[2], kn_box[1], knc_box[2], kn_box[1] + NPC_WIDTH))
     ipc_box, c_box = licon_box(x["ipc_pad"], LOW), licon_box(x["c_pad"], TOP_PAD_Y)
     npc(canvas, (ipc_box[0], ipc_box[1], licon_box(x["b_pad"], LOW)[2], c_box[3]))
     return canvas, nets
@@ -244,22 +251,22 @@ def upper_half(x):
 
     # diffusion: output inverter and CLK leg on the left, enable leg on the right
     left, middle = x["q"] - COLUMN_TO_EDGE, x["gn"] + COLUMN_TO_EDGE
-    canvas.rect("diff", left, PDIFF_OUT[0], x["o"] + GATE + 250, PDIFF_OUT[1])
-    canvas.rect("diff", left, NDIFF_OUT[0], x["o"] + GATE + 250, NDIFF_OUT[1])
+    canvas.rect("diff", left, PDIFF_OUT[0], x["o"] + GATE + DIFF_PAST_GATE, PDIFF_OUT[1])
+    canvas.rect("diff", left, NDIFF_WIDE[0], x["o"] + GATE + DIFF_PAST_GATE, NDIFF_WIDE[1])
     canvas.rect("diff", left, PDIFF_NAND[0], middle, PDIFF_NAND[1])
     canvas.rect("diff", left, NDIFF[0], middle, NDIFF[1])
     canvas.rect("diff", x["gn1"] - COLUMN_TO_EDGE, PDIFF_NAND[0], x["vg"] + COLUMN_TO_EDGE, PDIFF_NAND[1])
     canvas.rect("diff", x["gn1"] - COLUMN_TO_EDGE, NDIFF[0], x["vg"] + COLUMN_TO_EDGE, NDIFF[1])
 
     # gates
-    poly(canvas, x["o"], NDIFF_OUT[0] - ENDCAP, PDIFF_OUT[1] + ENDCAP)
+    poly(canvas, x["o"], NDIFF_WIDE[0] - ENDCAP, PDIFF_OUT[1] + ENDCAP)
     o_pad = pad(canvas, x["o_pad"], OUT_PAD_Y)
     poly(canvas, x["g2"], NDIFF[0] - ENDCAP, PDIFF_NAND[1] + ENDCAP)
     nets["CLK"] = pad(canvas, x["g2_pad"], UPPER_LINES["CLK"])
     poly(canvas, x["b"], NDIFF[0] - ENDCAP, ROW_TOP)
-    poly(canvas, x["a"], TAP_PAD_Y - 135, ROW_TOP)
-    poly(canvas, x["ipc"], TAP_PAD_Y - 135, ROW_TOP)
-    taps = {"gclk_n": pad(canvas, x["a_pad"], TAP_PAD_Y), "clk": pad(canvas, x["ipc_tap"], TAP_PAD_Y)}
+    poly(canvas, x["a"], TAP_PAD_Y - PAD_HALF_HEIGHT, ROW_TOP)
+    poly(canvas, x["ipc"], TAP_PAD_Y - PAD_HALF_HEIGHT, ROW_TOP)
+    taps = {"kp_inc": pad(canvas, x["a_pad"], TAP_PAD_Y), "ipc_kn": pad(canvas, x["ipc_tap"], TAP_PAD_Y)}
 
     # supplies
     devices.supply_column(canvas, x["vo"], PDIFF_NAND, ROW_TOP)
@@ -268,7 +275,7 @@ def upper_half(x):
 
     # GCLK straight across the band
     top = devices.drain_column(canvas, x["q"], PDIFF_OUT)
-    bottom = devices.drain_column(canvas, x["q"], NDIFF_OUT)
+    bottom = devices.drain_column(canvas, x["q"], NDIFF_WIDE)
     nets["GCLK"] = [strap(canvas, x["q"], bottom[0].y0 - end, top[-1].y1 + end),
                     canvas.rect("li1", GCLK_TAB[0], GCLK_TAB[1], x["q"] + HALF_LI, GCLK_TAB[2])]
 
