@@ -201,7 +201,7 @@ def lower_half(x, pmos_length):
     for column, ndiff in (("db", NDIFF_WIDE), ("en_n", NDIFF)):
         top = devices.drain_column(canvas, x[column], PDIFF)
         bottom = devices.drain_column(canvas, x[column], ndiff)
-        nets[column] = strap(canvas, x[column], bottom[0].y0 - end, top[-1].y1 + end)
+        strap(canvas, x[column], bottom[0].y0 - end, top[-1].y1 + end)
 
     # latch node: n and p contacts joined above the CLK pad, down to the keeper inverter's pad
     bottom = devices.drain_column(canvas, x["e0"], NDIFF)
