@@ -8,14 +8,14 @@ import pytest
 
 from wadegate.benches import BenchError, Corner, main
 from wadegate.benches.cells import lookup
-from wadegate.benches.glitch import (MIN_CLEARANCE, SETTLE, Window, count, deck, events,
-                                     labels, measure, plan)
+from wadegate.benches.glitch import (HALF_PERIOD, MIN_CLEARANCE, SETTLE, Window, count, deck,
+                                     events, labels, measure, plan)
 from wadegate.characterise import corners
 from wadegate.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "cells" / "icgrx" / "wg_icgrx_1.spice"
-WRONG_PHASE = ROOT / "tests" / "faults" / "icg_schematic_wrong_phase.patch"
+WRONG_PHASE = ROOT / "tests" / "faults" / "icg_latch_wrong_phase.patch"
 PORTS = "CLK GATE VGND VNB VPB VPWR GCLK"
 
 CELL = lookup("wg_icgrx_1")
@@ -40,12 +40,15 @@ def test_windows_follow_the_logic_model(corner):
         print(window.describe())
     clock_edges = [when for when, kind in events() if kind == "clock"]
     for window in bench.windows:
-        high = any(edge <= window.start < edge + 10e-9 for edge in clock_edges[::2])
+        high = any(edge <= window.start < edge + HALF_PERIOD for edge in clock_edges[::2])
         if not high:
             assert window.level == 0
     # stored 1 in the first high phase, stored 0 in the second
-    assert [window.level for window in bench.windows if 10e-9 <= window.start < 20e-9] == [1] * 5
-    assert [window.level for window in bench.windows if 30e-9 <= window.start < 40e-9] == [0] * 5
+    first, second = (HALF_PERIOD * phase for phase in (1, 3))
+    assert [window.level for window in bench.windows
+            if first <= window.start < first + HALF_PERIOD] == [1] * 5
+    assert [window.level for window in bench.windows
+            if second <= window.start < second + HALF_PERIOD] == [0] * 5
 
 
 def test_enable_toggles_in_every_kind_of_phase(corner):
@@ -53,7 +56,7 @@ def test_enable_toggles_in_every_kind_of_phase(corner):
     toggles = {}
     for window in bench.windows:
         if window.after.startswith("GATE"):
-            phase = int(window.start // 10e-9)
+            phase = int(window.start // HALF_PERIOD)
             clock = phase % 2
             toggles.setdefault((clock, window.level), []).append(window.start)
     print(toggles)
@@ -72,15 +75,16 @@ def test_settling_skipped_only_after_clock_edges(corner):
 
 def test_toggles_clear_the_clock_edges():
     found = events()
-    clocks = [0.0] + [when for when, kind in found if kind == "clock"] + [90e-9]
+    clocks = [0.0] + [when for when, kind in found if kind == "clock"] + [9 * HALF_PERIOD]
     for when, kind in found:
         if kind == "enable":
             assert min(abs(when - edge) for edge in clocks) >= MIN_CLEARANCE * (1 - 1e-9)
 
 
 def test_toggle_near_a_clock_edge_is_refused(corner):
-    with pytest.raises(BenchError, match="from a CLK edge, closer than 2.0 ns"):
-        plan(CELL, corner, phases=((0, 0), (1, 5)), half_period=10e-9)
+    with pytest.raises(BenchError, match="from a CLK edge, closer than 3.0 ns"):
+        plan(CELL, corner, phases=((0, 0), (1, 5)), half_period=15e-9)
+    plan(CELL, corner, phases=((0, 0), (1, 4)), half_period=15e-9)
 
 
 def test_deck_measures_each_window_both_ways(corner):
@@ -88,8 +92,8 @@ def test_deck_measures_each_window_both_ways(corner):
     text, want = deck(CELL, PORTS.split(), corner, bench)
     print(text)
     assert "xdut clk gate 0 0 vpwr vpwr gclk wg_icgrx_1" in text
-    assert ".meas tran high0 max v(gclk) from=0 to=1e-08" in text
-    assert ".meas tran low1 min v(gclk) from=1.1e-08 to=1.2e-08" in text
+    assert ".meas tran high0 max v(gclk) from=0 to=1.5e-08" in text
+    assert ".meas tran low1 min v(gclk) from=1.6e-08 to=1.8e-08" in text
     assert len(want) == 2 * len(bench.windows)
 
 
@@ -194,7 +198,8 @@ def schematic(tmp_path, fault):
     (copy / "cells" / "icgrx").mkdir(parents=True)
     shutil.copy(NETLIST, copy / "cells" / "icgrx")
     print(f"applying {WRONG_PHASE.name} in {copy}")
-    subprocess.run(["git", "apply", str(WRONG_PHASE)], cwd=copy, check=True)
+    subprocess.run(["git", "apply", "--include=cells/icgrx/wg_icgrx_1.spice", str(WRONG_PHASE)],
+                   cwd=copy, check=True)
     return copy / "cells" / "icgrx" / "wg_icgrx_1.spice"
 
 

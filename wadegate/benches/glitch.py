@@ -13,21 +13,21 @@ from wadegate.benches.cells import Cell
 from wadegate.benches.vddl_limit import EDGE, LOAD
 from wadegate.ngspice import run_deck
 
-HALF_PERIOD = 10e-9
+HALF_PERIOD = 15e-9
 MAX_STEP = 10e-12
 
-# GCLK is not judged for 1 ns after each CLK edge. On the schematic, GCLK is
-# within 10% of its new rail 0.21 ns (rise) and 0.23 ns (fall) after the CLK
-# edge starts at ss, so 1 ns leaves room for the extracted wiring, while any
-# pulse a GATE toggle causes is still judged in full.
+# GCLK is not judged for 1 ns after each CLK edge. GCLK is within 10% of its
+# new rail 0.38 ns (rise) and 0.34 ns (fall) after the CLK edge starts on the
+# extracted netlist at ss, so 1 ns leaves room, while any pulse that a GATE
+# toggle causes is still judged in full.
 SETTLE = 1e-9
 
 # The enable toggles in each phase at even spacing, so with at most four
-# toggles in a 10 ns phase every toggle is at least 2 ns from a CLK edge. The
-# schematic latch takes GATE up to 0.5 ns before CLK rises at ss and holds
-# with GATE moving at the CLK edge itself, so 2 ns clears setup and hold by
-# four times and also clears the settling window.
-MIN_CLEARANCE = 2e-9
+# toggles in a 15 ns phase every toggle is at least 3 ns from a CLK edge. The
+# extracted latch takes GATE up to 1.0 ns before CLK rises at ss and holds
+# with GATE moving at the CLK edge itself, so 3 ns clears setup and hold
+# three times over and also clears the settling window.
+MIN_CLEARANCE = 3e-9
 
 # CLK level and GATE toggle count of each phase, GATE starting at 1. The
 # high phases toggle over a stored 1 and a stored 0, and two of them leave
