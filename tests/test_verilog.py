@@ -250,7 +250,7 @@ def test_arc_without_fall_table_fails(tmp_path):
 
 @pytest.mark.parametrize("cell,message", [
     ("wg_test_dff", "cell 'wg_test_dff' has a ff group"),
-    ("wg_test_icg", "cell 'wg_test_icg' is a clock gate"),
+    ("wg_test_icg", "cell 'wg_test_icg' is a clock gate without a latch group"),
     ("wg_test_state", "cell 'wg_test_state' has a statetable group"),
     ("wg_test_nofunction", "cell 'wg_test_nofunction' pin Y has no function"),
 ])

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Sequence
 
-from wadegate.characterise import arcs, cells, corners, latch, liberty
+from wadegate.characterise import arcs, cells, clock_gate, corners, latch, liberty
 from wadegate.benches import BenchError
 from wadegate.ngspice import NgspiceError
 from wadegate.output import write_text
@@ -29,7 +29,8 @@ def job(cell, corner: corners.Corner, netlists: Path, run: Path):
     started = time.monotonic()
     folder = run / corner.name / cell.name
     print(f"characterise {cell.name} at {corner.name} in {folder}", flush=True)
-    characterise_one = latch.characterise if isinstance(cell, cells.LatchCell) else arcs.characterise
+    characterise_one = {cells.LatchCell: latch.characterise,
+                        cells.ClockGateCell: clock_gate.characterise}.get(type(cell), arcs.characterise)
     result = characterise_one(cell, corner, corners.header(corner), netlists / f"{cell.name}.spice", folder)
     print(f"characterise {cell.name} at {corner.name}: {time.monotonic() - started:.1f} s", flush=True)
     return result
@@ -41,9 +42,9 @@ def characterise(names: Sequence[str], netlists: Path, out: Path, run: Path, job
     areas = cell_areas(names)
     all_corners = corners.liberty_corners(config, limits)
 
-    # one ngspice process for each cell and corner, the long latch jobs first
+    # one ngspice process for each cell and corner, the long sequential jobs first
     work = [(cell, corner) for corner in all_corners for cell in described]
-    work.sort(key=lambda pair: not isinstance(pair[0], cells.LatchCell))
+    work.sort(key=lambda pair: not isinstance(pair[0], (cells.LatchCell, cells.ClockGateCell)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(job, cell, corner, netlists, run) for cell, corner in work]
         results = [future.result() for future in futures]

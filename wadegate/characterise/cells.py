@@ -130,17 +130,66 @@ class LatchCell:
         return vddl if pin in self.receivers else vdd
 
 
+@dataclass(frozen=True)
+class ClockGateCell:
+    """A latch transparent while the clock is low, whose stored enable gates the clock.
+
+    The enable goes through a receiver unless `receiving` is off.
+    """
+
+    name: str
+    clock: str
+    enable: str
+    output: str
+    state: str = "IQ"
+    loads: tuple[float, ...] = ()
+    receiving: bool = True
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return (self.clock, self.enable)
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return (self.output,)
+
+    @property
+    def receivers(self) -> tuple[str, ...]:
+        return (self.enable,) if self.receiving else ()
+
+    @property
+    def inverted(self) -> str:
+        return self.state.replace("IQ", "IQN", 1)
+
+    @property
+    def latch_enable(self) -> str:
+        return f"!{self.clock}"
+
+    @property
+    def functions(self) -> dict:
+        return {self.output: f"({self.clock}&{self.state})"}
+
+    def swing(self, pin: str, vdd: float, vddl: float) -> float:
+        return vddl if pin in self.receivers else vdd
+
+
+CLOCK_GATES = {
+    "wg_icgrx_1": ClockGateCell("wg_icgrx_1", "CLK", "GATE", "GCLK"),
+}
+
 LATCHES = {
     "wg_dlrx2_1": LatchCell("wg_dlrx2_1", (Bit("D0", "Q0", "IQ0"), Bit("D1", "Q1", "IQ1")),
                             "GATE"),
 }
 
 
-def describe(name: str) -> LibertyCell | LatchCell:
+def describe(name: str) -> LibertyCell | LatchCell | ClockGateCell:
     if name in LATCHES:
         return LATCHES[name]
+    if name in CLOCK_GATES:
+        return CLOCK_GATES[name]
     if name not in FUNCTIONS:
-        known = sorted([*FUNCTIONS, *LATCHES])
+        known = sorted([*FUNCTIONS, *LATCHES, *CLOCK_GATES])
         raise NotCharacterised(f"the characteriser has no description of cell {name!r}; "
                                f"known cells: {', '.join(known)}")
     cell = lookup(name)

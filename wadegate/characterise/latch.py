@@ -530,7 +530,7 @@ def probe(work: "Characteriser") -> load_index.LoadSearch:
             trials.append((trial, measured))
         work.run_trials(trials)
         for (trial, _), case in zip(trials, cases):
-            work.check_end(trial, {bit.output: dict(case.after)[bit.output] for bit in cell.bits})
+            work.check_end(trial, {output: dict(case.after)[output] for output in cell.outputs})
         transitions = {case: work.figures[f"t_{trial.label}_{case.arc.output.lower()}"] * 1e9
                        for (trial, _), case in zip(trials, cases)}
         if steps == 1:
@@ -631,11 +631,11 @@ class Characteriser:
             runs.append((trial, measured))
             trials.append((index, trial))
         self.run_trials(runs)
-        rising = sum(1 for bit in cell.bits if after[bit.output] > before[bit.output])
+        rising = sum(1 for output in cell.outputs if after[output] > before[output])
         for record in records:
             record.trials, record.rising = list(trials), rising
         for index, trial in trials:
-            self.check_end(trial, {bit.output: after[bit.output] for bit in cell.bits})
+            self.check_end(trial, {output: after[output] for output in cell.outputs})
             for record in records if measure_output else []:
                 name = f"{trial.label}_{record.case.arc.output.lower()}"
                 record.delay[index] = self.figures[f"d_{name}"] * 1e9
@@ -1027,19 +1027,25 @@ class Characteriser:
 
     # leakage
 
+    def leakage_states(self) -> list[State]:
+        return leakage_states(self.cell)
+
+    def making(self, state: State) -> tuple[tuple, list[Edge], float]:
+        """Start levels, edges and the time from which a leakage state stands."""
+        cell, levels = self.cell, dict(state)
+        data = {bit.data: levels[bit.data] for bit in cell.bits}
+        if levels[cell.enable]:
+            return tuple({cell.enable: 1, **data}.items()), [], START
+        return storing(cell, {bit.output: levels[bit.output] for bit in cell.bits}, data)
+
     def leakage(self, session: Session, run_dir: Path, header: str, netlist: str, ports: list[str]) -> list:
         """Operating points of every state, each started from the end of a transient that made it."""
-        cell, states = self.cell, leakage_states(self.cell)
+        cell, states = self.cell, self.leakage_states()
         lines = [f"* leakage of {cell.name} at {self.corner.name}", header.rstrip(), f".include {netlist}"]
         nodesets, checks = [], []
         for number, state in enumerate(states):
             levels = dict(state)
-            stored = {bit.output: levels[bit.output] for bit in cell.bits}
-            data = {bit.data: levels[bit.data] for bit in cell.bits}
-            if levels[cell.enable]:
-                start, edges, ready = tuple({cell.enable: 1, **data}.items()), [], START
-            else:
-                start, edges, ready = storing(cell, stored, data)
+            start, edges, ready = self.making(state)
             trial = Trial(f"l{number}", start, tuple(edges), cell.loads[0], ready + STATE_SETTLE, SEARCH_STEP)
             nodes = run_dir / f"state{number}.nodes"
             commands = trial_commands(cell, self.corner, trial, [f"wrnodev {nodes.name}"])

@@ -8,6 +8,7 @@ import numpy as np
 
 from wadegate.characterise.arcs import Results, worst_per_pin
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS
+from wadegate.characterise.clock_gate import ClockGateResults
 from wadegate.characterise.corners import Corner
 from wadegate.characterise.latch import DEGRADE_PCT, LatchResults
 from wadegate.characterise.load_index import MAX_TRANSITION, loads_to, max_capacitance
@@ -203,6 +204,12 @@ def output_pin(out: Writer, cell_name: str, name: str, function: str, arcs: Sequ
                loads: Sequence[float]) -> None:
     """An output pin with the energy and timing of each arc that ends on it, over its own load index."""
     out.open(f'pin ("{name}")')
+    output_body(out, cell_name, name, function, arcs, loads)
+    out.close()
+
+
+def output_body(out: Writer, cell_name: str, name: str, function: str, arcs: Sequence,
+                loads: Sequence[float]) -> None:
     out.attribute("direction", "output")
     out.attribute("function", f'"{function}"')
     out.attribute("max_capacitance", max_capacitance(arcs, loads, f"{cell_name} {name}"))
@@ -224,7 +231,6 @@ def output_pin(out: Writer, cell_name: str, name: str, function: str, arcs: Sequ
             out.table(f"cell_{edge}", "wg_delay", tables.delay[edge], SLEWS, loads)
             out.table(f"{edge}_transition", "wg_delay", tables.transition[edge], SLEWS, loads)
         out.close()
-    out.close()
 
 
 def input_pin(out: Writer, pin: str, capacitance: dict, receiver: bool) -> None:
@@ -288,6 +294,61 @@ def latch_cell(out: Writer, results: LatchResults, area: float) -> None:
     out.close()
 
 
+def clock_gate_cell(out: Writer, results: ClockGateResults, area: float) -> None:
+    described = results.cell
+    clock, enable = described.clock, described.enable
+    cell_head(out, described.name, area, results.cell_leakage, results.leakage)
+    out.attribute("clock_gating_integrated_cell", '"latch_posedge"')
+    out.open(f'latch ("{described.state}","{described.inverted}")')
+    out.attribute("enable", f'"{described.latch_enable}"')
+    out.attribute("data_in", f'"{enable}"')
+    out.close()
+    pg_pins(out)
+
+    # clock, its closed-gate power and the low pulse that takes a new enable
+    out.open(f'pin ("{clock}")')
+    out.attribute("clock_gate_clock_pin", '"true"')
+    input_pin(out, clock, results.capacitance, clock in described.receivers)
+    out.attribute("clock", '"true"')
+    out.open("internal_power ()")
+    out.attribute("when", f'"!{enable}"')
+    out.table("rise_power", "wg_input_power", results.quiet[(clock, "rise")], SLEWS)
+    out.table("fall_power", "wg_input_power", results.quiet[(clock, "fall")], SLEWS)
+    out.close()
+    out.open("timing ()")
+    out.attribute("related_pin", f'"{clock}"')
+    out.attribute("timing_type", '"min_pulse_width"')
+    out.attribute("violation_delay_degrade_pct", DEGRADE_PCT)
+    out.table("fall_constraint", "wg_pulse", results.pulse, CLOCK_SLEWS)
+    out.close()
+    out.close()
+
+    # enable and its constraints against the rising clock
+    out.open(f'pin ("{enable}")')
+    out.attribute("clock_gate_enable_pin", '"true"')
+    input_pin(out, enable, results.capacitance, enable in described.receivers)
+    out.attribute("clock", '"false"')
+    quiet_power(out, results.quiet, enable)
+    for kind, tables in (("setup_rising", results.setup), ("hold_rising", results.hold)):
+        out.open("timing ()")
+        out.attribute("related_pin", f'"{clock}"')
+        out.attribute("timing_type", f'"{kind}"')
+        out.attribute("violation_delay_degrade_pct", DEGRADE_PCT)
+        for edge in ("rise", "fall"):
+            out.table(f"{edge}_constraint", "wg_constraint", tables[(enable, edge)], CLOCK_SLEWS,
+                      results.data_slews)
+        out.close()
+    out.close()
+
+    # gated clock
+    out.open(f'pin ("{described.output}")')
+    out.attribute("clock_gate_out_pin", '"true"')
+    output_body(out, described.name, described.output, described.functions[described.output],
+                results.arcs, results.loads)
+    out.close()
+    out.close()
+
+
 def library_text(corner: Corner, results: Sequence[Results], areas: dict) -> str:
     out = Writer()
     out.line(GENERATOR)
@@ -298,7 +359,9 @@ def library_text(corner: Corner, results: Sequence[Results], areas: dict) -> str
         if result.corner != corner:
             raise ValueError(f"{result.cell.name} was characterised at {result.corner.name}, "
                              f"not {corner.name}")
-        if isinstance(result, LatchResults):
+        if isinstance(result, ClockGateResults):
+            clock_gate_cell(out, result, areas[result.cell.name])
+        elif isinstance(result, LatchResults):
             latch_cell(out, result, areas[result.cell.name])
         else:
             cell(out, result, areas[result.cell.name])

@@ -423,6 +423,145 @@ def _timing_checks(library: Group, cell: Group, inputs: dict[str, Group],
     return checks
 
 
+# Clock gates
+
+CLOCK_GATE_KINDS = ("latch_posedge",)
+CLOCK_GATE_ROLES = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+
+
+def _role_pin(cell: Group, pins: dict[str, Group], role: str) -> str:
+    found = [name for name, pin in pins.items() if pin.attributes.get(role, "").lower() == "true"]
+    if len(found) != 1:
+        named = ", ".join(found) if found else "no pin"
+        raise ModelError(cell.path, cell.line,
+                         f"cell '{cell.name}' is a clock gate with {role} on {named}, not on one pin")
+    return found[0]
+
+
+def clock_gate_model(library: Group, cell: Group, source: str) -> str:
+    """The model of a latch_posedge clock gate: a latch open while the clock is low, ANDed with it."""
+    where = f"cell '{cell.name}'"
+    kind = cell.attributes["clock_gating_integrated_cell"]
+    if kind not in CLOCK_GATE_KINDS:
+        raise ModelError(cell.path, cell.line, f'{where} is a "{kind}" clock gate, and such clock gates '
+                                               f'are not supported yet')
+    groups = cell.children("latch")
+    if len(groups) != 1:
+        count = "without a latch group" if not groups else f"with {len(groups)} latch groups"
+        raise ModelError(cell.path, cell.line, f"{where} is a clock gate {count}, and such clock gates "
+                                               f"are not supported yet")
+    inputs, outputs = _pins(cell)
+    power = _power_pins(cell)
+    clock = _role_pin(cell, inputs, "clock_gate_clock_pin")
+    enable = _role_pin(cell, inputs, "clock_gate_enable_pin")
+    output = _role_pin(cell, outputs, "clock_gate_out_pin")
+    if len(inputs) != 2 or len(outputs) != 1:
+        raise ModelError(cell.path, cell.line, f"{where} is a clock gate with pins "
+                                               f"{', '.join(sorted(inputs) + sorted(outputs))}, and only "
+                                               f"clock, enable and gated clock are supported yet")
+    if inputs[clock].attributes.get("clock", "").lower() != "true":
+        raise ModelError(inputs[clock].path, inputs[clock].line,
+                         f'{where} pin {clock}: the gated clock lacks clock : "true"')
+
+    # latch open while the clock is low
+    group = groups[0]
+    named = f"{where} latch ({', '.join(group.arguments)})"
+    if len(group.arguments) != 2 or not all(IDENTIFIER.fullmatch(name) for name in group.arguments):
+        raise ModelError(group.path, group.line, f"{named} must name its state and the inverse of it")
+    for option in LATCH_OPTIONS:
+        if option in group.attributes:
+            raise ModelError(group.path, group.line, f"{named} has {option}, which is not supported yet")
+    state, inverted = group.arguments
+    if {state, inverted} & (set(inputs) | set(outputs)):
+        raise ModelError(group.path, group.line, f"{named} takes the name of a pin")
+    opening = group.attributes.get("enable", "")
+    try:
+        tree = parse_function(opening)
+    except FunctionError as error:
+        raise ModelError(group.path, group.line, f'{named}: enable "{opening}": {error}') from None
+    if tree != ("not", ("name", clock)):
+        raise ModelError(group.path, group.line, f'{named}: enable "{opening}" is not !{clock}, so the '
+                                                 f'cell is no latch_posedge clock gate')
+    data = group.attributes.get("data_in", "")
+    if data != enable:
+        raise ModelError(group.path, group.line, f'{named}: data_in "{data}" is not the enable pin {enable}')
+
+    # gated clock
+    pin = outputs[output]
+    function = pin.attributes.get("function")
+    if function is None:
+        raise ModelError(pin.path, pin.line, f"{where} pin {output} has no function")
+    try:
+        function_tree = parse_function(function)
+    except FunctionError as error:
+        raise ModelError(pin.path, pin.line, f'{where} pin {output}: function "{function}": {error}') from None
+    if function_tree != ("and", [("name", clock), ("name", state)]):
+        raise ModelError(pin.path, pin.line, f'{where} pin {output}: function "{function}" is not '
+                                             f'{clock}&{state}')
+    scale = time_scale(library)
+    delays = arcs(library, cell, output, pin, list(inputs), scale)
+    if set(delays) != {clock}:
+        raise ModelError(pin.path, pin.line, f"{where} pin {output}: the arcs are from "
+                                             f"{', '.join(sorted(delays)) or 'no pin'}, not from {clock} alone")
+    _, rise, fall = delays[clock]
+
+    # checks against the rising clock, and the clock pulses
+    allowed = {enable: ("setup_rising", "hold_rising"), clock: ("min_pulse_width",)}
+    for name, input_pin in inputs.items():
+        for timing in input_pin.children("timing"):
+            timing_type = timing.attributes.get("timing_type")
+            if timing_type not in allowed[name]:
+                raise ModelError(timing.path, timing.line, f"{where} pin {name}: timing_type "
+                                                           f"'{timing_type}' is not supported yet")
+            related = timing.attributes.get("related_pin", "").split()
+            if related != [clock]:
+                raise ModelError(timing.path, timing.line, f"{where} pin {name}: {timing_type} timing group "
+                                                           f"related to '{' '.join(related)}', not {clock}")
+    checks = []
+    for edge, keyword in (("rise", "posedge"), ("fall", "negedge")):
+        setup = constraint(library, cell, enable, inputs[enable], "setup_rising", clock, edge, scale)
+        hold = constraint(library, cell, enable, inputs[enable], "hold_rising", clock, edge, scale)
+        checks.append(f"        $setuphold(posedge {clock}, {keyword} {enable}, "
+                      f"{_format_delay(setup)}, {_format_delay(hold)});")
+    widths = [timing for timing in inputs[clock].children("timing")
+              if timing.attributes.get("timing_type") == "min_pulse_width"]
+    for edge, keyword in (("rise", "posedge"), ("fall", "negedge")):
+        if not any(timing.children(f"{edge}_constraint") for timing in widths):
+            continue
+        width = constraint(library, cell, clock, inputs[clock], "min_pulse_width", clock, edge, scale)
+        if width < 0:
+            raise ModelError(inputs[clock].path, inputs[clock].line,
+                             f"{where} pin {clock}: middle entry of the min_pulse_width {edge}_constraint "
+                             f"is negative ({width} ns)")
+        checks.append(f"        $width({keyword} {clock}, {_format_delay(width)});")
+
+    ports = ([f"    input  {name}" for name in sorted(inputs)]
+             + [f"    output {output}"]
+             + [f"    inout  {name}" for name in power])
+    lines = [f"// Generated by {GENERATOR} from {source}; do not edit.",
+             "",
+             "`timescale 1ns / 1ps",
+             "",
+             f"module {cell.name} (",
+             ",\n".join(ports),
+             ");",
+             "",
+             f"    reg {state};",
+             "",
+             f"    always @* if (!{clock}) {state} <= {enable};",
+             "",
+             f"    assign {output} = {_emit(function_tree, False)};",
+             "",
+             "    specify",
+             f"        ({clock} => {output}) = ({_format_delay(rise)}, {_format_delay(fall)});",
+             "",
+             *checks,
+             "    endspecify",
+             "",
+             "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 # Models
 
 def _pins(cell: Group) -> tuple[dict[str, Group], dict[str, Group]]:
@@ -472,8 +611,7 @@ def model(library: Group, cell: Group, source: str) -> str:
                              f"cell '{cell.name}' has a {kind} group, and models of "
                              f"sequential cells are not supported yet")
     if "clock_gating_integrated_cell" in cell.attributes:
-        raise ModelError(cell.path, cell.line,
-                         f"cell '{cell.name}' is a clock gate, and its model is not supported yet")
+        return clock_gate_model(library, cell, source)
 
     inputs, outputs = _pins(cell)
     power = _power_pins(cell)
