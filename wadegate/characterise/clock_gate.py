@@ -256,30 +256,28 @@ class Characteriser(latch.Characteriser):
                     gate_slews: tuple[float, ...] = SLEWS) -> tuple[dict, dict, np.ndarray, int, dict]:
         """Setup and hold of both GATE edges against the rising CLK, then the CLK low pulse width.
 
-        The first setup table starts at 150 ps and walks along the GATE slews;
-        hold starts from minus the setup, and the falling GATE follows the
-        rising one, moved by their difference at the point searched before.
+        Each setup table starts from a guess of the receiver's delay and walks
+        along the GATE slews, and hold starts from minus the setup. The two
+        GATE edges are searched apart, because the rising one needs its latch
+        node charged before the CLK-clocked pull-up weakens and the falling
+        one does not, so their tables differ in shape.
         """
         cell = self.cell
         setup, hold, runs = {}, {}, 0
-        first_setup = first_hold = None
+
         # receiver delay guess, ns, for the first row's seeds
         guess = 0.3 + 0.25 * np.array(gate_slews) / SLEW_SPAN
         for rises in (True, False):
             edge = edge_word(rises)
-            setups, used = self.table("setup", rises, lambda table, j, i: latch.predict(table, j, i, guess,
-                                                                                        first_setup),
+            setups, used = self.table("setup", rises, lambda table, j, i: latch.predict(table, j, i, guess, None),
                                       settle, gate_slews)
             runs += used
-            holds, used = self.table("hold", rises, lambda table, j, i: latch.mirror(table, setups, j, i,
-                                                                                     first_hold),
+            holds, used = self.table("hold", rises, lambda table, j, i: latch.mirror(table, setups, j, i),
                                      settle, gate_slews)
             runs += used
             setup[(cell.enable, edge)], hold[(cell.enable, edge)] = setups / 1000, holds / 1000
             self.say(f"setup and hold of {cell.enable} {edge} done, {runs} runs in all; setup "
                      f"{setups.min():.0f} to {setups.max():.0f} ps, hold {holds.min():.0f} to {holds.max():.0f} ps")
-            if first_setup is None:
-                first_setup, first_hold = setups, holds
 
         pulse = np.zeros(len(CLOCK_SLEWS))
         widths: dict = {}
