@@ -11,7 +11,7 @@ import numpy as np
 
 from wadegate.benches import subckt_ports
 from wadegate.characterise import latch, load_index
-from wadegate.characterise.arcs import MIDDLE, SLEW_SPAN, START, CharacteriseError, check_index
+from wadegate.characterise.arcs import LEAST_STEP, SLEW_SPAN, START, CharacteriseError, check_index
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, ClockGateCell
 from wadegate.characterise.latch import (CONSTRAINT_SETTLE, DEGRADE_PCT, HOLD_MOVE_SHARE, PULSE_WINDOW, QUICK,
                                          RACE_MARGIN, RAIL_SHARE, RESOLUTION, SEARCH_STEP, STATE_SETTLE, Case,
@@ -25,6 +25,13 @@ from wadegate.ngspice import Session
 # whole settle time after the GATE ramp ends, where a setup run stops
 # RACE_MARGIN of it after the latest crossing that its criterion allows.
 HOLD_SETTLE = 1.0
+
+# A table run's longest step is TABLE_SHARE of the GCLK transition that the
+# probe's runs predict at its load. The probe runs the slowest CLK, whose
+# GCLK rise at the lightest load takes 41 ps at tt against 19 ps at the
+# fastest CLK, so the latch's share of 0.15 stepped 6 ps there and made that
+# rise 3% slow against 1 ps steps. At 0.05 it stays within 1%.
+TABLE_SHARE = 0.05
 
 
 def state_of(cell: ClockGateCell, levels: dict) -> State:
@@ -62,6 +69,14 @@ def making(cell: ClockGateCell, state: State, settle: float = STATE_SETTLE) -> t
     return ((cell.clock, 0), (cell.enable, stored)), edges, moved + settle
 
 
+def table_step(slope: float | None, load: float, probed=None, edge: str | None = None) -> float:
+    """The latch's step, but TABLE_SHARE of the predicted transition once the probe has run."""
+    if probed is None:
+        return latch.table_step(slope, load)
+    transition = min(probed.transition(load, edge) for edge in ((edge,) if edge else ("rise", "fall")))
+    return min(max(TABLE_SHARE * transition, LEAST_STEP), latch.LONGEST_STEP)
+
+
 @dataclass
 class ClockGateResults(LatchResults):
     """Tables of a clock gate: `setup` and `hold` are keyed (GATE, GATE edge), CLK slews by GATE
@@ -91,7 +106,7 @@ class Characteriser(latch.Characteriser):
         moved = Edge(case.pin, ready + slew * 1e-9 / SLEW_SPAN / 2, slew)
         edge = case.edge if case.arc is not None else None
         return Trial(label, start, (*edges, moved), load, ready + moved.ramp + latch.tail(load, slope, self.lead),
-                     latch.table_step(slope, load, probed, edge)), moved
+                     table_step(slope, load, probed, edge)), moved
 
     def state(self, clock: int, gate: int, output: int) -> State:
         cell = self.cell
