@@ -14,16 +14,16 @@ from wadegate.characterise import latch, load_index
 from wadegate.characterise.arcs import LEAST_STEP, SLEW_SPAN, START, CharacteriseError, check_index
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, ClockGateCell
 from wadegate.characterise.latch import (CONSTRAINT_SETTLE, DEGRADE_PCT, HOLD_MOVE_SHARE, PULSE_WINDOW, QUICK,
-                                         RACE_MARGIN, RAIL_SHARE, RESOLUTION, SEARCH_STEP, STATE_SETTLE, Case,
+                                         RACE_MARGIN, RAIL_SHARE, SEARCH_STEP, STATE_SETTLE, Case,
                                          Edge, Figures, LatchArc, LatchResults, Measured, State, Trial,
                                          edge_word, find_boundary, kept, taken)
 from wadegate.characterise.corners import Corner
 from wadegate.ngspice import Session
 
-# The enable reaches the latch through the receiver, whose delay at a slow
-# GATE edge runs past a nanosecond at ss. A hold run therefore goes on for a
-# whole settle time after the GATE ramp ends, where a setup run stops
-# RACE_MARGIN of it after the latest crossing that its criterion allows.
+# A late GATE edge reaches GCLK through the receiver and the latch, a delay
+# that no reference run measures, so a hold run goes on for a whole settle
+# time after the GATE ramp ends. A setup run stops RACE_MARGIN of it after
+# the latest crossing that its criterion allows, as the latch's races do.
 HOLD_SETTLE = 1.0
 
 # A table run's longest step is TABLE_SHARE of the GCLK transition that the
