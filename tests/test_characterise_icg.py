@@ -254,6 +254,22 @@ def test_hold_runs_a_whole_settle_past_the_gate_ramp():
     assert stop >= gate_end + SETTLE
 
 
+@pytest.mark.parametrize("kind, rises", [("setup", True), ("setup", False), ("hold", True), ("hold", False)])
+def test_every_race_runs_long_enough_for_the_latch_to_fall_one_way(kind, rises):
+    work, session = racer({"e_c2": 0.0, "h_c2": 0.0, "l_c2": 0.0})
+    work.race(kind, rises, 0.01, 0.01, -300.0, SETTLE)
+    stop = float([line for line in session.batches[1] if line.startswith("tran ")][0].split()[2])
+    clock, = pwl_edges(session.batches[1], "clk")
+    assert stop >= clock + clock_gate.RESOLVE and clock_gate.RESOLVE == 10e-9
+
+
+def test_pulse_runs_long_enough_for_the_latch_to_fall_one_way():
+    work, session = racer({"e_c2": 0.0, "h_c2": 0.0})
+    work.pulse_passes(False, 0.01, 400.0, SETTLE)
+    stop = float([line for line in session.batches[1] if line.startswith("tran ")][0].split()[2])
+    assert stop >= pwl_edges(session.batches[1], "clk")[2] + clock_gate.RESOLVE
+
+
 def test_reference_runs_once_for_each_clock_slew():
     work, session = racer({"e_c2": 0.0, "h_c2": 0.0, "e_c3": 0.0, "h_c3": 0.0,
                            "e_c4": 1.8, "d50_c4": REFERENCE, "d90_c4": REFERENCE_HIGH, "e_c5": 0.0, "h_c5": 0.0})

@@ -26,6 +26,14 @@ from wadegate.ngspice import Session
 # the latest crossing that its criterion allows, as the latch's races do.
 HOLD_SETTLE = 1.0
 
+# A latch that closes on a half-charged node can take nanoseconds to fall
+# either way, and GCLK shows nothing until it does. At ss, with GATE rising
+# 768 ps before a fast CLK, GCLK stayed low for 1.8 ns after CLK and then
+# rose fully, where runs that ended 0.5 ns after CLK had passed GATE
+# rising 808 ps before it as a hold. Every race therefore runs at least
+# RESOLVE past the CLK edge that closes the latch.
+RESOLVE = 10e-9
+
 # A table run's longest step is TABLE_SHARE of the GCLK transition that the
 # probe's runs predict at its load. The probe runs the slowest CLK, whose
 # GCLK rise at the lightest load takes 41 ps at tt against 19 ps at the
@@ -180,7 +188,8 @@ class Characteriser(latch.Characteriser):
     def race(self, kind: str, rises: bool, clock_slew: float, gate_slew: float, gap: float,
              settle: float) -> bool:
         """Whether a GATE edge `gap` ps before (setup) or after (hold) CLK rises meets the kit's
-        criterion. Every race starts with CLK low and the latch holding GATE's old level.
+        criterion. Every race starts with CLK low and the latch holding GATE's old level, and
+        runs at least RESOLVE past the CLK rise, so the latch has fallen one way by its end.
 
         Setup of a rise passes when GCLK rises with a CLK-to-GCLK delay at most
         DEGRADE_PCT over that of an early GATE edge, and setup of a fall when
@@ -204,6 +213,7 @@ class Characteriser(latch.Characteriser):
             stop = max(deadline, gate_time + gate_ramp / 2) + settle * RACE_MARGIN
         else:
             stop = max(deadline + settle * RACE_MARGIN, gate_time + gate_ramp / 2 + settle * HOLD_SETTLE)
+        stop = max(stop, clock_time + clock_ramp / 2 + RESOLVE)
         trial = Trial(label, ((cell.clock, 0), (cell.enable, old)),
                       (Edge(cell.enable, gate_time, gate_slew), Edge(cell.clock, clock_time, clock_slew)),
                       cell.loads[0], stop, SEARCH_STEP)
@@ -255,7 +265,8 @@ class Characteriser(latch.Characteriser):
         rising = falling + width * 1e-12
         edges = [*edges, Edge(cell.clock, falling, slew), Edge(cell.clock, rising, slew)]
         deadline = rising + ramp / 2 + reference * (1 + DEGRADE_PCT / 100)
-        trial = Trial(label, start, tuple(edges), cell.loads[0], deadline + settle * RACE_MARGIN, SEARCH_STEP)
+        stop = max(deadline + settle * RACE_MARGIN, rising + ramp / 2 + RESOLVE)
+        trial = Trial(label, start, tuple(edges), cell.loads[0], stop, SEARCH_STEP)
         measured = Measured()
         out = cell.output.lower()
         final = measured.add(f"e_{label}", f"find v({out}) at={trial.end:.6g}")
