@@ -26,8 +26,9 @@ STEP_FLOOR = 0.5e-3    # ns
 DEGRADE = 1.10
 MOVE = 0.1
 
+# Runs go on 11 ns past CLK, so a latch that closed half-charged has fallen one way.
 CLOCK_TIME = 3e-9
-STOP = 6e-9
+STOP = 14e-9
 
 pytestmark = pytest.mark.sim
 
