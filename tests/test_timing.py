@@ -106,8 +106,59 @@ def test_missing_input_delay_on_clock_gate_enable_fails(tmp_path):
     corner = run(tmp_path, "no_input_delay.sdc")
     failures = corner.failures()
     assert "1 input port missing set_input_delay: E" in failures
-    assert "latch D or clock-gate enable u_icg/GATE is reached by no timed setup path" in failures
-    assert "latch D or clock-gate enable u_icg/GATE is reached by no timed hold path" in failures
+    assert "clock-gate enable u_icg/GATE is reached by no timed setup path" in failures
+    assert "clock-gate enable u_icg/GATE is reached by no timed hold path" in failures
+
+
+# the block's own constraints on the latch array's ports
+BLOCK_SDC = Path(__file__).resolve().parent.parent / "block" / "constraint.sdc"
+WE0_DELAY = "set_input_delay  [expr {$period * 0.2}] -clock clk [get_ports WE0]\n"
+
+
+def run_array(tmp_path, drop=None):
+    """The stand-in array under block/constraint.sdc, its clock propagated as the flow leaves it."""
+    text = BLOCK_SDC.read_text()
+    if drop is not None:
+        assert text.count(drop) == 1
+        text = text.replace(drop, "")
+    sdc = tmp_path / "array.sdc"
+    sdc.write_text(text + "set_propagated_clock [get_clocks clk]\n")
+    netlist, spef = CASES / "array.v", CASES / "array.spef"
+    sta = timing.check_inputs(netlist, spef, sdc, [("case", [LIBERTY])])
+    corner = timing.run_corner(sta, "case", [str(LIBERTY)], netlist, "wg_latch_array", sdc, spef,
+                               tmp_path / "array")
+    print("\n".join(timing.report([corner])))
+    return corner
+
+
+def test_block_constraints_time_the_enable_by_hand(tmp_path):
+    corner = run_array(tmp_path)
+    assert corner.failures() == []
+    assert corner.enables == ["u_cg0/GATE"]
+
+    # WE0 at 2.0, against the next CLK rise at 10 less the setup of 0.15
+    assert slack(corner, "max", "u_cg0/GATE") == pytest.approx(7.85, abs=1e-4)
+    # WE0 at 2.0, against the same CLK rise at 0 plus the hold of 0.05
+    assert slack(corner, "min", "u_cg0/GATE") == pytest.approx(1.95, abs=1e-4)
+    # GCLK at 0.3 plus G to Q 0.4, against an output delay of 2
+    assert slack(corner, "min", "WQ0[5]") == pytest.approx(2.7, abs=1e-4)
+    # WD at 2.0 plus D to Q 0.5, against 10 less an output delay of 2
+    assert slack(corner, "max", "WQ0[5]") == pytest.approx(5.5, abs=1e-4)
+    assert len(corner.borrows) == 8
+
+    text = "\n".join(timing.report([corner]))
+    assert "clock-gate enable u_cg0/GATE: setup slack 7.8500 ns, hold slack 1.9500 ns" in text
+    assert "rising clock gating-check end-point clocked by clk" in text
+    assert "library setup time" in text and "library hold time" in text
+
+
+def test_block_constraints_without_we0_input_delay_fail(tmp_path):
+    corner = run_array(tmp_path, drop=WE0_DELAY)
+    failures = corner.failures()
+    assert "1 input port missing set_input_delay: WE0" in failures
+    assert "clock-gate enable u_cg0/GATE is reached by no timed setup path" in failures
+    assert "clock-gate enable u_cg0/GATE is reached by no timed hold path" in failures
+    assert timing.report([corner])[-1] == "timing FAIL at case"
 
 
 def test_missing_output_delay_fails(tmp_path):
@@ -121,8 +172,8 @@ def test_latch_cut_by_false_path_fails(tmp_path):
     corner = run(tmp_path, "false_path_d.sdc")
     assert corner.gaps == []
     assert corner.failures() == [
-        "latch D or clock-gate enable u_lat/D is reached by no timed setup path",
-        "latch D or clock-gate enable u_lat/D is reached by no timed hold path"]
+        "latch D u_lat/D is reached by no timed setup path",
+        "latch D u_lat/D is reached by no timed hold path"]
 
 
 def test_missing_clock_fails(tmp_path):
@@ -305,6 +356,41 @@ def test_reader_fails_on_latch_without_borrowing_figures(drop):
         lines = [line for line in lines if "end borrow" not in line]
     failures = timing.parse("case", lines + GOOD_LINES).failures()
     assert any("u_lat/D" in failure and "borrow" in failure for failure in failures)
+
+
+ENABLE = [
+    "wg-timing enable u_icg/GATE",
+    "wg-timing path max u_icg/GATE 7.850000e-09 0 1",
+    "wg-timing path min u_icg/GATE 1.950000e-09 0 1",
+    "wg-timing begin enable u_icg/GATE",
+    "|                                  7.8500   slack (MET)",
+    "|                                  1.9500   slack (MET)",
+    "wg-timing end enable u_icg/GATE",
+]
+
+
+def test_reader_takes_enable_slacks():
+    corner = timing.parse("case", ENABLE + GOOD_LINES)
+    assert corner.failures() == []
+    assert corner.slack("max", "u_icg/GATE") == pytest.approx(7.85)
+    assert corner.slack("min", "u_icg/GATE") == pytest.approx(1.95)
+    assert "  clock-gate enable u_icg/GATE: setup slack 7.8500 ns, hold slack 1.9500 ns" in timing.report([corner])
+
+
+@pytest.mark.parametrize("lines, failure", [
+    (ENABLE[:3], "clock-gate enable u_icg/GATE has no path report"),
+    (ENABLE[:5] + ENABLE[6:], "the path report of clock-gate enable u_icg/GATE gives 1 slacks, not 2"),
+    (ENABLE[:1], "clock-gate enable u_icg/GATE is not among the check pins"),
+    (ENABLE[1:], "path report of u_icg/GATE, which is no clock-gate enable"),
+    (ENABLE[:2] + ["wg-timing path min u_icg/GATE none 0 1"] + ENABLE[3:],
+     "clock-gate enable u_icg/GATE is reached by no timed hold path"),
+    (ENABLE[:1] + ["wg-timing path max u_icg/GATE -1.000000e-15 0 1"] + ENABLE[2:],
+     "setup violated at u_icg/GATE: slack -0.0000 ns"),
+    (ENABLE[:2] + ["wg-timing path min u_icg/GATE -1.000000e-15 0 1"] + ENABLE[3:],
+     "hold violated at u_icg/GATE: slack -0.0000 ns"),
+])
+def test_reader_fails_on_enable_without_its_figures(lines, failure):
+    assert failure in timing.parse("case", lines + GOOD_LINES).failures()
 
 
 def test_reader_fails_on_latch_check_without_a_path():

@@ -120,8 +120,8 @@ def test_ports_file_gives_names_in_order():
     assert vddl_nets.read_ports(PORTS) == ["RA[0]", "RA[1]"]
 
 
-def test_block_lists_address_and_write_data():
-    expected = ["RA[0]", "RA[1]"] + [f"WD[{bit}]" for bit in range(8)]
+def test_block_lists_address_write_data_and_enable():
+    expected = ["RA[0]", "RA[1]"] + [f"WD[{bit}]" for bit in range(8)] + ["WE0"]
     assert vddl_nets.read_ports(BLOCK_PORTS) == expected
     assert vddl_nets.read_ports(CASES / "reversed_ports") == ["RA[1]", "RA[0]"]
     assert vddl_nets.read_ports(CASES / "extra_ports") == ["RA[0]", "RA[1]", "RA[2]"]
@@ -258,6 +258,41 @@ def test_empty_port_list_is_refused(cells):
 def test_dump_of_wrong_form_is_refused(cells, broken):
     with pytest.raises(CheckError, match="the port dump has the wrong form"):
         vddl_nets.judge(broken, ["RA[0]"], cells)
+
+
+# word enable on the clock gate
+
+CLOCK_GATE = CASES / "clock_gate.lib"
+
+
+@pytest.mark.parametrize("gate_pin, problem", [
+    ("GATE", None),
+    ("CLK", "u_cg0/CLK of wg_icgrx_1 is not a receiver pin (input_signal_level not given)"),
+    ("GCLK", "u_cg0/GCLK of wg_icgrx_1 is not a receiver pin (output pin)"),
+])
+def test_word_enable_reaches_only_the_clock_gate_enable(gate_pin, problem):
+    cells = vddl_nets.read_cells([WG_LIBERTY, CLOCK_GATE])
+    assert cells["wg_icgrx_1"].receivers() == ["GATE"]
+    direction = "OUTPUT" if gate_pin == "GCLK" else "INPUT"
+    enable = port("WE0", pin("u_cg0", "wg_icgrx_1", gate_pin, direction))
+    results = vddl_nets.judge(dump(RECEIVING, enable), ["RA[0]", "WE0"], cells)
+    lines = vddl_nets.report(results)
+    print("\n".join(lines))
+    assert lines[lines.index("WE0 (net WE0)") + 1].split()[:2] == [f"u_cg0/{gate_pin}", "wg_icgrx_1"]
+    if problem is None:
+        assert lines[-1] == "VDDL nets PASS: 2 VDDL ports reach only receiver pins"
+    else:
+        assert results[1].problems == [problem]
+        assert lines[-1] == "VDDL nets FAIL: 1 of 2 VDDL ports (WE0)"
+
+
+def test_word_enable_on_a_kit_buffer_fails():
+    cells = vddl_nets.read_cells([WG_LIBERTY, CLOCK_GATE, KIT_BUFFER])
+    enable = port("WE0", pin("u_cg0", "wg_icgrx_1", "GATE"), pin("input3", "sky130_fd_sc_hd__buf_1", "A"))
+    results = vddl_nets.judge(dump(enable), ["WE0"], cells)
+    print("\n".join(vddl_nets.report(results)))
+    assert results[0].problems == [
+        "input3/A of sky130_fd_sc_hd__buf_1 is not a receiver pin (input_signal_level not given)"]
 
 
 # routed databases

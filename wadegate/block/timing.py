@@ -23,6 +23,7 @@ _BORROW = {
     "max": re.compile(rf"max time borrow\s+({_NUMBER})$"),
     "actual": re.compile(rf"actual time borrow\s+({_NUMBER})$"),
 }
+_SLACK = re.compile(rf"({_NUMBER})\s+slack \((MET|VIOLATED)\)$")
 _LIMITS = {
     "max_transition": ("max slew", "Slew"),
     "max_capacitance": ("max capacitance", "Cap"),
@@ -75,6 +76,8 @@ class Corner:
     timed: list[Timed] = field(default_factory=list)
     limits: dict[str, list[Limit]] = field(default_factory=dict)
     borrows: list[Borrow] = field(default_factory=list)
+    enables: list[str] = field(default_factory=list)
+    enable_paths: dict[str, list[str]] = field(default_factory=dict)
     gaps: list[Gap] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
 
@@ -85,6 +88,10 @@ class Corner:
 
     def worst_limit(self, kind: str) -> Limit | None:
         return min(self.limits.get(kind, []), key=lambda item: (item.slack, item.pin), default=None)
+
+    def slack(self, min_max: str, pin: str) -> float | None:
+        found = [item.slack for item in self.timed if item.min_max == min_max and item.pin == pin]
+        return found[0] if len(found) == 1 else None
 
     def least_margin(self) -> Borrow | None:
         return min(self.borrows, key=lambda item: (item.margin, item.pin), default=None)
@@ -98,7 +105,8 @@ class Corner:
             check = CHECKS[item.min_max]
             if item.slack is None:
                 if item.check_pin:
-                    found.append(f"latch D or clock-gate enable {item.pin} is reached by no timed {check} path")
+                    kind = "clock-gate enable" if item.pin in self.enables else "latch D"
+                    found.append(f"{kind} {item.pin} is reached by no timed {check} path")
                 else:
                     found.append(f"endpoint {item.pin} has no timed {check} path")
             elif item.slack < 0:
@@ -156,6 +164,8 @@ def parse(name: str, lines: Iterable[str]) -> Corner:
                 corner.timed.append(timed)
         elif kind == "error":
             corner.problems.append(f"OpenSTA stopped: {' '.join(fields[2:])}")
+        elif kind == "enable" and len(fields) == 3:
+            corner.enables.append(fields[2])
         elif kind == "done" and len(fields) == 2:
             done = True
         else:
@@ -171,6 +181,12 @@ def parse(name: str, lines: Iterable[str]) -> Corner:
     borrowed = {item.pin for item in corner.borrows}
     for pin in sorted(latches - borrowed):
         corner.problems.append(f"latch check at {pin} has no borrowing report")
+    checked = {item.pin for item in corner.timed if item.check_pin}
+    for pin in corner.enables:
+        if pin not in checked:
+            corner.problems.append(f"clock-gate enable {pin} is not among the check pins")
+        if done and pin not in corner.enable_paths:
+            corner.problems.append(f"clock-gate enable {pin} has no path report")
     return corner
 
 
@@ -196,6 +212,8 @@ def _read_section(corner: Corner, section: str, body: list[str]) -> None:
         _read_limits(corner, section, body)
     elif section.startswith("borrow ") and len(section.split()) == 2:
         _read_borrow(corner, section.split()[1], body)
+    elif section.startswith("enable ") and len(section.split()) == 2:
+        _read_enable(corner, section.split()[1], body)
     else:
         corner.problems.append(f"unknown section {section}")
 
@@ -247,6 +265,18 @@ def _read_borrow(corner: Corner, pin: str, body: list[str]) -> None:
         corner.problems.append(f"the borrowing report of {pin} gives no single max and actual time borrow")
         return
     corner.borrows.append(Borrow(pin, found["max"][0], found["actual"][0]))
+
+
+def _read_enable(corner: Corner, pin: str, body: list[str]) -> None:
+    # one setup and one hold report, each ending in its slack
+    if pin not in corner.enables:
+        corner.problems.append(f"path report of {pin}, which is no clock-gate enable")
+        return
+    slacks = [float(match.group(1)) for match in (_SLACK.fullmatch(line.strip()) for line in body) if match]
+    if len(slacks) != 2:
+        corner.problems.append(f"the path report of clock-gate enable {pin} gives {len(slacks)} slacks, not 2")
+        return
+    corner.enable_paths[pin] = body
 
 
 def check_inputs(netlist: str | Path, spef: str | Path, sdc: str | Path,
@@ -318,6 +348,12 @@ def report(corners: Sequence[Corner]) -> list[str]:
                 continue
             slack = f"{worst.slack * 1e3:9.4f} fF" if kind == "max_capacitance" else f"{worst.slack:9.4f} ns"
             lines.append(f"  {kind:<16} worst slack {slack} at {worst.pin} ({_limit_text(kind, worst)})")
+        for pin in corner.enables:
+            figures = []
+            for min_max, check in CHECKS.items():
+                slack = corner.slack(min_max, pin)
+                figures.append(f"{check} slack " + ("none" if slack is None else f"{slack:.4f} ns"))
+            lines.append(f"  {'clock-gate enable':<16} {pin}: {', '.join(figures)}")
         least = corner.least_margin()
         if least is None:
             lines.append(f"  {'latch borrowing':<16} no latch check")
@@ -325,6 +361,10 @@ def report(corners: Sequence[Corner]) -> list[str]:
             lines.append(f"  {'latch borrowing':<16} least margin {least.margin:8.4f} ns at {least.pin} "
                          f"(borrows {least.actual:.4f} of {least.most:.4f} ns, {len(corner.borrows)} latch checks)")
         lines.extend(f"  FAIL {failure}" for failure in corner.failures())
+    for corner in corners:
+        for pin, body in corner.enable_paths.items():
+            lines.append(f"paths of clock-gate enable {pin} at {corner.name}")
+            lines.extend(f"  | {line}".rstrip() for line in body)
     failed = [corner.name for corner in corners if corner.failures()]
     if failed:
         lines.append(f"timing FAIL at {', '.join(failed)}")

@@ -28,8 +28,10 @@ proc wg_section {name text} {
   wg_say end $name
 }
 
-# Pins that a setup or hold check of their own cell constrains, which
-# covers latch D and clock-gate enable pins.
+# Pins that a setup or hold check of their own cell constrains, each with
+# 1 for a clock-gate enable and 0 for a latch D. A clock gate's Liberty
+# describes its latch with a statetable, so the gate has no register clock
+# pin, while a latch's enable is one.
 proc wg_check_pins {} {
   set pins {}
   foreach inst [get_cells -hierarchical *] {
@@ -43,8 +45,14 @@ proc wg_check_pins {} {
         lappend ports [[$arcs to] name]
       }
     }
+    set enable 1
+    foreach port [get_lib_pins -quiet -of_objects $cell] {
+      if {[get_property $port is_register_clock]} {
+        set enable 0
+      }
+    }
     foreach port [lsort -unique $ports] {
-      lappend pins "[get_full_name $inst]/$port"
+      lappend pins [list "[get_full_name $inst]/$port" $enable]
     }
   }
   return $pins
@@ -73,7 +81,16 @@ proc wg_run {} {
   # Ports and check pins must be timed. Any other endpoint, such as an
   # adder's spare output or a clock tree's dummy load, counts only when a
   # path reaches it.
-  set checked [wg_check_pins]
+  set checked {}
+  set enables {}
+  foreach entry [wg_check_pins] {
+    lassign $entry pin enable
+    lappend checked $pin
+    if {$enable} {
+      lappend enables $pin
+      wg_say enable $pin
+    }
+  }
   foreach object [sta::endpoints] {
     set name [get_full_name $object]
     set objects($name) $object
@@ -101,6 +118,16 @@ proc wg_run {} {
         }]
       }
     }
+  }
+
+  # setup and hold paths of each clock-gate enable
+  foreach pin $enables {
+    wg_section "enable $pin" [wg_capture {
+      foreach min_max {max min} {
+        report_checks -to $objects($pin) -path_delay $min_max -format full_clock_expanded \
+          -fields {capacitance slew} -digits 4
+      }
+    }]
   }
 
   # electrical limits at every pin
