@@ -234,6 +234,14 @@ def test_command_writes_report_and_passes(tmp_path):
     assert not (tmp_path / "timing.rpt.part").exists()
 
 
+def test_command_takes_a_relative_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code = timing.main(["--netlist", str(NETLIST), "--spef", str(SPEF), "--sdc", str(CASES / "good.sdc"),
+                        "--top", "tblock", "--corner", "one", str(LIBERTY), "--work", "work"])
+    assert code == 0
+    assert (tmp_path / "work" / "one" / "sta.out").is_file()
+
+
 def test_command_that_cannot_start_leaves_no_report(tmp_path):
     report = tmp_path / "timing.rpt"
     report.write_text("stale\n")

@@ -317,7 +317,7 @@ def run_corner(sta: str, name: str, libraries: Sequence[str], netlist: str | Pat
         f"set wg_sdc {_tcl_word(sdc)}\n"
         f"set wg_spef {_tcl_word(spef)}\n"
         f"source {_tcl_word(SCRIPT)}\n")
-    done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+    done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script.resolve())], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "sta.out").write_text(done.stdout)
     corner = parse(name, done.stdout.splitlines())
