@@ -11,7 +11,7 @@
 # the repair steps can neither resize it nor buffer its nets.
 proc wg_register_clock {inst} {
   set cell [get_lib_cells -quiet -of_objects [get_cells [$inst getName]]]
-  if {$cell eq ""} {
+  if {$cell eq "" || $cell eq "NULL"} {
     error "wade-gate: no Liberty cell for [$inst getName] ([[$inst getMaster] getName])"
   }
   foreach port [get_lib_pins -quiet -of_objects $cell] {

@@ -116,3 +116,57 @@ def test_block_configuration_uses_the_fragment():
     text = (ROOT / "block" / "config.mk").read_text()
     assert "include $(WG_HOME)/flow/wadegate.mk" in text
     assert "WG_VDDL_PORTS ?= $(WG_HOME)/block/vddl_ports" in text
+
+
+# clock tree hooks on a placed case
+
+CASES = ROOT / "tests" / "cases" / "block"
+
+
+def run_hooks(tmp_path, liberty):
+    """Load the clock-gate case, apply the hooks in the flow's order and print each instance's dont_touch."""
+    openroad = shutil.which("openroad")
+    flow = os.environ.get("FLOW_HOME")
+    if openroad is None or not flow:
+        pytest.fail("openroad and FLOW_HOME are needed for the clock tree hook tests")
+    platform = Path(flow) / "platforms" / "sky130hd" / "lef"
+    lefs = [platform / "sky130_fd_sc_hd.tlef", platform / "sky130_fd_sc_hd_merged.lef",
+            ROOT / "lef" / "wg_site.lef", ROOT / "lef" / "wg_dlrx2_1.lef", ROOT / "lef" / "wg_rxinv_1.lef",
+            CASES / "clock_gate.lef"]
+    lines = [f"read_lef {{{lef}}}" for lef in lefs]
+    lines += [f"read_liberty {{{path}}}" for path in liberty]
+    lines.append(f"read_def {{{CASES / 'clock_gate.def'}}}")
+    for stage, hook in (("floorplan", "dont_touch.tcl"), ("cts", "cts_pre.tcl"), ("after", "cts_post.tcl")):
+        lines.append(f"source {{{ROOT / 'flow' / hook}}}")
+        lines.append("foreach inst [[ord::get_db_block] getInsts] "
+                     f"{{ puts \"{stage} [$inst getName] [$inst isDoNotTouch]\" }}")
+    script = tmp_path / "hooks.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, WG_VDDL_PORTS=str(CASES / "clock_gate_ports"), DESIGN_NAME="wg_case_clock_gate")
+    done = subprocess.run([openroad, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                          cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(done.stdout)
+    states = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("floorplan", "cts", "after"):
+            states[(words[0], words[1])] = words[2] == "1"
+    return done, states
+
+
+def test_cts_opens_the_latch_and_keeps_the_clock_gate(tmp_path):
+    done, states = run_hooks(tmp_path, [ROOT / "lib" / "wg__tt_025C_1v80.lib", CASES / "clock_gate.lib"])
+    assert done.returncode == 0
+    assert "wade-gate: 1 latches open to CTS" in done.stdout
+    assert "wade-gate: 1 clock gates stay dont_touch (u_cg0)" in done.stdout
+    for inst in ("u_cg0", "u_latch", "u_inv"):
+        assert states[("floorplan", inst)] and states[("after", inst)]
+    assert (states[("cts", "u_cg0")], states[("cts", "u_latch")], states[("cts", "u_inv")]) == (True, False, True)
+
+
+def test_cts_hook_refuses_a_cell_without_liberty(tmp_path):
+    done, states = run_hooks(tmp_path, [ROOT / "lib" / "wg__tt_025C_1v80.lib"])
+    assert done.returncode != 0
+    assert "wade-gate: no Liberty cell for u_cg0 (wg_icgrx_1)" in done.stdout
+    assert ("cts", "u_cg0") not in states
