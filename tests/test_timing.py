@@ -115,7 +115,22 @@ BLOCK_SDC = Path(__file__).resolve().parent.parent / "block" / "constraint.sdc"
 WE0_DELAY = "set_input_delay  [expr {$period * 0.2}] -clock clk [get_ports WE0]\n"
 
 
-def run_array(tmp_path, drop=None):
+def latch_group_liberty(tmp_path):
+    """cells.lib with the clock gate's state held in a latch group, as the library's writer puts it."""
+    text = LIBERTY.read_text()
+    statetable = """    statetable ("CLK GATE", "IQ") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+    pin (IQ) { direction : internal; internal_node : "IQ"; }
+"""
+    assert statetable in text and 'state_function : "CLK & IQ";' in text
+    text = text.replace(statetable, '    latch (IQ, IQN) { enable : "!CLK"; data_in : "GATE"; }\n')
+    path = tmp_path / "latch_group.lib"
+    path.write_text(text.replace('state_function : "CLK & IQ";', 'function : "CLK & IQ";'))
+    return path
+
+
+def run_array(tmp_path, drop=None, liberty=LIBERTY):
     """The stand-in array under block/constraint.sdc, its clock propagated as the flow leaves it."""
     text = BLOCK_SDC.read_text()
     if drop is not None:
@@ -124,15 +139,16 @@ def run_array(tmp_path, drop=None):
     sdc = tmp_path / "array.sdc"
     sdc.write_text(text + "set_propagated_clock [get_clocks clk]\n")
     netlist, spef = CASES / "array.v", CASES / "array.spef"
-    sta = timing.check_inputs(netlist, spef, sdc, [("case", [LIBERTY])])
-    corner = timing.run_corner(sta, "case", [str(LIBERTY)], netlist, "wg_latch_array", sdc, spef,
+    sta = timing.check_inputs(netlist, spef, sdc, [("case", [liberty])])
+    corner = timing.run_corner(sta, "case", [str(liberty)], netlist, "wg_latch_array", sdc, spef,
                                tmp_path / "array")
     print("\n".join(timing.report([corner])))
     return corner
 
 
-def test_block_constraints_time_the_enable_by_hand(tmp_path):
-    corner = run_array(tmp_path)
+@pytest.mark.parametrize("form", ["statetable", "latch group"])
+def test_block_constraints_time_the_enable_by_hand(tmp_path, form):
+    corner = run_array(tmp_path, liberty=LIBERTY if form == "statetable" else latch_group_liberty(tmp_path))
     assert corner.failures() == []
     assert corner.enables == ["u_cg0/GATE"]
 
@@ -152,8 +168,10 @@ def test_block_constraints_time_the_enable_by_hand(tmp_path):
     assert "library setup time" in text and "library hold time" in text
 
 
-def test_block_constraints_without_we0_input_delay_fail(tmp_path):
-    corner = run_array(tmp_path, drop=WE0_DELAY)
+@pytest.mark.parametrize("form", ["statetable", "latch group"])
+def test_block_constraints_without_we0_input_delay_fail(tmp_path, form):
+    liberty = LIBERTY if form == "statetable" else latch_group_liberty(tmp_path)
+    corner = run_array(tmp_path, drop=WE0_DELAY, liberty=liberty)
     failures = corner.failures()
     assert "1 input port missing set_input_delay: WE0" in failures
     assert "clock-gate enable u_cg0/GATE is reached by no timed setup path" in failures
