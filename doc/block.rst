@@ -156,7 +156,7 @@ Note that ``global_connect`` skips instances that are ``dont_touch``. ``flow/don
 Clock tree
 ----------
 
-Clock tree synthesis must build the tree from ``CLK`` through the clock gate to the latches' GATE pins, as it does for the kit's dlclkp. OpenROAD's CTS takes as sinks the pins that the Liberty makes register clocks, such as a latch's enable, and traces through any other cell whose output carries the clock. The Liberty of wg_icgrx_1 carries ``clock_gating_integrated_cell : "latch_posedge"`` with the ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin`` attributes, so OpenSTA makes no register clock of its CLK, and its CLK to GCLK arc makes ``gclk0`` a clock net. CTS therefore passes over ``CLK``, which has one sink, and builds its tree on ``gclk0``. No flow variable is needed for this.
+Clock tree synthesis must build the tree from ``CLK`` through the clock gate to the latches' GATE pins, as it does for the kit's dlclkp. OpenROAD's CTS takes as sinks the register clock pins, those whose edge launches an output in the Liberty (a latch's GATE), and traces through any other cell whose output carries the clock. The Liberty of wg_icgrx_1 carries ``clock_gating_integrated_cell : "latch_posedge"`` with the ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin`` attributes, as the kit's dlclkp does, and its CLK reaches GCLK through a combinational arc. CLK is therefore no register clock, and the arc makes ``gclk0`` a clock net. CTS passes over ``CLK``, which has one sink, and builds its tree on ``gclk0``. No flow variable is needed for this. A clock gate whose CLK launched GCLK on an edge would be a sink, and its latches would get no tree.
 
 ``flow/cts_pre.tcl`` opens only the cells that have a register clock pin in their Liberty, which are the latches. The clock gate keeps ``dont_touch``, so the repair steps that run after CTS can neither resize it nor put a buffer on its pins. CTS can also clone a clock gate whose sinks spread wider than the longest wire it allows, which a core of 40 um does not reach.
 

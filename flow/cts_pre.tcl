@@ -4,11 +4,12 @@
 # instance refuses. The latches are opened for this step alone. Their VDDL
 # nets stay dont_touch, and each cell's own footprint keeps it from a swap.
 #
-# A latch is told by a register clock pin in its Liberty, which is also how
-# CTS picks its sinks. A clock gate has none (its Liberty describes it with
-# clock_gating_integrated_cell and a statetable), so CTS traces through it to
-# the latches it drives and never cuts its own pins. It stays dont_touch, so
-# the repair steps can neither resize it nor buffer its nets.
+# A latch is told by a register clock pin, one whose edge launches an output
+# in the Liberty, which is also how CTS picks its sinks. A clock gate's CLK
+# reaches GCLK through a combinational arc and is no register clock, so CTS
+# traces through the gate to the latches it drives and never cuts its pins.
+# It stays dont_touch, so the repair steps can neither resize it nor buffer
+# its nets.
 proc wg_register_clock {inst} {
   set cell [get_lib_cells -quiet -of_objects [get_cells [$inst getName]]]
   if {$cell eq "" || $cell eq "NULL"} {

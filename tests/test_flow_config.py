@@ -156,7 +156,7 @@ def run_hooks(tmp_path, liberty):
 
 
 def test_cts_opens_the_latch_and_keeps_the_clock_gate(tmp_path):
-    done, states = run_hooks(tmp_path, [ROOT / "lib" / "wg__tt_025C_1v80.lib", CASES / "clock_gate.lib"])
+    done, states = run_hooks(tmp_path, [CASES / "latch_inverter.lib", CASES / "clock_gate.lib"])
     assert done.returncode == 0
     assert "wade-gate: 1 latches open to CTS" in done.stdout
     assert "wade-gate: 1 clock gates stay dont_touch (u_cg0)" in done.stdout
@@ -166,7 +166,7 @@ def test_cts_opens_the_latch_and_keeps_the_clock_gate(tmp_path):
 
 
 def test_cts_hook_refuses_a_cell_without_liberty(tmp_path):
-    done, states = run_hooks(tmp_path, [ROOT / "lib" / "wg__tt_025C_1v80.lib"])
+    done, states = run_hooks(tmp_path, [CASES / "latch_inverter.lib"])
     assert done.returncode != 0
     assert "wade-gate: no Liberty cell for u_cg0 (wg_icgrx_1)" in done.stdout
     assert ("cts", "u_cg0") not in states

@@ -29,9 +29,10 @@ proc wg_section {name text} {
 }
 
 # Pins that a setup or hold check of their own cell constrains, each with
-# 1 for a clock-gate enable and 0 for a latch D. A clock gate's Liberty
-# describes its latch with a statetable, so the gate has no register clock
-# pin, while a latch's enable is one.
+# 1 for a clock-gate enable and 0 for a latch D. A latch's enable launches
+# its output on an edge and is a register clock, while a clock gate's CLK
+# reaches GCLK through a combinational arc, so the gate has no register
+# clock pin.
 proc wg_check_pins {} {
   set pins {}
   foreach inst [get_cells -hierarchical *] {
