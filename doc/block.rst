@@ -192,7 +192,7 @@ Every pin in the table is a receiver, and the check passes. ``tests/test_vddl_ne
 Results
 -------
 
-The figures below come from commit 25c9d92 with wg_icgrx_1 added to ``CELLS`` of the Makefile and to the cells of ``signoff/wg.toml``. The views were built in the working copy with ``make layout``, ``make lib`` and ``make views``, and the block was routed with ``taskset -c 0,1 make route JOBS=2``, followed by ``make vddl-nets``, ``make timing`` and ``taskset -c 0,1 signoff run signoff/wg.toml --only routed``. Areas and counts are the flow's own report.
+The figures below come from commit dd1d01b with wg_icgrx_1 added to ``CELLS`` of the Makefile and to the cells of ``signoff/wg.toml``. The views were built in the working copy with ``make layout``, ``make lib`` and ``make views``, and the block was routed with ``taskset -c 0,1 make route JOBS=2``, followed by ``make vddl-nets``, ``make timing`` and ``taskset -c 0,1 signoff run signoff/wg.toml --only routed``. Areas and counts are the flow's own report.
 
 .. list-table::
    :header-rows: 1
