@@ -187,6 +187,8 @@ def parse(name: str, lines: Iterable[str]) -> Corner:
             corner.problems.append(f"clock-gate enable {pin} is not among the check pins")
         if done and pin not in corner.enable_paths:
             corner.problems.append(f"clock-gate enable {pin} has no path report")
+        elif pin in corner.enable_paths:
+            _match_enable(corner, pin)
     return corner
 
 
@@ -267,12 +269,25 @@ def _read_borrow(corner: Corner, pin: str, body: list[str]) -> None:
     corner.borrows.append(Borrow(pin, found["max"][0], found["actual"][0]))
 
 
+def _report_slacks(body: Iterable[str]) -> list[float]:
+    return [float(match.group(1)) for match in (_SLACK.fullmatch(line.strip()) for line in body) if match]
+
+
+def _match_enable(corner: Corner, pin: str) -> None:
+    # the path report gives setup then hold, to its 4 digits
+    for (min_max, check), reported in zip(CHECKS.items(), _report_slacks(corner.enable_paths[pin])):
+        slack = corner.slack(min_max, pin)
+        if slack is not None and abs(slack - reported) > 6e-5:
+            corner.problems.append(f"the {check} path report of clock-gate enable {pin} gives slack "
+                                   f"{reported:.4f} ns against {slack:.4f} ns")
+
+
 def _read_enable(corner: Corner, pin: str, body: list[str]) -> None:
     # one setup and one hold report, each ending in its slack
     if pin not in corner.enables:
         corner.problems.append(f"path report of {pin}, which is no clock-gate enable")
         return
-    slacks = [float(match.group(1)) for match in (_SLACK.fullmatch(line.strip()) for line in body) if match]
+    slacks = _report_slacks(body)
     if len(slacks) != 2:
         corner.problems.append(f"the path report of clock-gate enable {pin} gives {len(slacks)} slacks, not 2")
         return
