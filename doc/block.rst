@@ -192,7 +192,7 @@ Every pin in the table is a receiver, and the check passes. ``tests/test_vddl_ne
 Results
 -------
 
-The figures below come from commit 1d0c1e3 with wg_icgrx_1 added to ``CELLS`` of the Makefile and to the cells of ``signoff/wg.toml``. The views were built in the working copy with ``make layout``, ``make lib`` and ``make views``, and the block was routed with ``taskset -c 0,1 make route JOBS=2``, followed by ``make vddl-nets``, ``make timing`` and ``taskset -c 0,1 signoff run signoff/wg.toml --only routed``. Areas and counts are the flow's own report.
+The figures below come from commit aeebd88 with wg_icgrx_1 added to ``CELLS`` of the Makefile and to the cells of ``signoff/wg.toml``. The views were built in the working copy with ``make layout``, ``make lib`` and ``make views``, and the block was routed with ``taskset -c 0,1 make route JOBS=2``, followed by ``make vddl-nets``, ``make timing`` and ``taskset -c 0,1 signoff run signoff/wg.toml --only routed``. Areas and counts are the flow's own report.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ The figures below come from commit 1d0c1e3 with wg_icgrx_1 added to ``CELLS`` of
    * - signoff's routed check
      - all four cells used as drawn, DRC clean in Magic and KLayout, 219 devices matched in LVS
    * - ``make route`` run time on two cores
-     - 80 s (79 s at dd1d01b and 25c9d92, with the same figures)
+     - 62 s (79 s to 80 s in earlier routes of 25c9d92, dd1d01b and 1d0c1e3, with the same figures)
 
 The flow's cell type report counts one clock gate cell, ``u_cg0``, of 22.5 um\ :sup:`2`. CTS logged that the net ``CLK`` has a single sink and is skipped, and then built its tree on ``gclk0`` with 4 sinks: ``clkbuf_0_gclk0`` drives two clkbuf_4, each of which drives the GATE pins of two latches. In the routed database ``CLK`` still connects the port to ``u_cg0/CLK`` alone, ``gclk0`` connects ``u_cg0/GCLK`` to ``clkbuf_0_gclk0/A`` alone, and ``u_cg0`` is still a wg_icgrx_1 marked ``dont_touch``. At tt the clock reaches ``word0[0].u_latch/GATE`` 0.516 ns after ``CLK``, of which the clock gate takes 0.260 ns.
 
