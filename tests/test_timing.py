@@ -106,8 +106,77 @@ def test_missing_input_delay_on_clock_gate_enable_fails(tmp_path):
     corner = run(tmp_path, "no_input_delay.sdc")
     failures = corner.failures()
     assert "1 input port missing set_input_delay: E" in failures
-    assert "latch D or clock-gate enable u_icg/GATE is reached by no timed setup path" in failures
-    assert "latch D or clock-gate enable u_icg/GATE is reached by no timed hold path" in failures
+    assert "clock-gate enable u_icg/GATE is reached by no timed setup path" in failures
+    assert "clock-gate enable u_icg/GATE is reached by no timed hold path" in failures
+
+
+# the block's own constraints on the latch array's ports
+BLOCK_SDC = Path(__file__).resolve().parent.parent / "block" / "constraint.sdc"
+WE0_DELAY = "set_input_delay  [expr {$period * 0.2}] -clock clk [get_ports WE0]\n"
+
+
+def latch_group_liberty(tmp_path):
+    """cells.lib with the clock gate's state held in a latch group, as the library's writer puts it."""
+    text = LIBERTY.read_text()
+    statetable = """    statetable ("CLK GATE", "IQ") {
+      table : "L L : - : L, L H : - : H, H - : - : N";
+    }
+    pin (IQ) { direction : internal; internal_node : "IQ"; }
+"""
+    assert statetable in text and 'state_function : "CLK & IQ";' in text
+    text = text.replace(statetable, '    latch (IQ, IQN) { enable : "!CLK"; data_in : "GATE"; }\n')
+    path = tmp_path / "latch_group.lib"
+    path.write_text(text.replace('state_function : "CLK & IQ";', 'function : "CLK & IQ";'))
+    return path
+
+
+def run_array(tmp_path, drop=None, liberty=LIBERTY):
+    """The stand-in array under block/constraint.sdc, its clock propagated as the flow leaves it."""
+    text = BLOCK_SDC.read_text()
+    if drop is not None:
+        assert text.count(drop) == 1
+        text = text.replace(drop, "")
+    sdc = tmp_path / "array.sdc"
+    sdc.write_text(text + "set_propagated_clock [get_clocks clk]\n")
+    netlist, spef = CASES / "array.v", CASES / "array.spef"
+    sta = timing.check_inputs(netlist, spef, sdc, [("case", [liberty])])
+    corner = timing.run_corner(sta, "case", [str(liberty)], netlist, "wg_latch_array", sdc, spef,
+                               tmp_path / "array")
+    print("\n".join(timing.report([corner])))
+    return corner
+
+
+@pytest.mark.parametrize("form", ["statetable", "latch group"])
+def test_block_constraints_time_the_enable_by_hand(tmp_path, form):
+    corner = run_array(tmp_path, liberty=LIBERTY if form == "statetable" else latch_group_liberty(tmp_path))
+    assert corner.failures() == []
+    assert corner.enables == ["u_cg0/GATE"]
+
+    # WE0 at 2.0, against the next CLK rise at 10 less the setup of 0.15
+    assert slack(corner, "max", "u_cg0/GATE") == pytest.approx(7.85, abs=1e-4)
+    # WE0 at 2.0, against the same CLK rise at 0 plus the hold of 0.05
+    assert slack(corner, "min", "u_cg0/GATE") == pytest.approx(1.95, abs=1e-4)
+    # GCLK at 0.3 plus G to Q 0.4, against an output delay of 2
+    assert slack(corner, "min", "WQ0[5]") == pytest.approx(2.7, abs=1e-4)
+    # WD at 2.0 plus D to Q 0.5, against 10 less an output delay of 2
+    assert slack(corner, "max", "WQ0[5]") == pytest.approx(5.5, abs=1e-4)
+    assert len(corner.borrows) == 8
+
+    text = "\n".join(timing.report([corner]))
+    assert "clock-gate enable u_cg0/GATE: setup slack 7.8500 ns, hold slack 1.9500 ns" in text
+    assert "rising clock gating-check end-point clocked by clk" in text
+    assert "library setup time" in text and "library hold time" in text
+
+
+@pytest.mark.parametrize("form", ["statetable", "latch group"])
+def test_block_constraints_without_we0_input_delay_fail(tmp_path, form):
+    liberty = LIBERTY if form == "statetable" else latch_group_liberty(tmp_path)
+    corner = run_array(tmp_path, drop=WE0_DELAY, liberty=liberty)
+    failures = corner.failures()
+    assert "1 input port missing set_input_delay: WE0" in failures
+    assert "clock-gate enable u_cg0/GATE is reached by no timed setup path" in failures
+    assert "clock-gate enable u_cg0/GATE is reached by no timed hold path" in failures
+    assert timing.report([corner])[-1] == "timing FAIL at case"
 
 
 def test_missing_output_delay_fails(tmp_path):
@@ -121,8 +190,8 @@ def test_latch_cut_by_false_path_fails(tmp_path):
     corner = run(tmp_path, "false_path_d.sdc")
     assert corner.gaps == []
     assert corner.failures() == [
-        "latch D or clock-gate enable u_lat/D is reached by no timed setup path",
-        "latch D or clock-gate enable u_lat/D is reached by no timed hold path"]
+        "latch D u_lat/D is reached by no timed setup path",
+        "latch D u_lat/D is reached by no timed hold path"]
 
 
 def test_missing_clock_fails(tmp_path):
@@ -181,6 +250,14 @@ def test_command_writes_report_and_passes(tmp_path):
     assert "corner one" in text and "corner two" in text
     assert text.splitlines()[-1].startswith("timing PASS at one, two")
     assert not (tmp_path / "timing.rpt.part").exists()
+
+
+def test_command_takes_a_relative_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code = timing.main(["--netlist", str(NETLIST), "--spef", str(SPEF), "--sdc", str(CASES / "good.sdc"),
+                        "--top", "tblock", "--corner", "one", str(LIBERTY), "--work", "work"])
+    assert code == 0
+    assert (tmp_path / "work" / "one" / "sta.out").is_file()
 
 
 def test_command_that_cannot_start_leaves_no_report(tmp_path):
@@ -305,6 +382,45 @@ def test_reader_fails_on_latch_without_borrowing_figures(drop):
         lines = [line for line in lines if "end borrow" not in line]
     failures = timing.parse("case", lines + GOOD_LINES).failures()
     assert any("u_lat/D" in failure and "borrow" in failure for failure in failures)
+
+
+ENABLE = [
+    "wg-timing enable u_icg/GATE",
+    "wg-timing path max u_icg/GATE 7.850000e-09 0 1",
+    "wg-timing path min u_icg/GATE 1.950000e-09 0 1",
+    "wg-timing begin enable u_icg/GATE",
+    "|                                  7.8500   slack (MET)",
+    "|                                  1.9500   slack (MET)",
+    "wg-timing end enable u_icg/GATE",
+]
+
+
+def test_reader_takes_enable_slacks():
+    corner = timing.parse("case", ENABLE + GOOD_LINES)
+    assert corner.failures() == []
+    assert corner.slack("max", "u_icg/GATE") == pytest.approx(7.85)
+    assert corner.slack("min", "u_icg/GATE") == pytest.approx(1.95)
+    assert "  clock-gate enable u_icg/GATE: setup slack 7.8500 ns, hold slack 1.9500 ns" in timing.report([corner])
+
+
+@pytest.mark.parametrize("lines, failure", [
+    (ENABLE[:3], "clock-gate enable u_icg/GATE has no path report"),
+    (ENABLE[:5] + ENABLE[6:], "the path report of clock-gate enable u_icg/GATE gives 1 slacks, not 2"),
+    (ENABLE[:1], "clock-gate enable u_icg/GATE is not among the check pins"),
+    (ENABLE[1:], "path report of u_icg/GATE, which is no clock-gate enable"),
+    (ENABLE[:2] + ["wg-timing path min u_icg/GATE none 0 1"] + ENABLE[3:],
+     "clock-gate enable u_icg/GATE is reached by no timed hold path"),
+    (ENABLE[:4] + [ENABLE[5], ENABLE[4]] + ENABLE[6:],
+     "the setup path report of clock-gate enable u_icg/GATE gives slack 1.9500 ns against 7.8500 ns"),
+    (ENABLE[:5] + ["|                                  1.9501   slack (MET)"] + ENABLE[6:],
+     "the hold path report of clock-gate enable u_icg/GATE gives slack 1.9501 ns against 1.9500 ns"),
+    (ENABLE[:1] + ["wg-timing path max u_icg/GATE -1.000000e-15 0 1"] + ENABLE[2:],
+     "setup violated at u_icg/GATE: slack -0.0000 ns"),
+    (ENABLE[:2] + ["wg-timing path min u_icg/GATE -1.000000e-15 0 1"] + ENABLE[3:],
+     "hold violated at u_icg/GATE: slack -0.0000 ns"),
+])
+def test_reader_fails_on_enable_without_its_figures(lines, failure):
+    assert failure in timing.parse("case", lines + GOOD_LINES).failures()
 
 
 def test_reader_fails_on_latch_check_without_a_path():
