@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG = signoff/wg.toml
-CELLS = wg_rxinv_1 wg_rxnor2_1 wg_dlrx2_1
+CELLS = wg_rxinv_1 wg_rxnor2_1 wg_dlrx2_1 wg_icgrx_1
 JOBS ?= 2
 VENV = .venv/installed
 BLOCK = build/block
@@ -28,7 +28,7 @@ COMMITTED = $(LEF:build/%=%) $(LIBS:build/%=%) $(MODELS:build/%=%)
 LAYOUT_SRC = $(addprefix wadegate/,__init__.py build.py devices.py gds.py geometry.py lef.py magic.py \
   output.py tech.py template.py) $(wildcard wadegate/cells/*.py)
 CHAR_SRC = $(addprefix wadegate/,__init__.py ngspice.py output.py benches/__init__.py benches/cells.py) \
-  $(addprefix wadegate/characterise/,__init__.py __main__.py arcs.py cells.py corners.py latch.py \
+  $(addprefix wadegate/characterise/,__init__.py __main__.py arcs.py cells.py clock_gate.py corners.py latch.py \
   liberty.py load_index.py)
 MODEL_SRC = $(addprefix wadegate/,__init__.py output.py characterise/__init__.py \
   characterise/liberty_read.py characterise/verilog.py)

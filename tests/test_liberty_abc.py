@@ -24,7 +24,9 @@ def test_abc_maps_with_the_committed_library(request, corner, kit):
     done = read_lib(request.getfixturevalue(kit), ROOT / "lib" / f"wg__{corner}.lib")
     print(done.stdout[-2000:])
     assert done.returncode == 0
-    assert f'Library "wg__{corner}"' in done.stdout and "has 2 cells (1 skipped: 1 seq;" in done.stdout
+    assert f'Library "wg__{corner}"' in done.stdout and "has 2 cells (2 skipped: 2 seq;" in done.stdout
+    for cell in ("wg_dlrx2_1", "wg_icgrx_1"):
+        assert f'skipped sequential cell "{cell}"' in done.stdout, cell
     for cell in ("wg_rxinv_1", "wg_rxnor2_1"):
         assert re.search(rf":\s+{cell}\s", done.stdout), cell
 
