@@ -131,6 +131,8 @@ kit-latch: $(VENV) tools
 	$(SIGNOFF) extract signoff/kit_latch.toml sky130_fd_sc_hd__dlxtp_1
 	$(PYTHON) -m wadegate.characterise.kit_latch --jobs $(JOBS)
 
+# Energy per clock of the clock gate beside the kit's dlclkp_1, both extracted,
+# in one tt run. It needs the extracted wg_icgrx_1 and stays out of check.
 kit-clock-gate: $(VENV) tools
 	$(SIGNOFF) extract signoff/kit_clock_gate.toml sky130_fd_sc_hd__dlclkp_1
 	$(PYTHON) -m wadegate.characterise.kit_clock_gate $(if $(ICG_NETLIST),--netlist $(ICG_NETLIST))

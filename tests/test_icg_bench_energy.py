@@ -104,6 +104,13 @@ def test_ratio_in_either_order(pair, ours_clock, kit_clock, expected):
     assert ratio(ours, kit) == pytest.approx(expected)
 
 
+def test_report_names_run_models_and_verdict(pair):
+    text = kit_clock_gate.report(results(pair, answers(pair), VDD), "abc1234", "make kit-clock-gate")
+    assert "commit abc1234, make kit-clock-gate" in text
+    assert "device models " in text and "libs.tech/combined, section tt" in text
+    assert re.search(r"closed-gate energy ratio \d\.\d{3} of sky130_fd_sc_hd__dlclkp_1, (meets|misses)", text)
+
+
 def test_kit_without_energy_fails(pair):
     ours, kit = results(pair, answers(pair, supply=0.0, clock=0.0), VDD)
     with pytest.raises(KitClockGateError, match="closed-gate energy is 0 fJ, not positive"):

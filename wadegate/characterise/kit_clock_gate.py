@@ -12,7 +12,7 @@ from typing import Mapping, Sequence
 
 from wadegate.benches import BenchError, subckt_ports
 from wadegate.characterise import corners
-from wadegate.ngspice import NgspiceError, run_deck
+from wadegate.ngspice import COMBINED_LIB, NgspiceError, run_deck
 from wadegate.output import write_text
 
 OURS = "wg_icgrx_1"
@@ -173,6 +173,7 @@ def report(found: Sequence[Result], commit: str, command: str) -> str:
     lines = [f"Energy per clock at {CORNER}, {PERIOD * 1e9:g} ns period, {EDGE * 1e12:g} ps CLK "
              f"edges, {LOAD * 1e15:g} fF on GCLK, both cells in one ngspice run",
              f"commit {commit}, {command}",
+             f"device models {COMBINED_LIB.parent}, section tt",
              f"{'cell':<28}{'gate':<8}{'VPWR (fJ)':>11}{'CLK (fJ)':>10}{'total (fJ)':>12}"]
     for result in found:
         for state in STATES:
