@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and every finding of the third review of the plan (codes M1 to M6 and D1 to D5) and of the review repairs that followed it (codes M7 and M8), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
+These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and every finding of the third review of the plan (codes M1 to M6 and D1 to D5) of the review repairs that followed it (codes M7 and M8) and of the first clock gate (codes G1 to G3), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ These tables follow every finding of the review of the architecture plan (codes 
      - The block flow buffers every VDDL port and may swap cells.
      - serious
      - ``DONT_BUFFER_PORTS = 1``, ``set_dont_touch``, a footprint per cell and an own check of the VDDL nets.
-     - Each cell's Liberty carries a cell_footprint of its own name, so no repair step can swap it for another. The block's configuration sets ``DONT_BUFFER_PORTS = 1``, marks every wade-gate instance and VDDL port net ``set_dont_touch`` before the first repair step, and lists the wade-gate cells as don't-use (page Latch array block). ``make vddl-nets`` reads the routed database and passes only when every VDDL port net reaches receiver pins alone, which ``tests/test_vddl_nets.py`` tests with a kit buffer on either of two ports, a receiver's output, a feed-through, a floating port, a missing port, an unknown cell and garbled inputs. The fault ``vddl_port_buffer`` puts a kit buffer on ``RA[0]``, and the check fails on it in signoff's faults check. The routed decoder passes the check (commit bb52f21, ``make block`` and ``make vddl-nets``). Word 0's four wg_dlrx2_1 joined the block with their write data ``WD[7:0]`` in ``block/vddl_ports``, and the check passes on them too. Clock tree synthesis must cut the latches' GATE net, which a ``dont_touch`` instance refuses, so ``flow/cts_pre.tcl`` clears ``dont_touch`` on the latches for that step alone and ``flow/cts_post.tcl`` sets it again, while the VDDL nets keep theirs. The clock gates and the other words join with their cells (``block:latch_array``).
+     - Each cell's Liberty carries a cell_footprint of its own name, so no repair step can swap it for another. The block's configuration sets ``DONT_BUFFER_PORTS = 1``, marks every wade-gate instance and VDDL port net ``set_dont_touch`` before the first repair step, and lists the wade-gate cells as don't-use (page Latch array block). ``make vddl-nets`` reads the routed database and passes only when every VDDL port net reaches receiver pins alone, which ``tests/test_vddl_nets.py`` tests with a kit buffer on either of two ports, a receiver's output, a feed-through, a floating port, a missing port, an unknown cell and garbled inputs. The fault ``vddl_port_buffer`` puts a kit buffer on ``RA[0]``, and the check fails on it in signoff's faults check. The routed decoder passes the check (commit bb52f21, ``make block`` and ``make vddl-nets``). Word 0's four wg_dlrx2_1 joined the block with their write data ``WD[7:0]`` in ``block/vddl_ports``, and the check passes on them too. Clock tree synthesis must cut the latches' GATE net, which a ``dont_touch`` instance refuses, so ``flow/cts_pre.tcl`` clears ``dont_touch`` on the latches for that step alone and ``flow/cts_post.tcl`` sets it again, while the VDDL nets keep theirs. Word 0's clock gate wg_icgrx_1 keeps ``dont_touch`` through clock tree synthesis, because ``flow/cts_pre.tcl`` now clears it only on cells with a register clock pin, and ``tests/test_flow_config.py`` holds that on a placed case. Its enable port ``WE0`` is in ``block/vddl_ports`` and reaches only the clock gate's GATE. The other words and their clock gates join with their cells (``block:latch_array``).
    * - R5
      - The static bound held only at exactly VDDH - 0.6 V.
      - serious
@@ -46,7 +46,7 @@ These tables follow every finding of the review of the architecture plan (codes 
      - Half the shifter-path energy is out of reach for a closed clock gate.
      - minor
      - The half-energy stretch applies to data and enable transitions, and a clock gate's closed-gate energy per clock is held to the kit's dlclkp.
-     - Open for the study (``study:energy``).
+     - The closed-gate energy of wg_icgrx_1 is 0.339 of the kit's dlclkp_1 (row G3). The comparison through the project's own shifter stays open for the study (``study:energy``).
    * - C1
      - A NOR with A at VDDL and B at 0 draws current through one partly-on pull-up while the row holds both inputs at VDDL. The case holds. A NOR with two series pull-ups sized as wg_rxinv_1's draws 0.0066 nA per input at tt with both inputs at VDDL, and 0.025 nA with one input at VDDL and the other at 0, nearly four times as much per input (commit 839ac35, ``pytest -s tests/test_review_cases.py``). At that size both figures are far inside the 1 nA bound.
      - serious
@@ -173,3 +173,33 @@ Third review of the plan
      - serious
      - The page Run times lists every step of the CI with its measured cost at three cells and projects the whole ``.ci/run`` at nine cells from the cost per cell, and each issue that adds a cell brings it up to date. No new sequential cell lands while the projection is above 45 minutes.
      - Page Run times, section The whole CI at nine cells: the CI of commit 1967644 took 681 s on two cores (installs 12 s, unit tests 25 s, simulation tests 240 s, characterisation 145 s, block and VDDL-net check 63 s, sign-off 194 s for 329 s of check time). The projection at nine cells is about 2,590 s (43 minutes) with the sign-off's checks counted one after another and about 37 minutes side by side as they run. The simulation tests, 700 s at nine cells, are the largest share and exceed the plan's 6 minutes for that step. With the receivers' output stages (section Receivers with an output stage) the CI took 680 s at commit 2355502 and 735 s at commit 12cabb4 on a slower run of the machine. The projection at nine cells is about 46 minutes from the slower run and 43 minutes from the faster one, counted one after another, and about 37 minutes side by side: the gates' characterisation got cheaper, the latch's finer light-load steps cost more, and the latch's setup and hold cross-checks now take 53 s instead of 92 s. The projection stands at the 45-minute line, so the next sequential cell must bring a cut with it. With the flow repairing at both corners and the block's timing run (section Block timing at both corners), the CI of commit b42c19a took 711 s, and the projection from it is about 2,800 s (47 minutes) counted one after another and about 38 minutes side by side. The timing run costs about 1 s and the second corner about 6 s of flow, and most of the rise comes from a slower latch characterisation and arcs check in that run of the machine. The projection is over the 45-minute line, so the clock gate must bring a cut with it. The locked pending list takes no row of this kind, so this row and the page Run times record it.
+
+First clock gate
+----------------
+
+The issue that added wg_icgrx_1 named these three findings of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - code
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The specification's glitch row (``icgrx_1_glitch``, no GCLK excursion while CLK is high and GATE toggles, at every corner) had no bench, so a clock gate whose latch let GATE through while CLK is high could not fail it.
+     - serious
+     - The glitch bench ``python3 -m wadegate.benches.glitch CELL`` runs nine CLK phases of 15 ns with 2.3 fF on GCLK. GATE toggles four times over a stored 1 and four times over a stored 0 while CLK is high, and two or three times in each CLK low phase, every toggle at least 3 ns from a CLK edge. Each stretch between edges, less 1 ns after each CLK edge, has the level that the cell's logic model gives, and every stretch in which GCLK strays from it by more than 10% of VDDH counts once. The bench fails on a missing measure or an unsettled start.
+     - signoff's spec check: 0 glitches at tt, ss and fs, with the largest excursion 0.66 mV (sign-off run at commit fe815e0). ``tests/test_icg_bench_glitch.py`` counts stand-in answers just inside and just past 10% of VDDH for an expected 0 and an expected 1, high and low excursions, unequal excursions in both orders and every glitch, and fails a missing measure, an unsettled start and garbled output. Its sim tests count 0 glitches on the schematic and 9 at tt on the netlist part of the fault ``icg_latch_wrong_phase``.
+   * - G2
+     - The plan's two clock-gate faults, the latch's clock phases swapped and CLK swapped with GATE, had no patches (``library:fault:icg_latch_wrong_phase`` and ``library:fault:clk_gate_swap`` in ``signoff/pending``).
+     - serious
+     - ``tests/faults/icg_latch_wrong_phase.patch`` swaps CLK and gclk_n on the four clocked gates of the latch (XMIPC, XMINC, XMKP, XMKN) in the netlist and in the generator's phase taps, and must fail ``spec:icgrx_1_glitch``. ``tests/faults/clk_gate_swap.patch`` swaps the CLK and GATE pins in the netlist and in the generator, and must fail ``logic``. Both keep LVS matching. The pending rows are gone.
+     - signoff's faults check, 5 of 5 in the sign-off run at commit fe815e0 (``signoff run signoff/wg.toml``). With the latch's phases swapped, the glitch bench counts 8 to 9 glitches at tt, ss and fs, and the row fails at every corner. In schematic runs the swapped latch cuts GCLK short when GATE falls while CLK is high, and once its node is low its n keeper holds it against the p keeper, so GCLK stops pulsing. With CLK and GATE swapped, the logic check finds GCLK at 0 V where Liberty and Verilog give 1 (7 of 20 steps at tt and ss, 17 of 48 at fs). Each patch applies to the project and passes drc and lvs in a patched copy (``signoff run ... --only drc,lvs``).
+   * - G3
+     - The point of the cell is its energy per clock with the gate closed, which no run had measured against the kit's dlclkp_1.
+     - serious
+     - ``make kit-clock-gate`` extracts the kit's dlclkp_1 from its layout and simulates it beside the extracted wg_icgrx_1 in one ngspice run at tt, with the same CLK waveform and 10 fF on both GCLK. The energy per clock is VDDH times the charge from VPWR over a period plus VDDH times the charge that the CLK source gives while CLK rises.
+     - ``make kit-clock-gate`` at commit 9d07412: 13.58 fJ for wg_icgrx_1 against 40.02 fJ for dlclkp_1 with the gate closed, a ratio of 0.339 against the goal of 0.8, and 79.87 against 95.89 fJ with it open (datasheet wg_icgrx_1, section Energy per clock). ``tests/test_icg_bench_energy.py`` holds the deck's windows, units and signs, the ratio in both orders and the refusal of missing or garbled answers, and a sim test with a capacitor on CLK, a resistor on VPWR and an RC load on GCLK in place of the cells gives C VDDH\ :sup:`2`, VDDH\ :sup:`2` T/R and the RC delay of the hand calculation.

@@ -29,6 +29,11 @@ Cells
      - D0, D1
      - 7.82 x 5.44
      - cells/dlrx2
+   * - wg_icgrx_1
+     - clock gate, GCLK = CLK & GATE held while CLK is high
+     - GATE
+     - 4.14 x 5.44
+     - cells/icgrx
 
 wg_rxinv_1 and wg_rxnor2_1 follow the receiver with two inverters, the last of the kit's inv_1 size, so their output drives like a kit _1 cell.
 
@@ -36,7 +41,9 @@ In wg_rxnor2_1 the pull-up is two pfet_01v8_hvt in series, each of the size of w
 
 wg_dlrx2_1 holds two bits. Each D input goes through a receiver with the devices of wg_rxinv_1's receiver into its own latch, and both latches share one pair of clock inverters on GATE.
 
-The NAND, the other latches and the clock gates of the plan are not drawn yet. ``signoff/pending`` lists each of them.
+wg_icgrx_1 gates a clock with an enable from the VDDL block. GATE goes through a receiver of the same devices into a latch that is transparent while CLK is low, and a NAND and an inverter give GCLK. The latch is clocked by CLK and by the NAND's own output, so with the gate closed no node inside the cell switches and a clock edge costs only the charge of the CLK pin. Its Liberty marks it ``clock_gating_integrated_cell : "latch_posedge"``, which clock tree synthesis and OpenSTA's clock-gating checks read as they read the kit's dlclkp cells.
+
+The NAND, the other latches and the other two clock gates of the plan are not drawn yet. ``signoff/pending`` lists each of them.
 
 Operating conditions
 --------------------
@@ -105,6 +112,11 @@ The table gives the static VDDH current, in nA, on the extracted netlists. Each 
      - 0.514
      - 3.75
      - 2, 20
+   * - wg_icgrx_1, GATE at VDDL
+     - 0.0172
+     - 0.257
+     - 1.93
+     - 1, 10
    * - wg_rxinv_1, A at 0.95 VDDL
      - 0.0538
      - 0.635
@@ -130,8 +142,13 @@ The table gives the static VDDH current, in nA, on the extracted netlists. Each 
      - 1.29
      - 9.97
      - 2, 20
+   * - wg_icgrx_1, GATE at 0.95 VDDL
+     - 0.0583
+     - 0.644
+     - 5.04
+     - 1, 10
 
-These figures come from the sign-off run ``signoff run signoff/wg.toml --only pex,logic,spec`` at commit 75bcd6e, whose layout and netlists are those of commit eb5e0a5. Its specification step runs ``python3 -m wadegate.benches.static CELL`` at each corner, with the kit's ``libs.tech/combined`` device models. They hold for that model set only (datasheet wg_rxinv_1, section Device models).
+These figures come from the sign-off run ``signoff run signoff/wg.toml --only pex,logic,spec`` at commit 75bcd6e, whose layout and netlists are those of commit eb5e0a5. Its specification step runs ``python3 -m wadegate.benches.static CELL`` at each corner, with the kit's ``libs.tech/combined`` device models. They hold for that model set only (datasheet wg_rxinv_1, section Device models). The wg_icgrx_1 rows come from the whole sign-off run ``signoff run signoff/wg.toml`` at commit fe815e0, on the netlists of commit 9d07412.
 
 Placing the cells
 -----------------
@@ -140,7 +157,7 @@ Each single-height cell is a whole number of unithd sites, with the kit's rail, 
 
 The latches are double height. They sit on the site ``wgdbl``, 0.46 um by 5.44 um, which ``lef/wg_site.lef`` declares. The lower half is a normal unithd row and the upper half a flipped one, with VGND on both outer edges and VPWR in the middle, so a latch fits a pair of kit rows whose lower row has VGND at its bottom edge. Its two VGND rails are joined by the rows, not inside the cell. In OpenROAD-flow-scripts, set ``ADDITIONAL_SITES = wgdbl`` and read ``wg_site.lef`` ahead of the cells' LEF in ``ADDITIONAL_LEFS``. A checker that places the cells on their own needs the kit's tap cell named (signoff's ``tap`` key), because nothing else ties their wells.
 
-Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell. In OpenROAD-flow-scripts, set ``DONT_BUFFER_PORTS = 1``, mark every wade-gate instance and every VDDL net ``set_dont_touch`` before the first repair step, and add the wade-gate cells to ``DONT_USE_CELLS``. Clock tree synthesis must cut a latch's GATE net to insert its buffers, which a ``dont_touch`` instance refuses, so clear ``dont_touch`` on the latches for that step alone and set it again after it. The fragment ``flow/wadegate.mk`` does all this (section Using the cells in your own block), and ``python -m wadegate.block.vddl_nets`` checks a routed database for you.
+Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a minimum-length pull-up that draws tens of nanoamperes with its input at VDDL, and it restores full swing, which defeats the cell. In OpenROAD-flow-scripts, set ``DONT_BUFFER_PORTS = 1``, mark every wade-gate instance and every VDDL net ``set_dont_touch`` before the first repair step, and add the wade-gate cells to ``DONT_USE_CELLS``. Clock tree synthesis must cut a latch's GATE net to insert its buffers, which a ``dont_touch`` instance refuses, so clear ``dont_touch`` on the latches for that step alone and set it again after it. A clock gate keeps its ``dont_touch``, because clock tree synthesis traces through it as it does through the kit's dlclkp and builds a tree on GCLK instead of cutting the gate's own pins. The fragment ``flow/wadegate.mk`` does all this (section Using the cells in your own block), and ``python -m wadegate.block.vddl_nets`` checks a routed database for you.
 
 Timing views
 ------------
@@ -315,7 +332,7 @@ The fragment stops make with a message that names what is missing when one of th
      - connects the supplies and marks every wade-gate instance and every net of a port in ``WG_VDDL_PORTS`` ``dont_touch``
    * - ``PRE_CTS_TCL``, ``POST_CTS_TCL``
      - ``flow/cts_pre.tcl``, ``flow/cts_post.tcl``
-     - clock tree synthesis may cut the latches' GATE nets, and ``dont_touch`` is set again after it
+     - clock tree synthesis may cut the latches' GATE nets (cells with a register clock pin), while clock gates keep ``dont_touch``, and it is set again after the step
 
 The fragment replaces ``CORNERS``, ``TT_LIB_FILES``, ``SS_LIB_FILES`` and the three hooks. If your design needs a hook of its own in one of those steps, set it after the ``include`` and source the wade-gate hook (``$(WG_HOME)/flow/dont_touch.tcl``, ``cts_pre.tcl`` or ``cts_post.tcl``) from it.
 

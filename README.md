@@ -9,8 +9,9 @@ wade-gate is a library of add-on standard cells for sky130_fd_sc_hd rows. Each c
 | wg_rxinv_1 | Y = !A | A | Y | 4.14 x 2.72 | drawn, extracted, characterised at tt and ss, specification rows at tt, ss and fs |
 | wg_rxnor2_1 | Y = !(A \| B) | A, B | Y | 5.52 x 2.72 | drawn, extracted, characterised at tt and ss, specification rows at tt, ss and fs |
 | wg_dlrx2_1 | two latches, transparent while GATE is high | D0, D1 | Q0, Q1 | 7.82 x 5.44 | drawn on the double-height site `wgdbl`, extracted, characterised at tt and ss, specification rows at tt, ss and fs |
+| wg_icgrx_1 | clock gate, GCLK = CLK & GATE held while CLK is high | GATE | GCLK | 4.14 x 5.44 | drawn on `wgdbl`, extracted, characterised at tt and ss, specification rows at tt, ss and fs |
 
-The other cells of the plan (the NAND, two more latches and the clock gates) are listed in `signoff/pending` until they are drawn.
+The other cells of the plan (the NAND, two more latches and two more clock gates) are listed in `signoff/pending` until they are drawn.
 
 ## Setting up
 
@@ -42,6 +43,7 @@ Run the tests and the whole sign-off:
 | `signoff` | `signoff run signoff/wg.toml` |
 | `check` | `test`, `test-sim`, `block`, `vddl-nets`, `timing` and `signoff` |
 | `kit-latch` | extracts the kit's sky130_fd_sc_hd__dlxtp_1 and runs the project's setup and hold search on it beside the kit Liberty's tables (a measurement outside `check`, described on the page The kit's latch under the project's search) |
+| `kit-clock-gate` | extracts the kit's sky130_fd_sc_hd__dlclkp_1 and simulates its energy per clock and CLK-to-GCLK delay beside the extracted wg_icgrx_1 in one tt run (a measurement outside `check`, given in the datasheet wg_icgrx_1) |
 
 ## Layout
 
