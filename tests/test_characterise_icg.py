@@ -432,7 +432,7 @@ def test_characterise_runs_every_step_in_one_session(tmp_path, monkeypatch):
 
     monkeypatch.setattr(SessionStandIn, "opened", [])
     monkeypatch.setattr(latch, "probe", lambda work: load_index.LoadSearch(0.14, [(0.0005, 0.2), (0.14, 1.5)]))
-    monkeypatch.setattr(clock_gate, "check_index", lambda *args: None)
+    monkeypatch.setattr(latch, "check_index", lambda *args: None)
     steps = clock_gate.Characteriser
     monkeypatch.setattr(steps, "timing", lambda work: ([], [], {}))
     monkeypatch.setattr(steps, "settle_time", lambda work, sides: 1e-9)

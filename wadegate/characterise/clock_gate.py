@@ -2,20 +2,17 @@
 
 from __future__ import annotations
 
-import time
-from dataclasses import dataclass, replace
-from pathlib import Path
+from dataclasses import dataclass
 from typing import Callable
 
 import numpy as np
 
-from wadegate.benches import subckt_ports
-from wadegate.characterise import latch, load_index
-from wadegate.characterise.arcs import LEAST_STEP, SLEW_SPAN, START, CharacteriseError, check_index
+from wadegate.characterise import latch
+from wadegate.characterise.arcs import LEAST_STEP, SLEW_SPAN, START, CharacteriseError
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, ClockGateCell
 from wadegate.characterise.latch import (CONSTRAINT_SETTLE, DEGRADE_PCT, HOLD_MOVE_SHARE, PULSE_WINDOW, QUICK,
                                          RACE_MARGIN, RAIL_SHARE, SEARCH_STEP, STATE_SETTLE, Case,
-                                         Edge, Figures, LatchArc, LatchResults, Measured, State, Trial,
+                                         Edge, LatchArc, LatchResults, Measured, State, Trial,
                                          edge_word, find_boundary, kept, taken)
 from wadegate.characterise.corners import Corner
 from wadegate.ngspice import Session
@@ -321,31 +318,7 @@ class Characteriser(latch.Characteriser):
 
 def characterise(cell: ClockGateCell, corner: Corner, header: str, netlist, run_dir,
                  session_factory: Callable = Session, gate_slews: tuple[float, ...] = SLEWS) -> ClockGateResults:
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise CharacteriseError(f"{cell.name}: netlist {netlist} is missing; run `make extract` first")
-    run_dir = Path(run_dir).resolve()
-    ports = subckt_ports(netlist.read_text(), cell.name)
-    text = latch.deck(cell, corner, header, str(netlist), ports)
-    started = time.monotonic()
-    with session_factory(text, run_dir, name=cell.name) as session:
-        figures = Figures(session)
-        probing = Characteriser(cell, corner, figures)
-        found = latch.probe(probing)
-        cell = replace(cell, loads=load_index.index_past(found.load))
-        work = Characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load, probing.lead,
-                             probing.probed)
-        work.say(f"slowest transition reaches {load_index.MAX_TRANSITION} ns at {found.load * 1e3:.2f} fF after "
-                 f"{len(found.runs)} probe steps, {time.monotonic() - started:.1f} s; loads to "
-                 f"{cell.loads[-1] * 1e3:.2f} fF")
-        sides, quiet, side_spread = work.timing()
-        timed = time.monotonic()
-        setup, hold, pulse, search_runs, _ = work.constraints(sides, work.settle_time(sides), gate_slews)
-        searched = time.monotonic()
-        leakage = work.leakage(session, run_dir, header, str(netlist), ports)
-    arcs, energies = work.energies(sides, quiet)
-    check_index(cell.name, corner, {cell.output: arcs}, cell.loads)
-    work.say(f"{figures.transients} transients ({search_runs} in searches): tables {timed - started:.1f} s, "
-             f"searches {searched - timed:.1f} s, leakage {time.monotonic() - searched:.1f} s")
-    return ClockGateResults(cell, corner, arcs, energies, work.capacitance(sides, quiet), leakage, setup, hold,
-                            pulse, side_spread, figures.transients, tuple(gate_slews))
+    steps = latch.run_steps(Characteriser, cell, corner, header, netlist, run_dir, session_factory, gate_slews,
+                            lambda cell, arcs: {cell.output: arcs})
+    return ClockGateResults(steps.cell, corner, steps.arcs, steps.energies, steps.capacitance, steps.leakage,
+                            steps.setup, steps.hold, steps.pulse, steps.spread, steps.transients, tuple(gate_slews))

@@ -1163,8 +1163,28 @@ def pulse_seed(widths: dict, j: int, number: int, rises: bool) -> tuple[float, f
     return widths[(j - 1, 0, True)] + (ramps[j] - ramps[j - 1]) / 2, 8 * RESOLUTION
 
 
-def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
-                 session_factory: Callable = Session, data_slews: tuple[float, ...] = SLEWS) -> LatchResults:
+@dataclass
+class Steps:
+    """What one session's steps found for a sequential cell, with its own load index."""
+
+    cell: object
+    arcs: list
+    energies: dict
+    capacitance: dict
+    leakage: list
+    setup: dict
+    hold: dict
+    pulse: np.ndarray
+    spread: dict
+    transients: int
+
+
+def run_steps(characteriser: type, cell, corner: Corner, header: str, netlist, run_dir,
+              session_factory: Callable, slews: tuple[float, ...], outputs: Callable) -> Steps:
+    """Probe, tables, constraint searches and leakage of one cell and corner in one ngspice session.
+
+    `outputs(cell, arcs)` groups the arcs by output for the load index check.
+    """
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{cell.name}: netlist {netlist} is missing; run `make extract` first")
@@ -1174,23 +1194,32 @@ def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
     started = time.monotonic()
     with session_factory(text, run_dir, name=cell.name) as session:
         figures = Figures(session)
-        probing = Characteriser(cell, corner, figures)
+        probing = characteriser(cell, corner, figures)
         found = probe(probing)
         cell = replace(cell, loads=load_index.index_past(found.load))
-        work = Characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load, probing.lead,
+        work = characteriser(cell, corner, figures, load_index.MAX_TRANSITION / found.load, probing.lead,
                              probing.probed)
         work.say(f"slowest transition reaches {load_index.MAX_TRANSITION} ns at {found.load * 1e3:.2f} fF after "
                  f"{len(found.runs)} probe steps, {time.monotonic() - started:.1f} s; loads to "
                  f"{cell.loads[-1] * 1e3:.2f} fF")
         sides, quiet, side_spread = work.timing()
         timed = time.monotonic()
-        setup, hold, pulse, search_runs, constraint_spread = work.constraints(sides, work.settle_time(sides), data_slews)
+        setup, hold, pulse, search_runs, constraint_spread = work.constraints(sides, work.settle_time(sides), slews)
         searched = time.monotonic()
         leakage = work.leakage(session, run_dir, header, str(netlist), ports)
     arcs, energies = work.energies(sides, quiet)
-    check_index(cell.name, corner, {bit.output: [tables for tables in arcs if tables.arc.output == bit.output]
-                                    for bit in cell.bits}, cell.loads)
+    check_index(cell.name, corner, outputs(cell, arcs), cell.loads)
     work.say(f"{figures.transients} transients ({search_runs} in searches): tables {timed - started:.1f} s, "
              f"searches {searched - timed:.1f} s, leakage {time.monotonic() - searched:.1f} s")
-    return LatchResults(cell, corner, arcs, energies, work.capacitance(sides, quiet), leakage, setup, hold,
-                        pulse, {**side_spread, **constraint_spread}, figures.transients, tuple(data_slews))
+    return Steps(cell, arcs, energies, work.capacitance(sides, quiet), leakage, setup, hold, pulse,
+                 {**side_spread, **constraint_spread}, figures.transients)
+
+
+def characterise(cell: LatchCell, corner: Corner, header: str, netlist, run_dir,
+                 session_factory: Callable = Session, data_slews: tuple[float, ...] = SLEWS) -> LatchResults:
+    def outputs(cell: LatchCell, arcs: list) -> dict:
+        return {bit.output: [tables for tables in arcs if tables.arc.output == bit.output] for bit in cell.bits}
+
+    steps = run_steps(Characteriser, cell, corner, header, netlist, run_dir, session_factory, data_slews, outputs)
+    return LatchResults(steps.cell, corner, steps.arcs, steps.energies, steps.capacitance, steps.leakage,
+                        steps.setup, steps.hold, steps.pulse, steps.spread, steps.transients, tuple(data_slews))
