@@ -1,4 +1,4 @@
-"""Bench cross-checks against DC simulations"""
+"""Bench cross-checks against second simulations"""
 
 import math
 import os
@@ -10,11 +10,12 @@ from pathlib import Path
 import pytest
 
 from wadegate.cells import rxinv
-from wadegate.characterise import devbin
+from wadegate.characterise import corners, devbin
 from wadegate.ngspice import model_lib_line, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"
+LATCH_NETLIST = ROOT / "build" / "extracted" / "wg_dlrx2_1.spice"
 CORNER = {"CORNER": "tt_025C_1v80", "PROCESS": "tt", "VDD": "1.8", "VDDL": "1.2",
           "TEMP": "25", "SEED": "1"}
 VDD, VDDL = 1.8, 1.2
@@ -22,6 +23,12 @@ VDD, VDDL = 1.8, 1.2
 RELATIVE = 0.05
 FLOOR_NA = 1e-3
 LIMIT_MV = 20
+
+# The transient hold that the static bench used before it took an operating
+# point: 1 ms of Gear integration in 1 us steps, averaged over its last 100 us.
+HOLD = 1e-3
+HOLD_STEP = 1e-6
+WINDOW = 100e-6
 
 # the cell's drain junctions and wiring come on top of the bare device
 DEVICE_RELATIVE = 0.2
@@ -58,11 +65,11 @@ def test_rounding_up_to_the_grid():
 
 # simulations
 
-def extracted():
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing; run `make extract` "
+def extracted(netlist=NETLIST):
+    if not netlist.is_file():
+        pytest.fail(f"{netlist.relative_to(ROOT)} is missing; run `make extract` "
                     f"(signoff extract signoff/wg.toml) before `pytest -m sim`")
-    return NETLIST
+    return netlist
 
 
 @pytest.fixture(scope="module")
@@ -76,17 +83,22 @@ def header(tmp_path_factory):
     return path, netlist
 
 
-def run_bench(module, header, run_dir):
+def bench_process(module, header, run_dir, cell="wg_rxinv_1"):
     path, netlist = header
     environment = dict(os.environ)
     environment.update({f"SIGNOFF_{key}": value for key, value in CORNER.items()})
     environment.update({"SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(netlist),
                         "SIGNOFF_DIR": str(run_dir)})
-    print(f"running {module} in {run_dir}")
-    done = subprocess.run([sys.executable, "-m", module, "wg_rxinv_1"], cwd=ROOT,
+    print(f"running {module} {cell} in {run_dir}")
+    done = subprocess.run([sys.executable, "-m", module, cell], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
     print(done.stderr)
     assert done.returncode == 0, f"{module} failed: {done.stderr.strip()}"
+    return done
+
+
+def run_bench(module, header, run_dir):
+    done = bench_process(module, header, run_dir)
     figures = {}
     for line in done.stdout.splitlines():
         name, value = line.split(" = ")
@@ -122,15 +134,56 @@ def reference(header, tmp_path_factory):
     return run_deck(deck, run_dir, ["idd_op", "idd_low_op", "a_switch"], name="reference")
 
 
+@pytest.fixture(scope="module")
+def include_header(tmp_path_factory):
+    """The tt models as plain includes, which ngspice reads far faster than .lib."""
+    path = tmp_path_factory.mktemp("include_header") / "header.spice"
+    path.write_text(corners.header(corners.corner_named("tt_025C_1v80", ROOT / "signoff" / "wg.limits.toml")))
+    return path
+
+
+def latch_hold_deck(header, netlist, ports):
+    """One wg_dlrx2_1 that stores Q0 1 and Q1 0, then holds both D at 0.95 VDDL for 1 ms."""
+    low = 0.95 * VDDL
+    nets = {"D0": "d0", "D1": "d1", "GATE": "gate", "VGND": "0", "VNB": "0", "VPB": "vpwr",
+            "VPWR": "vpwr", "Q0": "q0", "Q1": "q1"}
+    stop = 20e-9 + HOLD
+    return "\n".join([
+        "* wg_dlrx2_1 stored 1 and 0 held for 1 ms",
+        f".include {header}", f".include {netlist}",
+        ".options gmin=1e-15 abstol=1e-15 method=gear",
+        f"vh vpwr 0 {VDD}",
+        f"vgate gate 0 pwl(0 {VDD} 10n {VDD} 10.1n 0)",
+        f"vd0 d0 0 pwl(0 {VDDL} 20n {VDDL} 20.1n {low:.6g})",
+        f"vd1 d1 0 pwl(0 0 20n 0 20.1n {low:.6g})",
+        "xdut " + " ".join(nets[port] for port in ports) + " wg_dlrx2_1",
+        f".tran {HOLD_STEP:g} {stop:.9g}",
+        f".meas tran idd_hold avg i(vh) from={stop - WINDOW:.9g} to={stop:.9g}",
+        f".meas tran q0_hold find v(q0) at={stop:.9g}",
+        f".meas tran q1_hold find v(q1) at={stop:.9g}",
+        ".end", ""])
+
+
 @pytest.mark.sim
-def test_static_current_against_operating_point(header, reference, tmp_path):
-    bench = run_bench("wadegate.benches.static", header, tmp_path)
-    stated, low = reference["idd_op"] * 1e9, reference["idd_low_op"] * 1e9
-    print(f"idd_na {bench['idd_na']:.5g} against .op {stated:.5g}")
-    print(f"idd_low_na {bench['idd_low_na']:.5g} against .op {low:.5g}")
-    assert not agrees(stated, low), "the two levels are too close to tell a swap apart"
-    assert agrees(bench["idd_na"], stated)
-    assert agrees(bench["idd_low_na"], low)
+def test_static_current_against_a_long_hold(include_header, tmp_path):
+    """The bench's operating point of a stored 1 and 0 against the 1 ms transient hold."""
+    netlist = extracted(LATCH_NETLIST)
+    done = bench_process("wadegate.benches.static", (include_header, netlist), tmp_path / "bench",
+                         cell="wg_dlrx2_1")
+    state = "D0, D1 at 0.95 VDDL, GATE 0, history 2 stored Q0 1 Q1 0, expects Q0 1 Q1 0"
+    found = re.findall(rf"^{re.escape(state)}: (\S+) nA$", done.stderr, re.M)
+    assert len(found) == 1, f"the bench printed no single line for {state}"
+
+    ports = re.search(r"^\.subckt\s+wg_dlrx2_1\s+(.*)$", netlist.read_text(),
+                      re.M | re.I).group(1).split()
+    print(f"running the 1 ms hold in {tmp_path / 'hold'}")
+    hold = run_deck(latch_hold_deck(include_header, netlist, ports), tmp_path / "hold",
+                    ["idd_hold", "q0_hold", "q1_hold"], name="hold")
+    current = -hold["idd_hold"] * 1e9
+    print(f"{state}: bench {float(found[0]):.5g} nA, 1 ms hold {current:.5g} nA "
+          f"(Q0 {hold['q0_hold']:.3f} V, Q1 {hold['q1_hold']:.3f} V)")
+    assert hold["q0_hold"] > 0.9 * VDD and hold["q1_hold"] < 0.1 * VDD
+    assert agrees(float(found[0]), current)
 
 
 @pytest.mark.sim

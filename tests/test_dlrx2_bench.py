@@ -183,10 +183,16 @@ def test_static_bench_prints_the_state_of_the_worst_case(tmp_path, capsys):
         "D0 at 1.00 VDDL, D1 at 0, GATE 0, history 2"))
 
     def runner(text, run_dir, want, name):
+        run_dir.mkdir(parents=True, exist_ok=True)
+        if name == "static":
+            (run_dir / static.NODES).write_text("".join(
+                f".ic v({output.lower()}_{index}) = {1.8 * bit:g}\n"
+                for index, case in enumerate(all_cases) for output, bit in case.expects))
+            return {}
+        (run_dir / f"{name}.log").write_text("Doing analysis at TEMP = 25\n")
         figures = {}
         for index, case in enumerate(all_cases):
-            current = 0.5e-9 if index == worst else 0.1e-9
-            figures[f"early{index}"] = figures[f"late{index}"] = -current
+            figures[f"idd{index}"] = 0.5e-9 if index == worst else 0.1e-9
             for output, bit in case.expects:
                 figures[f"{output.lower()}_held{index}"] = 1.8 * bit
         assert sorted(figures) == sorted(want)

@@ -1,17 +1,22 @@
 """Static current bench tests"""
 
 import re
+import sys
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from wadegate.benches import BenchError, Corner, instance, main, subckt_ports
 from wadegate.benches.cells import Cell, UnknownCell, combinational, lookup
-from wadegate.benches.static import (Case, cases, check_states, deck, figures, measure, merged,
-                                     supply_currents, waveforms, worst)
+from wadegate.benches.static import (NODES, Case, cases, check_converged, check_states, figures,
+                                     measure, merged, operating_point_deck, read_nodes,
+                                     supply_currents, transient_deck, waveforms, worst)
 
 INVERTER = lookup("wg_rxinv_1")
 RXNOR = lookup("wg_rxnor2_1")
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+LATCH_PORTS = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
 
 # A two-input receiver, described here only to exercise the per-input figure
 NOR = Cell(name="wg_testnor2", receivers=("A", "B"), outputs=("Y",),
@@ -62,23 +67,36 @@ def test_held_levels(corner):
     assert traces["A"] == [(0.0, 0.0)] and traces["B"] == [(0.0, 1.2)]
 
 
-def test_deck_gives_each_case_its_own_supply(corner):
-    text, want = deck(INVERTER, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
-                      cases(INVERTER), corner)
+def test_transient_deck_gives_each_case_its_own_supply(corner):
+    text = transient_deck(INVERTER, PORTS, cases(INVERTER), corner)
     print(text)
     assert "xdut0 a_0 0 0 vpwr0 vpwr0 y_0 wg_rxinv_1" in text
     assert "xdut1 a_1 0 0 vpwr1 vpwr1 y_1 wg_rxinv_1" in text
     assert "vh1 vpwr1 0 1.8" in text
-    assert ".meas tran y_held1 find v(y_1) at=0.001" in text
-    assert ".options method=gear" in text
-    assert want == ["early0", "late0", "early1", "late1", "y_held0", "y_held1"]
+    assert "va_1 a_1 0 pwl(0 1.14)" in text
+    assert f"wrnodev {NODES}" in text
+    assert "method=gear" not in text and ".meas" not in text
+
+
+def test_operating_point_deck_holds_the_levels_and_sets_free_nodes(corner):
+    nodes = {"vpwr0": 1.8, "a_0": 1.2, "xdut0.rx": 1e-07, "y_0": 4.7e-07,
+             "vpwr1": 1.8, "a_1": 1.14, "xdut1.rx": 2e-07, "y_1": 5e-07}
+    text, want = operating_point_deck(INVERTER, PORTS, cases(INVERTER), corner, nodes)
+    print(text)
+    assert "va_0 a_0 0 1.2\n" in text and "va_1 a_1 0 1.14\n" in text
+    assert "pwl" not in text
+    assert re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", text, re.M) == [
+        ("xdut0.rx", "1e-07"), ("y_0", "4.7e-07"), ("xdut1.rx", "2e-07"), ("y_1", "5e-07")]
+    assert "\nop\n" in text and "let idd1 = -i(vh1)" in text and "let y_held1 = v(y_1)" in text
+    assert text.index(".nodeset") < text.index(".control")
+    assert want == ["idd0", "y_held0", "idd1", "y_held1"]
 
 
 def test_nets_of_similar_pins_stay_apart(corner):
     cell = Cell(name="wg_testand", receivers=("A", "A1"), outputs=("Y",),
                 logic=combinational(lambda v: {"Y": v["A"] & v["A1"]}))
     all_cases = [held_case(("A", "A1"))] * 11
-    text, _ = deck(cell, ["A", "A1", "VGND", "VNB", "VPB", "VPWR", "Y"], all_cases, corner)
+    text = transient_deck(cell, ["A", "A1", "VGND", "VNB", "VPB", "VPWR", "Y"], all_cases, corner)
     assert "xdut10 a_10 a1_10 " in text and "xdut0 a_0 a1_0 " in text
 
 
@@ -102,20 +120,73 @@ def test_port_without_a_net_fails():
 
 # currents
 
-def test_currents_change_sign_and_must_settle():
-    figures_printed = {"early0": -9.6e-12, "late0": -9.6e-12,
-                       "early1": -53.4e-12, "late1": -53.39e-12}
-    assert supply_currents(figures_printed, 2) == [9.6e-12, 53.39e-12]
-
-
-def test_unsettled_current_fails():
-    with pytest.raises(BenchError, match="case 0 has not settled"):
-        supply_currents({"early0": -1.0e-12, "late0": -1.2e-12}, 1)
+def test_currents_come_from_the_operating_point():
+    assert supply_currents({"idd0": 9.6e-12, "idd1": 53.39e-12}, 2) == [9.6e-12, 53.39e-12]
 
 
 def test_missing_current_fails():
-    with pytest.raises(BenchError, match="no late1"):
-        supply_currents({"early0": -1e-12, "late0": -1e-12, "early1": -1e-12}, 2)
+    with pytest.raises(BenchError, match="no idd1"):
+        supply_currents({"idd0": 1e-12}, 2)
+
+
+# node voltages after the transient
+
+def write_nodes(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_nodes_are_read_with_comments_skipped(tmp_path):
+    path = write_nodes(tmp_path / NODES, "* Intermediate Transient Solution\n.ic v(vpwr0) = 1.8\n"
+                                         ".ic v(xdut0.rx) = 1.09098e-07\n.ic v(y_0) = 4.71731e-07\n"
+                                         ".ic v(y_1) = 0\n")
+    nodes = read_nodes(INVERTER, cases(INVERTER), path)
+    assert nodes == {"vpwr0": 1.8, "xdut0.rx": 1.09098e-07, "y_0": 4.71731e-07, "y_1": 0.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, f"ngspice wrote no {NODES}"),
+    ("", f"{NODES}: no node voltages"),
+    ("* only a comment\n", f"{NODES}: no node voltages"),
+    (".ic v(y_0) = 0\n.ic v(y_1) = nan\n", f"{NODES}: not a node voltage: '.ic v\\(y_1\\) = nan'"),
+    (".ic v(y_0) = 0\n.ic v(y_1) = 1.8 V\n", "not a node voltage"),
+    (".ic v(y_0) = 0\nv(y_1) = 0\n", "not a node voltage: 'v\\(y_1\\) = 0'"),
+    (".ic v(y_0) = 0\n.ic v(xdut1.rx) = 0\n", f"{NODES} holds no voltage of y_1"),
+])
+def test_missing_or_garbled_nodes_fail(tmp_path, text, message):
+    path = tmp_path / NODES
+    if text is not None:
+        write_nodes(path, text)
+    with pytest.raises(BenchError, match=message):
+        read_nodes(INVERTER, cases(INVERTER), path)
+
+
+# convergence of the operating point
+
+@pytest.mark.parametrize("line", [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Note: Starting source stepping",
+    "Note: Transient op started",
+    "Note: Transient op finished successfully",
+])
+def test_operating_point_reached_by_a_fallback_is_refused(tmp_path, line):
+    log = write_nodes(tmp_path / "static_op.log", f"Doing analysis at TEMP = 25\n{line}\nidd0 = 1e-11\n")
+    with pytest.raises(BenchError, match=f"did not converge .*{re.escape(repr(line))}"):
+        check_converged(log)
+
+
+def test_operating_point_converged_directly(tmp_path):
+    check_converged(write_nodes(tmp_path / "static_op.log", "Doing analysis at TEMP = 25\n"
+                                                            "idd0 = 1e-11\nNote: Simulation executed "
+                                                            "from .control section\n"))
+
+
+def test_missing_operating_point_log_fails(tmp_path):
+    with pytest.raises(BenchError, match="ngspice left no static_op.log"):
+        check_converged(tmp_path / "static_op.log")
 
 
 # worst state and per-input figure
@@ -162,26 +233,121 @@ def test_no_case_at_a_level_fails():
         worst(INVERTER, [(held_case(("A",), 1.0), 1e-12)], 0.95, per_input=False)
 
 
-# bench around a fake ngspice
+# bench around a stand-in runner
 
-def test_measure_with_a_fake_simulator(corner):
+def node_text(cell, all_cases, levels=None):
+    """A node file that puts each output at its expected rail."""
+    lines = ["* Intermediate Transient Solution"]
+    for index, case in enumerate(all_cases):
+        lines.append(f".ic v(vpwr{index}) = 1.8")
+        for name, bit in case.expects:
+            lines.append(f".ic v({name.lower()}_{index}) = {1.8 * bit:g}")
+    return "\n".join(lines + [""])
+
+
+def stand_in(cell, currents, held=None, log="Doing analysis at TEMP = 25\n", nodes=True):
+    """Stand in for both ngspice runs: the node file of the transient, then the operating point."""
+    all_cases = merged(cases(cell))
+    calls = []
+
     def runner(text, run_dir, want, name):
-        return {"early0": -9.6e-12, "late0": -9.6e-12,
-                "early1": -53.4e-12, "late1": -53.4e-12, "y_held0": 0.0, "y_held1": 0.0}
+        calls.append(name)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        if name == "static":
+            assert ".control" in text and f"wrnodev {NODES}" in text and want == []
+            if nodes:
+                (run_dir / NODES).write_text(node_text(cell, all_cases))
+            return {}
+        assert name == "static_op" and "\nop\n" in text
+        (run_dir / f"{name}.log").write_text(log)
+        printed = {f"idd{index}": current for index, current in enumerate(currents)}
+        for index, case in enumerate(all_cases):
+            for output, bit in case.expects:
+                printed[f"{output.lower()}_held{index}"] = 1.8 * bit
+        printed.update(held or {})
+        assert sorted(printed) == sorted(want)
+        return printed
 
+    runner.calls = calls
+    return runner
+
+
+def test_measure_with_a_stand_in_runner(corner):
+    runner = stand_in(INVERTER, [9.6e-12, 53.4e-12])
     values = measure(INVERTER, corner, runner=runner)
+    assert runner.calls == ["static", "static_op"]
     assert values["idd_na"] == pytest.approx(0.0096)
     assert values["idd_low_na"] == pytest.approx(0.0534)
 
 
-@pytest.mark.parametrize("output, message", [
-    ("", "figure 'early0' was not printed"),
-    ("early0 = -1e-12\nlate0 = failed\n", "not a number"),
-    ("early0 = -1e-12\nlate0 = -1e-12\nearly1 = -1e-12\n", "'late1' was not printed"),
-    ("Error: no such vector vh0#branch\n", "no such vector"),
+def test_stale_node_file_is_not_read(corner):
+    write_nodes(corner.run_dir / NODES, node_text(INVERTER, merged(cases(INVERTER))))
+    with pytest.raises(BenchError, match=f"ngspice wrote no {NODES}"):
+        measure(INVERTER, corner, runner=stand_in(INVERTER, [1e-12, 1e-12], nodes=False))
+
+
+def test_measure_refuses_a_fallback_operating_point(corner):
+    runner = stand_in(INVERTER, [9.6e-12, 53.4e-12],
+                      log="Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                          "Note: Source stepping completed\n")
+    with pytest.raises(BenchError, match="did not converge .*gmin stepping failed"):
+        measure(INVERTER, corner, runner=runner)
+
+
+# bench around a stand-in ngspice
+
+@pytest.fixture
+def static_ngspice(fake_signoff, monkeypatch, tmp_path):
+    """tests/cases/static_ngspice.py on PATH in place of ngspice, with the SIGNOFF_* variables set.
+
+    The returned function takes the node file that the transient writes (None
+    for none) and what the operating point prints.
+    """
+    fake_signoff("")
+    folder = tmp_path / "static_bin"
+    folder.mkdir()
+    executable = folder / "ngspice"
+    source = (Path(__file__).parent / "cases" / "static_ngspice.py").read_text()
+    executable.write_text(f"#!{sys.executable}\n{source}")
+    executable.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+    def set_output(nodes, printed):
+        if nodes is not None:
+            (tmp_path / "nodes.txt").write_text(nodes)
+            monkeypatch.setenv("FAKE_NODES", str(tmp_path / "nodes.txt"))
+        (tmp_path / "op.txt").write_text(printed)
+        monkeypatch.setenv("FAKE_OP_OUTPUT", str(tmp_path / "op.txt"))
+
+    return set_output
+
+
+GOOD_NODES = ".ic v(vpwr0) = 1.8\n.ic v(y_0) = 0\n.ic v(vpwr1) = 1.8\n.ic v(y_1) = 0\n"
+GOOD_OP = "idd0 = 9.6e-12\ny_held0 = 2e-09\nidd1 = 5.34e-11\ny_held1 = 2e-09\n"
+
+
+def test_stand_in_ngspice_run_prints_the_figures(capsys, static_ngspice):
+    static_ngspice(GOOD_NODES, GOOD_OP)
+    assert main("static", measure, ["wg_rxinv_1"]) == 0
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert "idd_na = 0.0096\nidd_low_na = 0.0534\n" in captured.out
+
+
+@pytest.mark.parametrize("nodes, output, message", [
+    (None, GOOD_OP, f"ngspice wrote no {NODES}"),
+    (".ic v(y_0) = 0\n.ic v(y_1) = ?\n", GOOD_OP, "not a node voltage"),
+    (GOOD_NODES, "", "figure 'idd0' was not printed"),
+    (GOOD_NODES, "idd0 = 9.6e-12\ny_held0 = 0\nidd1 = failed\ny_held1 = 0\n", "not a number"),
+    (GOOD_NODES, "idd0 = 9.6e-12\ny_held0 = 0\nidd1 = 5e-11\n", "'y_held1' was not printed"),
+    (GOOD_NODES, "Error: no such vector vh0#branch\n", "no such vector"),
+    (GOOD_NODES, "Warning: source stepping failed\nError: Transient op failed, timestep too small\n",
+     "Transient op failed"),
+    (GOOD_NODES, "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + GOOD_OP,
+     "did not converge"),
 ])
-def test_bad_ngspice_output_fails_the_bench(capsys, output, message, fake_signoff):
-    fake_signoff(output)
+def test_bad_ngspice_output_fails_the_bench(capsys, static_ngspice, nodes, output, message):
+    static_ngspice(nodes, output)
     status = main("static", measure, ["wg_rxinv_1"])
     captured = capsys.readouterr()
     print(captured.err)
@@ -253,45 +419,23 @@ def test_histories_end_together_before_the_hold(corner):
     assert picoseconds(traces["GATE"])[-2:] == [(20000, 1.8), (20100, 0.0)]
 
 
-# settling windows
+# run length
 
-WINDOW_LINE = re.compile(r"\.meas tran (early|late)(\d+) avg i\(vh(\d+)\) from=(\S+) to=(\S+)")
-
-
-def microseconds(text):
-    return round(float(text) * 1e6, 4)
-
-
-def settling_windows(text):
-    """Each case's two averaging windows and the run's stop, in microseconds, from the deck."""
-    found = {}
-    for line in text.splitlines():
-        match = WINDOW_LINE.fullmatch(line)
-        if match:
-            window, index, supply, start, end = match.groups()
-            assert index == supply and (window, int(index)) not in found
-            found[(window, int(index))] = (microseconds(start), microseconds(end))
-    runs = [line.split() for line in text.splitlines() if line.startswith(".tran ")]
+def transient_stop(text):
+    runs = [line.split() for line in text.splitlines() if line.startswith("tran ")]
     assert len(runs) == 1
-    return found, microseconds(runs[0][2])
+    return round(float(runs[0][2]) * 1e9, 4), round(float(runs[0][1]) * 1e9, 4)
 
 
-def test_settling_windows_are_the_last_two_100_us_of_a_1_ms_hold(corner):
-    text, _ = deck(INVERTER, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], cases(INVERTER), corner)
-    found, stop = settling_windows(text)
-    print(found, stop)
-    assert stop == 1000.0
-    assert found == {("early", 0): (800.0, 900.0), ("late", 0): (900.0, 1000.0),
-                     ("early", 1): (800.0, 900.0), ("late", 1): (900.0, 1000.0)}
+def test_transient_ends_20_ns_after_the_held_vector(corner):
+    text = transient_deck(INVERTER, PORTS, cases(INVERTER), corner)
+    assert transient_stop(text) == (20.0, 1.0)
 
 
-def test_settling_windows_follow_the_history(corner):
-    text, _ = deck(LATCH, ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"], cases(LATCH), corner)
-    found, stop = settling_windows(text)
-    assert stop == 1000.03
-    assert len(found) == 2 * len(cases(LATCH))
-    for (window, _), placed in found.items():
-        assert placed == ((800.03, 900.03) if window == "early" else (900.03, 1000.03))
+def test_transient_follows_the_history(corner):
+    text = transient_deck(LATCH, LATCH_PORTS, cases(LATCH), corner)
+    # the last history ends at 30 ns with the held vector
+    assert transient_stop(text) == (50.0, 1.0)
 
 
 # worst state as printed
@@ -315,14 +459,7 @@ def test_description_names_grounded_inputs_and_state():
 
 
 def latch_runner(currents, held=None):
-    def runner(text, run_dir, want, name):
-        figures = {f"{window}{index}": -current for index, current in enumerate(currents)
-                   for window in ("early", "late")}
-        for index, case in enumerate(merged(cases(LATCH))):
-            figures[f"q_held{index}"] = 1.8 * dict(case.expects)["Q"]
-        figures.update(held or {})
-        return figures
-    return runner
+    return stand_in(LATCH, currents, held)
 
 
 @pytest.fixture
@@ -356,7 +493,7 @@ def test_output_just_inside_and_past_its_rail(latch_corner, value, good):
     if good:
         measure(LATCH, latch_corner, runner=runner)
         return
-    with pytest.raises(BenchError, match="case 1 .*expects Q 1.* ends with Q at 1.619 V"):
+    with pytest.raises(BenchError, match="case 1 .*expects Q 1.* holds Q at 1.619 V"):
         measure(LATCH, latch_corner, runner=runner)
 
 
@@ -455,6 +592,17 @@ def test_equal_states_under_another_vector_stay_apart():
 
 
 def test_merged_deck_has_one_instance_per_held_state(latch_corner):
-    text, _ = deck(LATCH, ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
-                   merged(cases(LATCH)), latch_corner)
+    kept = merged(cases(LATCH))
+    text = transient_deck(LATCH, LATCH_PORTS, kept, latch_corner)
     assert len([line for line in text.splitlines() if line.startswith("xdut")]) == 6
+    text, _ = operating_point_deck(LATCH, LATCH_PORTS, kept, latch_corner,
+                                   {f"q_{index}": 0.0 for index in range(6)})
+    assert len([line for line in text.splitlines() if line.startswith("xdut")]) == 6
+
+
+def test_operating_point_holds_the_last_vector_of_a_history(latch_corner):
+    # history 1 starts with D and GATE at 0, so its first levels would differ on both pins
+    case = Case(history=1, inputs=(("GATE", 1),), at_level=("D",), level=0.95)
+    text, _ = operating_point_deck(LATCH, LATCH_PORTS, [case], latch_corner, {"q_0": 1.8})
+    print(text)
+    assert "vd_0 d_0 0 1.14\n" in text and "vgate_0 gate_0 0 1.8\n" in text

@@ -130,6 +130,29 @@ def parse_output(text: str, deck: str, want: Iterable[str] | None = None,
     return figures
 
 
+_NODE_RE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def node_voltages(text: str) -> dict[str, float]:
+    """Node voltages from the ``.ic v(NODE) = VALUE`` lines that ``wrnodev`` writes.
+
+    Comment lines are skipped. Any other line, a value that is not a number or
+    a file without a node raises NgspiceError.
+    """
+    nodes: dict[str, float] = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = _NODE_RE.match(line.strip())
+        value = _as_number(match.group(2)) if match else None
+        if value is None:
+            raise NgspiceError(f"not a node voltage: {line.strip()!r}")
+        nodes[match.group(1)] = value
+    if not nodes:
+        raise NgspiceError("no node voltages")
+    return nodes
+
+
 def find_ngspice(ngspice: str = "ngspice") -> str:
     """Return the path of the ngspice binary, or raise NgspiceNotFound."""
     path = shutil.which(ngspice)

@@ -2,15 +2,17 @@
 
 from __future__ import annotations
 
+import re
 import sys
 import time
 from dataclasses import dataclass, replace
+from pathlib import Path
 from typing import Hashable, Optional, Sequence
 
 from wadegate.benches import (SUPPLY_PORTS, BenchError, Corner, deck_head, instance,
                               main, progress, pwl, subckt_ports, within_rail)
 from wadegate.benches.cells import Cell
-from wadegate.ngspice import run_deck
+from wadegate.ngspice import NgspiceError, node_voltages, run_deck
 
 # Receiver level as a fraction of VDDL, with the figure it feeds
 LEVELS = {"": 1.0, "_low": 0.95}
@@ -18,21 +20,24 @@ LEVELS = {"": 1.0, "_low": 0.95}
 STEP = 10e-9
 EDGE = 100e-12
 
-# A node that only leakage holds, say 1 fF against 1 pA with 40 mV per e-fold
-# of subthreshold current, settles with a time constant near 40 us. A 1 ms hold
-# is 25 of them, which leaves its capacitive current ten decades below 1 pA. The
-# bench still compares the last two 100 us windows and stops if they differ by
-# more than 0.1 pA.
-HOLD = 1e-3
-WINDOW = 100e-6
-SETTLED = 0.1e-12
-MAX_STEP = 1e-6
+# The operating point starts from the node voltages at the end of the
+# transient, so the run only has to carry every node that the cell drives to
+# its rail; the ones that leakage alone holds are settled by the operating
+# point. The slowest such edge is a receiver output rising through the
+# long-channel pull-up at ss, under 2 ns from D to Q, so 20 ns after the last
+# edge leaves ten times that.
+SETTLE = 20e-9
+MAX_STEP = 1e-9
 
-# The trapezoidal rule rings on stiff nodes once the step nears MAX_STEP. After
-# a 1 ms hold it left Q0 of wg_dlrx2_1 at 1.762 V and the supply current 1.6 pA
-# away from the operating point at tt, so the hold is integrated with Gear's
-# method, which matched the operating point to 0.002 pA.
-METHOD = ".options method=gear"
+# ngspice falls back to gmin stepping, then source stepping, then a transient
+# from zero when Newton does not converge from the nodesets. A fallback does
+# not start from the nodesets, so a latch can come out of it in either state,
+# and only the outputs are checked. In a trial without nodesets and with the
+# first Newton run skipped (noopiter), the transient fallback also reported
+# success at 164 nA where wg_rxinv_1 draws 0.054 nA at tt.
+FALLBACKS = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+
+NODES = "static.nodes"
 
 
 Bits = tuple[tuple[str, Optional[int]], ...]
@@ -167,32 +172,77 @@ def net(pin: str, index: int) -> str:
     return f"{pin.lower()}_{index}"
 
 
-def deck(cell: Cell, ports: Sequence[str], all_cases: Sequence[Case],
-         corner: Corner) -> tuple[str, list[str]]:
-    stop = hold_start(cell) + HOLD
-    lines = deck_head(f"static VDDH current of {cell.name} at {corner.name}", corner)
-    lines.append(METHOD)
-    want = []
+def circuit(cell: Cell, ports: Sequence[str], all_cases: Sequence[Case], corner: Corner,
+            held: bool) -> list[str]:
+    """One supply and instance per case, driven by its history or by its held levels alone."""
+    lines = []
     for index, case in enumerate(all_cases):
         lines.append(f"* case {index}: {case.describe()}")
         lines.append(f"vh{index} vpwr{index} 0 {corner.vdd:.6g}")
         nets = {port: (f"vpwr{index}" if tie == "supply" else tie)
                 for port, tie in SUPPLY_PORTS.items()}
         for name, trace in waveforms(cell, case, corner).items():
-            lines.append(f"v{net(name, index)} {net(name, index)} 0 {pwl(trace)}")
+            value = f"{trace[-1][1]:.6g}" if held else pwl(trace)
+            lines.append(f"v{net(name, index)} {net(name, index)} 0 {value}")
             nets[name] = net(name, index)
         nets.update({name: net(name, index) for name in cell.outputs})
         lines.append(instance(f"dut{index}", cell, ports, nets))
-        for window, end in (("early", stop - WINDOW), ("late", stop)):
-            lines.append(f".meas tran {window}{index} avg i(vh{index}) "
-                         f"from={end - WINDOW:.9g} to={end:.9g}")
-            want.append(f"{window}{index}")
+    return lines
+
+
+def transient_deck(cell: Cell, ports: Sequence[str], all_cases: Sequence[Case],
+                   corner: Corner) -> str:
+    """Every history and its held step, then the node voltages written as .ic lines."""
+    stop = hold_start(cell) + SETTLE
+    lines = deck_head(f"static state histories of {cell.name} at {corner.name}", corner)
+    lines += circuit(cell, ports, all_cases, corner, held=False)
+    lines += [".control", f"tran {MAX_STEP:.6g} {stop:.9g}", f"wrnodev {NODES}", ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def driven_nets(cell: Cell, count: int) -> set[str]:
+    return {f"vpwr{index}" for index in range(count)} | {
+        net(name, index) for index in range(count) for name in cell.all_inputs}
+
+
+def read_nodes(cell: Cell, all_cases: Sequence[Case], path: Path) -> dict[str, float]:
+    """The transient's last node voltages, which must cover every output."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"ngspice wrote no {path.name}") from None
+    try:
+        nodes = node_voltages(text)
+    except NgspiceError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    missing = [net(name, index) for index in range(len(all_cases)) for name in cell.outputs
+               if net(name, index) not in nodes]
+    if missing:
+        raise BenchError(f"{path.name} holds no voltage of {', '.join(missing)}")
+    return nodes
+
+
+def operating_point_deck(cell: Cell, ports: Sequence[str], all_cases: Sequence[Case],
+                         corner: Corner, nodes: dict[str, float]) -> tuple[str, list[str]]:
+    """The held levels alone, every free node set to its level at the end of the transient."""
+    lines = deck_head(f"static VDDH current of {cell.name} at {corner.name}", corner)
+    lines += circuit(cell, ports, all_cases, corner, held=True)
+    driven = driven_nets(cell, len(all_cases))
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in nodes.items()
+              if node not in driven]
+
+    # print enough digits to rank cases that differ in the sixth
+    lines += [".control", "op", "set numdgt=12"]
+    want = []
+    for index, case in enumerate(all_cases):
+        lines += [f"let idd{index} = -i(vh{index})", f"print idd{index}"]
+        want.append(f"idd{index}")
         for name, _ in case.expects:
-            lines.append(f".meas tran {held_label(name, index)} find "
-                         f"v({net(name, index)}) at={stop:.9g}")
-    want += [held_label(name, index) for index, case in enumerate(all_cases)
-             for name, _ in case.expects]
-    lines += [f".tran {MAX_STEP:.6g} {stop:.9g}", ".end", ""]
+            label = held_label(name, index)
+            lines += [f"let {label} = v({net(name, index)})", f"print {label}"]
+            want.append(label)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines), want
 
 
@@ -200,8 +250,20 @@ def held_label(output: str, index: int) -> str:
     return f"{output.lower()}_held{index}"
 
 
+def check_converged(log: Path) -> None:
+    """Stop if ngspice reached the operating point through one of its fallbacks."""
+    try:
+        text = log.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"ngspice left no {log.name}") from None
+    for line in text.splitlines():
+        if FALLBACKS.search(line):
+            raise BenchError(f"the operating point did not converge from the transient's "
+                             f"node voltages ({log.name}: {line.strip()!r})")
+
+
 def check_states(all_cases: Sequence[Case], figures: dict[str, float], vdd: float) -> None:
-    """Stop unless every output ends the hold at the rail the logic model expects."""
+    """Stop unless every output sits at the rail the logic model expects."""
     for index, case in enumerate(all_cases):
         for name, bit in case.expects:
             label = held_label(name, index)
@@ -209,23 +271,19 @@ def check_states(all_cases: Sequence[Case], figures: dict[str, float], vdd: floa
                 raise BenchError(f"ngspice printed no {label}")
             value = figures[label]
             if not within_rail(value, bit, vdd):
-                raise BenchError(f"case {index} ({case.describe()}) ends with {name} at "
+                raise BenchError(f"case {index} ({case.describe()}) holds {name} at "
                                  f"{value:.3f} V, so the cell is not in the state the "
                                  f"bench means to measure")
 
 
 def supply_currents(figures: dict[str, float], count: int) -> list[float]:
-    """Current into each cell's VDDH pin, in amperes, once settled."""
+    """Current into each cell's VDDH pin at the operating point, in amperes."""
     currents = []
     for index in range(count):
         try:
-            early, late = -figures[f"early{index}"], -figures[f"late{index}"]
+            currents.append(figures[f"idd{index}"])
         except KeyError as missing:
             raise BenchError(f"ngspice printed no {missing.args[0]}") from None
-        if abs(late - early) > SETTLED:
-            raise BenchError(f"case {index} has not settled: {early:.4g} A then "
-                             f"{late:.4g} A over the last two windows")
-        currents.append(late)
     return currents
 
 
@@ -261,12 +319,26 @@ def measure(cell: Cell, corner: Corner, runner=run_deck) -> dict[str, float]:
     ports = subckt_ports(corner.netlist.read_text(), cell.name)
     every = cases(cell)
     all_cases = merged(every)
-    text, want = deck(cell, ports, all_cases, corner)
     progress(f"static {cell.name} at {corner.name}: {len(all_cases)} held states of "
-             f"{len(every)} cases in one run")
+             f"{len(every)} cases, {SETTLE * 1e9:.0f} ns after the last edge, then "
+             f"their operating point")
+
+    # clear a stale node file
+    nodes_path = corner.run_dir / NODES
+    nodes_path.unlink(missing_ok=True)
+
+    # run the histories
     started = time.monotonic()
-    figures_printed = runner(text, corner.run_dir, want, name="static")
-    progress(f"ngspice took {time.monotonic() - started:.1f} s")
+    runner(transient_deck(cell, ports, all_cases, corner), corner.run_dir, [], name="static")
+    progress(f"transient: ngspice took {time.monotonic() - started:.1f} s")
+    nodes = read_nodes(cell, all_cases, nodes_path)
+
+    # solve the held state
+    text, want = operating_point_deck(cell, ports, all_cases, corner, nodes)
+    started = time.monotonic()
+    figures_printed = runner(text, corner.run_dir, want, name="static_op")
+    progress(f"operating point: ngspice took {time.monotonic() - started:.1f} s")
+    check_converged(corner.run_dir / "static_op.log")
     check_states(all_cases, figures_printed, corner.vdd)
     currents = supply_currents(figures_printed, len(all_cases))
     results = list(zip(all_cases, currents))

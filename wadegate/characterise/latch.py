@@ -17,7 +17,7 @@ from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, LEAST_STEP, MIDDLE, SET
                                         ArcTables, CharacteriseError, Probed, check_index)
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, Bit, LatchCell
 from wadegate.characterise.corners import Corner
-from wadegate.ngspice import Session
+from wadegate.ngspice import NgspiceError, Session, node_voltages
 
 # edges that only set up a state
 QUICK = 0.05           # ns, 20% to 80%
@@ -1051,9 +1051,10 @@ class Characteriser:
             commands = trial_commands(cell, self.corner, trial, [f"wrnodev {nodes.name}"])
             session.ask(commands)
             self.figures.transients += 1
-            found = re.findall(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)", nodes.read_text(), re.MULTILINE)
-            if not found:
-                raise CharacteriseError(f"ngspice wrote no node voltages to {nodes}")
+            try:
+                found = node_voltages(nodes.read_text())
+            except NgspiceError as error:
+                raise CharacteriseError(f"{nodes}: {error}") from None
 
             prefix = f"x{number}"
             nets = {port: ("vpwr" if net == "supply" else net) for port, net in SUPPLY_PORTS.items()}
@@ -1064,7 +1065,8 @@ class Characteriser:
                              f"{levels[pin] * cell.swing(pin, self.corner.vdd, self.corner.vddl):.6g}")
             lines += ["xdut " + " ".join(nets[port] for port in ports) + f" {cell.name}", ".ends",
                       f"{prefix} state{number}"]
-            nodesets += [f".nodeset v({prefix}.{node})={value}" for node, value in found if node != "vpwr"]
+            nodesets += [f".nodeset v({prefix}.{node})={value:.6g}" for node, value in found.items()
+                         if node != "vpwr"]
             checks.append((number, state, prefix))
         lines += nodesets + [".end", ""]
         path = run_dir / "leakage.sp"
