@@ -185,7 +185,8 @@ def test_static_bench_prints_the_state_of_the_worst_case(tmp_path, capsys):
     def runner(text, run_dir, want, name):
         run_dir.mkdir(parents=True, exist_ok=True)
         if name == "static":
-            (run_dir / static.NODES).write_text("".join(
+            stop = static.hold_start(CELL) + static.SETTLE
+            (run_dir / static.NODES).write_text(f"* Recorded at simulation time: {stop:g}\n" + "".join(
                 f".ic v({output.lower()}_{index}) = {1.8 * bit:g}\n"
                 for index, case in enumerate(all_cases) for output, bit in case.expects))
             return {}

@@ -9,9 +9,9 @@ import pytest
 
 from wadegate.benches import BenchError, Corner, instance, main, subckt_ports
 from wadegate.benches.cells import Cell, UnknownCell, combinational, lookup
-from wadegate.benches.static import (NODES, Case, cases, check_converged, check_states, figures,
-                                     measure, merged, operating_point_deck, read_nodes,
-                                     supply_currents, transient_deck, waveforms, worst)
+from wadegate.benches.static import (NODES, SETTLE, Case, cases, check_converged, check_states,
+                                     figures, hold_start, measure, merged, operating_point_deck,
+                                     read_nodes, supply_currents, transient_deck, waveforms, worst)
 
 INVERTER = lookup("wg_rxinv_1")
 RXNOR = lookup("wg_rxnor2_1")
@@ -137,8 +137,12 @@ def write_nodes(path, text):
     return path
 
 
+RECORDED = "* Recorded at simulation time: 2e-08\n"
+
+
 def test_nodes_are_read_with_comments_skipped(tmp_path):
-    path = write_nodes(tmp_path / NODES, "* Intermediate Transient Solution\n.ic v(vpwr0) = 1.8\n"
+    path = write_nodes(tmp_path / NODES, "* Intermediate Transient Solution\n" + RECORDED +
+                                         ".ic v(vpwr0) = 1.8\n"
                                          ".ic v(xdut0.rx) = 1.09098e-07\n.ic v(y_0) = 4.71731e-07\n"
                                          ".ic v(y_1) = 0\n")
     nodes = read_nodes(INVERTER, cases(INVERTER), path)
@@ -147,12 +151,17 @@ def test_nodes_are_read_with_comments_skipped(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     (None, f"ngspice wrote no {NODES}"),
-    ("", f"{NODES}: no node voltages"),
-    ("* only a comment\n", f"{NODES}: no node voltages"),
-    (".ic v(y_0) = 0\n.ic v(y_1) = nan\n", f"{NODES}: not a node voltage: '.ic v\\(y_1\\) = nan'"),
-    (".ic v(y_0) = 0\n.ic v(y_1) = 1.8 V\n", "not a node voltage"),
-    (".ic v(y_0) = 0\nv(y_1) = 0\n", "not a node voltage: 'v\\(y_1\\) = 0'"),
-    (".ic v(y_0) = 0\n.ic v(xdut1.rx) = 0\n", f"{NODES} holds no voltage of y_1"),
+    ("", f"{NODES} is not recorded at the end of the transient \\(2e-08 s\\): no time given"),
+    (".ic v(y_0) = 0\n.ic v(y_1) = 0\n", "no time given"),
+    ("* Recorded at simulation time: 0\n.ic v(y_0) = 0\n.ic v(y_1) = 0\n",
+     "not recorded at the end .*: \\* Recorded at simulation time: 0$"),
+    ("* Recorded at simulation time: 2.1e-08\n.ic v(y_0) = 0\n.ic v(y_1) = 0\n", "not recorded"),
+    ("* Recorded at simulation time: soon\n.ic v(y_0) = 0\n.ic v(y_1) = 0\n", "not recorded"),
+    (RECORDED, f"{NODES}: no node voltages"),
+    (RECORDED + ".ic v(y_0) = 0\n.ic v(y_1) = nan\n", f"{NODES}: not a node voltage: '.ic v\\(y_1\\) = nan'"),
+    (RECORDED + ".ic v(y_0) = 0\n.ic v(y_1) = 1.8 V\n", "not a node voltage"),
+    (RECORDED + ".ic v(y_0) = 0\nv(y_1) = 0\n", "not a node voltage: 'v\\(y_1\\) = 0'"),
+    (RECORDED + ".ic v(y_0) = 0\n.ic v(xdut1.rx) = 0\n", f"{NODES} holds no voltage of y_1"),
 ])
 def test_missing_or_garbled_nodes_fail(tmp_path, text, message):
     path = tmp_path / NODES
@@ -235,9 +244,10 @@ def test_no_case_at_a_level_fails():
 
 # bench around a stand-in runner
 
-def node_text(cell, all_cases, levels=None):
+def node_text(cell, all_cases):
     """A node file that puts each output at its expected rail."""
-    lines = ["* Intermediate Transient Solution"]
+    stop = hold_start(cell) + SETTLE
+    lines = ["* Intermediate Transient Solution", f"* Recorded at simulation time: {stop:g}"]
     for index, case in enumerate(all_cases):
         lines.append(f".ic v(vpwr{index}) = 1.8")
         for name, bit in case.expects:
@@ -322,7 +332,7 @@ def static_ngspice(fake_signoff, monkeypatch, tmp_path):
     return set_output
 
 
-GOOD_NODES = ".ic v(vpwr0) = 1.8\n.ic v(y_0) = 0\n.ic v(vpwr1) = 1.8\n.ic v(y_1) = 0\n"
+GOOD_NODES = RECORDED + ".ic v(vpwr0) = 1.8\n.ic v(y_0) = 0\n.ic v(vpwr1) = 1.8\n.ic v(y_1) = 0\n"
 GOOD_OP = "idd0 = 9.6e-12\ny_held0 = 2e-09\nidd1 = 5.34e-11\ny_held1 = 2e-09\n"
 
 
@@ -336,7 +346,7 @@ def test_stand_in_ngspice_run_prints_the_figures(capsys, static_ngspice):
 
 @pytest.mark.parametrize("nodes, output, message", [
     (None, GOOD_OP, f"ngspice wrote no {NODES}"),
-    (".ic v(y_0) = 0\n.ic v(y_1) = ?\n", GOOD_OP, "not a node voltage"),
+    (RECORDED + ".ic v(y_0) = 0\n.ic v(y_1) = ?\n", GOOD_OP, "not a node voltage"),
     (GOOD_NODES, "", "figure 'idd0' was not printed"),
     (GOOD_NODES, "idd0 = 9.6e-12\ny_held0 = 0\nidd1 = failed\ny_held1 = 0\n", "not a number"),
     (GOOD_NODES, "idd0 = 9.6e-12\ny_held0 = 0\nidd1 = 5e-11\n", "'y_held1' was not printed"),

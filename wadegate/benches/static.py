@@ -212,6 +212,18 @@ def read_nodes(cell: Cell, all_cases: Sequence[Case], path: Path) -> dict[str, f
         text = path.read_text()
     except FileNotFoundError:
         raise BenchError(f"ngspice wrote no {path.name}") from None
+
+    # wrnodev reads the saved vectors, and writes time 0 and every node at 0 V
+    # when they are missing, so the time it names must be the run's end.
+    stop = hold_start(cell) + SETTLE
+    recorded = re.search(r"^\* Recorded at simulation time: (\S+)$", text, re.M)
+    try:
+        at = float(recorded.group(1)) if recorded else None
+    except ValueError:
+        at = None
+    if at is None or abs(at - stop) > 1e-12:
+        raise BenchError(f"{path.name} is not recorded at the end of the transient "
+                         f"({stop:.9g} s): {recorded.group(0) if recorded else 'no time given'}")
     try:
         nodes = node_voltages(text)
     except NgspiceError as error:
