@@ -36,7 +36,7 @@ These tables follow every finding of the review of the architecture plan (codes 
      - The static bound held only at exactly VDDH - 0.6 V.
      - serious
      - Both static figures, at VDDL and at 0.95 VDDL, are specification rows, and the pull-up is sized from the device-bin table.
-     - The four static rows of wg_rxinv_1 in ``signoff run``, the comparison of the static figures with a DC operating point of the extracted netlist, the page Receiver device bins and the fault ``pullup_pfet_01v8``, which fails the tt row at 0.95 VDDL (``rxinv_1_static_low_tt``). With the 0.75 um channel a pfet_01v8 pull-up draws about 0.52 nA at tt with its gate at VDDL, inside the 1 nA bound, and 1.48 nA at 0.95 VDDL, which the row catches.
+     - The four static rows of wg_rxinv_1 in ``signoff run``, the comparison of the static bench, which takes a DC operating point of each held state after a 20 ns history, with a 1 ms transient hold of one wg_dlrx2_1 state (``tests/test_bench_crosscheck.py``, 0.11304 against 0.11305 nA at tt), the page Receiver device bins and the fault ``pullup_pfet_01v8``, which fails the tt row at 0.95 VDDL (``rxinv_1_static_low_tt``). With the 0.75 um channel a pfet_01v8 pull-up draws about 0.52 nA at tt with its gate at VDDL, inside the 1 nA bound, and 1.48 nA at 0.95 VDDL, which the row catches.
    * - R6
      - Subtracting the load's CV\ :sup:`2` on falling arcs makes rise-plus-fall energy negative.
      - minor
