@@ -121,56 +121,50 @@ def hold_met(rising: bool, gate_slew: float, data_slew: float, hold_ps: float, f
     return printed["qend"] > 1.62 and 1.8 - printed["qmin"] <= MOVE
 
 
-def least_passing(passes, guess: float) -> float:
-    """Least whole ps at which `passes` holds, by bisection from 40 ps either side of the guess, or from
-    150 ps where the boundary lies outside the narrower bracket."""
-    for reach in (40, 150):
-        low, high = guess - reach, guess + reach
-        if not passes(low) and passes(high):
-            break
-    else:
-        pytest.fail(f"no boundary within 150 ps of {guess:.1f} ps")
-    while high - low > 1:
-        middle = round((low + high) / 2)
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
 def between_grid_slews(table: np.ndarray) -> tuple[int, float, float]:
     """GATE at 0.5 ns and D half way between the grid's 0.28 and 0.65 ns, across the receiver's bend."""
     j, i = CLOCK_SLEWS.index(0.5), 4
     return j, (SLEWS[i] + SLEWS[i + 1]) / 2, (table[j, i] + table[j, i + 1]) / 2
 
 
+def margin(value: float) -> float:
+    return max(SETUP_PERCENT / 100 * abs(value), SETUP_PS)
+
+
 @pytest.mark.parametrize("rising", [True, False])
-def test_setup_between_data_slews_against_a_direct_search(cell, tmp_path, rising):
+def test_setup_between_data_slews_against_a_direct_simulation(cell, tmp_path, rising):
+    """The criterion must hold with D one margin earlier than the interpolated setup and fail one margin
+    later, so the simulated boundary lies within the margin of the table."""
     edge = "rise" if rising else "fall"
     table = constraint(cell, "D0", "setup_falling", edge)
     j, data_slew, interpolated = between_grid_slews(table)
+    allowed = margin(interpolated)
     reference = q0_after_d0(rising, CLOCK_SLEWS[j], data_slew, None, tmp_path, "early")["delay"]
-    simulated = least_passing(lambda gap: setup_met(rising, CLOCK_SLEWS[j], data_slew, gap, reference, tmp_path),
-                              interpolated)
-    allowed = max(SETUP_PERCENT / 100 * abs(simulated), SETUP_PS)
+    earlier = setup_met(rising, CLOCK_SLEWS[j], data_slew, interpolated + allowed, reference, tmp_path)
+    later = setup_met(rising, CLOCK_SLEWS[j], data_slew, interpolated - allowed, reference, tmp_path)
     print(f"setup of D0 {edge} at GATE {CLOCK_SLEWS[j]} ns, D {data_slew:.4f} ns: {interpolated:.1f} ps "
-          f"from the table, {simulated:.0f} ps simulated (early D to Q {reference * 1e12:.1f} ps), "
-          f"{allowed:.1f} ps allowed; grid row {table[j]}")
-    assert abs(interpolated - simulated) <= allowed
+          f"from the table, {allowed:.1f} ps allowed (early D to Q {reference * 1e12:.1f} ps); met at "
+          f"{interpolated + allowed:.1f} ps: {earlier}, at {interpolated - allowed:.1f} ps: {later}; "
+          f"grid row {table[j]}")
+    assert earlier, "setup not met with D a margin earlier than the table"
+    assert not later, "setup still met with D a margin later than the table"
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_hold_between_data_slews_against_a_direct_search(cell, tmp_path, rising):
+def test_hold_between_data_slews_against_a_direct_simulation(cell, tmp_path, rising):
+    """The criterion must hold with D one margin later than the interpolated hold and fail one margin
+    earlier."""
     edge = "rise" if rising else "fall"
     table = constraint(cell, "D0", "hold_falling", edge)
     j, data_slew, interpolated = between_grid_slews(table)
-    simulated = least_passing(lambda gap: hold_met(rising, CLOCK_SLEWS[j], data_slew, gap, tmp_path),
-                              interpolated)
-    allowed = max(SETUP_PERCENT / 100 * abs(simulated), SETUP_PS)
+    allowed = margin(interpolated)
+    later = hold_met(rising, CLOCK_SLEWS[j], data_slew, interpolated + allowed, tmp_path)
+    earlier = hold_met(rising, CLOCK_SLEWS[j], data_slew, interpolated - allowed, tmp_path)
     print(f"hold of D0 {edge} at GATE {CLOCK_SLEWS[j]} ns, D {data_slew:.4f} ns: {interpolated:.1f} ps "
-          f"from the table, {simulated:.0f} ps simulated, {allowed:.1f} ps allowed; grid row {table[j]}")
-    assert abs(interpolated - simulated) <= allowed
+          f"from the table, {allowed:.1f} ps allowed; met at {interpolated + allowed:.1f} ps: {later}, "
+          f"at {interpolated - allowed:.1f} ps: {earlier}; grid row {table[j]}")
+    assert later, "hold not met with D a margin later than the table"
+    assert not earlier, "hold still met with D a margin earlier than the table"
 
 
 def gate_delay(data1: int, stored1: int, load: float, folder: Path) -> float:
