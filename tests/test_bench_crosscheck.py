@@ -10,11 +10,12 @@ from pathlib import Path
 import pytest
 
 from wadegate.cells import rxinv
-from wadegate.characterise import devbin
+from wadegate.characterise import corners, devbin
 from wadegate.ngspice import model_lib_line, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"
+TT = corners.corner_named("tt_025C_1v80", ROOT / "signoff" / "wg.limits.toml")
 CORNER = {"CORNER": "tt_025C_1v80", "PROCESS": "tt", "VDD": "1.8", "VDDL": "1.2",
           "TEMP": "25", "SEED": "1"}
 VDD, VDDL = 1.8, 1.2
@@ -76,6 +77,15 @@ def header(tmp_path_factory):
     return path, netlist
 
 
+@pytest.fixture(scope="module")
+def signoff_header(tmp_path_factory):
+    netlist = extracted()
+    path = tmp_path_factory.mktemp("signoff_header") / "header.spice"
+    path.write_text(corners.header(TT))
+    print(f"header {path} with the tt model files included directly")
+    return path, netlist
+
+
 def run_bench(module, header, run_dir):
     path, netlist = header
     environment = dict(os.environ)
@@ -134,8 +144,9 @@ def test_static_current_against_operating_point(header, reference, tmp_path):
 
 
 @pytest.mark.sim
-def test_vddl_limit_against_transfer_curve(header, reference, tmp_path):
-    bench = run_bench("wadegate.benches.vddl_limit", header, tmp_path)
+def test_vddl_limit_against_transfer_curve(signoff_header, reference, tmp_path):
+    # bench on direct includes, reference curve through .lib, so the two reach the models apart
+    bench = run_bench("wadegate.benches.vddl_limit", signoff_header, tmp_path)
     limit_mv = round(bench["vddl_limit_v"] * 1000)
     curve_mv = rounded_up(reference["a_switch"])
     print(f"VDDLLIMIT {limit_mv} mV against {reference['a_switch']:.4f} V on the "
