@@ -16,6 +16,7 @@ from wadegate.ngspice import model_lib_line, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"
 LATCH_NETLIST = ROOT / "build" / "extracted" / "wg_dlrx2_1.spice"
+TT = corners.corner_named("tt_025C_1v80", ROOT / "signoff" / "wg.limits.toml")
 CORNER = {"CORNER": "tt_025C_1v80", "PROCESS": "tt", "VDD": "1.8", "VDDL": "1.2",
           "TEMP": "25", "SEED": "1"}
 VDD, VDDL = 1.8, 1.2
@@ -83,6 +84,15 @@ def header(tmp_path_factory):
     return path, netlist
 
 
+@pytest.fixture(scope="module")
+def signoff_header(tmp_path_factory):
+    netlist = extracted()
+    path = tmp_path_factory.mktemp("signoff_header") / "header.spice"
+    path.write_text(corners.header(TT))
+    print(f"header {path} with the tt model files included directly")
+    return path, netlist
+
+
 def bench_process(module, header, run_dir, cell="wg_rxinv_1"):
     path, netlist = header
     environment = dict(os.environ)
@@ -134,14 +144,6 @@ def reference(header, tmp_path_factory):
     return run_deck(deck, run_dir, ["idd_op", "idd_low_op", "a_switch"], name="reference")
 
 
-@pytest.fixture(scope="module")
-def include_header(tmp_path_factory):
-    """The tt models as plain includes, which ngspice reads far faster than .lib."""
-    path = tmp_path_factory.mktemp("include_header") / "header.spice"
-    path.write_text(corners.header(corners.corner_named("tt_025C_1v80", ROOT / "signoff" / "wg.limits.toml")))
-    return path
-
-
 def latch_hold_deck(header, netlist, ports):
     """One wg_dlrx2_1 that stores Q0 1 and Q1 0, then holds both D at 0.95 VDDL for 1 ms."""
     low = 0.95 * VDDL
@@ -165,10 +167,10 @@ def latch_hold_deck(header, netlist, ports):
 
 
 @pytest.mark.sim
-def test_static_current_against_a_long_hold(include_header, tmp_path):
+def test_static_current_against_a_long_hold(signoff_header, tmp_path):
     """The bench's operating point of a stored 1 and 0 against the 1 ms transient hold."""
     netlist = extracted(LATCH_NETLIST)
-    done = bench_process("wadegate.benches.static", (include_header, netlist), tmp_path / "bench",
+    done = bench_process("wadegate.benches.static", (signoff_header[0], netlist), tmp_path / "bench",
                          cell="wg_dlrx2_1")
     state = "D0, D1 at 0.95 VDDL, GATE 0, history 2 stored Q0 1 Q1 0, expects Q0 1 Q1 0"
     found = re.findall(rf"^{re.escape(state)}: (\S+) nA$", done.stderr, re.M)
@@ -177,7 +179,7 @@ def test_static_current_against_a_long_hold(include_header, tmp_path):
     ports = re.search(r"^\.subckt\s+wg_dlrx2_1\s+(.*)$", netlist.read_text(),
                       re.M | re.I).group(1).split()
     print(f"running the 1 ms hold in {tmp_path / 'hold'}")
-    hold = run_deck(latch_hold_deck(include_header, netlist, ports), tmp_path / "hold",
+    hold = run_deck(latch_hold_deck(signoff_header[0], netlist, ports), tmp_path / "hold",
                     ["idd_hold", "q0_hold", "q1_hold"], name="hold")
     current = -hold["idd_hold"] * 1e9
     print(f"{state}: bench {float(found[0]):.5g} nA, 1 ms hold {current:.5g} nA "
@@ -187,8 +189,9 @@ def test_static_current_against_a_long_hold(include_header, tmp_path):
 
 
 @pytest.mark.sim
-def test_vddl_limit_against_transfer_curve(header, reference, tmp_path):
-    bench = run_bench("wadegate.benches.vddl_limit", header, tmp_path)
+def test_vddl_limit_against_transfer_curve(signoff_header, reference, tmp_path):
+    # bench on direct includes, reference curve through .lib, so the two reach the models apart
+    bench = run_bench("wadegate.benches.vddl_limit", signoff_header, tmp_path)
     limit_mv = round(bench["vddl_limit_v"] * 1000)
     curve_mv = rounded_up(reference["a_switch"])
     print(f"VDDLLIMIT {limit_mv} mV against {reference['a_switch']:.4f} V on the "
