@@ -457,3 +457,112 @@ The CI run of commit b42c19a in a fresh clone with a read-only copy of shared/ b
      -
 
 Counted one after another, the projection from this run is about 2,800 s, or 47 minutes, over the plan's 45. The timing run adds about 3 s at nine cells, and the two-corner flow about 20 s, so the rise against 12cabb4's 2,750 s comes from the slower latch characterisation and arcs check of this run. Side by side as the checks run (the sign-off took 207 s for 376 s of check time), the whole CI at nine cells comes to about 38 minutes. The projection stands over the 45-minute line, so the next sequential cell, the clock gate, must bring a cut with it, and the latch's static bench and the simulation tests remain the largest steps that grow with each sequential cell.
+
+The first clock gate
+--------------------
+
+wg_icgrx_1 is characterised by its own module (``wadegate/characterise/clock_gate.py``) in one ngspice process for each corner, on the latch characteriser's grid, survey, search and leakage steps. Its CLK-to-GCLK tables take 150 to 160 transients a corner and its setup, hold and CLK pulse-width searches 474 at tt and 522 at ss. Every race runs at least 10 ns past the CLK edge that closes its latch, because a latch that closes on a half-charged node can take nanoseconds to fall either way (at ss, GCLK once rose 1.8 ns after CLK). That tail costs about 20 s a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt_025C_1v80 (s)
+     - ss_100C_1v60 (s)
+     - wg_dlrx2_1 beside it, tt and ss (s)
+   * - one core each, extracted netlist of commit 832d2f8
+     - 46.8
+     - 46.9
+     - --
+   * - ``taskset -c 2-7 make views JOBS=6``, commit 9d07412
+     - 46.3
+     - 47.7
+     - 112.8, 114.1
+   * - CI of commit a762ac9, two workers on two cores
+     - 56.7
+     - 68.2
+     - 141.7, 144.6
+   * - CI of commit 51e2fc2, two workers on two cores
+     - 53.2
+     - 43.2
+     - 102.5, 97.7
+
+Each figure is the characteriser's own clock. The clock gate costs 0.40 to 0.48 of the latch in each run, a little under the half that the earlier projections assumed.
+
+Two cuts came with the cell, because the projection at b42c19a stood at 47 minutes:
+
+- The static bench no longer holds each case for 1 ms. It runs each history as a transient that ends 20 ns after the last edge, writes every node's voltage, and takes a DC operating point of the held state started from those voltages. Cases that hold the same vector and leave the cell in the same model state share one instance (30 instead of 48 for wg_dlrx2_1). Every figure of the four cells at three corners is the same as with the 1 ms hold within 0.003%, with the same worst state (``signoff sim`` of both benches at a891e82 and 45824b1). wg_dlrx2_1's static bench took 70.7 s of ngspice over the three corners in the CI of a762ac9 and 24 s in that of 51e2fc2. ``tests/test_bench_crosscheck.py`` holds the bench against a 1 ms transient hold of one wg_dlrx2_1 state.
+- The latch's setup and hold checks between grid slews no longer bisect to the simulated boundary. They check that the criterion is met one tolerance on the safe side of the interpolated table value and missed one tolerance on the other, in two or three runs instead of about seven, and fail a table moved by twice the tolerance either way. The VDDLLIMIT cross-check runs the bench on the plain model includes that signoff uses, while its DC reference keeps ``.lib``. On cores 6 and 7 the simulation tests took 245 and 214 s before (a891e82) and 172 and 179 s after (5cfc013), with the four latch checks at 3.3 to 3.9 s each instead of 10 to 13 s and the VDDLLIMIT check at 3 s instead of 44 to 53 s.
+
+Two CI runs in fresh clones with a read-only copy of shared/ beside them (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. Commit a762ac9, with the cell but before the cuts, took 922 s on a slow run of the machine (the latch's characterisation 141.7 and 144.6 s against 112.8 and 114.1 s in ``make views`` the same hour). Commit 51e2fc2, with both cuts, took 694 s. The projection below is from the run of 51e2fc2. It counts wg_dlrx2_2 and wg_dlrx2n_1 at the cost of wg_dlrx2_1, wg_icgrx_4 and wg_icgrxnor_1 at the cost of wg_icgrx_1, and wg_rxnand2_1 at that of wg_rxnor2_1, step by step where the run gives each cell's share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - a762ac9 (s)
+     - 51e2fc2 (s)
+     - 9 cells from 51e2fc2 (s)
+     - how it grows
+   * - installs
+     - 11
+     - 11
+     - 11
+     - fixed
+   * - unit tests
+     - 39
+     - 33
+     - 74
+     - in proportion to the cells
+   * - simulation tests
+     - 301
+     - 188
+     - 331
+     - 41 s for each latch, 19 s for each clock gate (the shares of a run on cores 6 and 7, scaled to this run), 23 s for wg_rxnand2_1, the rest one-off
+   * - layout and extraction
+     - 3
+     - 4
+     - 9
+     - in proportion to the cells
+   * - characterisation, two workers
+     - 231
+     - 165
+     - 469
+     - 200 s of ngspice for a latch at both corners, 96 s for a clock gate, 6 s for wg_rxinv_1 and 21 s for each two-input receiver, halved by the two workers
+   * - block, VDDL-net check and timing run at two corners
+     - 86
+     - 73
+     - 219
+     - three times the flow
+   * - sign-off, arcs
+     - 130
+     - 74
+     - 211
+     - 48 s for a latch, 19 s for a clock gate and 3.5 s for a receiver, shared in the ratio of the run of a762ac9
+   * - sign-off, logic
+     - 78
+     - 53
+     - 119
+     - in proportion to the cells
+   * - sign-off, spec (benches at three corners)
+     - 154
+     - 125
+     - 341
+     - 71 s of ngspice for a latch, 55 s for a clock gate, 11 s for wg_rxinv_1 and 20 s for each two-input receiver, at this run's 0.80 s of check time for each ngspice second
+   * - sign-off, faults
+     - 96
+     - 94
+     - 234
+     - the five faults of the plan, with the block fault's route three times as long
+   * - sign-off, other checks
+     - 100
+     - 63
+     - 142
+     - in proportion to the cells
+   * - whole CI
+     - 922
+     - 694
+     - about 2,160
+     -
+
+Counted one after another, the projection from the run of 51e2fc2 is about 2,160 s, or 36 minutes, under the plan's 45. Side by side as the checks run (the sign-off took 220 s for 533 s of check time), the whole CI at nine cells comes to about 29 minutes. The run of a762ac9 was slower throughout. Its costs with the two cuts taken out (165 s of simulation tests and 86 s of spec check time at nine cells, at its own speed) project to about 2,610 s, or 44 minutes, which is still under the line but leaves little room on a slow machine. The latch's characterisation, 600 s of ngspice at nine cells, is the largest step left.
