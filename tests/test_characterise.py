@@ -116,6 +116,14 @@ def test_model_section_becomes_absolute_includes(tmp_path):
     assert corners.model_includes("ss", root)[0] == ".param corner_factor=1"
 
 
+def test_other_model_set_with_quoted_includes(tmp_path):
+    library = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text('.lib tt\n.param mc_mm_switch=0\n.include "corners/tt.spice"\n.endl tt\n')
+    lines = corners.model_includes("tt", str(tmp_path), Path("sky130A", "libs.tech", "ngspice", "sky130.lib.spice"))
+    assert lines == [".param mc_mm_switch=0", f".include {library.parent}/corners/tt.spice"]
+
+
 def test_model_section_without_end_fails(tmp_path):
     root = fake_kit(tmp_path, ".lib tt\n.include corners/tt.spice\n")
     with pytest.raises(PdkError, match="no complete .lib tt"):

@@ -12,6 +12,7 @@ from wadegate.ngspice import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "wg_rxinv_1.spice"
 LIMITS = ROOT / "signoff" / "wg.limits.toml"
+NGSPICE_LIB = Path("sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
 
 pytestmark = pytest.mark.sim
 
@@ -22,10 +23,10 @@ def deck(corner: corners.Corner, models: str, lines: list[str]) -> str:
     if models == "combined":
         head = corners.header(corner).rstrip()
     else:
-        library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+        library = Path(os.environ.get("PDK_ROOT", "")) / NGSPICE_LIB
         if not library.is_file():
             pytest.fail(f"the kit's ngspice model library {library} is missing")
-        head = f'.lib "{library}" {corner.process}\n.temp {corner.temp:g}'
+        head = "\n".join([*corners.model_includes(corner.process, library=NGSPICE_LIB), f".temp {corner.temp:g}"])
 
     nets = {"A": "a", "Y": "y", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
     ports = subckt_ports(NETLIST.read_text(), "wg_rxinv_1")

@@ -77,23 +77,25 @@ def corner_named(name: str, path: Path = LIMITS) -> Corner:
     raise CornerError(f"no corner {name!r} in {path}")
 
 
-def model_includes(process: str, pdk_root: str | None = None) -> list[str]:
-    """The .lib section of the kit's combined models as absolute .include lines.
+def model_includes(process: str, pdk_root: str | None = None, library: Path = COMBINED_LIB) -> list[str]:
+    """The .lib section of one of the kit's model sets as absolute .include lines.
 
     ngspice reads the same files about twenty times faster through plain
     includes than through .lib, and signoff's own header does the same.
+    `library` is the set's file under PDK_ROOT, the combined models unless
+    another is named.
     """
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
     if not root:
         raise PdkError("PDK_ROOT is not set; point it at the folder that holds sky130A/")
-    library = Path(root) / COMBINED_LIB
-    if not library.is_file():
-        raise PdkError(f"model library {library} not found (PDK_ROOT={root})")
+    path = Path(root) / library
+    if not path.is_file():
+        raise PdkError(f"model library {path} not found (PDK_ROOT={root})")
     if not re.fullmatch(r"[a-z]{2}", process):
         raise PdkError(f"bad model section {process!r}")
 
     lines, inside = [], False
-    for line in library.read_text().splitlines():
+    for line in path.read_text().splitlines():
         words = line.split()
         if words[:2] == [".lib", process]:
             inside = True
@@ -101,10 +103,10 @@ def model_includes(process: str, pdk_root: str | None = None) -> list[str]:
         if inside and words[:1] == [".endl"]:
             return lines
         if inside and words[:1] == [".include"]:
-            lines.append(f".include {library.parent / words[1]}")
+            lines.append(f".include {path.parent / words[1].strip(chr(34))}")
         elif inside and words[:1] == [".param"]:
             lines.append(line.strip())
-    raise PdkError(f"{library} has no complete .lib {process} section")
+    raise PdkError(f"{path} has no complete .lib {process} section")
 
 
 def header(corner: Corner, pdk_root: str | None = None) -> str:
