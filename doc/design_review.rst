@@ -172,7 +172,7 @@ Third review of the plan
      - The plan's budget table summed to 58 minutes without the simulation tests (207 s at three cells), while a third bench corner, signoff's arcs check (142 s at three cells, mostly the latch) and the clock gates' 7 by 3 constraint tables all grow with each cell.
      - serious
      - The page Run times lists every step of the CI with its measured cost at three cells and projects the whole ``.ci/run`` at nine cells from the cost per cell, and each issue that adds a cell brings it up to date. No new sequential cell lands while the projection is above 45 minutes.
-     - Page Run times, section The whole CI at nine cells: the CI of commit 1967644 took 681 s on two cores (installs 12 s, unit tests 25 s, simulation tests 240 s, characterisation 145 s, block and VDDL-net check 63 s, sign-off 194 s for 329 s of check time). The projection at nine cells is about 2,590 s (43 minutes) with the sign-off's checks counted one after another and about 37 minutes side by side as they run. The simulation tests, 700 s at nine cells, are the largest share and exceed the plan's 6 minutes for that step. With the receivers' output stages (section Receivers with an output stage) the CI took 680 s at commit 2355502 and 735 s at commit 12cabb4 on a slower run of the machine. The projection at nine cells is about 46 minutes from the slower run and 43 minutes from the faster one, counted one after another, and about 37 minutes side by side: the gates' characterisation got cheaper, the latch's finer light-load steps cost more, and the latch's setup and hold cross-checks now take 53 s instead of 92 s. The projection stands at the 45-minute line, so the next sequential cell must bring a cut with it. With the flow repairing at both corners and the block's timing run (section Block timing at both corners), the CI of commit b42c19a took 711 s, and the projection from it is about 2,800 s (47 minutes) counted one after another and about 38 minutes side by side. The timing run costs about 1 s and the second corner about 6 s of flow, and most of the rise comes from a slower latch characterisation and arcs check in that run of the machine. The projection is over the 45-minute line, so the clock gate must bring a cut with it. The locked pending list takes no row of this kind, so this row and the page Run times record it.
+     - Page Run times, section The whole CI at nine cells: the CI of commit 1967644 took 681 s on two cores (installs 12 s, unit tests 25 s, simulation tests 240 s, characterisation 145 s, block and VDDL-net check 63 s, sign-off 194 s for 329 s of check time). The projection at nine cells is about 2,590 s (43 minutes) with the sign-off's checks counted one after another and about 37 minutes side by side as they run. The simulation tests, 700 s at nine cells, are the largest share and exceed the plan's 6 minutes for that step. With the receivers' output stages (section Receivers with an output stage) the CI took 680 s at commit 2355502 and 735 s at commit 12cabb4 on a slower run of the machine. The projection at nine cells is about 46 minutes from the slower run and 43 minutes from the faster one, counted one after another, and about 37 minutes side by side: the gates' characterisation got cheaper, the latch's finer light-load steps cost more, and the latch's setup and hold cross-checks now take 53 s instead of 92 s. The projection stands at the 45-minute line, so the next sequential cell must bring a cut with it. With the flow repairing at both corners and the block's timing run (section Block timing at both corners), the CI of commit b42c19a took 711 s, and the projection from it is about 2,800 s (47 minutes) counted one after another and about 38 minutes side by side. The timing run costs about 1 s and the second corner about 6 s of flow, and most of the rise comes from a slower latch characterisation and arcs check in that run of the machine. The projection is over the 45-minute line, so the clock gate must bring a cut with it. The clock gate came with three (section Cuts of the page Run times): the static bench takes a DC operating point after a 20 ns history instead of a 1 ms hold, the latch's between-slew setup and hold checks test the tolerance on either side instead of bisecting, and three cross-checks read the models through plain includes. The CI of commit 0f70ad0, with the clock gate and all three cuts, took 670 s, and the projection from it is about 2,280 s (38 minutes) counted one after another and about 28 minutes side by side. From the slow run of commit a762ac9, with the cuts' savings taken out, it is about 45 minutes. The locked pending list takes no row of this kind, so this row and the page Run times record it.
 
 First clock gate
 ----------------

@@ -469,7 +469,7 @@ wg_icgrx_1 is characterised by its own module (``wadegate/characterise/clock_gat
    * - run
      - tt_025C_1v80 (s)
      - ss_100C_1v60 (s)
-     - wg_dlrx2_1 beside it, tt and ss (s)
+     - wg_dlrx2_1 in the same run, tt and ss (s)
    * - one core each, extracted netlist of commit 832d2f8
      - 46.8
      - 46.9
@@ -486,83 +486,96 @@ wg_icgrx_1 is characterised by its own module (``wadegate/characterise/clock_gat
      - 53.2
      - 43.2
      - 102.5, 97.7
+   * - CI of commit 0f70ad0, two workers on two cores
+     - 58.8
+     - 51.0
+     - 113.1, 107.2
 
-Each figure is the characteriser's own clock. The clock gate costs 0.40 to 0.48 of the latch in each run, a little under the half that the earlier projections assumed.
+Each figure is the characteriser's own clock. The clock gate costs 0.40 to 0.50 of the latch in each run, a little under the half that the earlier projections assumed.
 
-Two cuts came with the cell, because the projection at b42c19a stood at 47 minutes:
+Cuts
+----
 
-- The static bench no longer holds each case for 1 ms. It runs each history as a transient that ends 20 ns after the last edge, writes every node's voltage, and takes a DC operating point of the held state started from those voltages. Cases that hold the same vector and leave the cell in the same model state share one instance (30 instead of 48 for wg_dlrx2_1). Every figure of the four cells at three corners is the same as with the 1 ms hold within 0.003%, with the same worst state (``signoff sim`` of both benches at a891e82 and 45824b1). wg_dlrx2_1's static bench took 70.7 s of ngspice over the three corners in the CI of a762ac9 and 24 s in that of 51e2fc2. ``tests/test_bench_crosscheck.py`` holds the bench against a 1 ms transient hold of one wg_dlrx2_1 state.
-- The latch's setup and hold checks between grid slews no longer bisect to the simulated boundary. They check that the criterion is met one tolerance on the safe side of the interpolated table value and missed one tolerance on the other, in two or three runs instead of about seven, and fail a table moved by twice the tolerance either way. The VDDLLIMIT cross-check runs the bench on the plain model includes that signoff uses, while its DC reference keeps ``.lib``. On cores 6 and 7 the simulation tests took 245 and 214 s before (a891e82) and 172 and 179 s after (5cfc013), with the four latch checks at 3.3 to 3.9 s each instead of 10 to 13 s and the VDDLLIMIT check at 3 s instead of 44 to 53 s.
+The projection at b42c19a stood at 47 minutes, so these cuts came with the clock gate:
 
-Two CI runs in fresh clones with a read-only copy of shared/ beside them (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. Commit a762ac9, with the cell but before the cuts, took 922 s on a slow run of the machine (the latch's characterisation 141.7 and 144.6 s against 112.8 and 114.1 s in ``make views`` the same hour). Commit 51e2fc2, with both cuts, took 694 s. The projection below is from the run of 51e2fc2. It counts wg_dlrx2_2 and wg_dlrx2n_1 at the cost of wg_dlrx2_1, wg_icgrx_4 and wg_icgrxnor_1 at the cost of wg_icgrx_1, and wg_rxnand2_1 at that of wg_rxnor2_1, step by step where the run gives each cell's share.
+- The static bench no longer holds each case for 1 ms. It runs each history as a transient that ends 20 ns after the last edge, writes every node's voltage, and takes a DC operating point of the held state started from those voltages. Cases that hold the same vector and leave the cell in the same model state share one instance (30 instead of 48 for wg_dlrx2_1). Every figure of the four cells at three corners is the same as with the 1 ms hold within 0.003%, with the same worst state (``signoff sim`` of both benches at a891e82 and 45824b1). wg_dlrx2_1's static bench took 70.7 s of ngspice over the three corners in the CI of a762ac9 and 25.6 s in that of 0f70ad0. ``tests/test_bench_crosscheck.py`` holds the bench against a 1 ms transient hold of one wg_dlrx2_1 state (0.11304 against 0.11305 nA).
+- The latch's setup and hold checks between grid slews no longer bisect to the simulated boundary. They check that the criterion is met one tolerance on the safe side of the interpolated table value and missed one tolerance on the other side, in two or three runs instead of about seven, and they fail a table value moved by twice the tolerance either way. Each now takes 3 to 5 s instead of 10 to 13 s.
+- The VDDLLIMIT cross-check, the model-set comparison and the second review's cases read the models through plain includes, as signoff does, instead of ``.lib``, which costs about 7 s for each ngspice process. The DC reference of the VDDLLIMIT cross-check keeps ``.lib``, so that check still reaches the models by two routes. Their figures are unchanged, and they take 4, 10 and 2 s instead of 44 to 53, 38 to 50 and 18 s.
+
+The simulation tests took 301 s in the CI of a762ac9 and 138 s in that of 0f70ad0.
+
+The whole CI at nine cells
+--------------------------
+
+Three CI runs in fresh clones with a read-only copy of shared/ beside them (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. Commit a762ac9 has the clock gate without the cuts, and took 922 s on a slow run of the machine (the latch's characterisation took 141.7 and 144.6 s against 112.8 and 114.1 s in ``make views`` in the same hour). Commit 51e2fc2 has the static bench and the latch check cuts and took 694 s. Commit 0f70ad0 has all three cuts and took 670 s. The projection is from the run of 0f70ad0. It counts wg_dlrx2_2 and wg_dlrx2n_1 at the cost of wg_dlrx2_1, wg_icgrx_4 and wg_icgrxnor_1 at the cost of wg_icgrx_1, and wg_rxnand2_1 at that of wg_rxnor2_1, cell by cell where the run gives each cell's share.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - a762ac9 (s)
-     - 51e2fc2 (s)
-     - 9 cells from 51e2fc2 (s)
+     - 0f70ad0 (s)
+     - 9 cells from 0f70ad0 (s)
      - how it grows
    * - installs
      - 11
-     - 11
-     - 11
+     - 10
+     - 10
      - fixed
    * - unit tests
      - 39
-     - 33
-     - 74
+     - 32
+     - 72
      - in proportion to the cells
    * - simulation tests
      - 301
-     - 188
-     - 331
-     - 41 s for each latch, 19 s for each clock gate (the shares of a run on cores 6 and 7, scaled to this run), 23 s for wg_rxnand2_1, the rest one-off
+     - 138
+     - 282
+     - 42 s for each latch and 19 s for each clock gate (shares of a run on two idle cores that took 138 s too), 23 s for wg_rxnand2_1, the rest one-off
    * - layout and extraction
      - 3
-     - 4
-     - 9
+     - 3
+     - 7
      - in proportion to the cells
    * - characterisation, two workers
      - 231
-     - 165
-     - 469
-     - 200 s of ngspice for a latch at both corners, 96 s for a clock gate, 6 s for wg_rxinv_1 and 21 s for each two-input receiver, halved by the two workers
+     - 186
+     - 527
+     - 220 s of ngspice for a latch at both corners, 110 s for a clock gate, 7 s for wg_rxinv_1 and 28 s for each two-input receiver, halved by the two workers
    * - block, VDDL-net check and timing run at two corners
      - 86
-     - 73
-     - 219
+     - 69
+     - 207
      - three times the flow
    * - sign-off, arcs
      - 130
-     - 74
-     - 211
-     - 48 s for a latch, 19 s for a clock gate and 3.5 s for a receiver, shared in the ratio of the run of a762ac9
+     - 99
+     - 286
+     - 66 s for a latch, 26 s for a clock gate and 3.5 s for a receiver, shared in the ratio of the run of a762ac9
    * - sign-off, logic
      - 78
-     - 53
-     - 119
+     - 64
+     - 144
      - in proportion to the cells
    * - sign-off, spec (benches at three corners)
      - 154
-     - 125
-     - 341
-     - 71 s of ngspice for a latch, 55 s for a clock gate, 11 s for wg_rxinv_1 and 20 s for each two-input receiver, at this run's 0.80 s of check time for each ngspice second
+     - 132
+     - 362
+     - 81 s of ngspice for a latch, 56 s for a clock gate, 12 s for wg_rxinv_1 and 20 s for each two-input receiver, at this run's 0.78 s of check time for each ngspice second
    * - sign-off, faults
      - 96
-     - 94
-     - 234
+     - 100
+     - 230
      - the five faults of the plan, with the block fault's route three times as long
    * - sign-off, other checks
      - 100
-     - 63
-     - 142
+     - 68
+     - 153
      - in proportion to the cells
    * - whole CI
      - 922
-     - 694
-     - about 2,160
+     - 670
+     - about 2,280
      -
 
-Counted one after another, the projection from the run of 51e2fc2 is about 2,160 s, or 36 minutes, under the plan's 45. Side by side as the checks run (the sign-off took 220 s for 533 s of check time), the whole CI at nine cells comes to about 29 minutes. The run of a762ac9 was slower throughout. Its costs with the two cuts taken out (165 s of simulation tests and 86 s of spec check time at nine cells, at its own speed) project to about 2,610 s, or 44 minutes, which is still under the line but leaves little room on a slow machine. The latch's characterisation, 600 s of ngspice at nine cells, is the largest step left.
+Counted one after another, the projection from the run of 0f70ad0 is about 2,280 s, or 38 minutes, under the plan's 45. Side by side as the checks run (the sign-off took 233 s for 463 s of check time), the whole CI at nine cells comes to about 28 minutes. The run of 51e2fc2 projects to about 36 minutes by the same rules. The slow run of a762ac9, with the saving of each cut taken out at its own speed, projects to about 2,700 s, or 45 minutes, which is at the line. A machine that runs as slowly as it did there leaves no room, so the latch's characterisation, 660 s of ngspice at nine cells and the largest step left, is the next to cut.
