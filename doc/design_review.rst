@@ -192,7 +192,7 @@ The issue that added wg_icgrx_1 named these three findings of its own.
      - The specification's glitch row (``icgrx_1_glitch``, no GCLK excursion while CLK is high and GATE toggles, at every corner) had no bench, so a clock gate whose latch let GATE through while CLK is high could not fail it.
      - serious
      - The glitch bench ``python3 -m wadegate.benches.glitch CELL`` runs nine CLK phases of 15 ns with 2.3 fF on GCLK. GATE toggles four times over a stored 1 and four times over a stored 0 while CLK is high, and two or three times in each CLK low phase, every toggle at least 3 ns from a CLK edge. Each stretch between edges, less 1 ns after each CLK edge, has the level that the cell's logic model gives, and every stretch in which GCLK strays from it by more than 10% of VDDH counts once. The bench fails on a missing measure or an unsettled start.
-     - signoff's spec check: 0 glitches at tt, ss and fs, with the largest excursion 0.66 mV (sign-off run at commit fe815e0). ``tests/test_icg_bench_glitch.py`` counts stand-in answers just inside and just past 10% of VDDH for an expected 0 and an expected 1, high and low excursions, unequal excursions in both orders and every glitch, and fails a missing measure, an unsettled start and garbled output. Its sim tests count 0 glitches on the schematic and 9 at tt on the netlist part of the fault ``icg_latch_wrong_phase``.
+     - signoff's spec check: 0 glitches at tt, ss and fs, with the largest excursion 0.66 mV (sign-off run at commit fe815e0). ``tests/test_icg_bench_glitch.py`` counts stand-in answers just inside and just past 10% of VDDH for an expected 0 and an expected 1, high and low excursions, unequal excursions in both orders and every glitch, and fails a missing measure, an unsettled start and garbled output. Its sim tests count 0 glitches on the schematic and 9 at tt on the netlist part of the fault ``icg_latch_wrong_phase``, and hold the bench's window after the first CLK rise against a deck of the test's own (0 and 1800 mV of excursion on the two netlists in both).
    * - G2
      - The plan's two clock-gate faults, the latch's clock phases swapped and CLK swapped with GATE, had no patches (``library:fault:icg_latch_wrong_phase`` and ``library:fault:clk_gate_swap`` in ``signoff/pending``).
      - serious

@@ -216,3 +216,51 @@ def test_glitches_on_the_schematic(tmp_path, fault):
         assert figures["glitches"] >= 1
     else:
         assert figures["glitches"] == 0
+
+
+def direct_excursion(netlist, header, run_dir):
+    """GCLK's shortfall from VDDH over 16 to 18 ns in a deck of its own: GATE held at VDDL,
+    CLK rising at 15 ns, the bench's first high phase up to its first GATE toggle."""
+    text = "\n".join([
+        "* clock gate, first CLK rise with the enable at 1",
+        f".include {header}", f".include {netlist}",
+        ".options gmin=1e-15 abstol=1e-15",
+        f"vh vpwr 0 {VDD}", "vgate gate 0 1.2",
+        f"vclk clk 0 pwl(0 0 15n 0 15.1n {VDD})",
+        "cload gclk 0 2.3f",
+        "xdut clk gate 0 0 vpwr vpwr gclk wg_icgrx_1",
+        ".control", "tran 10p 18n",
+        "meas tran gclk_max max v(gclk) from=16n to=18n",
+        "meas tran gclk_min min v(gclk) from=16n to=18n",
+        ".endc", ".end", ""])
+    found = run_deck(text, run_dir, ["gclk_max", "gclk_min"], name="direct")
+    return max(VDD - found["gclk_min"], found["gclk_max"] - VDD)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("fault", [False, True])
+def test_first_high_window_against_a_deck_of_its_own(tmp_path, fault):
+    header = tmp_path / "header.spice"
+    header.write_text(corners.header(corners.corner_named("tt_025C_1v80", ROOT / corners.LIMITS)))
+    netlist = schematic(tmp_path, fault)
+    corner = Corner(name="tt_025C_1v80", vdd=VDD, vddl=1.2, temp=25, header=header,
+                    netlist=netlist, run_dir=tmp_path / "run")
+
+    # the bench's window from 1 ns after the first CLK rise
+    bench = plan(CELL, corner)
+    index = next(number for number, window in enumerate(bench.windows)
+                 if abs(window.start - (HALF_PERIOD + SETTLE)) < 1e-12)
+    assert bench.windows[index].level == 1
+    ports = PORTS.split()
+    text, want = deck(CELL, ports, corner, bench)
+    printed = run_deck(text, tmp_path / "bench", want, name="glitch")
+    high, low = (printed[label] for label in labels(index))
+    stray = max(VDD - low, high - VDD)
+
+    direct = direct_excursion(netlist, header, tmp_path / "direct")
+    print(f"window {index}: bench {stray * 1000:.1f} mV, own deck {direct * 1000:.1f} mV")
+    if fault:
+        assert stray > 0.1 * VDD and direct > 0.1 * VDD
+        assert stray == pytest.approx(direct, rel=0.1)
+    else:
+        assert stray < 0.1 * VDD and direct < 0.1 * VDD
