@@ -247,6 +247,16 @@ def input_pin(out: Writer, pin: str, capacitance: dict, receiver: bool) -> None:
         out.attribute("input_voltage", f'"{RECEIVER_VOLTAGE}"')
 
 
+def pulse_width(out: Writer, pin: str, edge: str, pulse) -> None:
+    """A clock pin's least pulse, high for a rise constraint and low for a fall one, over the clock slews."""
+    out.open("timing ()")
+    out.attribute("related_pin", f'"{pin}"')
+    out.attribute("timing_type", '"min_pulse_width"')
+    out.attribute("violation_delay_degrade_pct", DEGRADE_PCT)
+    out.table(f"{edge}_constraint", "wg_pulse", pulse, CLOCK_SLEWS)
+    out.close()
+
+
 def latch_cell(out: Writer, results: LatchResults, area: float) -> None:
     described = results.cell
     cell_head(out, described.name, area, results.cell_leakage, results.leakage)
@@ -279,12 +289,7 @@ def latch_cell(out: Writer, results: LatchResults, area: float) -> None:
     input_pin(out, described.enable, results.capacitance, False)
     out.attribute("clock", '"true"')
     quiet_power(out, results.quiet, described.enable)
-    out.open("timing ()")
-    out.attribute("related_pin", f'"{described.enable}"')
-    out.attribute("timing_type", '"min_pulse_width"')
-    out.attribute("violation_delay_degrade_pct", DEGRADE_PCT)
-    out.table("rise_constraint", "wg_pulse", results.pulse, CLOCK_SLEWS)
-    out.close()
+    pulse_width(out, described.enable, "rise", results.pulse)
     out.close()
 
     # outputs
@@ -315,12 +320,7 @@ def clock_gate_cell(out: Writer, results: ClockGateResults, area: float) -> None
     out.table("rise_power", "wg_input_power", results.quiet[(clock, "rise")], SLEWS)
     out.table("fall_power", "wg_input_power", results.quiet[(clock, "fall")], SLEWS)
     out.close()
-    out.open("timing ()")
-    out.attribute("related_pin", f'"{clock}"')
-    out.attribute("timing_type", '"min_pulse_width"')
-    out.attribute("violation_delay_degrade_pct", DEGRADE_PCT)
-    out.table("fall_constraint", "wg_pulse", results.pulse, CLOCK_SLEWS)
-    out.close()
+    pulse_width(out, clock, "fall", results.pulse)
     out.close()
 
     # enable and its constraints against the rising clock
