@@ -253,14 +253,161 @@ def test_step_is_a_tenth_of_the_predicted_transition_under_the_other_caps():
     assert tiny.step == arcs.LEAST_STEP
 
 
-def test_table_run_ends_four_transitions_past_the_lead():
-    """Hand figures: 1 ns (the lead of 0.7 ns is shorter) plus 4.1 times 350 ps is 2.435 ns past the ramp."""
+def test_table_run_ends_its_transitions_past_the_lead():
+    """Hand figures: 1 ns (the lead of 0.7 ns is shorter) plus 6.5 times 350 ps is 3.275 ns past the ramp."""
     run = Run("x", "A", True, (), 0.6, 0.032, "Y", False, PROBED)
-    assert (run.stop - arcs.START - run.ramp) * 1e9 == pytest.approx(2.435)
+    assert (run.stop - arcs.START - run.ramp) * 1e9 == pytest.approx(3.275)
     slow = Run("x", "A", True, (), 0.6, 0.032, "Y", False, arcs.Probed(2.5e-9, PROBED.runs))
-    assert (slow.stop - arcs.START - slow.ramp) * 1e9 == pytest.approx(3.935)
+    assert (slow.stop - arcs.START - slow.ramp) * 1e9 == pytest.approx(4.775)
     edge = Run("x", "A", True, (), 0.6, 0.032, "Y", False, arcs.Probed(1.01e-9, PROBED.runs))
     assert (edge.stop - run.stop) * 1e12 == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("lead,settle", [(2.5e-9, 6e-9), (6e-9, 2.5e-9)])
+def test_table_run_waits_for_the_longer_of_the_lead_and_the_settle_time(lead, settle):
+    """Hand figures: 6 ns plus 6.5 times 350 ps is 8.275 ns past the ramp, whichever of the two is 6 ns."""
+    run = Run("x", "A", True, (), 0.6, 0.032, "Y", False, arcs.Probed(lead, PROBED.runs), settle)
+    assert (run.stop - arcs.START - run.ramp) * 1e9 == pytest.approx(8.275)
+
+
+def test_settle_run_goes_on_for_the_span_at_the_step_cap():
+    run = Run("x", "A", True, (), 0.01, 0.0005, "Y", False, PROBED, settling=True)
+    assert run.stop - arcs.START - run.ramp == pytest.approx(arcs.SETTLE_SPAN)
+    assert run.step == arcs.STEP_CAP
+
+
+def test_table_runs_take_the_settle_time_of_their_own_edge(netlist):
+    described = replace(cells.describe("wg_rxnor2_1"), loads=LOADS_TO_15FF)
+    settles = tuple(((arc.pin, arc.side, rises), (2 + number + rises) * 1e-9)
+                    for number, arc in enumerate(described.arcs()) for rises in (True, False))
+    settles += tuple(((edge.pin, edge.side, rises), 9e-9) for edge in described.quiet_edges()
+                     for rises in (True, False))
+    probed = replace(PROBED, settles=settles)
+    timed, quiet = arcs.runs_of(described, probed)
+    found = {(run.pin, run.side, run.rises): run.settle for run in timed + quiet}
+    assert found == dict(settles)
+    with pytest.raises(CharacteriseError, match="no settle run for B rise"):
+        arcs.runs_of(described, replace(PROBED, settles=settles[:2]))
+
+
+def test_settle_runs_take_every_edge_at_the_fastest_slew_and_lightest_load():
+    described = replace(cells.describe("wg_rxnor2_1"), loads=LOADS_TO_15FF)
+    runs = arcs.settle_runs(described, PROBED)
+    assert len(runs) == 2 * (len(described.arcs()) + len(described.quiet_edges())) == 8
+    assert {(run.slew, run.load, run.settling) for run in runs} == {(cells.SLEWS[0], LOADS_TO_15FF[0], True)}
+    lines, names = arcs.run_commands(runs[0], described, TT, LOADS_TO_15FF[0])
+    assert names == [f"w{number}_s0r" for number in range(len(arcs.SETTLE_LADDER))] + ["wf_s0r"]
+    ramp_end = arcs.START + runs[0].ramp
+    assert f"meas tran w0_s0r avg i(vh) from={ramp_end:.6g} to={ramp_end + 0.5e-9:.6g}" in lines
+    assert f"meas tran wf_s0r avg i(vh) from={runs[0].end - 2e-9:.6g} to={runs[0].end:.6g}" in lines
+
+
+# VDDH settled
+
+@pytest.mark.parametrize("excess", [9.99e-9, -9.99e-9])
+def test_supply_just_inside_its_tolerance_passes(excess):
+    arcs.supply_settled("a0r_0_0", 3e-9 + excess, 3e-9, "at its end")
+
+
+@pytest.mark.parametrize("excess", [10.01e-9, -10.01e-9, 1e-5])
+def test_supply_just_past_its_tolerance_fails(excess):
+    with pytest.raises(CharacteriseError, match=r"run a0r_0_0: VDDH draws .* nA at its end, against 3.000 nA "
+                                                r"of leakage, not settled"):
+        arcs.supply_settled("a0r_0_0", 3e-9 + excess, 3e-9, "at its end")
+
+
+@pytest.mark.parametrize("drawn,leakage", [(float("nan"), 1e-9), (1e-9, float("inf"))])
+def test_supply_that_is_no_number_fails(drawn, leakage):
+    with pytest.raises(CharacteriseError, match="not two numbers"):
+        arcs.supply_settled("a0r_0_0", drawn, leakage, "at its end")
+
+
+def test_run_measures_the_supply_before_its_edge_and_at_its_end():
+    run = Run("a0f_2_3", "A", False, (), 0.05, 0.002, "Y", True)
+    lines, names = arcs.measures(run, cells.describe("wg_rxinv_1"), TT)
+    assert "meas tran ib_a0f_2_3 avg i(vh) from=0 to=1e-10" in lines
+    assert f"meas tran ie_a0f_2_3 avg i(vh) from={run.end - 0.5e-9:.6g} to={run.end:.6g}" in lines
+    assert {"ib_a0f_2_3", "ie_a0f_2_3"} <= set(names)
+
+
+def test_supply_checks_compare_each_end_with_its_own_state():
+    """A falling A starts at A=1 and ends at A=0; a current of either state at the wrong end fails."""
+    run = Run("a0f_0_0", "A", False, (), 0.01, 0.0005, "Y", True)
+    currents = {1: 3e-9, 0: 40e-9}
+
+    def leakage(vector):
+        return currents[vector["A"]]
+
+    arcs.check_supply(run, {"ib_a0f_0_0": -3e-9, "ie_a0f_0_0": -40e-9}, leakage)
+    with pytest.raises(CharacteriseError, match="before its edge"):
+        arcs.check_supply(run, {"ib_a0f_0_0": -40e-9, "ie_a0f_0_0": -40e-9}, leakage)
+    with pytest.raises(CharacteriseError, match="at its end"):
+        arcs.check_supply(run, {"ib_a0f_0_0": -3e-9, "ie_a0f_0_0": -3e-9}, leakage)
+    with pytest.raises(CharacteriseError, match="ie_a0f_0_0"):
+        arcs.check_supply(run, {"ib_a0f_0_0": -3e-9}, leakage)
+
+
+# settle times
+
+LADDER = (1, 2, 3, 4)
+
+
+def test_settle_time_is_the_ladder_time_after_the_last_late_window():
+    """Half of 10 nA is the bound: 5.1 nA is late, 4.9 nA is not, in either sense."""
+    assert arcs.settle_time([30e-9, 5.1e-9, 4.9e-9, 0.0], 0.0, LADDER) == pytest.approx(3e-9)
+    assert arcs.settle_time([30e-9, -5.1e-9, -4.9e-9, 0.0], 0.0, LADDER) == pytest.approx(3e-9)
+    assert arcs.settle_time([4.9e-9, 4.9e-9, 4.9e-9, 0.0], 0.0, LADDER) == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("means,expected", [([30e-9, 0.0, 6e-9, 0.0], 4e-9), ([6e-9, 30e-9, 0.0, 0.0], 3e-9)])
+def test_settle_time_takes_the_last_late_window_whatever_comes_first(means, expected):
+    assert arcs.settle_time(means, 0.0, LADDER) == pytest.approx(expected)
+
+
+def test_settle_time_measures_from_the_final_level():
+    assert arcs.settle_time([30e-9, 26e-9, 21e-9, 20e-9], 20e-9, LADDER) == pytest.approx(3e-9)
+
+
+def test_current_still_late_at_the_ladder_end_fails():
+    with pytest.raises(CharacteriseError, match=r"still 6.0 nA from its final level 4 ns after the edge"):
+        arcs.settle_time([30e-9, 0.0, 0.0, 6e-9], 0.0, LADDER)
+
+
+@pytest.mark.parametrize("means,final", [([1e-9, 1e-9, 1e-9], 0.0), ([1e-9, float("nan"), 0.0, 0.0], 0.0),
+                                         ([0.0] * 4, float("nan"))])
+def test_garbled_settle_ladder_fails(means, final):
+    with pytest.raises(CharacteriseError, match="do not fit a ladder"):
+        arcs.settle_time(means, final, LADDER)
+
+
+def test_learned_settles_are_keyed_by_edge_and_name_a_missing_window():
+    described = replace(cells.describe("wg_rxinv_1"), loads=LOADS_TO_15FF)
+    runs = arcs.settle_runs(described, PROBED)
+    printed = {f"w{number}_{run.label}": -1e-9 for run in runs for number in range(len(arcs.SETTLE_LADDER))}
+    printed.update({f"wf_{run.label}": -1e-9 for run in runs})
+    printed["w5_s0f"] = -20e-9
+    learned = dict(arcs.learn_settles(runs, printed))
+    assert learned == pytest.approx({("A", (), True): 0.5e-9, ("A", (), False): 3.5e-9})
+    del printed["w5_s0f"]
+    with pytest.raises(CharacteriseError, match="w5_s0f"):
+        arcs.learn_settles(runs, printed)
+
+
+# transient stops
+
+@pytest.mark.parametrize("step,stop,expected", [(1e-11, 1.4445e-8, "1.445e-08"), (1e-11, 1.4440e-8, "1.444e-08"),
+                                                (3.33333e-12, 1.4445e-8, "1.44466522e-08"),
+                                                (2e-11, 1.0000000001e-8, "1e-08")])
+def test_transient_ends_on_its_step_grid(step, stop, expected):
+    words = arcs.tran_command(step, stop).split()
+    assert words[2] == expected and words[1] == words[4] == f"{step:.6g}"
+    assert float(words[2]) >= stop - 1e-18
+
+
+@pytest.mark.parametrize("step,stop", [(0.0, 1e-8), (1e-11, -1e-9), (float("nan"), 1e-8)])
+def test_transient_of_no_length_fails(step, stop):
+    with pytest.raises(CharacteriseError, match="no transient"):
+        arcs.tran_command(step, stop)
 
 
 @pytest.mark.parametrize("first,second", [(3e-10, 2e-10), (2e-10, 3e-10)])
@@ -287,8 +434,9 @@ def test_probe_keeps_the_longest_delay_of_its_first_step(netlist, tmp_path, firs
 
 def test_table_runs_carry_the_probe(netlist, tmp_path):
     described = replace(cells.describe("wg_rxinv_1"), loads=LOADS_TO_15FF)
-    timed, quiet = arcs.runs_of(described, PROBED)
-    assert {run.probed for run in timed} == {PROBED}
+    probed = replace(PROBED, settles=((("A", (), True), 1e-9), (("A", (), False), 2e-9)))
+    timed, quiet = arcs.runs_of(described, probed)
+    assert {run.probed for run in timed} == {probed}
     steps = {round(run.step * 1e12, 3) for run in timed if run.slew == cells.SLEWS[-1]}
     print(sorted(steps))
     assert min(steps) == pytest.approx(2.4) and max(steps) == 10.0
@@ -309,7 +457,7 @@ def test_runs_cap_the_step_and_measure_each_point():
     assert "meas tran d_a0r_3_4 trig v(a) val=0.6 rise=1 targ v(y) val=0.9 fall=1" in lines
     assert "meas tran t_a0f_0_0 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1" in lines
     assert f"alter cy {described.loads[4] * 1e-12:.6g}" in lines
-    assert len(want) == 2 * 49 * 5
+    assert len(want) == 2 * 49 * 7
 
 
 def test_circuit_has_every_pin_and_no_commands():
@@ -417,8 +565,11 @@ class FakeSession:
                 value = self.transition(loads[label], rising[label]) * 1e-9
             elif kind == "e":
                 value = 1.8 if rising[label] else 0.0
+            elif kind.startswith("w"):
+                value = -self.leak
             else:
-                value = {"d": 1e-10, "q": -1e-15, "qi": -4e-15, "leak": self.leak}[kind]
+                value = {"d": 1e-10, "q": -1e-15, "qi": -4e-15, "leak": self.leak, "ib": -self.leak,
+                         "ie": -self.leak}[kind]
             figures[name.lower()] = self.values.get((kind, label.split("_")[0]), value)
         figures.pop(self.drop, None)
         return figures

@@ -111,18 +111,34 @@ def test_quiet_cases_are_the_closed_clock_and_every_gate_edge():
     assert all({case.before, case.after} <= leaking for case in work_on().quiet_cases() + work_on().cases())
 
 
-def test_gclk_high_start_waits_for_the_load_to_settle():
-    """The set-up CLK rise of a GCLK-high case charges the run's load, so the measured edge waits a
-    tail at that load on top of the state's settle."""
-    work = work_on()
+class NodeSession:
+    """Writes a node file with GCLK high on each wrnodev and answers nothing else."""
+
+    def __init__(self, run_dir):
+        self.run_dir, self.batches = run_dir, []
+
+    def ask(self, commands, want=(), ignore=()):
+        self.batches.append(list(commands))
+        for line in commands:
+            if line.startswith("wrnodev "):
+                (self.run_dir / line.split()[1]).write_text(".ic v(vpwr) = 1.8\n.ic v(clk) = 1.8\n.ic v(gclk) = 1.8\n")
+        return {}
+
+
+def test_gclk_high_case_runs_from_its_held_state(tmp_path):
+    """A CLK fall starts with CLK high, in a deck of its own that sets GCLK high, so it waits for no
+    set-up edge at any load; a CLK rise starts in the timing deck."""
+    work = work_on(None)
+    work.figures = latch.Figures(NodeSession(tmp_path), tmp_path, "* timing deck\nvh vpwr 0 1.8\n.end\n")
     fall = work.cases()[1]
     light, _ = work.trial_of(fall, "x", 0.1, 0.0005, 10.0)
     heavy, moved = work.trial_of(fall, "y", 0.1, 0.15, 10.0)
-    gap = heavy.last("CLK").time - light.last("CLK").time
-    assert gap == pytest.approx(latch.tail(0.15, 10.0) - latch.tail(0.0005, 10.0))
-    assert [edge.pin for edge in heavy.edges] == ["CLK", "CLK"] and moved == heavy.edges[-1]
+    assert light.held == heavy.held == fall.before and dict(heavy.start) == {"CLK": 1, "GATE": 1}
+    assert heavy.edges == (moved,) and moved.time == light.edges[0].time
+    assert moved.time - moved.ramp / 2 == pytest.approx(latch.START)
+    assert (tmp_path / "held1.sp").read_text().splitlines()[-2:] == [".nodeset v(gclk)=1.8", ".end"]
     rise, _ = work.trial_of(work.cases()[0], "z", 0.1, 0.15, 10.0)
-    assert rise.edges[0].time == pytest.approx(latch.START + 0.1e-9 / latch.SLEW_SPAN / 2)
+    assert rise.held is None and len(work.figures.circuits) == 2
 
 
 # races through a stand-in ngspice
@@ -470,6 +486,7 @@ def test_closed_clock_energy_is_vddh_charge_less_leakage():
     work = work_on(TextSession({}))
     trial = latch.Trial("x", (("CLK", 0), ("GATE", 0)), (latch.Edge("CLK", 1e-9, 0.6),), 0.01, 5e-9)
     work.figures.printed["q_x"] = -(2e-15 + 1e-9 * (trial.end - 0.5e-9))
+    work.figures.printed.update({"ib_x": -1e-9, "ie_x": -1e-9})
     work.leak_currents = {state("000"): 1e-9, state("100"): 1e-9}
     assert work.energy(trial, "CLK", state("000"), state("100"), 0) == pytest.approx(3.6e-3, rel=1e-6)
 

@@ -557,15 +557,29 @@ def test_spread_is_a_share_of_the_slowest():
 # runs through a stand-in session
 
 class FakeSession:
-    """Answers every wanted figure from `answer(name)`, leaving out `drop`."""
+    """Answers every wanted figure from `answer(name)`, leaving out `drop`, and writes a node file of
+    `nodes` into `run_dir` on each wrnodev."""
 
-    def __init__(self, answer, drop=None):
+    def __init__(self, answer, drop=None, run_dir=None, nodes=None):
         self.answer, self.drop, self.batches, self.ignored = answer, drop, [], []
+        self.run_dir, self.nodes = run_dir, nodes or {"vpwr": 1.8, "gate": 0.0, "xdut.m0": 1.8, "q0": 1.8}
 
     def ask(self, commands, want=(), ignore=()):
         self.batches.append(list(commands))
         self.ignored.append(list(ignore))
+        for line in commands:
+            if line.startswith("wrnodev "):
+                (self.run_dir / line.split()[1]).write_text(
+                    "".join(f".ic v({node}) = {value}\n" for node, value in self.nodes.items()))
         return {name.lower(): self.answer(name) for name in want if name.lower() != self.drop}
+
+
+TIMING_DECK = "* characterisation of wg_dlrx2_1 at tt_025C_1v80\nvh vpwr 0 1.8\n.end\n"
+
+
+def holding(answer, run_dir, **options):
+    """Figures on a stand-in session that can make decks for held states in `run_dir`."""
+    return latch.Figures(FakeSession(answer, run_dir=run_dir, **options), run_dir, TIMING_DECK)
 
 
 class PrintingSession:
@@ -774,12 +788,16 @@ def test_one_bit_latch_tries_one_level_of_the_other_bits():
     assert two.other_levels() == (0, 1)
 
 
-def settled_answer(levels, charge=-2e-15, input_charge=-3e-15):
+def settled_answer(levels, charge=-2e-15, input_charge=-3e-15, start=None):
+    """Outputs at `start` (all low unless given) before the edge and at `levels` at the end, with the
+    VDDH current at zero leakage at both ends."""
+    first = start or {output: 0 for output in levels}
+
     def answer(name):
         kind = name.split("_")[0]
-        if kind == "e":
-            return levels[name.rsplit("_", 1)[1].upper()] * 1.8
-        return {"d": 1e-10, "t": 3e-11, "q": charge, "qi": input_charge}[kind]
+        if kind in ("e", "o"):
+            return (levels if kind == "e" else first)[name.rsplit("_", 1)[1].upper()] * 1.8
+        return {"d": 1e-10, "t": 3e-11, "q": charge, "qi": input_charge, "ib": 0.0, "ie": 0.0}[kind]
     return answer
 
 
@@ -847,8 +865,11 @@ def test_timing_takes_the_slowest_side_states_and_the_costliest_lone_one():
             found.append(side)
         return found
 
+    learned = []
     work.run_cases = run_cases
+    work.learn_settles = lambda cases: learned.append([case.label for case in cases])
     sides, quiet, _ = work.timing()
+    assert learned == [[case.label for case in listed_cases(ARC_CASES) + listed_cases(QUIET_CASES)]]
 
     # Equal delays and charges go to the first case of a group.
     chosen = ["ad0r0", "ad0r1", "ad0f0", "ad1r0", "ad1f0", "gq00100", "gq01001", "gq01011",
@@ -870,19 +891,162 @@ def test_timing_takes_the_slowest_side_states_and_the_costliest_lone_one():
         assert len(found.trials) == (7 if found.case.label in costliest else 1)
 
 
-def test_cases_that_need_one_transient_share_it():
+def test_cases_that_need_one_transient_share_it(tmp_path):
     """A GATE rise that moves both outputs is a case of each output's arc; both are measured in one run."""
     both = [case for case in latch.Characteriser(LATCH, TT, None).cases() if case.label in ("gq01010", "gq11010")]
     assert len(both) == 2 and latch.physics(both[0]) == latch.physics(both[1])
-    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 1}))))
+    work = latch.Characteriser(PROBED, TT, holding(settled_answer({"Q0": 1, "Q1": 1}), tmp_path))
     first, second = work.run_cases(both, [((0, 0), SLEWS[0], PROBED.loads[0])])
-    assert work.figures.transients == 1
+    assert work.figures.transients == 2 and work.figures.circuits == [None, both[0].before]
     assert first.trials == second.trials and first.rising == second.rising == 2
-    asked = work.figures.session.batches[0]
+    asked = work.figures.session.batches[-1]
     assert any(line.startswith("meas tran d_gq01010_0_0_q0 ") for line in asked)
     assert any(line.startswith("meas tran d_gq01010_0_0_q1 ") for line in asked)
     with pytest.raises(CharacteriseError, match="different runs"):
         work.run_cases([both[0], data_case()], [((0, 0), SLEWS[0], PROBED.loads[0])])
+
+
+# runs from the operating point of their start state
+
+def gate_case(label="gq01001"):
+    return next(case for case in latch.Characteriser(LATCH, TT, None).cases() if case.label == label)
+
+
+def test_run_with_gate_high_starts_at_its_levels_in_the_timing_deck():
+    work = latch.Characteriser(PROBED, TT, None)
+    trial, moved = work.trial_of(data_case(), "x", SLEWS[2], PROBED.loads[0], 10.0)
+    assert dict(trial.start) == {"D0": 0, "D1": 0, "GATE": 1} and trial.edges == (moved,)
+    assert moved.time - moved.ramp / 2 == pytest.approx(latch.START) and trial.held is None
+
+
+def test_held_state_runs_from_a_deck_that_sets_its_nodes(tmp_path):
+    work = latch.Characteriser(PROBED, TT, holding(settled_answer({"Q0": 1, "Q1": 0}), tmp_path))
+    case = gate_case()
+    trial, moved = work.trial_of(case, "x", SLEWS[2], PROBED.loads[0], 10.0)
+    assert trial.held == case.before and trial.edges == (moved,)
+    assert dict(trial.start) == {pin: dict(case.before)[pin] for pin in LATCH.inputs}
+    making, source = work.figures.session.batches
+    assert any(line.startswith("wrnodev held1.nodes") for line in making)
+    assert source == ["source held1.sp"] and work.figures.loaded == case.before
+    deck = (tmp_path / "held1.sp").read_text().splitlines()
+    print(deck)
+    assert deck == ["* held state 1, characterisation of wg_dlrx2_1 at tt_025C_1v80", "vh vpwr 0 1.8",
+                    ".nodeset v(xdut.m0)=1.8", ".nodeset v(q0)=1.8", ".end"]
+
+    # the same state again makes no second deck
+    again, _ = work.trial_of(case, "y", SLEWS[0], PROBED.loads[0], 10.0)
+    assert again.held == case.before and len(work.figures.session.batches) == 2
+
+
+def test_held_state_without_a_run_folder_fails():
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 1, "Q1": 0}))))
+    with pytest.raises(CharacteriseError, match="no run folder"):
+        work.trial_of(gate_case(), "x", SLEWS[2], PROBED.loads[0], 10.0)
+
+
+def test_held_state_whose_node_file_is_garbled_fails(tmp_path):
+    figures = holding(settled_answer({"Q0": 1, "Q1": 0}), tmp_path, nodes={"xdut.m0": "high"})
+    with pytest.raises(CharacteriseError, match="held1.nodes"):
+        latch.Characteriser(PROBED, TT, figures).trial_of(gate_case(), "x", SLEWS[2], PROBED.loads[0], 10.0)
+
+
+def test_deck_switches_count_circuits_from_the_newest(tmp_path):
+    figures = latch.Figures(FakeSession(None), tmp_path, TIMING_DECK)
+    first, second = (("GATE", 0), ("Q0", 0)), (("GATE", 0), ("Q0", 1))
+    figures.load(first, {})
+    figures.load(second, {"xdut.m0": 0.0})
+    assert figures.switch(second) == []
+    assert figures.switch(None) == ["setcirc 3"] and figures.switch(first) == ["setcirc 2"]
+    assert figures.switch(second) == ["setcirc 1"] and figures.loaded == second
+    with pytest.raises(CharacteriseError, match="no circuit for the held state"):
+        figures.switch((("GATE", 1),))
+
+
+def test_deck_for_a_held_state_needs_a_timing_deck(tmp_path):
+    with pytest.raises(CharacteriseError, match="no timing deck"):
+        latch.Figures(FakeSession(None), tmp_path, "* title\nvh vpwr 0 1.8\n").load((("GATE", 0),), {})
+    with pytest.raises(CharacteriseError, match="no timing deck"):
+        latch.Figures(FakeSession(None)).load((("GATE", 0),), {})
+
+
+@pytest.mark.parametrize("first,passes", [(0.0179, True), (0.0181, False), (1.7821, True), (1.7819, False)])
+def test_output_must_start_within_one_percent_of_its_start_level(first, passes):
+    level = int(first > 0.9)
+    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(None)))
+    work.figures.printed["o_x_q0"] = first
+    trial = latch.Trial("x", (), (), 0.0, 5e-9)
+    if passes:
+        work.check_start(trial, {"Q0": level})
+    else:
+        with pytest.raises(CharacteriseError, match="Q0 starts at .* not in its start state"):
+            work.check_start(trial, {"Q0": level})
+
+
+def test_run_measures_supply_and_outputs_at_both_ends():
+    trial = latch.Trial("x", (("D0", 0),), (Edge("D0", 0.2e-9, 0.12),), 0.01, 5e-9)
+    measured = latch.Measured()
+    latch.charge_measures(measured, trial, trial.edges[0], LATCH)
+    start = 0.2e-9 - 0.12e-9 / 0.6 / 2
+    assert f"meas tran ib_x avg i(vh) from=0 to={start:.6g}" in measured.lines
+    assert f"meas tran ie_x avg i(vh) from={trial.end - 0.5e-9:.6g} to={trial.end:.6g}" in measured.lines
+    assert f"meas tran o_x_q1 find v(q1) at={start:.6g}" in measured.lines
+
+
+# settle times
+
+def ladder_answer(late):
+    """A VDDH current of 1 nA in every window, but 30 nA in the windows of `late` (label, measure)."""
+    def answer(name):
+        kind, label = name.split("_", 1)
+        if kind == "e":
+            return 0.0
+        return -30e-9 if (label, kind) in late else -1e-9
+    return answer
+
+
+def test_settle_runs_take_each_distinct_edge_at_the_fastest_slew_and_lightest_load(tmp_path):
+    work = latch.Characteriser(PROBED, TT, holding(ladder_answer({("s0", "w6")}), tmp_path))
+    work.check_end = lambda trial, expected: None
+    cases = [gate_case("gq01010"), gate_case("gq11010"), data_case()]
+    work.learn_settles(cases)
+    assert work.settles == pytest.approx({latch.physics(cases[0]): 4e-9, latch.physics(cases[2]): 0.5e-9})
+    runs = [line for batch in work.figures.session.batches for line in batch if line.startswith("tran ")]
+    assert len(runs) == 3 and runs[-1].split()[1] == f"{latch.SEARCH_STEP:.6g}"
+    assert any(line.startswith("setcirc 2") for line in work.figures.session.batches[-1])
+
+
+def test_settle_run_still_late_at_the_ladder_end_names_its_case(tmp_path):
+    work = latch.Characteriser(PROBED, TT, holding(ladder_answer({("s0", "w31")}), tmp_path))
+    work.check_end = lambda trial, expected: None
+    with pytest.raises(CharacteriseError, match=r"settle run s0 \(ad0r0\): the VDDH current is still"):
+        work.learn_settles([data_case()])
+
+
+@pytest.mark.parametrize("lead,settle", [(2.5e-9, 4e-9), (4e-9, 2.5e-9)])
+def test_table_run_tail_starts_from_the_longer_of_the_lead_and_its_settle_time(lead, settle):
+    work = latch.Characteriser(PROBED, TT, None, 10.0, lead)
+    work.settles = {latch.physics(data_case()): settle}
+    trial, moved = work.trial_of(data_case(), "x", SLEWS[0], 0.05, 10.0)
+    assert trial.stop - moved.time - moved.ramp / 2 == pytest.approx(4e-9 + 6.5 * 10.0 * 0.05e-9, rel=1e-12)
+    with pytest.raises(KeyError):
+        work.trial_of(gate_case(), "y", SLEWS[0], 0.05, 10.0)
+
+
+@pytest.mark.parametrize("which,current,passes", [("ib", 9.9e-9, True), ("ib", 10.1e-9, False),
+                                                  ("ie", -9.9e-9, True), ("ie", 10.1e-9, False)])
+def test_energy_refuses_a_run_whose_supply_is_not_at_leakage(which, current, passes):
+    """The leakage is 1 nA; the supply at either end may stray 10 nA from it."""
+    work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(None)))
+    trial = latch.Trial("x", (("D0", 0), ("D1", 0), ("GATE", 1)), (Edge("D0", 1e-9, 0.6),), 0.01, 5e-9)
+    work.figures.printed.update({"q_x": -1e-15, "ib_x": -1e-9, "ie_x": -1e-9})
+    work.figures.printed[f"{which}_x"] = -(1e-9 + current)
+    before, after = (("A", 0),), (("A", 1),)
+    work.leak_currents = {before: 1e-9, after: 1e-9}
+    if passes:
+        work.energy(trial, "D0", before, after, 0)
+    else:
+        with pytest.raises(CharacteriseError, match="before its edge" if which == "ib" else "at its end"):
+            work.energy(trial, "D0", before, after, 0)
 
 
 class ProbeSession:
@@ -976,15 +1140,15 @@ def test_capacitance_takes_the_larger_side_state_in_either_order(first, second):
 
 
 @pytest.mark.parametrize("first,second", [(-2e-15, -5e-15), (-5e-15, -2e-15)])
-def test_quiet_energy_takes_the_larger_stored_level_in_either_order(first, second):
-    work = latch.Characteriser(PROBED, TT, latch.Figures(FakeSession(settled_answer({"Q0": 0, "Q1": 0}))))
+def test_quiet_energy_takes_the_larger_stored_level_in_either_order(first, second, tmp_path):
+    work = latch.Characteriser(PROBED, TT, holding(settled_answer({"Q0": 0, "Q1": 0}), tmp_path))
     quiet = []
     for own, charge in ((0, first), (1, second)):
         levels = {"GATE": 0, "D0": 0, "D1": 0, "Q0": own, "Q1": 0}
         before = latch.state_of(LATCH, levels)
         after = latch.state_of(LATCH, {**levels, "D0": 1})
         work.leak_currents[before] = work.leak_currents[after] = 0.0
-        work.figures.session.answer = settled_answer({"Q0": own, "Q1": 0}, charge=charge)
+        work.figures.session.answer = settled_answer({"Q0": own, "Q1": 0}, charge=charge, start={"Q0": own, "Q1": 0})
         points = [((i, 3), slew, PROBED.loads[3]) for i, slew in enumerate(SLEWS)]
         quiet.append(work.run_case(Case(None, "rise", "D0", before, after, True, f"qd0r{own}"), points, False))
     _, energies = work.energies([], quiet)
@@ -996,6 +1160,7 @@ def test_energy_of_a_rising_output_drops_the_load_and_leakage():
     work = latch.Characteriser(LATCH, TT, latch.Figures(FakeSession(None)))
     trial = latch.Trial("x", (("D0", 0), ("D1", 0), ("GATE", 1)), (Edge("D0", 1e-9, 0.6),), 0.01, 5e-9)
     work.figures.printed["q_x"] = -(10e-15 * 1.8 + 1e-15 + 1e-9 * (trial.end - 0.5e-9))
+    work.figures.printed.update({"ib_x": -1e-9, "ie_x": -1e-9})
     before, after = (("A", 0),), (("A", 1),)
     work.leak_currents = {before: 1e-9, after: 1e-9}
     assert work.energy(trial, "D0", before, after, 1) == pytest.approx(1.8e-3, rel=1e-6)
@@ -1282,8 +1447,8 @@ def test_race_ends_a_quarter_settle_after_the_later_of_the_gate_edge_and_the_lat
     offset = gap * 1e-12 if kind == "setup" else -gap * 1e-12
     data_time = latch.START + max(data_ramp / 2, gate_ramp / 2 - offset)
     latest = max(data_time + data_ramp / 2 + 440e-12, data_time + offset + gate_ramp / 2)
-    assert float(session.batches[1][[line.startswith("tran ") for line in session.batches[1]].index(True)]
-                 .split()[2]) == pytest.approx(latest + 0.25e-9, rel=1e-9)
+    stop = float(session.batches[1][[line.startswith("tran ") for line in session.batches[1]].index(True)].split()[2])
+    assert 0 <= stop - (latest + 0.25e-9) < latch.SEARCH_STEP
 
 
 def test_pulse_seeds_follow_the_first_bit_and_half_the_gate_ramp():
@@ -1310,17 +1475,16 @@ def test_pulse_run_ends_a_quarter_settle_after_its_closing_edge_or_the_latest_cr
         work.pulse_trial(BIT0, True, 0.01, 200.0, 1e-9)
 
 
-def test_tail_is_four_output_transitions_past_a_nanosecond():
-    """Hand figures: 14.5 ps per fF into 100 fF is a 1.45 ns transition, and 4.1 of them are 5.945 ns."""
-    assert latch.tail(0.1, 14.5) == pytest.approx(1e-9 + 5.945e-9, rel=1e-12)
-    assert latch.tail(0.1, 14.5) == pytest.approx(latch.tail(0.1), rel=0.01)
-    assert latch.tail(0.1, 10.6) < 0.8 * latch.tail(0.1)
+def test_tail_is_its_output_transitions_past_a_nanosecond():
+    """Hand figures: 14.5 ps per fF into 100 fF is a 1.45 ns transition, and 6.5 of them are 9.425 ns.
+    Before the probe has a slope, 0.06 ns per fF into 100 fF is 6 ns."""
+    assert latch.tail(0.1, 14.5) == pytest.approx(1e-9 + 9.425e-9, rel=1e-12)
     assert latch.tail(0.1) == pytest.approx(7e-9, rel=1e-12)
 
 
 def test_tail_starts_from_a_delay_longer_than_a_nanosecond():
-    """Hand figures: a 1.94 ns lead and 4.1 transitions of 0.145 ns end 2.5345 ns after the edge."""
-    assert latch.tail(0.01, 14.5, 1.94e-9) == pytest.approx(1.94e-9 + 0.5945e-9, rel=1e-12)
+    """Hand figures: a 1.94 ns lead and 6.5 transitions of 0.145 ns end 2.8825 ns after the edge."""
+    assert latch.tail(0.01, 14.5, 1.94e-9) == pytest.approx(1.94e-9 + 0.9425e-9, rel=1e-12)
     assert latch.tail(0.01, 14.5, 0.99e-9) == latch.tail(0.01, 14.5)
     assert latch.tail(0.01, 14.5, 1.01e-9) == pytest.approx(latch.tail(0.01, 14.5) + 0.01e-9, rel=1e-12)
     assert latch.tail(0.1, None, 2e-9) == pytest.approx(8e-9, rel=1e-12)
@@ -1340,7 +1504,7 @@ def test_table_runs_end_by_the_probed_slope():
     found = work.run_case(data_case(), [((0, 6), SLEWS[0], 0.15)])
     trial = found.trials[0][1]
     ramp = SLEWS[0] * 1e-9 / 0.6
-    assert trial.stop == pytest.approx(latch.START + ramp + 1e-9 + 4.1 * 10.0 * 0.15 * 1e-9, rel=1e-12)
+    assert trial.stop == pytest.approx(latch.START + ramp + 1e-9 + 6.5 * 10.0 * 0.15 * 1e-9, rel=1e-12)
 
 
 @pytest.mark.parametrize("slower", [0, 1])

@@ -73,11 +73,6 @@ def simulated(moving: str, slew: float, load: float, folder: Path) -> tuple[floa
     return energy, -printed["tail"], printed["leak_after"]
 
 
-# Listed miss: the committed entries are 11% to 13% low, because the
-# characteriser's runs end about 4 ns after the edge, while the VDDH current
-# is still above its leakage.
-@pytest.mark.xfail(strict=True, reason="listed miss: the rise_power entries end their window before the VDDH "
-                                       "current is back at leakage")
 @pytest.mark.parametrize("moving", ["A", "B"])
 def test_rise_energy_at_the_fastest_slew_and_lightest_load(moving, tmp_path):
     slew, load, entry = rise_entry(moving)
@@ -87,4 +82,61 @@ def test_rise_energy_at_the_fastest_slew_and_lightest_load(moving, tmp_path):
           f"energy {energy * 1e15:.3f} fJ simulated, {entry * 1e15:.3f} fJ in the Liberty "
           f"({(entry - energy) / energy * 100:+.1f}%)")
     assert abs(tail - leakage) <= TAIL_LEAKAGE, "the run ended before the VDDH current was back at leakage"
+    assert abs(entry - energy) <= ENERGY_PERCENT / 100 * abs(energy)
+
+
+LATCH_NETLIST = ROOT / "build" / "extracted" / "wg_dlrx2_1.spice"
+HELD = 30e-9           # s from closing GATE to the measured D edge
+LATCH_STOP = 70e-9
+QUICK = 0.05e-9 / 0.6  # s, ramp of the set-up edges
+LATCH_STEP = 5e-12     # s, a 50th of the 2.5 ns ramp that it measures
+
+
+def input_rise_entry(cell: str, pin: str, index: int) -> tuple[float, float]:
+    """Slew (ns) and rise_power entry (J) of an input pin's own internal power at `index`."""
+    library = liberty_read.read(LIBERTY)
+    power, = library.child("cell", cell).child("pin", pin).children("internal_power")
+    table = liberty_read.table(power.children("rise_power")[0], library)
+    return table.index_1[index], table.values[0][index] * 1e-12
+
+
+def quiet_d1_rise(stored: int, slew: float, folder: Path) -> float:
+    """Energy (J) of D1 rising from 0 to VDDL with GATE low and Q1 holding `stored`, 30 ns after the
+    state was set up, less the leakage that VDDH gives before and after the edge."""
+    if not LATCH_NETLIST.is_file():
+        pytest.fail(f"{LATCH_NETLIST.relative_to(ROOT)} is missing; run `make extract` first")
+    vdd, vddl = SS.vdd, SS.vddl
+    ramp = slew * 1e-9 / 0.6
+    gate = f"pwl(0 {vdd} {START:.6g} {vdd} {START + QUICK:.6g} 0)"
+    set_up = START + QUICK + 0.3e-9
+    d1 = (f"pwl(0 {vddl} {set_up:.6g} {vddl} {set_up + QUICK:.6g} 0 {HELD:.6g} 0 {HELD + ramp:.6g} {vddl})"
+          if stored else f"pwl(0 0 {HELD:.6g} 0 {HELD + ramp:.6g} {vddl})")
+    nets = {"D0": "0", "D1": "d1", "GATE": "gate", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr",
+            "Q0": "q0", "Q1": "q1"}
+    ports = subckt_ports(LATCH_NETLIST.read_text(), "wg_dlrx2_1")
+    lines = [f"* wg_dlrx2_1 D1 rise with GATE low, Q1 at {stored}", corners.header(SS).rstrip(),
+             f".include {LATCH_NETLIST}", f"vh vpwr 0 {vdd}", f"vg gate 0 {gate}", f"vd d1 0 {d1}",
+             "cq0 q0 0 1f", "cq1 q1 0 1f",
+             "xdut " + " ".join(nets[port] for port in ports) + " wg_dlrx2_1",
+             ".control", f"tran {LATCH_STEP:.3g} {LATCH_STOP:.6g} 0 {LATCH_STEP:.3g}",
+             f"meas tran charge integ i(vh) from={HELD:.6g} to={LATCH_STOP:.6g}",
+             f"meas tran before avg i(vh) from={HELD - TAIL:.6g} to={HELD:.6g}",
+             f"meas tran after avg i(vh) from={LATCH_STOP - TAIL:.6g} to={LATCH_STOP:.6g}",
+             f"meas tran held find v(q1) at={HELD:.6g}", ".endc", ".end", ""]
+    printed = run_deck("\n".join(lines), folder, ["charge", "before", "after", "held"], name=f"quiet_{stored}")
+    assert abs(printed["held"] - stored * vdd) < 0.01 * vdd, "the set-up did not store Q1"
+    print(f"Q1 at {stored}: VDDH draws {-printed['before'] * 1e9:.3f} nA before the edge and "
+          f"{-printed['after'] * 1e9:.3f} nA at the end")
+    middle = HELD + ramp / 2
+    leaked = -printed["before"] * (middle - HELD) - printed["after"] * (LATCH_STOP - middle)
+    return (-printed["charge"] - leaked) * vdd
+
+
+def test_quiet_d_rise_energy_with_gate_low_at_the_slowest_slew(tmp_path):
+    """The entry is the larger of the two stored levels of Q1, each set up 30 ns before the edge."""
+    slew, entry = input_rise_entry("wg_dlrx2_1", "D1", -1)
+    energies = [quiet_d1_rise(stored, slew, tmp_path) for stored in (0, 1)]
+    energy = max(energies)
+    print(f"D1 rise with GATE low at ss_100C_1v60, {slew} ns, models libs.tech/combined: "
+          f"{energies[0] * 1e15:.3f} and {energies[1] * 1e15:.3f} fJ simulated, {entry * 1e15:.3f} fJ in the Liberty")
     assert abs(entry - energy) <= ENERGY_PERCENT / 100 * abs(energy)

@@ -24,10 +24,10 @@ module wg_dlrx2_1 (
     assign Q1 = IQ1;
 
     specify
-        (D0 => Q0) = (0.5139406, 0.8718582);
-        (posedge GATE => (Q0 +: D0)) = (0.4514807, 0.5302556);
-        (D1 => Q1) = (0.5187547, 0.8752903);
-        (posedge GATE => (Q1 +: D1)) = (0.4463534, 0.5356854);
+        (D0 => Q0) = (0.5139406, 0.8718583);
+        (posedge GATE => (Q0 +: D0)) = (0.4460373, 0.5301036);
+        (D1 => Q1) = (0.5187547, 0.8752904);
+        (posedge GATE => (Q1 +: D1)) = (0.4410582, 0.5355396);
 
         $setuphold(negedge GATE, posedge D0, 0.15, -0.11);
         $setuphold(negedge GATE, negedge D0, 0.244, -0.236);

@@ -19,7 +19,7 @@ module wg_icgrx_1 (
     assign GCLK = CLK & IQ;
 
     specify
-        (CLK => GCLK) = (0.2337107, 0.2348999);
+        (CLK => GCLK) = (0.2337107, 0.2348846);
 
         $setuphold(posedge CLK, posedge GATE, 0.772, -0.64);
         $setuphold(posedge CLK, negedge GATE, 0.507, -0.482);

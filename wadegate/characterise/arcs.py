@@ -28,14 +28,38 @@ RAMP_STEPS = 5
 TRANSITION_SHARE = 0.1
 LEAST_STEP = 1e-12
 
-# Table runs end the probe's longest light-load delay (at least 1 ns) plus four
-# predicted output transitions after the ramp. The probe's first run, which has
-# no prediction yet, takes 5 ns plus 1.2 ns per fF. Every run must end settled.
+# Table runs end the probe's longest light-load delay (at least 1 ns), or the
+# time that the edge's VDDH current takes to settle if that is longer, plus
+# predicted output transitions after the ramp, as many as the latch's runs
+# take. The probe's first run, which has no prediction yet, takes 5 ns plus
+# 1.2 ns per fF. Every run must end settled.
 TAIL_BASE = 5e-9
 TAIL_PER_FARAD = 1.2e-9 / 1e-15
 TAIL_FLOOR = 1e-9
-TAIL_TRANSITIONS = 4.1
+TAIL_TRANSITIONS = 6.5
 SETTLED = 0.01  # output within 1% of VDDH of its rail at the end
+
+# A run that gives an energy must begin and end with the mean VDDH current over
+# SUPPLY_WINDOW within SUPPLY_SETTLED of the leakage of its state. The current
+# at a single time point rings by several nA, so a mean is taken. 10 nA that
+# decays with the receivers' time constant of about 1 ns leaves 0.02 fJ out.
+# Runs start from the operating point, so the start holds by construction and
+# is checked all the same.
+SUPPLY_WINDOW = 0.5e-9
+SUPPLY_SETTLED = 10e-9
+
+# Settle runs take one edge at the fastest slew and the lightest load for
+# SETTLE_SPAN after its ramp, at STEP_CAP, since only their slow tail counts.
+# The edge's settle time is the first time of the ladder (ns after the ramp)
+# from which the mean current of every window ending there stays within half
+# of SUPPLY_SETTLED of the mean over the run's last SETTLE_FINAL. The other
+# half leaves room for the slow drift of internal nodes, which still draw 1 to
+# 4 nA more than the operating point 20 ns after an edge, and for the slews and
+# loads that the settle runs do not take. A receiver whose input falls at ss
+# takes up to 12 ns.
+SETTLE_SPAN = 20e-9
+SETTLE_FINAL = 2e-9
+SETTLE_LADDER = tuple(0.5 * number for number in range(1, 33))
 
 # leakage runs need ngspice's junction gmin out of the way
 LEAKAGE_OPTIONS = "option gmin=1e-15 abstol=1e-15"
@@ -75,11 +99,18 @@ class Results:
 
 @dataclass(frozen=True)
 class Probed:
-    """What the probe has seen so far: the longest delay of its first run, and the slowest
-    rising and falling output transitions at each load it ran."""
+    """What the probe has seen so far: the longest delay of its first run, the slowest rising and
+    falling output transitions at each load it ran, and the settle time of each input edge."""
 
     lead: float                                       # s
     runs: tuple[tuple[float, float, float], ...]      # (pF, rise ns, fall ns)
+    settles: tuple = ()                               # ((pin, side, rises), s after the ramp)
+
+    def settle(self, pin: str, side: tuple, rises: bool) -> float:
+        for key, value in self.settles:
+            if key == (pin, side, rises):
+                return value
+        raise CharacteriseError(f"no settle run for {pin} {'rise' if rises else 'fall'} with {dict(side)}")
 
     def transition(self, load: float, edge: str | None = None) -> float:
         """Predicted output transition (s) of one output edge, or of the slower one, at `load` (pF):
@@ -113,6 +144,8 @@ class Run:
     output: str | None
     output_rises: bool | None
     probed: Probed | None = None
+    settle: float = 0.0     # s after the ramp for the VDDH current to settle
+    settling: bool = False  # a settle run
 
     @property
     def ramp(self) -> float:
@@ -120,6 +153,8 @@ class Run:
 
     @property
     def step(self) -> float:
+        if self.settling:
+            return STEP_CAP
         step = min(STEP_CAP, self.ramp / RAMP_STEPS)
         if self.probed is not None:
             edges = ("rise", "fall") if self.output_rises is None else ("rise" if self.output_rises else "fall",)
@@ -128,9 +163,11 @@ class Run:
 
     @property
     def stop(self) -> float:
+        if self.settling:
+            return START + self.ramp + SETTLE_SPAN
         if self.probed is None:
-            return START + self.ramp + TAIL_BASE + TAIL_PER_FARAD * self.load * 1e-12
-        return (START + self.ramp + max(TAIL_FLOOR, self.probed.lead)
+            return START + self.ramp + max(TAIL_BASE, self.settle) + TAIL_PER_FARAD * self.load * 1e-12
+        return (START + self.ramp + max(TAIL_FLOOR, self.probed.lead, self.settle)
                 + TAIL_TRANSITIONS * self.probed.transition(self.load))
 
     @property
@@ -144,9 +181,14 @@ class Run:
 
 
 def runs_of(cell: LibertyCell, probed: Probed | None = None) -> tuple[list[Run], list[Run]]:
-    """Transients for every arc edge and grid point, and for every quiet edge."""
+    """Transients for every arc edge and grid point, and for every quiet edge, each with the settle
+    time that the probe learned for its edge."""
     if not cell.loads:
         raise CharacteriseError(f"{cell.name} has no load index yet; probe its output first")
+
+    def settle(pin: str, side: tuple, rises: bool) -> float:
+        return 0.0 if probed is None else probed.settle(pin, side, rises)
+
     timed = []
     for number, arc in enumerate(cell.arcs()):
         for rises in (True, False):
@@ -154,14 +196,28 @@ def runs_of(cell: LibertyCell, probed: Probed | None = None) -> tuple[list[Run],
                 for j, load in enumerate(cell.loads):
                     timed.append(Run(f"a{number}{'r' if rises else 'f'}_{i}_{j}", arc.pin, rises,
                                      arc.side, slew, load, arc.output, arc.output_edge(rises) == "rise",
-                                     probed))
+                                     probed, settle(arc.pin, arc.side, rises)))
     quiet = []
     for number, edge in enumerate(cell.quiet_edges()):
         for rises in (True, False):
             for i, slew in enumerate(SLEWS):
                 quiet.append(Run(f"q{number}{'r' if rises else 'f'}_{i}", edge.pin, rises,
-                                 edge.side, slew, cell.loads[MIDDLE], None, None, probed))
+                                 edge.side, slew, cell.loads[MIDDLE], None, None, probed,
+                                 settle(edge.pin, edge.side, rises)))
     return timed, quiet
+
+
+def settle_runs(cell: LibertyCell, probed: Probed) -> list[Run]:
+    """Every arc edge and quiet edge at the fastest slew and the lightest load, for SETTLE_SPAN."""
+    edges = [(arc.pin, arc.side, arc) for arc in cell.arcs()]
+    edges += [(edge.pin, edge.side, None) for edge in cell.quiet_edges()]
+    runs = []
+    for number, (pin, side, arc) in enumerate(edges):
+        for rises in (True, False):
+            output, output_rises = (None, None) if arc is None else (arc.output, arc.output_edge(rises) == "rise")
+            runs.append(Run(f"s{number}{'r' if rises else 'f'}", pin, rises, side, SLEWS[0], cell.loads[0],
+                            output, output_rises, probed, settling=True))
+    return runs
 
 
 def probe_runs(cell: LibertyCell, load: float, step: int, probed: Probed | None = None) -> list[Run]:
@@ -191,6 +247,11 @@ def measures(run: Run, cell: LibertyCell, corner: Corner) -> tuple[list[str], li
         lines.append(f"meas tran {name}_{run.label} {text}")
         names.append(f"{name}_{run.label}")
 
+    if run.settling:
+        for number, time in enumerate(SETTLE_LADDER):
+            meas(f"w{number}", supply_mean(START + run.ramp + time * 1e-9))
+        meas("wf", f"avg i(vh) from={run.end - SETTLE_FINAL:.6g} to={run.end:.6g}")
+        return lines, names
     if run.output is not None:
         out = run.output.lower()
         out_edge = "rise" if run.output_rises else "fall"
@@ -200,7 +261,14 @@ def measures(run: Run, cell: LibertyCell, corner: Corner) -> tuple[list[str], li
         meas("e", f"find v({out}) at={run.end:.6g}")
     meas("q", f"integ i(vh) from=0 to={run.end:.6g}")
     meas("qi", f"integ i({source_name(run.pin)}) from=0 to={run.end:.6g}")
+    meas("ib", supply_mean(START))
+    meas("ie", supply_mean(run.end))
     return lines, names
+
+
+def supply_mean(end: float) -> str:
+    """Mean VDDH current over the SUPPLY_WINDOW that ends at `end` (s), as a measure's text."""
+    return f"avg i(vh) from={max(end - SUPPLY_WINDOW, 0.0):.6g} to={end:.6g}"
 
 
 def circuit(cell: LibertyCell, corner: Corner, header: str, netlist: str, ports: list[str]) -> str:
@@ -231,9 +299,22 @@ def run_commands(run: Run, cell: LibertyCell, corner: Corner, others: float) -> 
     for output in cell.cell.outputs:
         load = run.load if output == run.output else others
         lines.append(f"alter c{output.lower()} {load * 1e-12:.6g}")
-    lines.append(f"tran {run.step:.6g} {run.stop:.6g} 0 {run.step:.6g}")
+    lines.append(tran_command(run.step, run.stop))
     text, names = measures(run, cell, corner)
     return lines + text + ["destroy all"], names
+
+
+def tran_command(step: float, stop: float) -> str:
+    """A transient that steps at most `step` (s) and ends on the first whole step at or after `stop`.
+
+    ngspice 45 can stop with "Timestep too small" at the very end of a run
+    whose stop lies half a step off its step grid (49 of 272 such stops from
+    11 to 30 ns at 10 ps steps failed, and no whole-step stop did).
+    """
+    if not (step > 0 and stop > 0 and np.isfinite(step) and np.isfinite(stop)):
+        raise CharacteriseError(f"a transient of step {step!r} s to {stop!r} s is no transient")
+    steps = max(1, int(np.ceil(round(stop / step, 6))))
+    return f"tran {step:.6g} {float(f'{step:.6g}') * steps:.9g} 0 {step:.6g}"
 
 
 def leakage_commands(cell: LibertyCell, corner: Corner, vectors: list[dict]) -> tuple[list[str], list[str]]:
@@ -282,6 +363,54 @@ def check_settled(run: Run, printed: dict, corner: Corner) -> None:
                                 f"{final:.3f} V after {run.stop * 1e9:.2f} ns, not settled")
 
 
+def supply_settled(label: str, drawn: float, leakage: float, when: str) -> None:
+    """Refuse a run whose mean VDDH current (A) `when` lies more than SUPPLY_SETTLED from the
+    leakage (A) of its state there."""
+    if not (np.isfinite(drawn) and np.isfinite(leakage)):
+        raise CharacteriseError(f"run {label}: VDDH current {drawn!r} A {when} against {leakage!r} A of "
+                                f"leakage is not two numbers")
+    if abs(drawn - leakage) > SUPPLY_SETTLED:
+        raise CharacteriseError(f"run {label}: VDDH draws {drawn * 1e9:.2f} nA {when}, against {leakage * 1e9:.3f} nA "
+                                f"of leakage, not settled")
+
+
+def check_supply(run: Run, printed: dict, leakage: Callable[[dict], float]) -> None:
+    side = dict(run.side)
+    before, after = {**side, run.pin: 0 if run.rises else 1}, {**side, run.pin: 1 if run.rises else 0}
+    supply_settled(run.label, -figure("ib", printed, run), leakage(before), "before its edge")
+    supply_settled(run.label, -figure("ie", printed, run), leakage(after), f"at its end, {run.stop * 1e9:.2f} ns")
+
+
+def settle_time(means, final: float, ladder=SETTLE_LADDER) -> float:
+    """Seconds after the ramp from which the VDDH current stays settled: the first time of the
+    ladder after which every window's mean (A) lies within half of SUPPLY_SETTLED of `final`."""
+    means = [float(mean) for mean in means]
+    if len(means) != len(ladder) or not all(np.isfinite([*means, final])):
+        raise CharacteriseError(f"{len(means)} window means {means} and final {final!r} do not fit a ladder "
+                                f"of {len(ladder)} times")
+    late = [number for number, mean in enumerate(means) if abs(mean - final) > SUPPLY_SETTLED / 2]
+    if not late:
+        return ladder[0] * 1e-9
+    if late[-1] == len(ladder) - 1:
+        raise CharacteriseError(f"the VDDH current is still {(means[-1] - final) * 1e9:.1f} nA from its final "
+                                f"level {ladder[-1]} ns after the edge")
+    return ladder[late[-1] + 1] * 1e-9
+
+
+def learn_settles(runs: list[Run], printed: dict) -> tuple:
+    """The settle time of each settle run's edge, keyed (pin, side, rises)."""
+    found = []
+    for run in runs:
+        means = [-figure(f"w{number}", printed, run) for number in range(len(SETTLE_LADDER))]
+        try:
+            value = settle_time(means, -figure("wf", printed, run))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"run {run.label} ({run.pin} {'rise' if run.rises else 'fall'} with "
+                                    f"{dict(run.side)}): {error}") from None
+        found.append(((run.pin, run.side, run.rises), value))
+    return tuple(found)
+
+
 def collect(cell: LibertyCell, corner: Corner, printed: dict, timed: list[Run],
             quiet: list[Run], vectors: list[dict]) -> Results:
     currents = []
@@ -309,6 +438,7 @@ def collect(cell: LibertyCell, corner: Corner, printed: dict, timed: list[Run],
                     continue
                 i, j = (int(part) for part in run.label.split("_")[1:])
                 check_settled(run, printed, corner)
+                check_supply(run, printed, leakage_current)
                 delay[i, j] = figure("d", printed, run) * 1e9
                 transition[i, j] = figure("t", printed, run) * 1e9
                 energies[i, j] = energy(run, printed, corner, leakage_current)
@@ -328,6 +458,7 @@ def collect(cell: LibertyCell, corner: Corner, printed: dict, timed: list[Run],
     for run in quiet:
         key = (run.pin, "rise" if run.rises else "fall")
         i = int(run.label.split("_")[1])
+        check_supply(run, printed, leakage_current)
         values = quiet_energy.setdefault(key, np.full(len(SLEWS), -np.inf))
         values[i] = max(values[i], energy(run, printed, corner, leakage_current))
 
@@ -453,6 +584,18 @@ def characterise(cell: LibertyCell, corner: Corner, header: str, netlist, run_di
         print(f"{cell.name} at {corner.name}: slowest transition reaches {load_index.MAX_TRANSITION} ns at "
               f"{found.load * 1e3:.2f} fF after {len(found.runs)} probe steps; loads to "
               f"{cell.loads[-1] * 1e3:.2f} fF", flush=True)
+
+        # learn each edge's settle time
+        runs = settle_runs(cell, probed)
+        commands, want = [], []
+        for run in runs:
+            lines, names = run_commands(run, cell, corner, cell.loads[0])
+            commands += lines
+            want += names
+        probed = replace(probed, settles=learn_settles(runs, session.ask(commands, want)))
+        print(f"{cell.name} at {corner.name}: VDDH settles " + ", ".join(
+            f"{pin} {'rise' if rises else 'fall'}{''.join(f' {name}={bit}' for name, bit in side)} "
+            f"{value * 1e9:g} ns" for (pin, side, rises), value in probed.settles) + " after the ramp", flush=True)
 
         # run the grid, one batch per arc edge and per quiet edge
         timed, quiet = runs_of(cell, probed)

@@ -98,20 +98,12 @@ class Characteriser(latch.Characteriser):
     def making(self, state: State) -> tuple[tuple, list[Edge], float]:
         return making(self.cell, state)
 
-    def start_of(self, case: Case, load: float = 0.0, slope: float | None = None) -> tuple[tuple, list[Edge], float]:
-        """A state with GCLK high waits, after the set-up CLK rise, for GCLK to settle into `load` (pF)."""
-        settle = STATE_SETTLE
-        if dict(case.before)[self.cell.output]:
-            settle += latch.tail(load, slope, self.lead)
-        return making(self.cell, case.before, settle)
+    def holds(self, state: State) -> bool:
+        """CLK high closes the latch, so the state needs its stored enable set."""
+        return bool(dict(state)[self.cell.clock])
 
-    def trial_of(self, case: Case, label: str, slew: float, load: float,
-                 slope: float | None, probed=None) -> tuple[Trial, Edge]:
-        start, edges, ready = self.start_of(case, load, slope)
-        moved = Edge(case.pin, ready + slew * 1e-9 / SLEW_SPAN / 2, slew)
-        edge = case.edge if case.arc is not None else None
-        return Trial(label, start, (*edges, moved), load, ready + moved.ramp + latch.tail(load, slope, self.lead),
-                     table_step(slope, load, probed, edge)), moved
+    def step_of(self, slope: float | None, load: float, probed, edge: str | None) -> float:
+        return table_step(slope, load, probed, edge)
 
     def state(self, clock: int, gate: int, output: int) -> State:
         cell = self.cell

@@ -13,8 +13,10 @@ import numpy as np
 
 from wadegate.benches import SUPPLY_PORTS, BenchError, subckt_ports
 from wadegate.characterise import load_index
-from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, LEAST_STEP, MIDDLE, SETTLED, SLEW_SPAN, START, STEP_CAP,
-                                        ArcTables, CharacteriseError, Probed, check_index)
+from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, LEAST_STEP, MIDDLE, SETTLE_FINAL, SETTLE_LADDER,
+                                        SETTLE_SPAN, SETTLED, SLEW_SPAN, START, STEP_CAP, ArcTables,
+                                        CharacteriseError, Probed, check_index, settle_time, supply_mean,
+                                        supply_settled, tran_command)
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, Bit, LatchCell
 from wadegate.characterise.corners import Corner
 from wadegate.ngspice import NgspiceError, Session, node_voltages
@@ -23,18 +25,24 @@ from wadegate.ngspice import NgspiceError, Session, node_voltages
 QUICK = 0.05           # ns, 20% to 80%
 STATE_SETTLE = 1.5e-9  # s from a set-up edge to the next edge
 
-# Delay runs end 1 ns, or the probe's longest delay if that is longer, plus
-# four output transitions after the measured edge, and must end settled. The
-# probe's longest delay is D to Q at the slowest slew and its lightest load;
-# at ss the weak receiver rise makes it 1.9 ns, and 1 ns cut runs off before Q
-# crossed. The transition is the one that the probe's slope
-# predicts at the run's load. At ss, 14.5 ps per fF, that is the 0.06 ns per fF
-# under which heavy-load energies stopped moving (a quarter shorter moved
-# them by 3%), and the probe's own runs take 0.06 ns per fF until it has a
-# slope.
+# Delay runs end 1 ns, the probe's longest delay or the settle time of the
+# case's edge, whichever is longest, plus output transitions after the measured
+# edge, and must end settled. The probe's longest delay is D to Q at the
+# slowest slew and its lightest load; at ss the weak receiver rise makes it
+# 1.9 ns, and 1 ns cut runs off before Q crossed. The transition is the one
+# that the probe's slope predicts at the run's load. With 4.1 of them, the
+# GCLK rise of wg_icgrx_1 into 155 fF at tt still drew 33 nA above leakage at
+# the end, and with 6.5 every heavy-load run ends within 3 nA of it. The
+# probe's own runs take 0.06 ns per fF until it has a slope.
 TAIL_BASE = 1e-9
-TAIL_TRANSITIONS = 4.1
+TAIL_TRANSITIONS = 6.5
 TAIL_PER_FARAD = 0.06e-9 / 1e-15
+
+# Delay and energy runs start from the operating point of their start state,
+# so each begins with the VDDH current at leakage. A state that the latch
+# holds gets a deck of its own, whose node sets put the operating point in it.
+# Settle runs take each distinct edge at the fastest slew and the lightest
+# load, at SEARCH_STEP.
 
 # Step control. An input ramp that the step could cross in fewer than
 # RAMP_PIECES steps is cut into that many pieces by breakpoints, so no step
@@ -104,6 +112,7 @@ class Trial:
     load: float     # pF on every output
     stop: float     # s
     step: float = STEP_CAP   # s, longest time step
+    held: tuple | None = None   # the held state whose deck the run needs, None for the timing deck
 
     @property
     def end(self) -> float:
@@ -152,7 +161,7 @@ def trial_commands(cell: LatchCell, corner: Corner, trial: Trial, measures: list
         lines.append(f"alter @{source_name(pin)}[pwl] = [ {text} ]")
     for output in cell.outputs:
         lines.append(f"alter c{output.lower()} {trial.load * 1e-12:.6g}")
-    lines.append(f"tran {trial.step:.6g} {trial.stop:.6g} 0 {trial.step:.6g}")
+    lines.append(tran_command(trial.step, trial.stop))
     lines += measures
     lines.append("destroy all")
     return lines
@@ -283,14 +292,47 @@ def find_boundary(passes: Callable[[float], bool], seed: float, step: float = RE
 # figures of one session
 
 class Figures:
-    def __init__(self, session: Session) -> None:
+    """The session's figures so far, and its circuits: the timing deck, which it opens with, and a
+    deck for each held state, whose node sets put the operating point in that state. ngspice keeps
+    every circuit that it has sourced and numbers them from the newest, so a switch is a setcirc."""
+
+    def __init__(self, session: Session, run_dir: Path | None = None, deck: str = "") -> None:
         self.session = session
         self.printed: dict[str, float] = {}
         self.transients = 0
+        self.run_dir, self.deck = run_dir, deck
+        self.circuits: list = [None]   # the state that each circuit starts in, oldest first
+        self.loaded = None
+
+    def load(self, held, nodes: dict[str, float]) -> None:
+        """Source the timing deck with `nodes` (V) set for the operating point, for runs that start
+        in `held`."""
+        title, _, body = self.deck.rstrip().partition("\n")
+        if self.run_dir is None or not body.endswith(".end"):
+            raise CharacteriseError("no timing deck to start a held state from")
+        number = len(self.circuits)
+        lines = [f"* held state {number}, {title.lstrip('* ')}", body[:-len(".end")].rstrip()]
+        lines += [f".nodeset v({node})={value:.6g}" for node, value in nodes.items()]
+        path = Path(self.run_dir) / f"held{number}.sp"
+        path.write_text("\n".join(lines + [".end", ""]))
+        self.session.ask([f"source {path.name}"])
+        self.circuits.append(held)
+        self.loaded = held
+
+    def switch(self, held) -> list[str]:
+        """Commands that make the circuit for runs that start in `held` the current one."""
+        if held == self.loaded:
+            return []
+        if held not in self.circuits:
+            raise CharacteriseError(f"no circuit for the held state {dict(held)}")
+        self.loaded = held
+        return [f"setcirc {len(self.circuits) - self.circuits.index(held)}"]
 
     def run(self, cell: LatchCell, corner: Corner, trials: list[tuple[Trial, list[str]]],
             want: list[str], ignore: list[str] = ()) -> dict[str, float]:
-        commands = [line for trial, measures in trials for line in trial_commands(cell, corner, trial, measures)]
+        commands = []
+        for trial, measures in trials:
+            commands += self.switch(trial.held) + trial_commands(cell, corner, trial, measures)
         found = self.session.ask(commands, want, ignore)
         self.transients += len(trials)
         self.printed.update(found)
@@ -338,6 +380,19 @@ def charge_measures(measured: Measured, trial: Trial, edge: Edge, cell: LatchCel
     after = edge.time - edge.ramp / 2
     measured.add(f"q_{trial.label}", f"integ i(vh) from={after:.6g} to={trial.end:.6g}")
     measured.add(f"qi_{trial.label}", f"integ i({source_name(edge.pin)}) from={after:.6g} to={trial.end:.6g}")
+    measured.add(f"ib_{trial.label}", supply_mean(after))
+    measured.add(f"ie_{trial.label}", supply_mean(trial.end))
+    for output in cell.outputs:
+        measured.add(f"o_{trial.label}_{output.lower()}", f"find v({output.lower()}) at={after:.6g}")
+        measured.add(f"e_{trial.label}_{output.lower()}", f"find v({output.lower()}) at={trial.end:.6g}")
+
+
+def settle_measures(measured: Measured, trial: Trial, edge: Edge, cell: LatchCell) -> None:
+    """The VDDH current over the ladder's windows after the edge's ramp and over the run's last
+    SETTLE_FINAL, and each output's level at the end."""
+    for number, time in enumerate(SETTLE_LADDER):
+        measured.add(f"w{number}_{trial.label}", supply_mean(edge.time + edge.ramp / 2 + time * 1e-9))
+    measured.add(f"wf_{trial.label}", f"avg i(vh) from={trial.end - SETTLE_FINAL:.6g} to={trial.end:.6g}")
     for output in cell.outputs:
         measured.add(f"e_{trial.label}_{output.lower()}", f"find v({output.lower()}) at={trial.end:.6g}")
 
@@ -562,6 +617,7 @@ class Characteriser:
         self.slope = slope     # ns per pF, the output transition's growth with load
         self.lead = lead       # s, the longest D-to-Q delay at the lightest load
         self.probed = probed   # the probe's runs, which set the table runs' steps
+        self.settles: dict[tuple, float] = {}   # s after the ramp, by physics of the case
         self.leak_currents: dict[State, float] = {}
         self.references: dict = {}
         self.races = 0
@@ -585,23 +641,84 @@ class Characteriser:
                 raise CharacteriseError(f"run {trial.label}: {output} is at {final:.3f} V at "
                                         f"{trial.stop * 1e9:.2f} ns, not settled at {bit}")
 
-    def start_of(self, case: Case) -> tuple[tuple, list[Edge], float]:
-        """Start levels, set-up edges and the time from which the case's start state stands."""
-        cell, before = self.cell, dict(case.before)
-        if before[cell.enable]:
-            return tuple((pin, before[pin]) for pin in cell.inputs), [], START
-        return storing(cell, {bit.output: before[bit.output] for bit in cell.bits},
-                       {bit.data: before[bit.data] for bit in cell.bits})
+    def check_start(self, trial: Trial, expected: dict) -> None:
+        for output, bit in expected.items():
+            first = self.figures[f"o_{trial.label}_{output.lower()}"]
+            if abs(first - self.rail(bit)) > SETTLED * self.corner.vdd:
+                raise CharacteriseError(f"run {trial.label}: {output} starts at {first:.3f} V, not in its "
+                                        f"start state at {bit}")
 
-    def trial_of(self, case: Case, label: str, slew: float, load: float,
-                 slope: float | None, probed: Probed | None = None) -> tuple[Trial, Edge]:
-        """The run of one case's input edge at `slew` (ns) into `load` (pF), with its tail from the
-        transition `slope` (ns per pF), its step from the probe's runs where given, and the measured edge."""
-        start, edges, ready = self.start_of(case)
-        moved = Edge(case.pin, ready + slew * 1e-9 / SLEW_SPAN / 2, slew)
+    def holds(self, state: State) -> bool:
+        """GATE low closes the latch, so the state needs its stored levels set."""
+        return not dict(state)[self.cell.enable]
+
+    def held(self, state: State):
+        """`state` where a deck must hold it for the operating point, after making that deck, or None."""
+        if not self.holds(state):
+            return None
+        if state not in self.figures.circuits:
+            cell, number = self.cell, len(self.figures.circuits)
+            if self.figures.run_dir is None:
+                raise CharacteriseError(f"{cell.name}: no run folder for the deck of {dict(state)}")
+            found = self.state_nodes(state, f"h{number}", Path(self.figures.run_dir) / f"held{number}.nodes")
+            driven = {"vpwr", *(pin.lower() for pin in cell.inputs)}
+            self.figures.load(state, {node: value for node, value in found.items() if node not in driven})
+        return state
+
+    def state_nodes(self, state: State, label: str, nodes: Path) -> dict[str, float]:
+        """Node voltages (V) at the end of a transient that makes `state` from the timing deck, written
+        to `nodes` in the session's folder."""
+        start, edges, ready = self.making(state)
+        trial = Trial(label, start, tuple(edges), load_index.LIGHTEST, ready + STATE_SETTLE, SEARCH_STEP)
+        self.figures.run(self.cell, self.corner, [(trial, [f"wrnodev {nodes.name}"])], [])
+        try:
+            return node_voltages(nodes.read_text())
+        except (OSError, NgspiceError) as error:
+            raise CharacteriseError(f"{nodes}: {error}") from None
+
+    def run_tail(self, case: Case, load: float, slope: float | None, settling: bool) -> float:
+        """Time (s) from the end of the measured ramp to the end of the run. The probe runs before any
+        settle run and gives no energy, so its runs take the output's tail alone."""
+        if settling:
+            return SETTLE_SPAN
+        if not self.settles:
+            return tail(load, slope, self.lead)
+        return tail(load, slope, max(self.lead, self.settles[physics(case)]))
+
+    def trial_of(self, case: Case, label: str, slew: float, load: float, slope: float | None,
+                 probed: Probed | None = None, settling: bool = False) -> tuple[Trial, Edge]:
+        """The run of one case's input edge at `slew` (ns) into `load` (pF) from the operating point
+        of its start state, with its tail from the transition `slope` (ns per pF) and the case's settle
+        time, its step from the probe's runs where given, and the measured edge. A settle run goes on
+        for SETTLE_SPAN at SEARCH_STEP."""
+        before = dict(case.before)
+        start = tuple((pin, before[pin]) for pin in self.cell.inputs)
+        moved = Edge(case.pin, START + slew * 1e-9 / SLEW_SPAN / 2, slew)
         edge = case.edge if case.arc is not None else None
-        return Trial(label, start, (*edges, moved), load, ready + moved.ramp + tail(load, slope, self.lead),
-                     table_step(slope, load, probed, edge)), moved
+        step = SEARCH_STEP if settling else self.step_of(slope, load, probed, edge)
+        stop = START + moved.ramp + self.run_tail(case, load, slope, settling)
+        return Trial(label, start, (moved,), load, stop, step, self.held(case.before)), moved
+
+    def step_of(self, slope: float | None, load: float, probed: Probed | None, edge: str | None) -> float:
+        return table_step(slope, load, probed, edge)
+
+    def learn_settles(self, cases: list[Case]) -> None:
+        """Run each distinct edge of `cases` at the fastest slew and the lightest load for SETTLE_SPAN,
+        and keep the time after its ramp from which the VDDH current stays settled."""
+        runs = []
+        for number, group in enumerate(unique_runs(cases).values()):
+            trial, moved = self.trial_of(group[0], f"s{number}", SLEWS[0], self.cell.loads[0], None, settling=True)
+            measured = Measured()
+            settle_measures(measured, trial, moved, self.cell)
+            runs.append((group[0], trial, measured))
+        self.run_trials([(trial, measured) for _, trial, measured in runs])
+        for case, trial, _ in runs:
+            self.check_end(trial, {output: dict(case.after)[output] for output in self.cell.outputs})
+            means = [-self.figures[f"w{number}_{trial.label}"] for number in range(len(SETTLE_LADDER))]
+            try:
+                self.settles[physics(case)] = settle_time(means, -self.figures[f"wf_{trial.label}"])
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{self.cell.name} settle run {trial.label} ({case.label}): {error}") from None
 
     def run_case(self, case: Case, points: list, measure_output: bool = True) -> Side:
         """Run one arc edge in one side state at the given (index, slew, load) points."""
@@ -635,6 +752,7 @@ class Characteriser:
         for record in records:
             record.trials, record.rising = list(trials), rising
         for index, trial in trials:
+            self.check_start(trial, {output: before[output] for output in cell.outputs})
             self.check_end(trial, {output: after[output] for output in cell.outputs})
             for record in records if measure_output else []:
                 name = f"{trial.label}_{record.case.arc.output.lower()}"
@@ -689,6 +807,14 @@ class Characteriser:
         grid = [((i, j), slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(cell.loads)]
         survey = [point for point in grid if point[0] in SURVEY]
         cases = self.cases()
+        self.learn_settles(cases + self.quiet_cases())
+        longest: dict = {}
+        for (pin, before, after), value in self.settles.items():
+            key = (pin, edge_word(dict(after)[pin] > dict(before)[pin]))
+            longest[key] = max(longest.get(key, 0.0), value)
+        self.say("VDDH settles " + ", ".join(f"{pin} {edge} {value * 1e9:g} ns" for (pin, edge), value in
+                                             sorted(longest.items()))
+                 + f" after the ramp at the most, {self.figures.transients} transients so far")
         surveyed = self.run_groups(cases, survey)
         self.say(f"side states surveyed, {self.figures.transients} transients so far")
 
@@ -742,8 +868,13 @@ class Characteriser:
         return found
 
     def energy(self, trial: Trial, pin: str, before: State, after: State, rising_outputs: int) -> float:
-        """VDDH energy from the edge's ramp on, less leakage, less C VDDH^2 for each rising output, in pJ."""
+        """VDDH energy from the edge's ramp on, less leakage, less C VDDH^2 for each rising output, in pJ.
+        The run must begin and end with the VDDH current at the leakage of its states."""
         edge = trial.last(pin)
+        supply_settled(trial.label, -self.figures[f"ib_{trial.label}"], self.leakage_current(before),
+                       "before its edge")
+        supply_settled(trial.label, -self.figures[f"ie_{trial.label}"], self.leakage_current(after),
+                       f"at its end, {trial.stop * 1e9:.2f} ns")
         charge = -self.figures[f"q_{trial.label}"]
         start = edge.time - edge.ramp / 2
         leaked = (self.leakage_current(before) * (edge.time - start)
@@ -1045,16 +1176,7 @@ class Characteriser:
         nodesets, checks = [], []
         for number, state in enumerate(states):
             levels = dict(state)
-            start, edges, ready = self.making(state)
-            trial = Trial(f"l{number}", start, tuple(edges), cell.loads[0], ready + STATE_SETTLE, SEARCH_STEP)
-            nodes = run_dir / f"state{number}.nodes"
-            commands = trial_commands(cell, self.corner, trial, [f"wrnodev {nodes.name}"])
-            session.ask(commands)
-            self.figures.transients += 1
-            try:
-                found = node_voltages(nodes.read_text())
-            except NgspiceError as error:
-                raise CharacteriseError(f"{nodes}: {error}") from None
+            found = self.state_nodes(state, f"l{number}", run_dir / f"state{number}.nodes")
 
             prefix = f"x{number}"
             nets = {port: ("vpwr" if net == "supply" else net) for port, net in SUPPLY_PORTS.items()}
@@ -1074,6 +1196,8 @@ class Characteriser:
 
         # The leakage circuit replaces the timing one, so it comes last.
         commands = [f"source {path.name}", LEAKAGE_OPTIONS, "op"]
+        self.figures.circuits.append(path.name)
+        self.figures.loaded = path.name
         want = []
         for number, state, prefix in checks:
             commands += [f"let leak_{number} = -i(v.{prefix}.vh)", f'echo "leak_{number} = $&leak_{number}"']
@@ -1195,7 +1319,7 @@ def run_steps(characteriser: type, cell, corner: Corner, header: str, netlist, r
     text = deck(cell, corner, header, str(netlist), ports)
     started = time.monotonic()
     with session_factory(text, run_dir, name=cell.name) as session:
-        figures = Figures(session)
+        figures = Figures(session, run_dir, text)
         probing = characteriser(cell, corner, figures)
         found = probe(probing)
         cell = replace(cell, loads=load_index.index_past(found.load))
