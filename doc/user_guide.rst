@@ -162,7 +162,7 @@ Do not let a flow buffer a VDDL net. A kit buffer on a receiver input has a mini
 Timing views
 ------------
 
-The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` carry the kit's corner names, so you pair each with the kit's file of the same name in a block flow. Their units and thresholds are the kit's. A delay runs from 50% of the input's own swing to 50% of VDDH, so a receiver's delay starts at VDDL/2, and transitions run from 20% to 80%. Each receiver pin carries ``input_signal_level : "VDDL"`` and ``input_voltage : "wg_receiver"``, and the library gives VDDL in a ``voltage_map``. Delay and transition tables have 7 input slews by 7 loads, and each cell's tables have a load index of their own at each corner, from 0.5 fF to 10% past the load at which the cell's slowest output transition reaches 1.5 ns. The files name the device models they were made with, the kit's ``libs.tech/combined`` set, and hold for that set only. Energy tables leave out C VDDH\ :sup:`2` of the load, which VDDH supplies on each rising output, and nothing on a falling one. Each cell has its own ``cell_footprint``, so a flow never swaps one for a kit cell of the same function.
+The Liberty files ``lib/wg__tt_025C_1v80.lib`` and ``lib/wg__ss_100C_1v60.lib`` carry the kit's corner names, so you pair each with the kit's file of the same name in a block flow. Their units and thresholds are the kit's. A delay runs from 50% of the input's own swing to 50% of VDDH, so a receiver's delay starts at VDDL/2, and transitions run from 20% to 80%. Each receiver pin carries ``input_signal_level : "VDDL"`` and ``input_voltage : "wg_receiver"``, and the library gives VDDL in a ``voltage_map``. Delay and transition tables have 7 input slews by 7 loads, and each cell's tables have a load index of their own at each corner, from 0.5 fF to 10% past the load at which the cell's slowest output transition reaches 1.5 ns. The files name the device models they were made with, the kit's ``libs.tech/combined`` set, and hold for that set only. Energy tables leave out C VDDH\ :sup:`2` of the load, which VDDH supplies on each rising output, and nothing on a falling one. Each energy covers the whole edge. Its run starts from the settled operating point of the old state and goes on until the mean VDDH current is back within 10 nA of the leakage of the new one, which takes up to about 10 ns after a receiver input falls at ss. Each cell has its own ``cell_footprint``, so a flow never swaps one for a kit cell of the same function.
 
 Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.5 ns at that corner. Every cell's output has the kit's _1 output stage, which reaches 141.6 fF for wg_rxinv_1 and 141.5 fF for wg_rxnor2_1 and wg_dlrx2_1 at tt (Liberty of commit 31fcd26, ``make views``). The receivers' long pull-ups make the cells slow all the same, because a falling input must pull the receiver's output up through the long pull-up before the output stage moves. Each datasheet gives the delays.
 
