@@ -978,7 +978,7 @@ def test_output_must_start_within_one_percent_of_its_start_level(first, passes):
     if passes:
         work.check_start(trial, {"Q0": level})
     else:
-        with pytest.raises(CharacteriseError, match="Q0 starts at .* not in its start state"):
+        with pytest.raises(CharacteriseError, match="Q0 is at .* V before its edge, not in its start state"):
             work.check_start(trial, {"Q0": level})
 
 
@@ -1028,7 +1028,7 @@ def test_table_run_tail_starts_from_the_longer_of_the_lead_and_its_settle_time(l
     work.settles = {latch.physics(data_case()): settle}
     trial, moved = work.trial_of(data_case(), "x", SLEWS[0], 0.05, 10.0)
     assert trial.stop - moved.time - moved.ramp / 2 == pytest.approx(4e-9 + 6.5 * 10.0 * 0.05e-9, rel=1e-12)
-    with pytest.raises(KeyError):
+    with pytest.raises(CharacteriseError, match="wg_dlrx2_1: no settle run for case gq01001"):
         work.trial_of(gate_case(), "y", SLEWS[0], 0.05, 10.0)
 
 

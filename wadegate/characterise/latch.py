@@ -635,18 +635,17 @@ class Characteriser:
         self.figures.run(self.cell, self.corner, [(trial, measured.lines) for trial, measured in trials], want)
 
     def check_end(self, trial: Trial, expected: dict) -> None:
-        for output, bit in expected.items():
-            final = self.figures[f"e_{trial.label}_{output.lower()}"]
-            if abs(final - self.rail(bit)) > SETTLED * self.corner.vdd:
-                raise CharacteriseError(f"run {trial.label}: {output} is at {final:.3f} V at "
-                                        f"{trial.stop * 1e9:.2f} ns, not settled at {bit}")
+        self.check_levels(trial, expected, "e", f"at {trial.stop * 1e9:.2f} ns, not settled at")
 
     def check_start(self, trial: Trial, expected: dict) -> None:
+        self.check_levels(trial, expected, "o", "before its edge, not in its start state at")
+
+    def check_levels(self, trial: Trial, expected: dict, kind: str, failure: str) -> None:
+        """Each output's `kind` figure within SETTLED of the rail of its expected bit."""
         for output, bit in expected.items():
-            first = self.figures[f"o_{trial.label}_{output.lower()}"]
-            if abs(first - self.rail(bit)) > SETTLED * self.corner.vdd:
-                raise CharacteriseError(f"run {trial.label}: {output} starts at {first:.3f} V, not in its "
-                                        f"start state at {bit}")
+            level = self.figures[f"{kind}_{trial.label}_{output.lower()}"]
+            if abs(level - self.rail(bit)) > SETTLED * self.corner.vdd:
+                raise CharacteriseError(f"run {trial.label}: {output} is at {level:.3f} V {failure} {bit}")
 
     def holds(self, state: State) -> bool:
         """GATE low closes the latch, so the state needs its stored levels set."""
@@ -683,6 +682,8 @@ class Characteriser:
             return SETTLE_SPAN
         if not self.settles:
             return tail(load, slope, self.lead)
+        if physics(case) not in self.settles:
+            raise CharacteriseError(f"{self.cell.name}: no settle run for case {case.label}")
         return tail(load, slope, max(self.lead, self.settles[physics(case)]))
 
     def trial_of(self, case: Case, label: str, slew: float, load: float, slope: float | None,
