@@ -579,3 +579,38 @@ Three CI runs in fresh clones with a read-only copy of shared/ beside them (``HO
      -
 
 Counted one after another, the projection from the run of 0f70ad0 is about 2,280 s, or 38 minutes, under the plan's 45. Side by side as the checks run (the sign-off took 233 s for 463 s of check time), the whole CI at nine cells comes to about 28 minutes. The run of 51e2fc2 projects to about 36 minutes by the same rules. The slow run of a762ac9, with the saving of each cut taken out at its own speed, projects to about 2,700 s, or 45 minutes, which is at the line. A machine that runs as slowly as it did there leaves no room, so the latch's characterisation, 660 s of ngspice at nine cells and the largest step left, is the next to cut.
+
+Energy runs that end at leakage
+-------------------------------
+
+Every run that gives an energy now starts from the operating point of its start state and goes on until the VDDH current is back at leakage, after one 20 ns settle run for each distinct edge. The table gives each cell and corner by the characteriser's own clock, with the code of commit afb4f42 and that of commit 8a446cf run side by side on the extracted netlists of the working copy, one process on each of four cores (``python3 pair.py TREE CELL CORNER`` with ``taskset``, a script outside the project that calls the characteriser's own ``job``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - afb4f42, tt and ss (s)
+     - 8a446cf, tt and ss (s)
+     - ratio
+   * - wg_dlrx2_1
+     - 225.9, 229.0
+     - 320.0, 307.3
+     - 1.38
+   * - wg_icgrx_1
+     - 89.5, 94.5
+     - 96.5, 109.1
+     - 1.12
+   * - wg_rxnor2_1
+     - 24.5, 27.8
+     - 40.4, 42.6
+     - 1.59
+   * - wg_rxinv_1
+     - 7.6, 8.0
+     - 9.3, 10.3
+     - 1.26
+
+The latch's tables took 133.5 and 115.6 s with the old code and 223.4 and 190.8 s with the new, and its searches are unchanged. Each process also keeps one circuit of about 30 MB for each held state that a run starts from (up to 17 for wg_dlrx2_1).
+
+The CI run of commit 8a446cf in a fresh clone with a read-only copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) took 1,289 s and ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. Other ngspice runs shared the machine on other cores for part of it, and the latch took 249.4 and 257.8 s there against 113.1 and 107.2 s in the CI of 0f70ad0, so the machine ran at about half that run's speed and its step times are no basis for a projection. In it the unit tests took 53 s, the simulation tests 276 s, the characterisation 401 s and the sign-off 405 s. The three energy-window tests took 15.5 s alone on one core (``pytest -m sim --durations=0 tests/test_energy_window_sim.py``).
+
+The projection at nine cells therefore takes the run of 0f70ad0 (section The whole CI at nine cells) and scales its characterisation by the ratios above: 304 s of ngspice for a latch at both corners, 123 s for a clock gate, 9 s for wg_rxinv_1 and 45 s for each two-input receiver, or 690 s on two workers instead of 527 s. With those tests the whole CI at nine cells comes to about 2,460 s, or 41 minutes, counted one after another, under the plan's 45.
