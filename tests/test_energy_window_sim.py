@@ -1,4 +1,4 @@
-"""wg_rxnor2_1 rise energy over a window that ends at leakage"""
+"""Energy entries against runs that end with VDDH at leakage"""
 
 from pathlib import Path
 
