@@ -611,6 +611,6 @@ Every run that gives an energy now starts from the operating point of its start 
 
 The latch's tables took 133.5 and 115.6 s with the old code and 223.4 and 190.8 s with the new, and its searches are unchanged. Each process also keeps one circuit of about 30 MB for each held state that a run starts from (up to 17 for wg_dlrx2_1).
 
-The CI run of commit 8a446cf in a fresh clone with a read-only copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) took 1,289 s and ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. Other ngspice runs shared the machine on other cores for part of it, and the latch took 249.4 and 257.8 s there against 113.1 and 107.2 s in the CI of 0f70ad0, so the machine ran at about half that run's speed and its step times are no basis for a projection. In it the unit tests took 53 s, the simulation tests 276 s, the characterisation 401 s and the sign-off 405 s. The three energy-window tests took 15.5 s alone on one core (``pytest -m sim --durations=0 tests/test_energy_window_sim.py``).
+Two CI runs in fresh clones with a read-only copy of shared/ beside them (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, each line stamped with its time) ended in ``SIGNOFF OPEN`` with only the undrawn cells' rows open. Commit 8a446cf took 1,289 s while other ngspice runs shared the machine on other cores, and commit c3d48f2, with the same code and the machine otherwise idle, took 1,083 s. The latch took 249.4 and 257.8 s in the first and 244.9 and 243.8 s in the second, against 113.1 and 107.2 s in the CI of 0f70ad0. With the latch now costing 1.38 times what it did, the machine ran about 1.6 times slower than in that run, so these step times are no basis for a projection. In the second run the unit tests took 66 s, the simulation tests 224 s, the characterisation 368 s and the sign-off 297 s. The three energy-window tests took 15.5 s alone on one core (``pytest -m sim --durations=0 tests/test_energy_window_sim.py``).
 
 The projection at nine cells therefore takes the run of 0f70ad0 (section The whole CI at nine cells) and scales its characterisation by the ratios above: 304 s of ngspice for a latch at both corners, 123 s for a clock gate, 9 s for wg_rxinv_1 and 45 s for each two-input receiver, or 690 s on two workers instead of 527 s. With those tests the whole CI at nine cells comes to about 2,460 s, or 41 minutes, counted one after another, under the plan's 45.
