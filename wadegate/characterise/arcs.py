@@ -248,9 +248,8 @@ def measures(run: Run, cell: LibertyCell, corner: Corner) -> tuple[list[str], li
         names.append(f"{name}_{run.label}")
 
     if run.settling:
-        for number, time in enumerate(SETTLE_LADDER):
-            meas(f"w{number}", supply_mean(START + run.ramp + time * 1e-9))
-        meas("wf", f"avg i(vh) from={run.end - SETTLE_FINAL:.6g} to={run.end:.6g}")
+        for kind, text in ladder_measures(START + run.ramp, run.end):
+            meas(kind, text)
         return lines, names
     if run.output is not None:
         out = run.output.lower()
@@ -269,6 +268,18 @@ def measures(run: Run, cell: LibertyCell, corner: Corner) -> tuple[list[str], li
 def supply_mean(end: float) -> str:
     """Mean VDDH current over the SUPPLY_WINDOW that ends at `end` (s), as a measure's text."""
     return f"avg i(vh) from={max(end - SUPPLY_WINDOW, 0.0):.6g} to={end:.6g}"
+
+
+def ladder_measures(ramp_end: float, end: float) -> list[tuple[str, str]]:
+    """(kind, text) of a settle run's measures: the VDDH current over each window of the ladder after
+    the ramp ends at `ramp_end` (s), and over the run's last SETTLE_FINAL before `end` (s)."""
+    found = [(f"w{number}", supply_mean(ramp_end + time * 1e-9)) for number, time in enumerate(SETTLE_LADDER)]
+    return found + [("wf", f"avg i(vh) from={end - SETTLE_FINAL:.6g} to={end:.6g}")]
+
+
+def ladder_settle(read: Callable[[str], float]) -> float:
+    """The settle time (s) of a settle run whose printed i(vh) figure of each kind `read(kind)` gives."""
+    return settle_time([-read(f"w{number}") for number in range(len(SETTLE_LADDER))], -read("wf"))
 
 
 def circuit(cell: LibertyCell, corner: Corner, header: str, netlist: str, ports: list[str]) -> str:
@@ -401,9 +412,8 @@ def learn_settles(runs: list[Run], printed: dict) -> tuple:
     """The settle time of each settle run's edge, keyed (pin, side, rises)."""
     found = []
     for run in runs:
-        means = [-figure(f"w{number}", printed, run) for number in range(len(SETTLE_LADDER))]
         try:
-            value = settle_time(means, -figure("wf", printed, run))
+            value = ladder_settle(lambda kind: figure(kind, printed, run))
         except CharacteriseError as error:
             raise CharacteriseError(f"run {run.label} ({run.pin} {'rise' if run.rises else 'fall'} with "
                                     f"{dict(run.side)}): {error}") from None

@@ -13,10 +13,10 @@ import numpy as np
 
 from wadegate.benches import SUPPLY_PORTS, BenchError, subckt_ports
 from wadegate.characterise import load_index
-from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, LEAST_STEP, MIDDLE, SETTLE_FINAL, SETTLE_LADDER,
-                                        SETTLE_SPAN, SETTLED, SLEW_SPAN, START, STEP_CAP, ArcTables,
-                                        CharacteriseError, Probed, check_index, settle_time, supply_mean,
-                                        supply_settled, tran_command)
+from wadegate.characterise.arcs import (LEAKAGE_OPTIONS, LEAST_STEP, MIDDLE, SETTLE_SPAN, SETTLED, SLEW_SPAN,
+                                        START, STEP_CAP, ArcTables, CharacteriseError, Probed, check_index,
+                                        ladder_measures, ladder_settle, supply_mean, supply_settled,
+                                        tran_command)
 from wadegate.characterise.cells import CLOCK_SLEWS, SLEWS, Bit, LatchCell
 from wadegate.characterise.corners import Corner
 from wadegate.ngspice import NgspiceError, Session, node_voltages
@@ -390,9 +390,8 @@ def charge_measures(measured: Measured, trial: Trial, edge: Edge, cell: LatchCel
 def settle_measures(measured: Measured, trial: Trial, edge: Edge, cell: LatchCell) -> None:
     """The VDDH current over the ladder's windows after the edge's ramp and over the run's last
     SETTLE_FINAL, and each output's level at the end."""
-    for number, time in enumerate(SETTLE_LADDER):
-        measured.add(f"w{number}_{trial.label}", supply_mean(edge.time + edge.ramp / 2 + time * 1e-9))
-    measured.add(f"wf_{trial.label}", f"avg i(vh) from={trial.end - SETTLE_FINAL:.6g} to={trial.end:.6g}")
+    for kind, text in ladder_measures(edge.time + edge.ramp / 2, trial.end):
+        measured.add(f"{kind}_{trial.label}", text)
     for output in cell.outputs:
         measured.add(f"e_{trial.label}_{output.lower()}", f"find v({output.lower()}) at={trial.end:.6g}")
 
@@ -715,9 +714,8 @@ class Characteriser:
         self.run_trials([(trial, measured) for _, trial, measured in runs])
         for case, trial, _ in runs:
             self.check_end(trial, {output: dict(case.after)[output] for output in self.cell.outputs})
-            means = [-self.figures[f"w{number}_{trial.label}"] for number in range(len(SETTLE_LADDER))]
             try:
-                self.settles[physics(case)] = settle_time(means, -self.figures[f"wf_{trial.label}"])
+                self.settles[physics(case)] = ladder_settle(lambda kind: self.figures[f"{kind}_{trial.label}"])
             except CharacteriseError as error:
                 raise CharacteriseError(f"{self.cell.name} settle run {trial.label} ({case.label}): {error}") from None
 
