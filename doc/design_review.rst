@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and every finding of the third review of the plan (codes M1 to M6 and D1 to D5) of the review repairs that followed it (codes M7 and M8), of the first clock gate (codes G1 to G3) and of the energy window (code E1), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
+These tables follow every finding of the review of the architecture plan (codes R1 to R7), every case of the second review of the plan (codes C1 and C2), every finding of the review of the first cell (codes F1 to F5) and every finding of the third review of the plan (codes M1 to M6 and D1 to D5), and every finding of the review repairs that followed it (codes M7 and M8), of the first clock gate (codes G1 to G3), of the energy window (code E1) and of the clock gate's documents (code W1), with the test or run that covers each. A finding whose part is not built yet names the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -201,10 +201,15 @@ The issue that added wg_icgrx_1 named these three findings of its own.
    * - G3
      - The point of the cell is its energy per clock with the gate closed, which no run had measured against the kit's dlclkp_1.
      - serious
-     - ``make kit-clock-gate`` extracts the kit's dlclkp_1 from its layout and simulates it beside the extracted wg_icgrx_1 in one ngspice run at tt, with the same CLK waveform and 10 fF on both GCLK. The energy per clock is VDDH times the charge from VPWR over a period plus VDDH times the charge that the CLK source gives while CLK rises.
+     - ``make kit-clock-gate`` extracts the kit's dlclkp_1 from its layout and simulates it beside the extracted wg_icgrx_1 in one ngspice run at tt, with the same CLK waveform and 10 fF on both GCLK. The energy per clock is VDDH times the charge from VPWR over a period plus VDDH times the charge that the CLK source gives while CLK is high, from the start of its rise to 0.1 ns before its fall.
      - ``make kit-clock-gate`` at commit 9d07412: 13.58 fJ for wg_icgrx_1 against 40.02 fJ for dlclkp_1 with the gate closed, a ratio of 0.339 against the goal of 0.8, and 79.87 against 95.89 fJ with it open (datasheet wg_icgrx_1, section Energy per clock). ``tests/test_icg_bench_energy.py`` holds the deck's windows, units and signs, the ratio in both orders and the refusal of missing or garbled answers, and a sim test with a capacitor on CLK, a resistor on VPWR and an RC load on GCLK in place of the cells gives C VDDH\ :sup:`2`, VDDH\ :sup:`2` T/R and the RC delay of the hand calculation.
    * - E1
      - wg_rxnor2_1's rise energy at ss was 12% low, because runs ended before VDDH returned to leakage.
      - serious
      - Energy runs start at their state's operating point and must end within 10 nA of leakage.
      - ``tests/test_energy_window_sim.py``, against runs to leakage.
+   * - W1
+     - wg_icgrx_1's datasheet misstated the CLK charge window and its fall energy's GATE case; the user guide's step 5 left out long-tailed VDDL drivers.
+     - minor
+     - Both pages corrected.
+     - ``make kit-clock-gate`` at commit 476a4d7, for the datasheet.

@@ -302,7 +302,7 @@ You can place the cells in an OpenROAD-flow-scripts design of your own on the sk
       WG_VDDL_PORTS = /path/to/mydesign/vddl_ports
       include $(WG_HOME)/flow/wadegate.mk
 
-5. Constrain every port in your SDC. Give a VDDL port ``set_input_transition`` rather than ``set_driving_cell``, because no kit cell drives at VDDL. As in the Liberty, its transition runs from 20% to 80% of VDDL and its input delay is the time it crosses VDDL/2.
+5. Constrain every port in your SDC. Give a VDDL port ``set_input_transition`` rather than ``set_driving_cell``, because no kit cell drives at VDDL. As in the Liberty, its transition runs from 20% to 80% of VDDL and its input delay is the time it crosses VDDL/2. The receiver tables assume a straight input ramp, so a VDDL driver whose rise ends in a long tail makes a rising receiver input later than STA gives, and your VDDL paths need margin for it.
 6. Run the flow as usual.
 7. Run the VDDL-net check on the routed database.
 8. Run the timing run at both Liberty corners.
